@@ -1,0 +1,30 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 60 -50 60 50 {}
+L 4 60 50 -60 50 {}
+L 4 -60 50 -60 -50 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 20 -60 20 {}
+L 4 60 20 80 20 {}
+L 4 60 -20 80 -20 {}
+L 4 0 50 0 70 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=RFP dir=inout}
+B 5 -82.5 17.5 -77.5 22.5 {name=RFN dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=VL dir=inout}
+B 5 77.5 -22.5 82.5 -17.5 {name=VH dir=inout}
+B 5 -2.5 67.5 2.5 72.5 {name=GND dir=inout}
+T {RFP} -55 -27 0 0 0.2 0.2 {}
+T {RFN} -55 13 0 0 0.2 0.2 {}
+T {VL} 55 13 0 1 0.2 0.2 {}
+T {VH} 55 -27 0 1 0.2 0.2 {}
+T {GND} -10 30 0 0 0.2 0.2 {}
+T {@symname} -40 -45 0 0 0.2 0.2 {}
+T {@name} 65 -60 0 0 0.2 0.2 {}
