@@ -1,0 +1,144 @@
+# fklib.tcl: what the project's Tcl scripts share: the corners, the kit's model lines for a corner,
+# running ngspice in a folder of its own, reading "name = number" lines, and small numeric helpers.
+# Scripts source it; nothing here simulates by itself.
+package require Tcl 8.6
+
+namespace eval fk {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable kit ihp-sg13g2
+}
+
+# fk::corners: {name {process P temp T res R cap C hbt H}} from signoff/corners.toml (a plain reader of the
+# few keys that file uses; any other shape is an error).
+proc fk::corners {{path ""}} {
+    variable root
+    if {$path eq ""} { set path $root/signoff/corners.toml }
+    if {![file readable $path]} { error "corners file $path is missing" }
+    set f [open $path]; set text [read $f]; close $f
+    set found {}; set current ""; set kit ""
+    foreach line [split $text \n] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} continue
+        if {$line eq {[[corner]]}} {
+            if {$current ne ""} { lappend found [dict get $current name] $current }
+            set current [dict create res typ cap typ hbt typ]
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} { error "$path: can't read the line '$line'" }
+        if {$current eq ""} {
+            if {$key eq "kit"} { set kit $value }
+            continue
+        }
+        dict set current $key $value
+    }
+    if {$current ne ""} { lappend found [dict get $current name] $current }
+    if {$kit ne $fk::kit} { error "$path names the kit '$kit'; these scripts know only $fk::kit" }
+    return $found
+}
+
+# fk::corner NAME: one corner's dict, or an error that names the corners there are.
+proc fk::corner {name} {
+    set all [fk::corners]
+    if {![dict exists $all $name]} { error "no corner '$name' (there are: [join [dict keys $all] {, }])" }
+    return [dict get $all $name]
+}
+
+# fk::header KIT CORNER: the lines that load the kit's models at that corner, its temperature and vdd.
+proc fk::header {kit name} {
+    global env
+    if {$kit ne $fk::kit} { error "unknown kit '$kit': this project is on $fk::kit alone" }
+    if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set c [fk::corner $name]
+    set models $env(PDK_ROOT)/$kit/libs.tech/ngspice/models
+    if {![file isdirectory $models]} { error "the kit's models are not at $models" }
+    set p [dict get $c process]
+    set dio [expr {$p in {ss ff} ? $p : "tt"}]
+    set lines [list "* $name: $p, [dict get $c temp] C"]
+    foreach {file section} [list MOSlv mos_$p MOShv mos_$p RES res_[dict get $c res] CAP cap_[dict get $c cap] \
+                                HBT hbt_[dict get $c hbt] DIO dio_$dio] {
+        lappend lines ".lib $models/corner$file.lib $section"
+    }
+    lappend lines ".temp [dict get $c temp]" ".param vdd=[dict get $c vdd]" ".option method=gear reltol=1e-4"
+    return [join $lines \n]\n
+}
+
+# fk::spiceinit FOLDER: an ngspice start-up file there (one thread, the kit's compiled models).
+proc fk::spiceinit {folder} {
+    global env
+    variable root
+    set lines {"set num_threads=1" "set ng_nomodcheck" "set numdgt=10"}
+    set osdi [lsort [glob -nocomplain $env(PDK_ROOT)/$fk::kit/libs.tech/ngspice/osdi/*.osdi]]
+    if {![llength $osdi]} { error "no compiled models in the kit's ngspice/osdi folder" }
+    foreach path $osdi { lappend lines "osdi $path" }
+    lappend lines "setcs sourcepath = ( \$sourcepath '$root' '$root/cells' '$root/benches' )"
+    file mkdir $folder
+    set f [open $folder/.spiceinit w]; puts $f [join $lines \n]; close $f
+}
+
+# fk::ngspice FOLDER DECK: run DECK (text) in FOLDER with one thread; return its output.
+# A failed run, an ngspice error or a failed measure is an error, never a quiet zero.
+proc fk::ngspice {folder name deck} {
+    global env
+    file mkdir $folder
+    fk::spiceinit $folder
+    set path $folder/$name.sp
+    set f [open $path w]; puts $f $deck; close $f
+    set env(SPICE_USERINIT_DIR) $folder
+    set env(PDK) $fk::kit
+    set code [catch {exec ngspice -b $path 2>@1} out]
+    set f [open $folder/$name.log w]; puts $f $out; close $f
+    if {$code} { error "ngspice failed on $path: [lindex [split $out \n] end]" }
+    foreach line [split $out \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|failed!} $line]} {
+            error "ngspice: '[string trim $line]' in $folder/$name.log"
+        }
+    }
+    return $out
+}
+
+# fk::values TEXT: a dict of every "name = number" line (the last value of a name wins).
+proc fk::values {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> name value] && [string is double -strict $value]} {
+            dict set found [string tolower $name] $value
+        }
+    }
+    return $found
+}
+
+# fk::need VALUES NAME: the value of NAME, or an error that says it was not printed.
+proc fk::need {values name} {
+    if {![dict exists $values $name]} { error "the run printed no '$name'" }
+    return [dict get $values $name]
+}
+
+# fk::cmim_size C: the side (um) of a square cap_cmim of capacitance C (F) at the typical corner
+# (1.5 fF/um2 of area and 40 aF/um of perimeter, the kit's model).
+proc fk::cmim_size {c} {
+    if {![string is double -strict $c] || $c <= 0} { error "a cmim needs a positive capacitance, not '$c'" }
+    # 1.5e-15 s^2 + 160e-18 s - c = 0
+    set a 1.5e-15; set b 160e-18
+    return [expr {(-$b + sqrt($b*$b + 4*$a*$c)) / (2*$a)}]
+}
+
+# fk::cells ?FOLDER?: the text of every leaf netlist in FOLDER (default build/netlists) with its .subckt line restored (xschem
+# comments out the top cell's .subckt and .ends), then the SPICE levels above them.
+proc fk::cells {{folder ""}} {
+    variable root
+    if {$folder eq ""} { set folder $root/build/netlists }
+    set text ""
+    foreach leaf {fk_rect_stage fk_bank fk_limiter fk_pgood} {
+        set path $folder/$leaf.spice
+        if {![file readable $path]} { error "$path is missing: run make first" }
+        set f [open $path]; set body [read $f]; close $f
+        regsub -all -line {^\*\*\.subckt } $body {.subckt } body
+        regsub -all -line {^\*\*\.ends} $body {.ends} body
+        regsub -all -line {^\.end$} $body {} body
+        append text $body \n
+    }
+    global env
+    set std $env(PDK_ROOT)/$fk::kit/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+    append text ".include $std\n.include $root/cells/fk_harvester.spice\n"
+    return $text
+}
