@@ -1,14 +1,38 @@
-lim: fk_limiter alone, rail current I(VOUT) against VOUT, and shunt turn-off after a field stops
-* VOUT is driven from VS through RS = 10 ohm; the figures are read at v(vout), so the drop on RS
-* does not shift them. TAPA and TAPB are open (the default clamp level).
-* Positive currents flow into VOUT.
+lim: fk_limiter alone: rail current against VOUT, shunt turn-off when a field stops, and the arrival of a field
+* Three copies of the limiter, each on its own rail; every analysis solves all three (they share nothing).
+* A (XDUT): rail VOUT driven from VS through RS = 0.1 ohm; figures are read at v(vout), so RS's drop does
+*   not shift them. Positive currents flow into VOUT. TAPA and TAPB open (the default clamp level).
+* B (XB): the field stops: rail VB on a 200 pF bench capacitor (the bank), fed by IB = 0.5 mA (the rectifier
+*   at +5 dBm) until 20 ns, then IB falls to 0 in 10 ns; the limiter alone discharges the bank.
+* C (XC): the field arrives: rail VC on 200 pF, held at 0.75 V in the operating point (.ic), then IC = 0.5 mA
+*   (2.5 V/us) from 20 ns.
+*
+* Figures:
+*  leak075_na, leak080_na   I(VOUT) at 0.75 / 0.80 V, DC, rising sweep
+*  i115_ua, i120_ua         I(VOUT) at 1.15 / 1.20 V
+*  window_dec               log10(I(1.15 V) / I(0.75 V))
+*  vclamp100u_v, vclamp500u_v  VOUT where I(VOUT) = 0.1 / 0.5 mA
+*  vhyst_mv                 VOUT at 0.5 mA on the falling sweep minus on the rising one (0 = no hysteresis)
+*  toff_ns                  A: the rail held where the shunt sinks 0.5 mA, stepped down to 0.75 V in 10 ns at
+*                           t = 20 ns: time from the step's start to the last instant at which |I(VOUT)| is at
+*                           least 5 uA. |I| counts the displacement currents of the edge too, so toff >= the edge.
+*  i_off100_ua, i_off1u_ua  A: |I(VOUT)| 100 ns and 1 us after the step's start
+*  vstop_drop_mv            B: how far the bank falls in the 1 us after the field stops (from its clamped level)
+*  varr_max_v               C: the highest rail on the arrival (bench-limited: an ideal 0.5 mA source)
 XDUT vout 0 tapa tapb fk_limiter
-VS vs 0 dc 0.75
-RS vs vout 10
-.save v(vout) i(VS)
+VS vs 0 dc 0.75 pwl(0 0.75 1 0.75)
+RS vs vout 0.1
+XB vb 0 tapab tapbb fk_limiter
+CB vb 0 200p
+IB 0 vb dc 0.5m pwl(0 0.5m 20n 0.5m 30n 0 10u 0)
+XC vc 0 tapac tapbc fk_limiter
+CC vc 0 200p
+IC 0 vc dc 0 pwl(0 0 20n 0 30n 0.5m 10u 0.5m)
+.ic v(vc)=0.75
+.save v(vout) i(VS) v(vb) v(vc)
 .control
-* --- DC: I(VOUT) from 0.6 to 1.3 V
-dc VS 0.6 1.3 0.002
+* --- DC: I(VOUT) from 0.6 to 1.3 V and back
+dc VS 0.6 1.4 0.002
 let ilim = -i(VS)
 meas dc i075 find ilim when v(vout)=0.75
 meas dc i080 find ilim when v(vout)=0.80
@@ -23,19 +47,31 @@ let i120_ua = i120*1e6
 let vclamp100u_v = v100u
 let vclamp500u_v = v500u
 let window_dec = log10(i115/i075)
+set v500s = "$&v500u"
+dc VS 1.4 0.6 -0.002
+let ildn = -i(VS)
+meas dc v500dn find v(vout) when ildn=500e-6
+let vhyst_mv = (v500dn - $v500s)*1e3
+print vhyst_mv
+setplot dc1
 print leak075_na leak080_na i115_ua i120_ua vclamp100u_v vclamp500u_v window_dec
-* --- Transient: the rail held at the level where the shunt sinks 0.5 mA, then stepped
-* --- down to 0.75 V in 10 ns at t = 20 ns (the field stops, the bank holds the rail)
-let vhi = v500u
-alter @VS[pwl] = [ 0 $&vhi 20e-9 $&vhi 30e-9 0.75 400e-9 0.75 ]
-tran 0.5n 400n
+* --- Transient: A stepped down from its 0.5 mA level, B's field stops, C's field arrives
+let vhi = v500u + 0.1*500e-6
+alter @VS[pwl] = [ 0 $&vhi 20e-9 $&vhi 30e-9 0.75 1.2e-6 0.75 ]
+tran 0.2n 1.2u
 let ish = -i(VS)
-meas tran ioff100 find ish at=120e-9
-meas tran ioff200 find ish at=220e-9
-meas tran toff when ish=5e-6 fall=1
-let i_off100_ua = ioff100*1e6
-let i_off200_ua = ioff200*1e6
+let ishabs = abs(ish)
+meas tran toff when ishabs=5e-6 fall=LAST
+meas tran ioff100 find ishabs at=120e-9
+meas tran ioff1u find ishabs at=1.02e-6
+meas tran vbstop find v(vb) at=20e-9
+meas tran vb1u find v(vb) at=1.02e-6
+meas tran vcmax max v(vc)
 let toff_ns = (toff - 20e-9)*1e9
-print i_off100_ua i_off200_ua toff_ns
+let i_off100_ua = ioff100*1e6
+let i_off1u_ua = ioff1u*1e6
+let vstop_drop_mv = (vbstop - vb1u)*1e3
+let varr_max_v = vcmax
+print toff_ns i_off100_ua i_off1u_ua vstop_drop_mv varr_max_v
 .endc
 .end

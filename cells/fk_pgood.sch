@@ -99,7 +99,8 @@ C {lab_pin.sym} 960 290 0 1 {name=l53 lab=VOUT}
 C {lab_pin.sym} 920 320 0 0 {name=l54 lab=X}
 C {lab_pin.sym} 960 350 0 1 {name=l55 lab=PG}
 C {lab_pin.sym} 960 320 0 1 {name=l56 lab=VOUT}
-T {Estimated wire loads (the kit's cparasitic): 3 fF on TAP, 2 fF on X and 2 fF on PG.} 200 420 0 0 0.2 0.2 {}
+T {Estimated wire loads (the kit's cparasitic): 3 fF on TAP, 2 fF on X and 2 fF on PG, 1 fF on each other inner node
+(divider taps N1 N3 N4 N5, tail S, mirror Y).} 200 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 240 500 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 240 470 0 1 {name=l57 lab=TAP}
 C {lab_pin.sym} 240 530 0 1 {name=l58 lab=GND}
@@ -109,3 +110,21 @@ C {lab_pin.sym} 340 530 0 1 {name=l60 lab=GND}
 C {sg13g2_pr/cap_cpara.sym} 440 500 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 440 470 0 1 {name=l61 lab=PG}
 C {lab_pin.sym} 440 530 0 1 {name=l62 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 540 500 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 540 470 0 1 {name=l63 lab=N1}
+C {lab_pin.sym} 540 530 0 1 {name=l64 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 640 500 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 640 470 0 1 {name=l65 lab=N3}
+C {lab_pin.sym} 640 530 0 1 {name=l66 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 740 500 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 740 470 0 1 {name=l67 lab=N4}
+C {lab_pin.sym} 740 530 0 1 {name=l68 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 840 500 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 840 470 0 1 {name=l69 lab=N5}
+C {lab_pin.sym} 840 530 0 1 {name=l70 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 940 500 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 940 470 0 1 {name=l71 lab=S}
+C {lab_pin.sym} 940 530 0 1 {name=l72 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 1040 500 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1040 470 0 1 {name=l73 lab=Y}
+C {lab_pin.sym} 1040 530 0 1 {name=l74 lab=GND}

@@ -1,0 +1,41 @@
+cin: the rectifier's input capacitance at -20 and -10 dBm available (stretch row cin_var)
+* The rail is held at 0.75 V (the working rail) by the bench's source, 4 uA load on, detector state by .nodeset;
+* the RF source drives the pins through the L-match. After 150 RF cycles, over the next 300 the deck takes the
+* fundamental of the differential pin voltage v(RFP) - v(RFN) and of the pin current into RFP as cosine and sine
+* averages (vc, vs, ic, is); scripts/post.tcl cin turns them into G and C of the pins (C from the quadrature
+* part) and prints cp_ff20, cp_ff10 and cp_var_pct = 100 |C(-10) - C(-20)| / C(-20).
+.include benches/harness.sp
+.param pav=10e-6
+XS RFP RFN ENV fk_rfsource pav={pav} freq=915e6
+VENV ENV 0 1
+XH RFP RFN VOUT PG TAPA TAPB 0 fk_harvester
+XL VOUT PG 0 fk_sensor iload=4e-6 sw=0
+VHOLD VOUT 0 0.75
+.control
+let per = 1/915e6
+let w = 2*pi*915e6
+let tset = 150*per
+let tend = 450*per
+let dt = per/50
+save v(rfp) v(rfn) i(v.xs.vip) v(vout) v(pg)
+foreach dbm 20 10
+  let pw = 1e-3*10^(-$dbm/10)
+  alterparam pav = $&pw
+  reset
+  tran $&dt $&tend 0 $&dt
+  let vd = v(rfp) - v(rfn)
+  let vdc = vd*cos(w*time)
+  let vds = vd*sin(w*time)
+  let idc = i(v.xs.vip)*cos(w*time)
+  let ids = i(v.xs.vip)*sin(w*time)
+  meas tran vc avg vdc from=$&tset to=$&tend
+  meas tran vs avg vds from=$&tset to=$&tend
+  meas tran ic avg idc from=$&tset to=$&tend
+  meas tran is avg ids from=$&tset to=$&tend
+  echo "vc$dbm = $&vc"
+  echo "vs$dbm = $&vs"
+  echo "ic$dbm = $&ic"
+  echo "is$dbm = $&is"
+end
+.endc
+.end

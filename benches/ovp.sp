@@ -1,0 +1,40 @@
+ovp: +5 dBm available, no load: the highest rail and the largest voltage between two terminals of any MOS device
+* Two runs, both judged over their whole length (review R6):
+*  a) arrival: the rail held at 0.75 V by the bench's switch until 50 ns (detector state by .nodeset), -15 dBm
+*     until 0.5 us, then the amplitude ramps linearly to +5 dBm over 1 us and stays to 3 us;
+*  b) from an empty rail: every capacitor at 0 V, +5 dBm arriving with a 10 ns edge, 2.5 us.
+* Printed: vmax_a, vmax_b and vout_max_v (the higher), vend_a_v (rail at the end of a). Each run writes every
+* node to ovp_a.raw / ovp_b.raw; scripts/pairscan.tcl then flattens the netlist to its MOS devices and prints
+* vpair_max_v, the largest |v(x) - v(y)| over every terminal pair of every device and both runs.
+* The sensor's inverter sits on PG with no load current.
+.include benches/harness.sp
+.param mode=1
+XS RFP RFN ENV fk_rfsource pav=3.1623e-3 freq=915e6
+BENV ENV 0 V = {mode} > 0.5 ? pwl(time, 0, 0.1, 0.5u, 0.1, 1.5u, 1, 10, 1) : pwl(time, 0, 0, 10n, 1, 10, 1)
+XH RFP RFN VOUT PG TAPA TAPB 0 fk_harvester
+XL VOUT PG 0 fk_sensor iload=0 sw=0
+VHOLD VH 0 0.75
+SH VOUT VH SC 0 swhold
+BSC SC 0 V = {mode} > 0.5 ? pwl(time, 0, 1, 50n, 1, 51n, 0, 10, 0) : 0
+.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e12
+.control
+let per = 1/915e6
+let dt = per/50
+tran $&dt 3u 0 $&dt
+meas tran vmax_a max v(vout)
+meas tran vend_a_v find v(vout) at=3u
+* keep run a's maximum past the next analysis (a new plot)
+set vmaxa = "$&vmax_a"
+write ovp_a.raw
+alterparam mode = 0
+reset
+tran $&dt 2.5u 0 $&dt
+meas tran vmax_b max v(vout)
+write ovp_b.raw
+let vout_max_v = $vmaxa
+if vmax_b > vout_max_v
+  let vout_max_v = vmax_b
+end
+echo "vout_max_v = $&vout_max_v"
+.endc
+.end

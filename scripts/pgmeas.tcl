@@ -1,0 +1,168 @@
+# pgmeas.tcl: the power-good detector's thresholds, read from the waveforms that the pg and pgstart benches
+# write into their run folder ($SIGNOFF_DIR). Run after the deck from the project's root:
+#     tclsh scripts/pgmeas.tcl pg        reads pg_1.dat (1 mV/us) and pg_01.dat (0.1 mV/us): rail up and down
+#     tclsh scripts/pgmeas.tcl pgstart   reads pgstart_10u.dat and pgstart_1m.dat: rail from 0 V, once
+# Each file is ngspice's wrdata with wr_vecnames and wr_singlescale: a header "time v(vout) v(pg)", then
+# one row of three numbers a time point. Prints "name = number" lines; any missing, short or garbled file,
+# or a PG that never switches, is an error (message on stderr, exit 1), never a quiet value.
+#
+# Definitions (the rail is v(vout), the detector's own supply; "high" is PG > VOUT/2):
+#   rise = the lowest rail above 0.2 V with PG high, on the way up (before the rail's top). A PG that is
+#          high while the detector should still be off (following the rail at 0.2-0.45 V) reads low, so
+#          the row fails; a late PG reads at the rail it was late to.
+#   fall = the highest rail above 0.2 V with PG low, on the way down (after the rail's top).
+#   Both interpolate linearly between the two time points around a change of PG.
+#   hysteresis = rise - fall.
+# Where two rates give two values, the figure judged is the worse: the one farther from the middle of the
+# specification's window (0.61 V for the rise, of 0.52-0.70 V; 65 mV for the hysteresis, of 30-100 mV).
+package require Tcl 8.6
+
+namespace eval pgmeas {
+    variable vmin 0.2          ;# the rail below which PG is not judged (V)
+    variable rise_mid 0.61     ;# middle of the rise window, 0.52-0.70 V
+    variable hyst_mid 65.0     ;# middle of the hysteresis window, 30-100 mV
+}
+
+# pgmeas::read PATH: {times rails pgs}, three lists, from a wrdata file; an error for anything else.
+proc pgmeas::read {path} {
+    if {![file exists $path]} { error "pgmeas: the waveform $path is missing (did the deck's wrdata run?)" }
+    set f [open $path]; set text [::read $f]; close $f
+    set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
+    if {[llength $lines] == 0} { error "pgmeas: $path is empty" }
+    set head [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
+    if {$head ne {time v(vout) v(pg)}} {
+        error "pgmeas: $path: the header is '[string trim [lindex $lines 0]]', not 'time v(vout) v(pg)'"
+    }
+    set ts {}; set vs {}; set ps {}
+    set n 1
+    foreach line [lrange $lines 1 end] {
+        incr n
+        set cols [regexp -all -inline {\S+} $line]
+        if {[llength $cols] != 3} { error "pgmeas: $path line $n: [llength $cols] columns, not 3: '$line'" }
+        foreach c $cols {
+            if {![string is double -strict $c] || [string match -nocase *nan* $c] || [string match -nocase *inf* $c]} {
+                error "pgmeas: $path line $n: '$c' is not a number"
+            }
+        }
+        lassign $cols t v p
+        if {[llength $ts] && $t < [lindex $ts end]} { error "pgmeas: $path line $n: time goes back ($t)" }
+        lappend ts $t; lappend vs $v; lappend ps $p
+    }
+    if {[llength $ts] < 10} { error "pgmeas: $path holds [llength $ts] time points; a ramp needs more" }
+    return [list $ts $vs $ps]
+}
+
+# pgmeas::top RAILS: the index that splits the rising part from the falling part: the last point at which
+# the rail is within 0.5 mV of its highest value (so a flat top counts as rising).
+proc pgmeas::top {vs} {
+    set vmax [tcl::mathfunc::max {*}$vs]
+    set last 0
+    for {set i 0} {$i < [llength $vs]} {incr i} {
+        if {[lindex $vs $i] >= $vmax - 0.5e-3} { set last $i }
+    }
+    return $last
+}
+
+# pgmeas::edge RAILS PGS FROM TO WANT: the rails at which PG is in state WANT (1 high, 0 low) over the points
+# FROM..TO with the rail above vmin, and those at which it enters WANT, interpolated between two points.
+proc pgmeas::edge {vs ps from to want} {
+    variable vmin
+    set found {}
+    for {set i $from} {$i <= $to} {incr i} {
+        set v [lindex $vs $i]
+        set d [expr {[lindex $ps $i] - 0.5*$v}]
+        set state [expr {$d > 0}]
+        if {$state != $want} continue
+        if {$v > $vmin} { lappend found $v }
+        if {$i > $from} {
+            set v0 [lindex $vs [expr {$i - 1}]]
+            set d0 [expr {[lindex $ps [expr {$i - 1}]] - 0.5*$v0}]
+            if {($d0 > 0) != $want && $d != $d0} {
+                set vx [expr {$v0 + ($v - $v0) * (0 - $d0) / ($d - $d0)}]
+                if {$vx > $vmin} { lappend found $vx }
+            }
+        }
+    }
+    return $found
+}
+
+# pgmeas::rise WAVE: the rise threshold (V) on the rising part of a waveform {times rails pgs}.
+proc pgmeas::rise {wave} {
+    lassign $wave ts vs ps
+    set found [edge $vs $ps 0 [top $vs] 1]
+    if {![llength $found]} {
+        error "pgmeas: PG never rose above VOUT/2 with the rail above $pgmeas::vmin V\
+               (the rail reached [format %.4f [tcl::mathfunc::max {*}$vs]] V)"
+    }
+    return [tcl::mathfunc::min {*}$found]
+}
+
+# pgmeas::fall WAVE: the fall threshold (V) on the falling part (after the rail's top).
+proc pgmeas::fall {wave} {
+    lassign $wave ts vs ps
+    set from [top $vs]
+    set found [edge $vs $ps $from [expr {[llength $vs] - 1}] 0]
+    if {![llength $found]} { error "pgmeas: PG never fell below VOUT/2 on the falling rail above $pgmeas::vmin V" }
+    return [tcl::mathfunc::max {*}$found]
+}
+
+# pgmeas::worst VALUES MID: the value farther from MID (the first one on a tie).
+proc pgmeas::worst {values mid} {
+    if {![llength $values]} { error "pgmeas: no values to pick the worst of" }
+    set best [lindex $values 0]
+    foreach v [lrange $values 1 end] {
+        if {abs($v - $mid) > abs($best - $mid)} { set best $v }
+    }
+    return $best
+}
+
+# pgmeas::pg DIR: the pg bench's figures, as a list of name value pairs.
+proc pgmeas::pg {dir} {
+    variable rise_mid; variable hyst_mid
+    set out {}
+    foreach {tag file} {1 pg_1.dat 01 pg_01.dat} {
+        set wave [read [file join $dir $file]]
+        set r($tag) [rise $wave]
+        set f($tag) [fall $wave]
+        set h($tag) [expr {1000.0 * ($r($tag) - $f($tag))}]
+        lappend out rise_${tag}_v $r($tag) fall_${tag}_v $f($tag) hyst_${tag}_mv $h($tag)
+    }
+    lappend out rise_v [worst [list $r(1) $r(01)] $rise_mid]
+    lappend out fall_v [tcl::mathfunc::max $f(1) $f(01)]
+    lappend out hyst_mv [worst [list $h(1) $h(01)] $hyst_mid]
+    lappend out rate_mv [expr {1000.0 * max(abs($r(1) - $r(01)), abs($f(1) - $f(01)))}]
+    return $out
+}
+
+# pgmeas::pgstart DIR: the pgstart bench's figures.
+proc pgmeas::pgstart {dir} {
+    variable rise_mid
+    set out {}
+    set all {}
+    foreach {tag file} {10u pgstart_10u.dat 1m pgstart_1m.dat} {
+        set r [rise [read [file join $dir $file]]]
+        lappend out rise_${tag}_v $r
+        lappend all $r
+    }
+    lappend out rise_v [worst $all $rise_mid]
+    return $out
+}
+
+# pgmeas::main ARGV: the command line; prints the figures or raises an error.
+proc pgmeas::main {argv} {
+    global env
+    if {[llength $argv] != 1 || [lindex $argv 0] ni {pg pgstart}} {
+        error "usage: tclsh scripts/pgmeas.tcl pg|pgstart (reads the run folder \$SIGNOFF_DIR)"
+    }
+    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} { error "pgmeas: SIGNOFF_DIR is not set" }
+    if {![file isdirectory $env(SIGNOFF_DIR)]} { error "pgmeas: the run folder $env(SIGNOFF_DIR) does not exist" }
+    set figures [[lindex $argv 0] $env(SIGNOFF_DIR)]
+    foreach {name value} $figures { puts [format "%s = %.6g" $name $value] }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {pgmeas::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,132 @@
+# Tests of scripts/pgmeas.tcl, the power-good thresholds of the pg and pgstart benches.
+# Waveforms in tests/cases/pg_* and pgstart_*: rail steps of 2 mV, 2 us apart (1 mV/us); PG at the rail when
+# high, 2 uV when low. pg_known: PG high from 0.610 V up and down to 0.552 V at one rate (pg_1.dat), from
+# 0.600 V and down to 0.556 V at the other (pg_01.dat). pg_falsehigh: PG also follows the rail from 0.2 to
+# 0.45 V. pg_delayed: PG rises 20 us (20 mV of rail) after the rail passes 0.610 V at one rate.
+# pgstart_known: rail 0 -> 0.75 V, PG rises at 0.580 V (10 us file) and 0.620 V (1 ms file).
+source [file join $root scripts pgmeas.tcl]
+set pgcases [file join $root tests cases]
+
+# pgrun DIR MODE: run the script as signoff does; returns {exit-code output}.
+proc pgrun {dir mode} {
+    global env root
+    set old [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]
+    set env(SIGNOFF_DIR) $dir
+    set code [catch {exec tclsh [file join $root scripts pgmeas.tcl] $mode 2>@1} out]
+    set env(SIGNOFF_DIR) $old
+    return [list $code $out]
+}
+
+# figures TEXT: the "name = number" lines as a dict.
+proc figures {text} {
+    set d {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> n v]} { dict set d $n $v }
+    }
+    return $d
+}
+
+# copyto NAME FILES: a fresh folder in the test tmpdir holding FILES as {source target ...}.
+proc copyto {name files} {
+    global tmpdir
+    set dir [file join $tmpdir $name]
+    file mkdir $dir
+    foreach {src dst} $files { file copy -force $src [file join $dir $dst] }
+    return $dir
+}
+
+case pgmeas_known_answer {
+    lassign [pgrun [file join $pgcases pg_known] pg] code out
+    expect {$code == 0} "the script failed: $out"
+    set f [figures $out]
+    # the edge lies between two points 2 mV apart: read to 1.5 mV
+    expect {[near [dict get $f rise_1_v] 0.609 0.0015]} "rise_1_v [dict get $f rise_1_v], not 0.609"
+    expect {[near [dict get $f fall_1_v] 0.551 0.0015]} "fall_1_v [dict get $f fall_1_v], not 0.551"
+    expect {[near [dict get $f hyst_1_mv] 58 1.5]} "hyst_1_mv [dict get $f hyst_1_mv], not 58"
+    expect {[near [dict get $f rise_01_v] 0.599 0.0015]} "rise_01_v [dict get $f rise_01_v], not 0.599"
+    expect {[near [dict get $f hyst_01_mv] 44 1.5]} "hyst_01_mv [dict get $f hyst_01_mv], not 44"
+    expect {[near [dict get $f rate_mv] 10 1.5]} "rate_mv [dict get $f rate_mv], not 10"
+}
+
+case pgmeas_worst_in_both_orders {
+    set k [file join $pgcases pg_known]
+    set a [figures [lindex [pgrun $k pg] 1]]
+    set swapped [copyto pg_swapped [list $k/pg_1.dat pg_01.dat $k/pg_01.dat pg_1.dat]]
+    set b [figures [lindex [pgrun $swapped pg] 1]]
+    foreach f [list $a $b] {
+        # rise 0.609 and 0.599: 0.599 is farther from 0.61; hysteresis 58 and 44 mV: 44 is farther from 65
+        expect {[near [dict get $f rise_v] 0.599 0.0015]} "rise_v [dict get $f rise_v], not the worse 0.599"
+        expect {[near [dict get $f hyst_mv] 44 1.5]} "hyst_mv [dict get $f hyst_mv], not the worse 44"
+        expect {[near [dict get $f fall_v] 0.555 0.0015]} "fall_v [dict get $f fall_v], not the higher 0.555"
+    }
+    expect {[pgmeas::worst {0.65 0.60} 0.61] == 0.65} "worst of 0.65, 0.60"
+    expect {[pgmeas::worst {0.60 0.65} 0.61] == 0.65} "worst of 0.60, 0.65"
+}
+
+case pgmeas_false_high_reads_low {
+    set f [figures [lindex [pgrun [file join $pgcases pg_falsehigh] pg] 1]]
+    expect {[dict exists $f rise_v]} "no rise_v printed"
+    expect {[dict get $f rise_v] < 0.25} "a PG following the rail at 0.2-0.45 V read [dict get $f rise_v] V, not low"
+}
+
+case pgmeas_delayed_edge {
+    set f [figures [lindex [pgrun [file join $pgcases pg_delayed] pg] 1]]
+    expect {[near [dict get $f rise_1_v] 0.629 0.0015]} "a PG 20 mV late read [dict get $f rise_1_v] V, not 0.629"
+    expect {[near [dict get $f rise_v] 0.629 0.0015]} "rise_v [dict get $f rise_v] is not the late one"
+    expect {[near [dict get $f rate_mv] 20 1.5]} "rate_mv [dict get $f rate_mv], not 20"
+}
+
+case pgmeas_pgstart_both_orders {
+    set k [file join $pgcases pgstart_known]
+    set a [figures [lindex [pgrun $k pgstart] 1]]
+    set swapped [copyto pgstart_swapped [list $k/pgstart_10u.dat pgstart_1m.dat $k/pgstart_1m.dat pgstart_10u.dat]]
+    set b [figures [lindex [pgrun $swapped pgstart] 1]]
+    expect {[near [dict get $a rise_10u_v] 0.579 0.0015]} "rise_10u_v [dict get $a rise_10u_v], not 0.579"
+    expect {[near [dict get $a rise_1m_v] 0.619 0.0015]} "rise_1m_v [dict get $a rise_1m_v], not 0.619"
+    foreach f [list $a $b] {
+        expect {[near [dict get $f rise_v] 0.579 0.0015]} "rise_v [dict get $f rise_v], not the worse 0.579"
+    }
+}
+
+case pgmeas_missing_input_fails {
+    set empty [file join $tmpdir pg_empty]
+    file mkdir $empty
+    lassign [pgrun $empty pg] code out
+    expect {$code != 0} "a folder with no waveform gave exit 0: $out"
+    expect {[string match "*pg_1.dat is missing*" $out]} "unclear message: $out"
+    lassign [pgrun [file join $tmpdir no_such_folder] pg] code out
+    expect {$code != 0 && [string match "*does not exist*" $out]} "a missing folder: $code $out"
+    lassign [pgrun [file join $pgcases pg_known] nokind] code out
+    expect {$code != 0 && [string match "usage:*" $out]} "an unknown mode: $code $out"
+}
+
+case pgmeas_garbled_input_fails {
+    set k [file join $pgcases pg_known]
+    set good [split [string trim [read [set fh [open $k/pg_1.dat]]]] \n]; close $fh
+    set bad [file join $tmpdir pg_bad]
+    file mkdir $bad
+    file copy -force $k/pg_01.dat $bad/pg_01.dat
+    set cases [list \
+        "*not 'time v(vout) v(pg)'*" [join [concat {{ time v(vout) v(pgb)}} [lrange $good 1 end]] \n] \
+        "*is not a number*"          [join [concat [lrange $good 0 50] {{ 1.0e-4 0.3 abc}} [lrange $good 52 end]] \n] \
+        "*columns, not 3*"           [join [concat [lrange $good 0 50] {{ 1.0e-4 0.3}} [lrange $good 52 end]] \n] \
+        "*holds 3 time points*"      [join [lrange $good 0 3] \n] \
+        "*is empty*"                 "" ]
+    foreach {pattern text} $cases {
+        set fh [open $bad/pg_1.dat w]; puts -nonewline $fh $text; close $fh
+        lassign [pgrun $bad pg] code out
+        expect {$code != 0} "garbled input ($pattern) gave exit 0: $out"
+        expect {[string match $pattern $out]} "garbled input: '$out' does not match $pattern"
+    }
+}
+
+case pgmeas_never_switching_fails {
+    # PG stuck low: no rise, an error; never a number
+    set w [pgmeas::read [file join $pgcases pg_known pg_1.dat]]
+    lassign $w ts vs ps
+    set low [lrepeat [llength $ps] 0.0]
+    fails {pgmeas::rise [list $ts $vs $low]} "*PG never rose*"
+    # PG stuck high after its rise: no fall
+    set high $vs
+    fails {pgmeas::fall [list $ts $vs $high]} "*PG never fell*"
+}
