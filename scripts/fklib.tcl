@@ -142,3 +142,39 @@ proc fk::cells {{folder ""}} {
     append text ".include $std\n.include $root/cells/fk_harvester.spice\n"
     return $text
 }
+
+# fk::held_deck TITLE HEADER CELLS A FREQ SETTLE STOP: the deck of one held-rail block run (make tune, make om):
+# the whole harvester with its rail held at 0.75 V, the 4 uA sensor load on, PG's state by .nodeset, driven at
+# the pins by an ideal balanced sine of differential amplitude A. It prints inet (A into the holding source),
+# g and b (S: the pins' fundamental admittance, from the in-phase and quadrature pin current) and pgmin,
+# averaged from SETTLE to STOP.
+proc fk::held_deck {title header cells a freq settle stop} {
+    variable root
+    set period [expr {1.0 / $freq}]
+    return "* $title\n$header$cells
+.include $root/benches/sensor.sp
+.include $root/benches/pgstate.sp
+VP RFP 0 sin(0 [expr {$a/2}] $freq)
+VN RFN 0 sin(0 [expr {-$a/2}] $freq)
+XH RFP RFN VOUT PG TAPA TAPB 0 fk_harvester
+XS VOUT PG 0 fk_sensor iload=4e-6 sw=0
+VHOLD VOUT 0 0.75
+.save i(vhold) i(vp) v(pg)
+.control
+tran [expr {$period/50}] $stop 0 [expr {$period/50}]
+let w = 2*pi*$freq
+let isin = -i(vp)*sin(w*time)
+let icos = -i(vp)*cos(w*time)
+meas tran inet avg i(vhold) from=$settle to=$stop
+meas tran is avg isin from=$settle to=$stop
+meas tran ic avg icos from=$settle to=$stop
+meas tran pgmin min v(pg) from=$settle to=$stop
+echo \"inet = \$&inet\"
+let g = 2*is/$a
+let b = 2*ic/$a
+echo \"g = \$&g\"
+echo \"b = \$&b\"
+echo \"pgmin = \$&pgmin\"
+.endc
+.end"
+}

@@ -23,31 +23,7 @@ proc held_run {a} {
     global header cells work freq period
     set settle [expr {120 * $period}]
     set stop [expr {$settle + 100 * $period}]
-    set deck "* tune: held rail, ideal drive A = $a V\n$header$cells
-.include $fk::root/benches/sensor.sp
-.include $fk::root/benches/pgstate.sp
-VP RFP 0 sin(0 [expr {$a/2}] $freq)
-VN RFN 0 sin(0 [expr {-$a/2}] $freq)
-XH RFP RFN VOUT PG TAPA TAPB 0 fk_harvester
-XS VOUT PG 0 fk_sensor iload=4e-6 sw=0
-VHOLD VOUT 0 0.75
-.control
-tran [expr {$period/50}] $stop 0 [expr {$period/50}]
-let w = 2*pi*$freq
-let isin = -i(vp)*sin(w*time)
-let icos = -i(vp)*cos(w*time)
-meas tran inet avg i(vhold) from=$settle to=$stop
-meas tran is avg isin from=$settle to=$stop
-meas tran ic avg icos from=$settle to=$stop
-meas tran pgmin min v(pg) from=$settle to=$stop
-echo \"inet = \$&inet\"
-let g = 2*is/$a
-let b = 2*ic/$a
-echo \"g = \$&g\"
-echo \"b = \$&b\"
-echo \"pgmin = \$&pgmin\"
-.endc
-.end"
+    set deck [fk::held_deck "tune: held rail, ideal drive A = $a V" $header $cells $a $freq $settle $stop]
     set v [fk::values [fk::ngspice $work held "$deck"]]
     if {[fk::need $v pgmin] < 0.6} { error "PG was not high in the held-rail run at A = $a V (lowest [fk::need $v pgmin] V)" }
     return [list [fk::need $v inet] [fk::need $v g] [fk::need $v b]]

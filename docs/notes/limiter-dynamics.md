@@ -15,16 +15,20 @@ Fix: PK's source (SK) is kicked below GND through CK (3 pF) when the rail falls,
 PK then empties NG in a few ns. toff is 10.0-12.1 ns and |I| 100 ns after the step 0.10-0.43 uA at all
 five corners (the edge itself lasts 10 ns).
 
-## Open: the physical field stop and the arrival
+## The physical field stop and the arrival
 
-- Field stop (bank 200 pF fed 0.5 mA, the source stops in 10 ns): the bank falls 126-175 mV in the 1 us
-  after the stop (vstop_drop_mv; 144 mV typ), to 0.83 V typ, 0.85 V slow_cold, 0.93 V fast_hot. A slow fall
-  kicks SK only ~70 mV, so NG follows the rail down through CC and its 12 MOhm, not through PK.
-- Arrival (bank at 0.75 V, 0.5 mA ideal source from 20 ns, 2.5 V/us): the rail peaks at 1.30 V typ,
-  1.39 V slow_cold, 1.22 V fast_hot, 1.43 V ss + bcs, 1.20 V ff + wcs (varr_max_v) against the 1.2 V clamp
-  row. Cause: NG must rise ~0.5 V while the rail rises ~0.3 V, more than any coupling cap gives, and MM
-  (1u/20u) sources < 1 uA. Tried: CC 0.2-1 pF (1.27-1.56 V); a 1-3 pF cmim holding TAPA (1.23-1.39 V); that cmim
-  with an hv PMOS booster (gate TAPA) into NG (0.97-1.24 V, but the held TAPA keeps the shunt on for
-  microseconds after the field stops: the bank fell to 0.65 V at fast_hot); mirror ratio 3 with R / 3
-  (1.17-1.43 V, fast_hot leak x 1.7). The whole-harvester ovp
-  run, with the rectifier's own source impedance, is the judge; the bench figure is an ideal-source bound.
+- Field stop (bank 200 pF fed 0.5 mA, the source stops in 10 ns): with the cell of limiter-arrival.md the bank
+  falls 94 mV typ, 157 mV slow_cold, 96 mV fast_hot in the 1 us after the stop (vstop_drop_mv); it was
+  126-175 mV with CC (a slow fall kicks SK only ~70 mV, so NG then followed the rail down through CC and its
+  12 MOhm, not through PK).
+- Arrival (bank at 0.75 V, 0.5 mA ideal source from 20 ns, 2.5 V/us): with CC the rail peaked at 1.30 V typ,
+  1.39 V slow_cold, 1.22 V fast_hot, 1.43 V ss + bcs, 1.20 V ff + wcs (varr_max_v), and CC made the limiter
+  a slew-rate clamp that held a cold start near 0.6 V. Tried then: CC 0.2-1 pF (1.27-1.56 V); a 1-3 pF cmim
+  holding TAPA (1.23-1.39 V); that cmim with an hv PMOS booster (gate TAPA) into NG (0.97-1.24 V, but the
+  held TAPA kept the shunt on for microseconds after the field stopped: the bank fell to 0.65 V at
+  fast_hot); mirror ratio 3 with R / 3 (1.17-1.43 V, fast_hot leak x 1.7). The fix, an AC-coupled fast path
+  in place of CC, is in limiter-arrival.md: 1.086 V typ, 1.214 V slow_cold, 1.006 V fast_hot, no slew clamp.
+  The whole-harvester ovp run, with the rectifier's own source impedance, is the judge; the bench figure is
+  an ideal-source bound.
+- Turn-off with the new cell: toff 16.7 ns typ, 21.8 ns slow_cold, 10.2 ns fast_hot (CY's charge leaves NG
+  through PK too); |I| 100 ns after the step 0.39 / 0.84 / 0.35 uA.

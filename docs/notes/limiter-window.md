@@ -36,6 +36,21 @@ at GND) is the review's pull-down: it sets the fast_hot trip. Shunt 40u/0.13u: t
 channel gives the highest threshold, hence the least off-state leak. Chosen among 40-120 sizes a sweep at
 typ, slow_cold, fast_hot and both crossings.
 
+Since then (limiter-arrival.md) D1/D2 are 0.5 um wide (mirror ratio 2), R1 is drawn as R1A + R1, CC is gone and
+an AC-coupled fast path (D3, D4, MF, RY, CY, CT, PB, PY) adds ~50 nA typ (~0.4 uA fast_hot) to the rail current
+at 0.75 V; the trip is unchanged.
+New figures (same bench, `signoff sim signoff/dev_lim2.toml lim --corner C`; crossings by hand):
+
+| corner | leak 0.75 V | leak 0.80 V | I 1.15 V | V at 0.5 mA |
+|---|---|---|---|---|
+| typ | 72.4 nA | 146 nA | 11.9 mA | 0.970 V |
+| slow_cold | 6.4 nA | 13.7 nA | 9.98 mA | 1.017 V |
+| fast_hot | 533 nA | 890 nA | 6.81 mA | 1.053 V |
+| ss + bcs, 0 C | 6.4 nA | 13.7 nA | 3.40 mA | 1.093 V |
+| ff + wcs, 70 C | 557 nA | 948 nA | 13.5 mA | 0.956 V |
+
+The table below is the first mirror cell's, kept as the record of that run.
+
 Run: `signoff sim signoff/dev_lim.toml lim --corner C` (scratch configuration holding benches/lim.sp);
 crossings by hand, the same deck with the kit's .lib lines written for mos_ss + res/cap_bcs at 0 C and
 mos_ff + res/cap_wcs at 70 C.
