@@ -1,7 +1,7 @@
 start: the whole harvester from an empty rail at 0 dBm available, 4 uA load switched on by PG
 * Every capacitor starts empty (the operating point with no RF is 0 V everywhere). The RF arrives with a 10 ns
 * edge at t = 0 and stays. The sensor's 4 uA is drawn only while PG is high (benches/sensor.sp, sw = 1).
-* At the end (the last 50 RF cycles of 3 us) the deck prints vend_v (average VOUT), pgend_ratio (lowest
+* At the end (the last 50 RF cycles of 4 us) the deck prints vend_v (average VOUT), pgend_ratio (lowest
 * PG/VOUT) and load_share (average share of the 4 uA drawn); scripts/post.tcl start gives
 * held_v = vend_v if PG is high and the load on, else 0.
 .include benches/harness.sp
@@ -11,7 +11,7 @@ XH RFP RFN VOUT PG TAPA TAPB 0 fk_harvester
 XL VOUT PG 0 fk_sensor iload=4e-6 sw=1
 .control
 let per = 1/915e6
-let tend = 12e-6
+let tend = 4e-6
 let tfrom = tend - 50*per
 let dt = per/50
 save v(vout) v(pg)

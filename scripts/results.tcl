@@ -1,0 +1,83 @@
+# results.tcl ?RUN?: writes the README's table of results (between its results markers) from the figures of the
+# last `signoff run signoff/fukar.toml` (RUN, default build/signoff/fukar: spec/values.csv and report.json's
+# verdict line is not read; the row's status is taken from the limits here). Every figure is the schematic's.
+# Rows come in the order of the configuration; their limits from signoff/fukar.limits.toml and signoff/fukar.toml.
+source [file join [file dirname [file normalize [info script]]] fklib.tcl]
+
+set run [expr {[llength $argv] > 0 ? [lindex $argv 0] : "$fk::root/build/signoff/fukar"}]
+set csv $run/spec/values.csv
+if {![file readable $csv]} { error "no figures at $csv (run `signoff run signoff/fukar.toml` first)" }
+
+# the [[spec]] rows of a TOML file: a list of dicts (name figure min max unit stretch corners about)
+proc spec_rows {path} {
+    if {![file readable $path]} { error "$path is missing" }
+    set f [open $path]; set text [read $f]; close $f
+    set rows {}; set cur {}; set in 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$in} { lappend rows $cur }
+            set in [expr {$line eq {[[spec]]}}]; set cur {}
+            continue
+        }
+        if {!$in || $line eq "" || [string index $line 0] eq "#"} continue
+        if {[regexp {^(\w+)\s*=\s*"(.*)"$} $line -> k v] || [regexp {^(\w+)\s*=\s*(\S.*)$} $line -> k v]} {
+            dict set cur $k $v
+        }
+    }
+    if {$in} { lappend rows $cur }
+    return $rows
+}
+set rows [concat [spec_rows $fk::root/signoff/fukar.limits.toml] [spec_rows $fk::root/signoff/fukar.toml]]
+
+set f [open $csv]; set lines [split [string trim [read $f]] \n]; close $f
+if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { error "$csv: unexpected header '[lindex $lines 0]'" }
+set values {}
+foreach line [lrange $lines 1 end] {
+    lassign [split $line ,] row where value unit netlist
+    if {![string is double -strict $value]} { error "$csv: no number in '$line'" }
+    if {$netlist ne "schematic"} { error "$csv: figure of row $row comes from '$netlist'; this table says schematic" }
+    set corner [regsub {_sample_\d+$} $where ""]
+    dict lappend values $row,$corner $value
+}
+proc show {vals} {
+    if {[llength $vals] == 1} { return [format %.4g [lindex $vals 0]] }
+    set s [lsort -real $vals]
+    return "[format %.4g [lindex $s 0]] .. [format %.4g [lindex $s end]] ([llength $s] samples)"
+}
+set table "| row | figure | limit | typ | slow_cold | fast_hot | status |\n|---|---|---|---|---|---|---|\n"
+foreach r $rows {
+    set name [dict get $r name]
+    set unit [expr {[dict exists $r unit] ? " [dict get $r unit]" : ""}]
+    set lim {}
+    if {[dict exists $r min]} { lappend lim ">= [dict get $r min]" }
+    if {[dict exists $r max]} { lappend lim "<= [dict get $r max]" }
+    set cells {}; set met 1; set any 0
+    foreach c {typ slow_cold fast_hot} {
+        if {![dict exists $values $name,$c]} { lappend cells "-"; continue }
+        set vs [dict get $values $name,$c]; set any 1
+        foreach v $vs {
+            if {[dict exists $r min] && $v < [dict get $r min]} { set met 0 }
+            if {[dict exists $r max] && $v > [dict get $r max]} { set met 0 }
+        }
+        lappend cells [show $vs]
+    }
+    set stretch [expr {[dict exists $r stretch] && [dict get $r stretch] eq "true"}]
+    set status [expr {!$any ? "not measured" : ($met ? "met" : "missed")}]
+    if {$stretch} { append status " (stretch)" }
+    append table "| $name | [dict get $r figure] | [join $lim { and }]$unit | [join $cells { | }] | $status |\n"
+}
+set stamp [clock format [file mtime $csv] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+set block "<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of $stamp; not edited by hand -->
+Every figure is from that run, on the **schematic** (kit models, estimated wire loads; nothing is extracted yet).
+Rows above the line \"bank_leak\" are the specification's (locked); the rest are the project's own design targets.
+A row the run did not measure, or measured only in part, is on the pending list (signoff/pending) with its reason.
+
+$table<!-- results: end -->"
+set path $fk::root/README.md
+set f [open $path]; set text [read $f]; close $f
+if {![regexp {(?s)^(.*)<!-- results:.*?<!-- results: end -->(.*)$} $text -> head tail]} {
+    if {![regexp {(?s)^(.*)RESULTS-TABLE(.*)$} $text -> head tail]} { error "README.md has no results markers" }
+}
+set f [open $path w]; puts -nonewline $f "$head$block$tail"; close $f
+puts "wrote the results table of README.md ($stamp)"

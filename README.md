@@ -37,7 +37,41 @@ the top level (`fk_harvester`) as hand-written SPICE above them. All figures on 
 
 ## Results
 
-RESULTS-TABLE
+<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-23 05:17 UTC; not edited by hand -->
+Every figure is from that run, on the **schematic** (kit models, estimated wire loads; nothing is extracted yet).
+Rows above the line "bank_leak" are the specification's (locked); the rest are the project's own design targets.
+A row the run did not measure, or measured only in part, is on the pending list (signoff/pending) with its reason.
+
+| row | figure | limit | typ | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|
+| sensitivity | sens.vout_v | >= 0.75 V | 0.9005 | 0.9054 | 0.918 | met |
+| efficiency | eff.eff_pct | >= 12 % | 37.39 | 33.39 | 37.82 | met |
+| clamp | ovp.vout_max_v | >= 0 and <= 1.2 V | 1.022 | 1.172 | 0.9675 | met |
+| stress | ovp.vpair_max_v | >= 0 and <= 1.32 V | 1.022 | 1.172 | 0.9675 | met |
+| pg_rise | pg.rise_v | >= 0.52 and <= 0.70 V | - | - | - | not measured |
+| pg_hyst | pg.hyst_mv | >= 30 and <= 100 mV | - | - | - | not measured |
+| gap_vout | gap.vout_min_v | >= 0.69 V | 0.7141 | 0.7143 | 0.7078 | met |
+| gap_pg | gap.pg_min_ratio | >= 0.8 | 0.9999 | 1 | 0.9957 | met |
+| quiescent | iq.iq_na | >= 0 and <= 300 nA | 120.7 | - | - | met |
+| main_typ | start_weak.held_v | >= 0.75 V | 0.9169 | - | - | met |
+| main | start.held_v | >= 0.75 V | 0.941 | 1.023 | 0.9864 | met |
+| pg_start | pgstart.rise_v | >= 0.52 and <= 0.70 V | 0.5784 | 0.5823 | 0.6239 | met |
+| model_agree | model.vout_err_mv | >= 0 and <= 40 mV | - | - | - | not measured |
+| eff_model | model.eff_min_pct | >= 20 % | - | - | - | not measured (stretch) |
+| cin_var | cin.cp_var_pct | <= 25 % | 7.445 | 5.755 | 9.57 | met (stretch) |
+| bank_leak | bank.leak_na | >= 0 and <= 20 nA | 6.439e-06 | - | - | met |
+| bank_ceff | bank.ceff_pf | >= 200 pF | 228.4 | 220.2 | 233.7 | met |
+| lim_leak_typ | lim.leak075_na | >= 0 and <= 80 nA | 72.44 | - | - | met |
+| lim_leak075 | lim.leak075_na | >= 0 and <= 1000 nA | 72.44 | 6.38 | 532.7 | met |
+| lim_leak080 | lim.leak080_na | >= 0 and <= 2000 nA | 146.1 | 13.71 | 889.9 | met |
+| lim_sink | lim.i115_ua | >= 500 uA | 1.192e+04 | 9982 | 6809 | met |
+| lim_toff | lim.toff_ns | >= 0 and <= 100 ns | 16.7 | 21.75 | 10.19 | met |
+| lim_start | lim.istart_pct | >= 0 and <= 5 % | 0.8875 | 0.5652 | 2.274 | met |
+| lim_arrival | lim.varr_max_v | >= 0 and <= 1.2 V | 1.086 | 1.214 | 1.006 | missed |
+| gap_strong_vout | gap_strong.vout_min_v | >= 0.69 V | 0.8477 | 0.9843 | 0.8027 | met |
+| gap_strong_pg | gap_strong.pg_min_ratio | >= 0.8 | 0.9996 | 0.9998 | 0.9944 | met |
+| gap_strong_clamp | gap_strong.vret_max_v | >= 0 and <= 1.2 V | 1.05 | 1.163 | 0.9966 | met |
+<!-- results: end -->
 
 ## Use
 

@@ -1,7 +1,7 @@
 # Limiter arrival and cold start: a slew clamp, then an AC-coupled fast path
 
 Schematic figures (ngspice, kit models), limiter alone, from benches/lim.sp. Runs:
-`signoff sim signoff/dev_lim2.toml lim --corner C` (scratch configuration holding benches/lim.sp) at typ,
+`signoff sim signoff/fukar.toml lim --corner C` at typ,
 slow_cold and fast_hot; the crossings once by hand, the same deck with the kit's .lib lines written for
 mos_ss + res/cap_bcs at 0 C and mos_ff + res/cap_wcs at 70 C. Sizes were chosen in hand-written copies of the
 cell (about 60 short runs, typ first, then the three corners and the crossings).

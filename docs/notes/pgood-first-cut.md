@@ -4,7 +4,7 @@ Circuit kept: six-PMOS-diode divider (TAP = 2/5 of VOUT while PG is low, 2/6 onc
 Vgs-difference pair as the comparator, one output inverter. Changed: 1 fF estimated wire loads (cparasitic) on
 the divider taps N1 N3 N4 N5, the tail S and the mirror node Y.
 
-## Figures (schematic, `signoff sim signoff/<toml> pg|pgstart --corner C`, 30 mismatch samples for pg)
+## Figures (schematic, `signoff sim signoff/fukar.toml pg|pgstart --corner C`, 30 mismatch samples for pg)
 
 | corner | rise V mean / sd / min..max | fall V mean | hyst mV mean / min..max | rate mV max | pgstart 10 us / 1 ms |
 |---|---|---|---|---|---|
