@@ -31,7 +31,7 @@ the top level (`fk_harvester`) as hand-written SPICE above them. All figures on 
 | fk_rect_stage | xschem | RFP RFN VL VH GND | NMOS and PMOS pairs, cross-coupled; their gates are driven differentially by the two 22 um cmim pumps. The NMOS sits in an isolated p-well at VL (the kit's isolbox), and the PMOS wells are at VH. |
 | fk_rectifier | SPICE | RFP RFN VOUT GND | two stages in series |
 | fk_bank | xschem | VOUT GND | 44,000 um2 of thick-oxide NMOS gate, with 43,200 um2 of cmim stacked above it |
-| fk_limiter | xschem | VOUT GND TAPA TAPB | two diode-connected lv PMOS whose current is mirrored into an rhigh string; this drives the gate of a wide NMOS shunt. It has a fast turn-off kick and a VOUT-to-gate cmim. |
+| fk_limiter | xschem | VOUT GND TAPA TAPB | Two diode-connected lv PMOS set the DC trip near 1 V: their current is mirrored into an rhigh string on the gate of a wide NMOS shunt. An off-state pull-down tracks the corners, and a kick capacitor turns the shunt off in ~10-20 ns when the rail falls. An AC-coupled hv PMOS path lifts the gate on a fast arrival (docs/notes/limiter-*.md). |
 | fk_pgood | xschem | VOUT GND PG | six-PMOS-diode rail divider, an hv/lv NMOS gate-source difference comparator and an output inverter. Hysteresis comes from switching the divider's ratio from PG. |
 | fk_harvester | SPICE | RFP RFN VOUT PG TAPA TAPB GND | the IP's top level |
 
