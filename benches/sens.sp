@@ -3,11 +3,13 @@ sens: whole harvester at -15 dBm available, 4 uA load: VOUT as the zero of the n
 * source with the typ-tuned L-match (benches/rfsource.sp). Each run starts from the operating point with the rail
 * held and the power-good detector's state reached by .nodeset (benches/pgstate.sp, review R3), so the pump
 * and storage capacitors start at their operating point. 150 RF cycles settle the match and pumps; the figures
-* are averages over the next 300 cycles. Printed, for each held rail (_70, _80):
+* are averages over the next 300 cycles. Rails 0.70 and 0.80 V are always run; while the net current is still
+* positive, 0.90, 1.00, ... 1.20 V follow, so that the zero is bracketed. Printed, for each held rail (_70, _80, ...):
 *   inet_uaNN   net current into the holding source (the rectifier's output less load and IP), uA
 *   pgr0_NN     PG / VOUT at the start (the post script gives no figure unless it is high, >= 0.8)
 *   p_pins_uwNN power reaching the IP's pins, uW;  refl_pctNN share of the available power not taken
-* scripts/post.tcl sens then prints vout_v = the zero of the net current (linear between the two held rails around it).
+* scripts/post.tcl sens then prints vout_v = the zero of the net current, on the straight line between the two held
+* rails around it; where the limiter's exponential current sets that zero, the line reads it low (conservative).
 .include benches/harness.sp
 .param vhold=0.70 pav=31.623e-6 fr=915e6
 XS RFP RFN ENV fk_rfsource pav={pav} freq={fr}
