@@ -12,7 +12,7 @@ if {![file isdirectory $run/spec]} { error "no signoff run in $run (run `signoff
 # RF cycles a run simulates, at 915 MHz (0: no RF; the bench's time is then its own)
 set cycles {
     sens {450 a held rail (150 to settle, 300 averaged)} eff 450 cin 900 gap 2288 gap_strong 4575 ovp 5033
-    start 3660 start_weak 10980 iq 0 lim 0 bank 0 pg 0 pgstart 0 bank_choice 0
+    start 3660 start_weak 10980 rect5 900 iq 0 lim 0 bank 0 pg 0 pgstart 0 bank_choice 0
 }
 proc seconds {dir} {
     set start [file mtime $dir/run.sp]

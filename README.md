@@ -37,7 +37,7 @@ the top level (`fk_harvester`) as hand-written SPICE above them. All figures on 
 
 ## Results
 
-<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-23 05:17 UTC; not edited by hand -->
+<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-23 05:57 UTC; not edited by hand -->
 Every figure is from that run, on the **schematic** (kit models, estimated wire loads; nothing is extracted yet).
 Rows above the line "bank_leak" are the specification's (locked); the rest are the project's own design targets.
 A row the run did not measure, or measured only in part, is on the pending list (signoff/pending) with its reason.
@@ -54,7 +54,7 @@ A row the run did not measure, or measured only in part, is on the pending list 
 | gap_pg | gap.pg_min_ratio | >= 0.8 | 0.9999 | 1 | 0.9957 | met |
 | quiescent | iq.iq_na | >= 0 and <= 300 nA | 120.7 | - | - | met |
 | main_typ | start_weak.held_v | >= 0.75 V | 0.9169 | - | - | met |
-| main | start.held_v | >= 0.75 V | 0.941 | 1.023 | 0.9864 | met |
+| main | start.held_v | >= 0.75 V | 0.9524 | 1.089 | 0.8829 | met |
 | pg_start | pgstart.rise_v | >= 0.52 and <= 0.70 V | 0.5784 | 0.5823 | 0.6239 | met |
 | model_agree | model.vout_err_mv | >= 0 and <= 40 mV | - | - | - | not measured |
 | eff_model | model.eff_min_pct | >= 20 % | - | - | - | not measured (stretch) |
@@ -68,6 +68,7 @@ A row the run did not measure, or measured only in part, is on the pending list 
 | lim_toff | lim.toff_ns | >= 0 and <= 100 ns | 16.7 | 21.75 | 10.19 | met |
 | lim_start | lim.istart_pct | >= 0 and <= 5 % | 0.8875 | 0.5652 | 2.274 | met |
 | lim_arrival | lim.varr_max_v | >= 0 and <= 1.2 V | 1.086 | 1.214 | 1.006 | missed |
+| lim_vs_rect5 | rect5.irect_ua115 | >= 0 and <= 500 uA | 367.3 | 357.3 | 366.1 | met |
 | gap_strong_vout | gap_strong.vout_min_v | >= 0.69 V | 0.8477 | 0.9843 | 0.8027 | met |
 | gap_strong_pg | gap_strong.pg_min_ratio | >= 0.8 | 0.9996 | 0.9998 | 0.9944 | met |
 | gap_strong_clamp | gap_strong.vret_max_v | >= 0 and <= 1.2 V | 1.05 | 1.163 | 0.9966 | met |
