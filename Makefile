@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := fk_rect_stage fk_bank fk_limiter fk_pgood
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(LEAVES))
 
-.PHONY: all netlists test tune om clean
+.PHONY: all netlists test tune om crossings clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -25,6 +25,9 @@ tune: netlists
 
 om: netlists
 	tclsh scripts/om.tcl
+
+crossings: netlists
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build

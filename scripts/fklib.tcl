@@ -45,10 +45,19 @@ proc fk::corner {name} {
 
 # fk::header KIT CORNER: the lines that load the kit's models at that corner, its temperature and vdd.
 proc fk::header {kit name} {
+    if {$kit ne $fk::kit} { error "unknown kit '$kit': this project is on $fk::kit alone" }
+    return [fk::header_of $kit $name [fk::corner $name]]
+}
+
+# fk::header_of KIT NAME CORNER: the same for a corner given as a dict (process temp vdd res cap hbt), such as
+# the crossings of the specification's ranges, which are not corners of the sign-off.
+proc fk::header_of {kit name c} {
     global env
     if {$kit ne $fk::kit} { error "unknown kit '$kit': this project is on $fk::kit alone" }
     if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-    set c [fk::corner $name]
+    foreach key {process temp vdd res cap hbt} {
+        if {![dict exists $c $key]} { error "corner $name has no $key" }
+    }
     set models $env(PDK_ROOT)/$kit/libs.tech/ngspice/models
     if {![file isdirectory $models]} { error "the kit's models are not at $models" }
     set p [dict get $c process]
@@ -85,7 +94,11 @@ proc fk::ngspice {folder name deck} {
     set f [open $path w]; puts $f $deck; close $f
     set env(SPICE_USERINIT_DIR) $folder
     set env(PDK) $fk::kit
+    # run in the folder, so that what a deck writes (wrdata, write) lands there
+    set here [pwd]
+    cd $folder
     set code [catch {exec ngspice -b $path 2>@1} out]
+    cd $here
     set f [open $folder/$name.log w]; puts $f $out; close $f
     if {$code} { error "ngspice failed on $path: [lindex [split $out \n] end]" }
     foreach line [split $out \n] {
@@ -122,9 +135,9 @@ proc fk::cmim_size {c} {
     return [expr {(-$b + sqrt($b*$b + 4*$a*$c)) / (2*$a)}]
 }
 
-# fk::cells ?FOLDER?: the text of every leaf netlist in FOLDER (default build/netlists) with its .subckt line restored (xschem
-# comments out the top cell's .subckt and .ends), then the SPICE levels above them.
-proc fk::cells {{folder ""}} {
+# fk::cells ?FOLDER? ?TOPS?: the text of every leaf netlist in FOLDER (default build/netlists) with its .subckt line restored (xschem
+# comments out the top cell's .subckt and .ends), then (TOPS = 1) the SPICE levels above them.
+proc fk::cells {{folder ""} {tops 1}} {
     variable root
     if {$folder eq ""} { set folder $root/build/netlists }
     set text ""
@@ -139,7 +152,8 @@ proc fk::cells {{folder ""}} {
     }
     global env
     set std $env(PDK_ROOT)/$fk::kit/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-    append text ".include $std\n.include $root/cells/fk_harvester.spice\n"
+    append text ".include $std\n"
+    if {$tops} { append text ".include $root/cells/fk_harvester.spice\n" }
     return $text
 }
 

@@ -89,6 +89,9 @@ IHP SG13G2 kit under `$PDK_ROOT`.
   `signoff/pending`.
 - `make tune` retunes the benches' L-match at typ for -15 dBm and writes `benches/match.inc`.
 - `make om` runs the rectifier's sizing sweep (`docs/om.md`).
+- `make crossings` runs each block's shortest bench, and the overvoltage bench, once at the crossings of the
+  specification's ranges (ss with bcs passives at 0 C, ff with wcs passives at 70 C), outside CI
+  (`docs/crossings.md`).
 
 ## Where things are
 

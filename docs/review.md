@@ -38,6 +38,15 @@ through the fast path, so at +5 dBm the rail settles below the DC curve's level 
 0.928 V (gap_strong, before its gap).
 
 
+## The crossings
+
+`make crossings` (docs/crossings.md) ran each block's shortest bench, and ovp, once at ss with bcs passives
+at 0 C and at ff with wcs passives at 70 C. Everything holds its row there except two at ss with bcs passives.
+The limiter's own arrival row reads 1.272 V (it is pending at slow_cold already), and the clamp row fails:
+ovp peaks at 1.243 V against 1.2 V. The limiter's trip moves up there, and the kit's rhigh sheet is
+1020 ohm/sq with bcs against 1700 with wcs. This case is on the pending list (crossing_ss_bcs_clamp) and is to be
+mended with the corners.
+
 ## Cases of the second review
 
 These cases were found by reading the plan; they are answered by runs here.
