@@ -54,7 +54,6 @@ foreach {xname corner} $crossings {
         set folder $fk::root/build/crossings/$xname/$bench
         file delete -force $folder
         set out [fk::ngspice $folder run [inline "$title\n$header$cells$body"]]
-        set f [open $folder/run.log w]; puts $f $out; close $f
         set v [fk::values $out]
         if {[dict get $spec post] ne ""} {
             set env(SIGNOFF_DIR) $folder

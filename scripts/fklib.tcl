@@ -88,6 +88,7 @@ proc fk::spiceinit {folder} {
 # A failed run, an ngspice error or a failed measure is an error, never a quiet zero.
 proc fk::ngspice {folder name deck} {
     global env
+    set folder [file normalize $folder]
     file mkdir $folder
     fk::spiceinit $folder
     set path $folder/$name.sp

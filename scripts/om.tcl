@@ -245,7 +245,7 @@ proc om::best {rows} {
 # ------------------------------------------------------------------------------------------------ the runs
 
 # om::cells K: the leaf netlists with the stage at W = xK (written under the work folder), as fk::cells gives
-# them, less its include of the committed harvester.
+# them, without the committed harvester (the sweep writes its own N-stage levels).
 proc om::cells {k} {
     variable work
     set src $fk::root/build/netlists
@@ -258,10 +258,7 @@ proc om::cells {k} {
     if {![file readable $src/fk_rect_stage.spice]} { error "$src/fk_rect_stage.spice is missing: run make netlists first" }
     set f [open $src/fk_rect_stage.spice]; set text [read $f]; close $f
     set f [open $dir/fk_rect_stage.spice w]; puts -nonewline $f [om::scale_stage $text $k]; close $f
-    set text [fk::cells $dir]
-    set n [regsub -all -line {^\.include \S+/cells/fk_harvester\.spice$} $text "" text]
-    if {$n != 1} { error "fk::cells gave $n includes of the committed harvester, not one" }
-    return $text
+    return [fk::cells $dir 0]
 }
 
 # om::harvester_text N: the harvester with an N-stage rectifier.

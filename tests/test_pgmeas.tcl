@@ -18,13 +18,9 @@ proc pgrun {dir mode} {
 }
 
 # figures TEXT: the "name = number" lines as a dict.
-proc figures {text} {
-    set d {}
-    foreach line [split $text \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> n v]} { dict set d $n $v }
-    }
-    return $d
-}
+# figures TEXT: the script's "name = number" lines, read as every project script reads them
+source [file join $root scripts fklib.tcl]
+proc figures {text} { fk::values $text }
 
 # copyto NAME FILES: a fresh folder in the test tmpdir holding FILES as {source target ...}.
 proc copyto {name files} {
@@ -33,6 +29,12 @@ proc copyto {name files} {
     file mkdir $dir
     foreach {src dst} $files { file copy -force $src [file join $dir $dst] }
     return $dir
+}
+
+# both_orders DIR MODE A B: the figures of the waveforms in DIR, then of a copy with the files A and B swapped
+proc both_orders {dir mode a b} {
+    set swapped [copyto [file tail $dir]_swapped [list $dir/$a $b $dir/$b $a]]
+    return [list [figures [lindex [pgrun $dir $mode] 1]] [figures [lindex [pgrun $swapped $mode] 1]]]
 }
 
 case pgmeas_known_answer {
@@ -49,10 +51,7 @@ case pgmeas_known_answer {
 }
 
 case pgmeas_worst_in_both_orders {
-    set k [file join $pgcases pg_known]
-    set a [figures [lindex [pgrun $k pg] 1]]
-    set swapped [copyto pg_swapped [list $k/pg_1.dat pg_01.dat $k/pg_01.dat pg_1.dat]]
-    set b [figures [lindex [pgrun $swapped pg] 1]]
+    lassign [both_orders [file join $pgcases pg_known] pg pg_1.dat pg_01.dat] a b
     foreach f [list $a $b] {
         # rise 0.609 and 0.599: 0.599 is farther from 0.61; hysteresis 58 and 44 mV: 44 is farther from 65
         expect {[near [dict get $f rise_v] 0.599 0.0015]} "rise_v [dict get $f rise_v], not the worse 0.599"
@@ -77,10 +76,7 @@ case pgmeas_delayed_edge {
 }
 
 case pgmeas_pgstart_both_orders {
-    set k [file join $pgcases pgstart_known]
-    set a [figures [lindex [pgrun $k pgstart] 1]]
-    set swapped [copyto pgstart_swapped [list $k/pgstart_10u.dat pgstart_1m.dat $k/pgstart_1m.dat pgstart_10u.dat]]
-    set b [figures [lindex [pgrun $swapped pgstart] 1]]
+    lassign [both_orders [file join $pgcases pgstart_known] pgstart pgstart_10u.dat pgstart_1m.dat] a b
     expect {[near [dict get $a rise_10u_v] 0.579 0.0015]} "rise_10u_v [dict get $a rise_10u_v], not 0.579"
     expect {[near [dict get $a rise_1m_v] 0.619 0.0015]} "rise_1m_v [dict get $a rise_1m_v], not 0.619"
     foreach f [list $a $b] {

@@ -13,14 +13,15 @@ is built from four blocks:
 
 Every block is at transistor level. The leaves are xschem schematics (`cells/*.sch`), with the rectifier and
 the top level (`fk_harvester`) as hand-written SPICE above them. All figures on this page are from the
-**schematic**: nothing is drawn or extracted yet, and the model does not exist yet.
+**schematic**: nothing is drawn or extracted yet, and the model does not exist yet. A figure in the text
+below comes from the row named beside it in the results table, that is from the CI run the table names.
 
 ## Block diagram
 
 ```
             balanced 50 ohm source (bench)       IP: fk_harvester
  Vs/2 -25R--Ls/2-Rs/2--+-- RFP --+--------------------------+
-                       Cm (cmim) |  fk_rectifier            |          +-- fk_bank (220 pF)
+                       Cm (cmim) |  fk_rectifier            |          +-- fk_bank (>= 200 pF)
 -Vs/2 -25R--Ls/2-Rs/2--+-- RFN --+  2 x fk_rect_stage ---VOUT----------+-- fk_limiter (TAPA, TAPB)
                                  |  (cross-coupled, cmim pumps)        +-- fk_pgood --> PG
                                  +--------------------------- GND      +-- sensor load (bench): 4 uA, inverter on PG
@@ -31,7 +32,7 @@ the top level (`fk_harvester`) as hand-written SPICE above them. All figures on 
 | fk_rect_stage | xschem | RFP RFN VL VH GND | NMOS and PMOS pairs, cross-coupled; their gates are driven differentially by the two 22 um cmim pumps. The NMOS sits in an isolated p-well at VL (the kit's isolbox), and the PMOS wells are at VH. |
 | fk_rectifier | SPICE | RFP RFN VOUT GND | two stages in series |
 | fk_bank | xschem | VOUT GND | 44,000 um2 of thick-oxide NMOS gate, with 43,200 um2 of cmim stacked above it |
-| fk_limiter | xschem | VOUT GND TAPA TAPB | Two diode-connected lv PMOS set the DC trip near 1 V: their current is mirrored into an rhigh string on the gate of a wide NMOS shunt. An off-state pull-down tracks the corners, and a kick capacitor turns the shunt off in ~10-20 ns when the rail falls. An AC-coupled hv PMOS path lifts the gate on a fast arrival (docs/notes/limiter-*.md). |
+| fk_limiter | xschem | VOUT GND TAPA TAPB | Two diode-connected lv PMOS set the DC trip near 1 V (0.5 mA at 0.97-1.05 V, lim bench in the CI run): their current is mirrored into an rhigh string on the gate of a wide NMOS shunt. An off-state pull-down tracks the corners, and a kick capacitor turns the shunt off within 10-22 ns when the rail falls (row lim_toff). An AC-coupled hv PMOS path lifts the gate on a fast arrival (docs/notes/limiter-*.md). |
 | fk_pgood | xschem | VOUT GND PG | six-PMOS-diode rail divider, an hv/lv NMOS gate-source difference comparator and an output inverter. Hysteresis comes from switching the divider's ratio from PG. |
 | fk_harvester | SPICE | RFP RFN VOUT PG TAPA TAPB GND | the IP's top level |
 

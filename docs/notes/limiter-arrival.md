@@ -22,6 +22,11 @@ cell (about 60 short runs, typ first, then the three corners and the crossings).
    ~4 nA/um at fast_hot; holding NG down against a mirror that gives uA would take several hundred um of PK,
    whose drain would load NG.
 
+5. The same slew clamp spoiled the quiescent bench. iq ramps the rail from 0 to 0.75 V over 5 us. With
+   CC = 1 pF on the 12 MOhm string, NG was still lifted 10 us after the ramp, and iq read 2641 nA at typ
+   (`signoff sim signoff/fukar.toml iq --corner typ`, schematic). With the cut described below it reads
+   121 nA in the CI run.
+
 ## Cause
 
 The two needs conflict in one path. An arrival (2.5 V/us) must lift NG ~0.5 V in ~0.1 us, so the path must
