@@ -7,7 +7,7 @@ E {}
 T {fk_bank: storage bank on the rail VOUT, >= 200 pF between 0.69 and 0.75 V, no modelled gate tunnelling} -40 -420 0 0 0.35 0.35 {}
 T {Thick-oxide (hv) NMOS gate in inversion with cap_cmim stacked above it on the same footprint.
 Chosen on the bank deck over lv PMOS in inversion (2.2 nm oxide: ~200 nA at 200 pF, typ) and over
-hundreds of sg13_hv_svaricap (same leakage, ~130x the simulation time of a 915 MHz bench): docs/notes/bank-choice.md.
+hundreds of sg13_hv_svaricap (same leakage, ~130x the simulation time of a 915 MHz bench): doc/notes/bank-choice.md.
 Nothing at VOUT but a gate and a cmim top plate; source, drain and bulk (substrate) all at GND, so no junction
 is biased. Junction areas: the kit's model computes them (as = 0); they sit at 0 V and carry no current.} -40 -380 0 0 0.22 0.22 {}
 C {iopin.sym} -20 -260 0 0 {name=p1 lab=VOUT}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {fk_limiter: shunt overvoltage limiter of the rail VOUT} -40 -720 0 0 0.35 0.35 {}
-T {Two paths drive the shunt gate NG (docs/notes/limiter-window.md, limiter-dynamics.md).
+T {Two paths drive the shunt gate NG (doc/notes/limiter-window.md, limiter-dynamics.md).
 DC path: D1 over D2 (diode-connected lv PMOS, each bulk at its own source) carry a current that rises exponentially with
 VOUT; MM copies D1's current into the rhigh string R1A+R1+R2, so NG = I x R grows exponentially with VOUT (gain >> 1)
 instead of being taken off the diodes' voltage as in a plain series stack. PK, gate at GND, sinks NG with its off-state

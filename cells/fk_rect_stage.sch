@@ -10,7 +10,7 @@ each gate is driven by the opposite node, so a device sees the full differential
 (no threshold lost as in a diode stack). VL is the stage's input rail, VH its output rail.} -40 -480 0 0 0.22 0.22 {}
 T {NMOS bulks sit in an isolated p-well tied to VL (D1: the kit's isolbox, its n-isolation at VH over the substrate),
 so no terminal pair of an upper stage reaches the substrate. PMOS wells at VH.
-Sizes: first cut, chosen by make om (docs/om.md). Junction areas: the kit's model computes them (as = 0).} -40 -410 0 0 0.22 0.22 {}
+Sizes: first cut, chosen by make om (doc/om.md). Junction areas: the kit's model computes them (as = 0).} -40 -410 0 0 0.22 0.22 {}
 C {iopin.sym} -20 -300 0 0 {name=p1 lab=RFP}
 C {iopin.sym} -20 -270 0 0 {name=p2 lab=RFN}
 C {iopin.sym} -20 -240 0 0 {name=p3 lab=VL}

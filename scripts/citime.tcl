@@ -1,4 +1,4 @@
-# citime.tcl ?RUN? ?WALL_S?: writes docs/ci-time.md, the CI time table (review R10), from the run folders of the
+# citime.tcl ?RUN? ?WALL_S?: writes doc/ci-time.md, the CI time table (review R10), from the run folders of the
 # last `signoff run signoff/fukar.toml` (RUN, default build/signoff/fukar) and the wall time of .ci/run in
 # seconds (WALL_S, as .ci/run prints it; "-" if not given). A bench's seconds are the time from its deck being
 # written to its log (and post script) being done, read off the files' times; its RF cycles are what the deck
@@ -52,7 +52,7 @@ if {[file exists $run/spec/ovp/typ/post.log]} {
     set f [open $run/spec/ovp/typ/post.log]; set text [read $f]; close $f
     regexp {pairs of ([^,]+(?:, [^,]+)*), over} $text -> devices
 }
-set out [open $fk::root/docs/ci-time.md w]
+set out [open $fk::root/doc/ci-time.md w]
 puts $out "# CI time table (review R10)
 
 Written by `tclsh scripts/citime.tcl` from the run folders of `signoff run signoff/fukar.toml` in .ci/run
@@ -70,4 +70,4 @@ Sum of all runs' seconds: $total s. Wall time of the whole `.ci/run` (build, own
 MOS devices in the whole-harvester netlist, as the ovp bench's terminal-pair scan flattened it (the sensor's
 sg13g2_inv_1 of the bench included): $devices."
 close $out
-puts "wrote docs/ci-time.md"
+puts "wrote doc/ci-time.md"

@@ -1,6 +1,6 @@
 # crossings.tcl: each block's shortest bench once at the crossings of the specification's ranges, which are not
 # corners of the sign-off: slow process, cold, with the bcs passives; fast process, hot, with the wcs passives.
-# Runs outside CI (`make crossings`) on the schematic and writes docs/crossings.md (generated; not edited by
+# Runs outside CI (`make crossings`) on the schematic and writes doc/crossings.md (generated; not edited by
 # hand). A deck runs as signoff would run it: the kit's models at the crossing, the leaf netlists, then the deck;
 # a post script where the bench has one.
 source [file join [file dirname [file normalize [info script]]] postlib.tcl]
@@ -67,16 +67,16 @@ foreach {xname corner} $crossings {
     }
 }
 if {[llength $only]} { exit 0 }
-set f [open $fk::root/docs/crossings.md w]
+set f [open $fk::root/doc/crossings.md w]
 puts $f "# The blocks' shortest benches at the crossings
 
 Written by `make crossings` (scripts/crossings.tcl) on [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1],
 schematic; not edited by hand. ss_bcs_cold: slow process at 0 C with the bcs resistors, capacitors and
 bipolars; ff_wcs_hot: fast process at 70 C with the wcs ones. Each deck ran as in the sign-off, nominal
-devices (no mismatch). The rows' bounds are those of signoff/fukar.toml; the judgement is in docs/review.md.
+devices (no mismatch). The rows' bounds are those of signoff/fukar.toml; the judgement is in doc/review.md.
 
 | crossing | bench | figures |
 |---|---|---|
 [join $rows \n]"
 close $f
-puts "wrote docs/crossings.md"
+puts "wrote doc/crossings.md"

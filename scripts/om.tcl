@@ -17,7 +17,7 @@
 # the pump cmims and wire estimates stay as drawn. The N-stage rectifier and the harvester around it are written
 # here as text; the committed cells are not touched.
 # Usage: tclsh scripts/om.tcl [--points NxK,...] [--out FILE] [--kit KIT] [--typ C] [--slow C] [--fast C]
-#   default: the full grid N = 2..6 x W = x1, x2, x4, x6 into docs/om.md. Work folder: /tmp/om.
+#   default: the full grid N = 2..6 x W = x1, x2, x4, x6 into doc/om.md. Work folder: /tmp/om.
 set om_here [file dirname [file normalize [info script]]]
 source $om_here/fklib.tcl
 source $om_here/match.tcl
@@ -475,7 +475,7 @@ proc om::main {argv} {
         }
     }
     if {[llength $argv] % 2} { error "option '[lindex $argv end]' has no value" }
-    if {$out eq ""} { set out [expr {[llength $points] == 20 ? "$fk::root/docs/om.md" : "$work/om.md"}] }
+    if {$out eq ""} { set out [expr {[llength $points] == 20 ? "$fk::root/doc/om.md" : "$work/om.md"}] }
     # every corner and the kit are checked before any run
     set headers [dict create]
     dict for {role name} $corners { dict set headers $role [fk::header $kit $name] }
@@ -501,7 +501,7 @@ proc om::main {argv} {
     if {$failures} { error "$failures point(s) failed; see the table" }
 }
 
-# om::write PATH ROWS ARGV WALL CORNERS: docs/om.md.
+# om::write PATH ROWS ARGV WALL CORNERS: doc/om.md.
 proc om::write {path rows argv wall corners} {
     variable settle_cycles; variable avg_cycles
     set best [om::best $rows]

@@ -32,7 +32,7 @@ below comes from the row named beside it in the results table, that is from the 
 | fk_rect_stage | xschem | RFP RFN VL VH GND | NMOS and PMOS pairs, cross-coupled; their gates are driven differentially by the two 22 um cmim pumps. The NMOS sits in an isolated p-well at VL (the kit's isolbox), and the PMOS wells are at VH. |
 | fk_rectifier | SPICE | RFP RFN VOUT GND | two stages in series |
 | fk_bank | xschem | VOUT GND | 44,000 um2 of thick-oxide NMOS gate, with 43,200 um2 of cmim stacked above it |
-| fk_limiter | xschem | VOUT GND TAPA TAPB | Two diode-connected lv PMOS set the DC trip near 1 V (0.5 mA at 0.97-1.05 V, lim bench in the CI run): their current is mirrored into an rhigh string on the gate of a wide NMOS shunt. An off-state pull-down tracks the corners, and a kick capacitor turns the shunt off within 10-22 ns when the rail falls (row lim_toff). An AC-coupled hv PMOS path lifts the gate on a fast arrival (docs/notes/limiter-*.md). |
+| fk_limiter | xschem | VOUT GND TAPA TAPB | Two diode-connected lv PMOS set the DC trip near 1 V (0.5 mA at 0.97-1.05 V, lim bench in the CI run): their current is mirrored into an rhigh string on the gate of a wide NMOS shunt. An off-state pull-down tracks the corners, and a kick capacitor turns the shunt off within 10-22 ns when the rail falls (row lim_toff). An AC-coupled hv PMOS path lifts the gate on a fast arrival (doc/notes/limiter-*.md). |
 | fk_pgood | xschem | VOUT GND PG | six-PMOS-diode rail divider, an hv/lv NMOS gate-source difference comparator and an output inverter. Hysteresis comes from switching the divider's ratio from PG. |
 | fk_harvester | SPICE | RFP RFN VOUT PG TAPA TAPB GND | the IP's top level |
 
@@ -89,15 +89,15 @@ IHP SG13G2 kit under `$PDK_ROOT`.
   with `N passed, N failed`), runs `signoff run` on each configuration in `signoff/`, and prints
   `signoff/pending`.
 - `make tune` retunes the benches' L-match at typ for -15 dBm and writes `benches/match.inc`.
-- `make om` runs the rectifier's sizing sweep (`docs/om.md`).
+- `make om` runs the rectifier's sizing sweep (`doc/om.md`).
 - `make crossings` runs each block's shortest bench, and the overvoltage bench, once at the crossings of the
   specification's ranges (ss with bcs passives at 0 C, ff with wcs passives at 70 C), outside CI
-  (`docs/crossings.md`).
+  (`doc/crossings.md`).
 
 ## Where things are
 
 `cells/` holds the schematics and SPICE, `benches/` the ngspice decks (one per bench, `name = number`
 figures), and `scripts/` the Tcl: match tuning, the sizing sweep, and the project's own measurements
 (`postlib.tcl`, `pairscan.tcl`, `pgmeas.tcl`). `signoff/` holds the configuration, the locked copies and the
-pending list. `tests/` holds the own tests, their cases and the planted faults. `docs/` holds the review table
+pending list. `tests/` holds the own tests, their cases and the planted faults. `doc/` holds the review table
 (`review.md`), the CI time table (`ci-time.md`), the sizing table (`om.md`) and the design notes (`notes/`).

@@ -18,4 +18,4 @@ crawled through the junctions' exponentials.
 A real sensor draws nothing from an empty rail. The load now also fades in with the rail, through
 tanh(max(VOUT, 0) / 20 mV): it is zero at 0 V and full above ~60 mV. An empty rail is then a solution of the
 operating point (every node at 0 V). The start benches take the same factor into their printed load share.
-After the fix, 4 us of start at 0 dBm runs in about 6 minutes of one core (docs/ci-time.md).
+After the fix, 4 us of start at 0 dBm runs in about 6 minutes of one core (doc/ci-time.md).

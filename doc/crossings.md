@@ -3,7 +3,7 @@
 Written by `make crossings` (scripts/crossings.tcl) on 2026-12-23 06:25 UTC,
 schematic; not edited by hand. ss_bcs_cold: slow process at 0 C with the bcs resistors, capacitors and
 bipolars; ff_wcs_hot: fast process at 70 C with the wcs ones. Each deck ran as in the sign-off, nominal
-devices (no mismatch). The rows' bounds are those of signoff/fukar.toml; the judgement is in docs/review.md.
+devices (no mismatch). The rows' bounds are those of signoff/fukar.toml; the judgement is in doc/review.md.
 
 | crossing | bench | figures |
 |---|---|---|
