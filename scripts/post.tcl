@@ -24,7 +24,7 @@ proc post {bench log} {
             puts "held_v = [fk::held [fk::need $v vend_v] [fk::need $v pgend_ratio] [fk::need $v load_share]]"
         }
         gap {
-            set g [fk::gap_figures [fk::need $v vstart_v] [fk::need $v vmin_v] [fk::need $v pgmin_ratio]]
+            set g [fk::gap_figures [fk::need $v vstart_v] [fk::need $v vmin_v] [fk::need $v pgmin_ratio] [fk::need $v pgr0]]
             dict for {name value} $g { puts "$name = $value" }
         }
         cin {

@@ -57,12 +57,16 @@ proc fk::held {vend pgratio loadon} {
     return 0.0
 }
 
-# fk::gap_figures START VMIN PGMIN ?TARGET? ?TOL?: the gap's figures, given only when the run started within TOL of
-# TARGET (0.75 V +- 2 mV, review R8) with PG high: {vout_min_v VMIN pg_min_ratio PGMIN droop_mv (START-VMIN)*1000}.
-proc fk::gap_figures {start vmin pgmin {target 0.75} {tol 0.002}} {
+# fk::gap_figures START VMIN PGMIN PGR0 ?TARGET? ?TOL?: the gap's figures, given only when PG was high at the start
+# of the run (PGR0 = PG/VOUT at t = 0, review R3) and the gap started within TOL of TARGET (0.75 V +- 2 mV, review
+# R8): {vout_min_v VMIN pg_min_ratio PGMIN droop_mv (START-VMIN)*1000}.
+proc fk::gap_figures {start vmin pgmin pgr0 {target 0.75} {tol 0.002}} {
     set start [fk::num "rail at the start" $start]
     set vmin [fk::num "lowest rail" $vmin]
     set pgmin [fk::num "lowest PG/VOUT" $pgmin]
+    if {![fk::pg_high $pgr0]} {
+        error [format "PG/VOUT was %.3f at the start of the run, not high: no figure" $pgr0]
+    }
     if {abs($start - $target) > $tol} {
         error [format "the gap started at %.4f V, not within %.1f mV of %.3f V: no figure" $start [expr {$tol*1e3}] $target]
     }

@@ -36,15 +36,23 @@ case held_known {
     fails {fk::held 0.93 high 1} "*not a number*"
 }
 case gap_figures_known {
-    set g [fk::gap_figures 0.7505 0.705 0.99]
+    set g [fk::gap_figures 0.7505 0.705 0.99 0.995]
     expect {[near [dict get $g droop_mv] 45.5 1e-6]} "droop [dict get $g droop_mv]"
     expect {[dict get $g vout_min_v] == 0.705 && [dict get $g pg_min_ratio] == 0.99} "got $g"
 }
 case gap_figures_refuse_an_off_start {
-    fails {fk::gap_figures 0.7471 0.70 0.99} "*not within 2.0 mV*"
-    fails {fk::gap_figures 0.7529 0.70 0.99} "*not within 2.0 mV*"
-    fails {fk::gap_figures 0.75 0.76 0.99} "*garbled*"
-    fails {fk::gap_figures 0.75 {} 0.99} "*not a number*"
+    fails {fk::gap_figures 0.7471 0.70 0.99 0.995} "*not within 2.0 mV*"
+    fails {fk::gap_figures 0.7529 0.70 0.99 0.995} "*not within 2.0 mV*"
+    fails {fk::gap_figures 0.75 0.76 0.99 0.995} "*garbled*"
+    fails {fk::gap_figures 0.75 {} 0.99 0.995} "*not a number*"
+}
+case gap_figures_refuse_a_low_pg_at_the_start {
+    # review L7: PG low at t = 0 gives no figure, even with a good rail over the gap
+    fails {fk::gap_figures 0.7500 0.72 0.99 0.05} "*not high: no figure*"
+    fails {fk::gap_figures 0.7500 0.72 0.99 0.79} "*not high: no figure*"
+    fails {fk::gap_figures 0.7500 0.72 0.99 {}} "*not a number*"
+    set g [fk::gap_figures 0.7500 0.72 0.99 0.80]
+    expect {[dict get $g vout_min_v] == 0.72} "PG/VOUT of exactly 0.8 is high: got $g"
 }
 case admittance_known {
     # i = G v + C dv/dt with v = A cos(wt + phi): the averages in closed form
@@ -77,6 +85,13 @@ case post_sens_gives_no_figure_without_pg {
     lassign [run_post sens "inet_ua70 = 8.0\npgr0_70 = 0.30\ninet_ua80 = -2.0\npgr0_80 = 0.99\n"] code out
     expect {$code != 0 && [string match "*PG was not high*" $out]} "no error: $out"
     expect {![string match "*vout_v*" $out]} "a figure was printed: $out"
+}
+case post_gap_gives_no_figure_without_pg {
+    lassign [run_post gap "pgr0 = 0.0213\nvstart_v = 0.75002\nvmin_v = 0.7141\npgmin_ratio = 0.0210\n"] code out
+    expect {$code != 0 && [string match "*not high*" $out]} "a figure with PG low at the start: $out"
+    expect {![string match "*vout_min_v*" $out]} "a figure was printed: $out"
+    lassign [run_post gap "pgr0 = 0.9999\nvstart_v = 0.75002\nvmin_v = 0.7141\npgmin_ratio = 0.9999\n"] code out
+    expect {$code == 0 && [string match "*vout_min_v = 0.7141*" $out]} "no figure with PG high: $out"
 }
 case post_fails_on_missing_or_garbled_input {
     lassign [run_post start "vend_v = 0.9\npgend_ratio = 0.99\n"] code out
