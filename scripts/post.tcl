@@ -20,6 +20,20 @@ proc post {bench log} {
             puts "vout_v = [dict get $z vout]"
             puts "extrapolated = [dict get $z extrapolated]"
         }
+        psens {
+            # powers -15.0, -16.5, ... dBm as the bench ran them (it stops once the net current is negative)
+            set points {}
+            foreach nnn {150 165 180 195 210 225 240} {
+                if {![dict exists $v inet_ua$nnn]} break
+                if {![fk::pg_high [fk::need $v pgr0_$nnn]]} {
+                    error "PG was not high at the start of the run at -[expr {$nnn/10.0}] dBm: no figure (review R3)"
+                }
+                lappend points [list [expr {-$nnn/10.0}] [dict get $v inet_ua$nnn]]
+            }
+            set z [fk::power_zero $points]
+            puts "p_dbm = [dict get $z p_dbm]"
+            puts "bound = [dict get $z bound]"
+        }
         start - start_weak {
             puts "held_v = [fk::held [fk::need $v vend_v] [fk::need $v pgend_ratio] [fk::need $v load_share]]"
         }

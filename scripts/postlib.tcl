@@ -45,6 +45,34 @@ proc fk::rail_zero {points} {
     return [list vout [expr {$v1 + ($v2 - $v1) * $i1 / ($i1 - $i2)}] extrapolated $extrapolated]
 }
 
+# fk::power_zero POINTS: the available power (dBm) at which the net rail current is zero, the rail held. POINTS is
+# a list of {P I} pairs, powers in falling order as the bench ran them, with the surplus current into the holding
+# source. The zero is taken on the straight line between the first two neighbours whose currents change sign
+# (falling through zero as the power falls). With no such pair it is a bound on the conservative side: the lowest
+# power run when every current is positive (the zero lies lower), the highest when none is (it lies higher).
+# Returns {p_dbm P bound 0|1}.
+proc fk::power_zero {points} {
+    if {[llength $points] < 1} { error "the net current needs at least one power" }
+    set clean {}
+    foreach p $points {
+        if {[llength $p] != 2} { error "a power point must be {P I}, not '$p'" }
+        lappend clean [list [fk::num "available power" [lindex $p 0]] [fk::num "net current" [lindex $p 1]]]
+    }
+    for {set k 1} {$k < [llength $clean]} {incr k} {
+        lassign [lindex $clean [expr {$k-1}]] p1 i1
+        lassign [lindex $clean $k] p2 i2
+        if {$p2 >= $p1} { error "the powers must fall: $p1 then $p2 dBm" }
+        if {$i1 < 0 && $i2 >= 0} {
+            error "the net current rises as the power falls through zero between $p1 and $p2 dBm: a sign is swapped or the record is garbled"
+        }
+        if {$i1 >= 0 && $i2 < 0} {
+            return [list p_dbm [expr {$p1 + ($p2 - $p1) * $i1 / ($i1 - $i2)}] bound 0]
+        }
+    }
+    if {[lindex $clean 0 1] < 0} { return [list p_dbm [lindex $clean 0 0] bound 1] }
+    return [list p_dbm [lindex $clean end 0] bound 1]
+}
+
 # fk::pg_high RATIO: PG / VOUT at least 0.8 (the row gap_pg's meaning of high).
 proc fk::pg_high {ratio} { expr {[fk::num "PG/VOUT" $ratio] >= 0.8} }
 

@@ -29,6 +29,26 @@ case rail_zero_rejects_bad_input {
     fails {fk::rail_zero {{0.70 2} {0.80 2}}} "*no zero*"
     fails {fk::rail_zero {{0.70} {0.80 2}}} "*must be {V I}*"
 }
+case power_zero_known {
+    set z [fk::power_zero {{-15.0 6.0} {-16.5 3.0} {-18.0 1.0} {-19.5 -3.0}}]
+    expect {[near [dict get $z p_dbm] -18.375 1e-9]} "zero at [dict get $z p_dbm], not -18.375"
+    expect {[dict get $z bound] == 0} "flagged as a bound"
+}
+case power_zero_bounds_are_conservative {
+    # every current positive: the zero lies below the lowest power run, so that power is given
+    set z [fk::power_zero {{-15.0 6.0} {-16.5 3.0} {-24.0 0.5}}]
+    expect {[dict get $z p_dbm] == -24.0 && [dict get $z bound] == 1} "got $z"
+    # none positive: the zero lies above the highest power run, so that one is given (the row then fails)
+    set z [fk::power_zero {{-15.0 -1.0}}]
+    expect {[dict get $z p_dbm] == -15.0 && [dict get $z bound] == 1} "got $z"
+}
+case power_zero_rejects_bad_input {
+    fails {fk::power_zero {{-15.0 -2.0} {-16.5 1.0}}} "*rises as the power falls*"
+    fails {fk::power_zero {{-16.5 3.0} {-15.0 1.0}}} "*must fall*"
+    fails {fk::power_zero {{-15.0 x}}} "*not a number*"
+    fails {fk::power_zero {}} "*at least one*"
+    fails {fk::power_zero {{-15.0}}} "*must be {P I}*"
+}
 case held_known {
     expect {[fk::held 0.93 0.99 0.98] == 0.93} "held with PG high and load on"
     expect {[fk::held 0.93 0.50 0.98] == 0.0} "PG low must give 0"
@@ -92,6 +112,14 @@ case post_gap_gives_no_figure_without_pg {
     expect {![string match "*vout_min_v*" $out]} "a figure was printed: $out"
     lassign [run_post gap "pgr0 = 0.9999\nvstart_v = 0.75002\nvmin_v = 0.7141\npgmin_ratio = 0.9999\n"] code out
     expect {$code == 0 && [string match "*vout_min_v = 0.7141*" $out]} "no figure with PG high: $out"
+}
+case post_psens_prints_the_zero {
+    lassign [run_post psens "inet_ua150 = 8.0\npgr0_150 = 0.99\ninet_ua165 = 4.0\npgr0_165 = 0.99\ninet_ua180 = -4.0\npgr0_180 = 0.99\n"] code out
+    expect {$code == 0} "post failed: $out"
+    set v [fk::values $out]
+    expect {[near [dict get $v p_dbm] -17.25 1e-9] && [dict get $v bound] == 0} "got $out"
+    lassign [run_post psens "inet_ua150 = 8.0\npgr0_150 = 0.30\ninet_ua165 = -4.0\npgr0_165 = 0.99\n"] code out
+    expect {$code != 0 && [string match "*PG was not high*" $out]} "no refusal with PG low: $out"
 }
 case post_fails_on_missing_or_garbled_input {
     lassign [run_post start "vend_v = 0.9\npgend_ratio = 0.99\n"] code out
