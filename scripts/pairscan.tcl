@@ -1,10 +1,12 @@
-# pairscan.tcl: the ovp bench's terminal-pair scan (row stress, ovp.vpair_max_v).
-# The largest voltage between any two terminals of any MOS device, bulks included, over the whole of every
-# transient the deck wrote. The devices come from the netlist as run: the deck (run.sp) and what it includes
-# (cells.spice) are read, the hierarchy is flattened from the deck's top-level instances down to the kit's MOS
-# devices, each terminal is named as ngspice names the node in the raw file (xh.xr.x1.p; ground is 0 or gnd),
-# the pairs are formed (d g s b: 6 a device, a pair on one node dropped, shared pairs counted once), and one
-# ngspice run loads the raw files and prints max |v(a) - v(b)| of each pair in each file.
+# ---------------------------------------------------------------------------
+# pairscan.tcl  largest voltage across any MOS terminal pair
+# ---------------------------------------------------------------------------
+# The ovp bench's post script (row stress, ovp.vpair_max_v): over the whole of every transient the deck wrote,
+# the largest |v(a) - v(b)| between two terminals of any MOS device, bulks included. The devices come from the
+# netlist as run, flattened by ngspice itself (`listing expand` on a copy of the deck without its analyses), so
+# every device line carries its hierarchical name and the node names of the raw file. The pairs are formed
+# (d g s b: 6 a device, a pair on one node dropped, shared pairs counted once), and one ngspice run loads the raw
+# files and prints max |v(a) - v(b)| of each pair in each file.
 #
 # As the bench's post script (project root, SIGNOFF_DIR = the run folder):
 #     tclsh scripts/pairscan.tcl
@@ -12,266 +14,104 @@
 #     vpair_max_v = X
 # and comment lines naming the worst pair, its device and its run. Elsewhere:
 #     tclsh scripts/pairscan.tcl -dir FOLDER ?-netlist FILE? ?-raw FILE ...?
-# Besides the four kit MOS devices, the kit's MOS varactor and clamps (every pair of their terminals) and any
-# plain M line count as MOS devices. A missing netlist or raw file, a node the raw file lacks, a line that can't be read, an unknown
-# subcircuit or a netlist with no MOS device is an error (non-zero exit), never a zero.
-package require Tcl 8.6
+# A device of the kit's compiled models that is neither MOS nor a known resistor, a missing netlist or raw file,
+# a node the raw file lacks, an ngspice error or a netlist with no MOS device is an error (non-zero exit), never a
+# zero.
+source [file join [file dirname [file normalize [info script]]] fklib.tcl]
 
 namespace eval pairscan {
-    # The kit's MOS devices and their terminals, in the order the netlist gives them (the kit's .subckt lines).
-    variable mos {
-        sg13_lv_nmos {d g s b} sg13_lv_pmos {d g s b} sg13_hv_nmos {d g s b} sg13_hv_pmos {d g s b}
+    # compiled models of the kit, by the name the listing gives after the instance's scope (x1.xm1:NAME)
+    variable mos_models {
+        sg13g2_lv_nmos_psp sg13g2_lv_nmos_psp_rf sg13g2_lv_pmos_psp sg13g2_lv_pmos_psp_rf
+        sg13g2_hv_nmos_psp sg13g2_hv_nmos_psp_rf sg13g2_hv_pmos_psp sg13g2_hv_pmos_psp_rf
+        nmoscl_psp nmoscl_psp_rf
     }
-    # The kit's other devices built on MOS gates (a varactor, ESD clamps): scanned the same way, every pair
-    # of their terminals, so that a bank or clamp made of them is not left out.
-    variable mos_based {
-        sg13_hv_svaricap {g1 w g2 bn} nmoscl_2 {vdd vss} nmoscl_4 {vdd vss}
-    }
-    # Dot-commands that do not bear on the hierarchy.
-    variable ignored_dots {
-        .param .params .model .option .options .temp .save .ic .nodeset .tran .op .dc .ac .noise .meas
-        .measure .func .csparam .print .plot .width .probe .four .sens .tf .pz .disto .sp .title
-    }
+    # the varactor's inner device: every pair of its terminals is scanned
+    variable gate_models {sg13_hv_svaricap}
+    # compiled devices that are not MOS
+    variable other_models {res_rppd rmod_rhigh rmod_rsil}
 }
 
-# pairscan::kit_devices: the names of the subcircuits the kit's model files define (leaves here).
-proc pairscan::kit_devices {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} { error "pairscan: PDK_ROOT is not set (the kit's device names come from its model files)" }
-    set folder $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-    set files [glob -nocomplain -directory $folder *.lib]
-    if {![llength $files]} { error "pairscan: no model files in $folder" }
-    set names {}
-    foreach path $files {
-        set f [open $path]; set text [read $f]; close $f
-        foreach {- name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
-            dict set names [string tolower $name] 1
-        }
-    }
-    foreach {name -} [concat $pairscan::mos $pairscan::mos_based] {
-        if {![dict exists $names $name]} { error "pairscan: the kit's model files define no '$name'" }
-    }
-    return $names
-}
-
-# pairscan::is_model_file PATH: is PATH one of the kit's model files (not read for the hierarchy)?
-proc pairscan::is_model_file {path} {
-    return [string match */libs.tech/ngspice/models/* [file normalize $path]]
-}
-
-# pairscan::lines PATH TOP: the logical lines of a netlist file and the files it includes, each
-# {file line text}: continuation lines joined, comments and the .control block dropped, the title line of
-# the top file skipped, reading stopped at .end.
-proc pairscan::lines {path {top 1} {depth 0}} {
-    if {$depth > 20} { error "pairscan: .include nested more than 20 deep at $path" }
-    if {![file readable $path]} { error "pairscan: netlist file $path is missing" }
-    set f [open $path]; set text [read $f]; close $f
+# pairscan::listing_deck NETLIST: the deck's text without its .control blocks, its relative .include and .lib
+# paths made absolute, and a control block that writes the flattened listing to listing.txt. The listing goes to
+# a file of its own because ngspice's warnings on the terminal can land inside a listing line.
+proc pairscan::listing_deck {netlist} {
+    if {![file readable $netlist]} { error "pairscan: netlist file $netlist is missing" }
+    set f [open $netlist]; set text [read $f]; close $f
+    set folder [file dirname [file normalize $netlist]]
     set out {}
-    set n 0
     set incontrol 0
-    foreach raw [split $text \n] {
-        incr n
-        if {$top && $n == 1} continue
-        set line [string trimright $raw "\r"]
-        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} continue
-        regsub {;.*$} $line "" line
-        regsub {\s\$\s.*$} $line "" line
+    foreach line [split $text \n] {
         set lower [string tolower [string trim $line]]
         if {$incontrol} {
-            if {[regexp {^\.endc\M} $lower]} { set incontrol 0 }
+            if {$lower eq ".endc"} { set incontrol 0 }
             continue
         }
-        if {[regexp {^\.control\M} $lower]} { set incontrol 1; continue }
-        if {[string index $lower 0] eq "+"} {
-            if {![llength $out]} { error "pairscan: $path:$n: a continuation line with no line before it" }
-            set last [lindex $out end]
-            lset out end 2 "[lindex $last 2] [string range [string trim $line] 1 end]"
-            continue
+        if {$lower eq ".control"} { set incontrol 1; continue }
+        if {$lower eq ".end"} break
+        if {[regexp -nocase {^(\s*\.(?:include|inc|lib)\s+)("?)([^"\s]+)("?)(.*)$} $line -> cmd q1 path q2 rest]
+            && [file pathtype $path] eq "relative"} {
+            set line "$cmd$q1[file join $folder $path]$q2$rest"
         }
-        if {[regexp {^\.end$} $lower]} break
-        lappend out [list $path $n [string trim $line]]
+        lappend out $line
     }
-    if {$incontrol} { error "pairscan: $path: .control with no .endc" }
-    # Includes are expanded after joining, so that a '+' never continues across files.
-    set expanded {}
-    foreach item $out {
-        lassign $item file num line
-        if {[regexp -nocase {^\.inc(?:l|lude)?\s+(.+)$} $line -> target]} {
-            set target [string trim $target "\"' "]
-            if {[file pathtype $target] ne "absolute"} { set target [file join [file dirname $path] $target] }
-            if {[pairscan::is_model_file $target]} continue
-            lappend expanded {*}[pairscan::lines $target 0 [expr {$depth + 1}]]
-            continue
-        }
-        lappend expanded $item
-    }
-    return $expanded
+    lappend out .control "listing expand > listing.txt" "quit 0" .endc .end
+    return [join $out \n]
 }
 
-# pairscan::tokens TEXT: the words of a line, lower case, with 'k = v' closed up to 'k=v' and a
-# {...} or quoted group kept in one word.
-proc pairscan::tokens {text} {
-    set text [string tolower $text]
-    regsub -all {\s*=\s*} $text = text
-    return [regexp -all -inline {(?:\{[^{}]*\}|'[^']*'|"[^"]*"|[^\s\{'"])+} $text]
+# pairscan::devices NETLIST WORK: every MOS device of the netlist as ngspice flattens it, each
+# {path PATH model MODEL terminals {T NODE ...}}: PATH is the instance of the kit's device (xh.xr.x1.xmn1), MODEL
+# the kit's device name (sg13_lv_nmos), nodes as in the raw file (ground is 0).
+proc pairscan::devices {netlist work} {
+    fk::ngspice $work listing [pairscan::listing_deck $netlist]
+    set path $work/listing.txt
+    if {![file readable $path]} { error "pairscan: ngspice wrote no listing of $netlist (see $work/listing.log)" }
+    set f [open $path]; set text [read $f]; close $f
+    return [pairscan::read_listing $text]
 }
 
-# pairscan::parse PATH: the netlist as a dict: subckts (NAME -> {ports P body B where W}), top (instances),
-# globals. An instance is {name NAME kind x|m sub SUB nodes NODES where FILE:LINE}.
-proc pairscan::parse {path} {
-    set subckts {}
-    set top {}
-    set globals {}
-    set current ""
-    foreach item [pairscan::lines $path] {
-        lassign $item file num line
-        set where $file:$num
-        set words [pairscan::tokens $line]
-        set head [lindex $words 0]
-        set first [string index $head 0]
-        if {$first eq "."} {
-            switch -- $head {
-                .subckt {
-                    if {$current ne ""} { error "pairscan: $where: .subckt inside .subckt [dict get $current name] (nested definitions are not read)" }
-                    if {[llength $words] < 2} { error "pairscan: $where: can't parse '$line': .subckt with no name" }
-                    set ports {}
-                    foreach w [lrange $words 2 end] {
-                        if {$w eq "params:" || [string first = $w] >= 0} break
-                        lappend ports $w
-                    }
-                    set current [dict create name [lindex $words 1] ports $ports body {} where $where]
-                }
-                .ends {
-                    if {$current eq ""} { error "pairscan: $where: .ends with no .subckt" }
-                    set name [dict get $current name]
-                    if {[llength $words] > 1 && [lindex $words 1] ne $name} {
-                        error "pairscan: $where: '.ends [lindex $words 1]' closes .subckt $name"
-                    }
-                    set def [dict create ports [dict get $current ports] body [dict get $current body] \
-                                 where [dict get $current where]]
-                    if {[dict exists $subckts $name]} {
-                        set old [dict get $subckts $name]
-                        if {[dict get $old ports] ne [dict get $def ports] || [pairscan::bare [dict get $old body]] ne [pairscan::bare [dict get $def body]]} {
-                            error "pairscan: $where: subcircuit $name defined twice, differently (first at [dict get $old where])"
-                        }
-                    } else {
-                        dict set subckts $name $def
-                    }
-                    set current ""
-                }
-                .global {
-                    foreach w [lrange $words 1 end] { lappend globals $w }
-                }
-                .lib {
-                    # '.lib FILE SECTION' loads models; a section's own definition is not expected here
-                    if {[llength $words] < 3} { error "pairscan: $where: can't parse '$line': a .lib section definition" }
-                }
-                .if - .elseif - .else - .endif {
-                    error "pairscan: $where: $head: a hierarchy chosen by parameters is not read"
-                }
-                default {
-                    if {$head ni $pairscan::ignored_dots} { error "pairscan: $where: can't parse '$line': unknown command $head" }
-                }
-            }
-            continue
-        }
-        if {![regexp {^[a-z]} $first]} { error "pairscan: $where: can't parse '$line'" }
-        set inst ""
-        switch -- $first {
-            x {
-                set pos {}
-                foreach w [lrange $words 1 end] {
-                    if {$w eq "params:" || [string first = $w] >= 0} break
-                    lappend pos $w
-                }
-                if {![llength $pos]} { error "pairscan: $where: can't parse '$line': an instance with no subcircuit" }
-                set inst [dict create name $head kind x sub [lindex $pos end] nodes [lrange $pos 0 end-1] where $where]
-            }
-            m {
-                if {[llength $words] < 6} { error "pairscan: $where: can't parse '$line': a MOS line needs 4 nodes and a model" }
-                set inst [dict create name $head kind m sub [lindex $words 5] nodes [lrange $words 1 4] where $where]
-            }
-            n {
-                error "pairscan: $where: '$head' is a compiled-model device; pairscan can't tell its terminals"
-            }
-        }
-        if {$inst eq ""} continue
-        if {$current ne ""} {
-            dict lappend current body $inst
-        } else {
-            lappend top $inst
-        }
-    }
-    if {$current ne ""} { error "pairscan: .subckt [dict get $current name] at [dict get $current where] has no .ends" }
-    return [dict create subckts $subckts top $top globals $globals]
-}
-
-# pairscan::bare BODY: a subcircuit body without its line positions (to compare two definitions).
-proc pairscan::bare {body} {
-    set out {}
-    foreach inst $body { lappend out [dict remove $inst where] }
-    return $out
-}
-
-# pairscan::flatten NETLIST KIT: every MOS device under the top-level instances, each
-# {path PATH model MODEL terminals {T NODE ...}} with nodes named as in the raw file (ground is 0).
-proc pairscan::flatten {netlist kit} {
+# pairscan::read_listing TEXT: the MOS devices of a listing that `listing expand` wrote (see pairscan::devices).
+proc pairscan::read_listing {text} {
     set devices {}
-    set globals [dict get $netlist globals]
-    foreach inst [dict get $netlist top] {
-        pairscan::walk $netlist $kit $inst {} {} $globals devices 0
-    }
-    return $devices
-}
-
-proc pairscan::node {n prefix map globals} {
-    if {$n in {0 gnd}} { return 0 }
-    if {[dict exists $map $n]} { return [dict get $map $n] }
-    if {$n in $globals} { return $n }
-    if {$prefix eq ""} { return $n }
-    return $prefix.$n
-}
-
-proc pairscan::walk {netlist kit inst prefix map globals var depth} {
-    upvar 1 $var devices
-    if {$depth > 50} { error "pairscan: [dict get $inst where]: hierarchy deeper than 50 (a subcircuit that calls itself?)" }
-    set name [dict get $inst name]
-    set path [expr {$prefix eq "" ? $name : "$prefix.$name"}]
-    set nodes {}
-    foreach n [dict get $inst nodes] { lappend nodes [pairscan::node $n $prefix $map $globals] }
-    set sub [dict get $inst sub]
-    set where [dict get $inst where]
-    if {[dict get $inst kind] eq "m"} {
-        lappend devices [dict create path $path model $sub terminals [list d [lindex $nodes 0] g [lindex $nodes 1] s [lindex $nodes 2] b [lindex $nodes 3]] where $where]
-        return
-    }
-    set known [dict merge $pairscan::mos $pairscan::mos_based]
-    if {[dict exists $known $sub]} {
-        set names [dict get $known $sub]
-        if {[llength $nodes] != [llength $names]} {
-            error "pairscan: $where: $name calls $sub with [llength $nodes] nodes; it has [llength $names] ($names)"
+    set seen 0
+    foreach line [split $text \n] {
+        if {![regexp {^\s*\d+\s*:\s*(\S+)\s*(.*)$} $line -> name rest]} continue
+        # the first numbered line is the deck's title
+        if {[incr seen] == 1} continue
+        if {[string index $name 0] eq "."} continue
+        if {![regexp {^[a-z][a-z0-9_.#]*$} $name]} { error "pairscan: can't read the listing line '[string range $line 0 200]'" }
+        set kind [string index [lindex [split $name .] end] 0]
+        if {$kind ni {n m}} continue
+        set words {}
+        foreach w [split [string trim $rest]] {
+            if {$w eq ""} continue
+            if {[string first = $w] >= 0} break
+            lappend words $w
+        }
+        if {[llength $words] < 2} { error "pairscan: can't read the listing line '[string range $line 0 200]'" }
+        set model [lindex [split [lindex $words end] :] end]
+        set nodes [lrange $words 0 end-1]
+        set parts [split $name .]
+        if {[llength $parts] > 1 && [lindex $parts 0] eq $kind} { set parts [lrange $parts 1 end] }
+        set path [join [lrange $parts 0 end-1] .]
+        set device [string range [lindex $parts end] 1 end]
+        if {$path eq ""} { set path $name }
+        if {$kind eq "m" || $model in $pairscan::mos_models} {
+            if {[llength $nodes] != 4} { error "pairscan: MOS device $name has [llength $nodes] nodes, not 4" }
+            set terms {d g s b}
+        } elseif {$model in $pairscan::gate_models} {
+            set terms [lmap n $nodes {string cat t[incr k]}]
+        } elseif {$model in $pairscan::other_models} {
+            continue
+        } else {
+            error "pairscan: device $name uses the compiled model '$model', which this scan does not know as MOS or not"
         }
         set terminals {}
-        foreach t $names n $nodes { lappend terminals $t $n }
-        lappend devices [dict create path $path model $sub terminals $terminals where $where]
-        return
+        foreach t $terms n $nodes { lappend terminals $t [expr {$n eq "gnd" ? 0 : $n}] }
+        lappend devices [dict create path $path model [expr {$kind eq "m" ? $model : $device}] terminals $terminals]
     }
-    set subckts [dict get $netlist subckts]
-    if {[dict exists $subckts $sub]} {
-        set def [dict get $subckts $sub]
-        set ports [dict get $def ports]
-        if {[llength $ports] != [llength $nodes]} {
-            error "pairscan: $where: $name calls $sub with [llength $nodes] nodes; it has [llength $ports] ([dict get $def where])"
-        }
-        set inner {}
-        foreach p $ports n $nodes { dict set inner $p $n }
-        foreach child [dict get $def body] {
-            pairscan::walk $netlist $kit $child $path $inner $globals devices [expr {$depth + 1}]
-        }
-        return
-    }
-    if {[dict exists $kit $sub]} return
-    error "pairscan: $where: $name calls subcircuit '$sub', defined neither in the netlist nor in the kit"
+    if {$seen < 2} { error "pairscan: the listing holds no line" }
+    return $devices
 }
 
 # pairscan::pairs DEVICES: the distinct terminal pairs, as a list of {a A b B device PATH model M terms T-T count N};
@@ -361,8 +201,6 @@ proc pairscan::addressable {node} {
 # pairscan::measure PAIRS RAWS WORK: run ngspice once on the raw files; return, for each raw file, the list
 # of max |v(a) - v(b)| of the pairs, in their order.
 proc pairscan::measure {pairs raws work} {
-    global env
-    file mkdir $work
     set lines [list "pairscan: max |v(a) - v(b)| of every MOS terminal pair" ".control" "set numdgt=10"]
     set r 0
     foreach raw $raws {
@@ -378,17 +216,9 @@ proc pairscan::measure {pairs raws work} {
         lappend lines "destroy all"
     }
     lappend lines "quit 0" ".endc" ".end"
-    set deck $work/pairscan.cir
-    set f [open $deck w]; puts $f [join $lines \n]; close $f
-    set f [open $work/.spiceinit w]; puts $f "set num_threads=1"; close $f
-    set saved [expr {[info exists env(SPICE_USERINIT_DIR)] ? $env(SPICE_USERINIT_DIR) : ""}]
-    set env(SPICE_USERINIT_DIR) $work
-    set code [catch {exec ngspice -b $deck 2>@1} out]
-    if {$saved eq ""} { unset env(SPICE_USERINIT_DIR) } else { set env(SPICE_USERINIT_DIR) $saved }
-    set f [open $work/pairscan.log w]; puts $f $out; close $f
-    if {$code} { error "pairscan: ngspice failed on $deck (see $work/pairscan.log): [lindex [split $out \n] end]" }
+    set out [fk::ngspice $work pairscan [join $lines \n]]
     foreach line [split $out \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|warning from checkvalid|no such vector} $line]} {
+        if {[regexp -nocase {warning from checkvalid|no such vector} $line]} {
             error "pairscan: ngspice: '[string trim $line]' (see $work/pairscan.log)"
         }
     }
@@ -419,9 +249,8 @@ proc pairscan::measure {pairs raws work} {
 # pair's maximum in each raw file; A before B in string order, ground is 0).
 proc pairscan::scan {netlist raws work} {
     if {![llength $raws]} { error "pairscan: no raw file named" }
-    set kit [pairscan::kit_devices]
-    set devices [pairscan::flatten [pairscan::parse $netlist] $kit]
-    if {![llength $devices]} { error "pairscan: no MOS device found under the top-level instances of $netlist" }
+    set devices [pairscan::devices $netlist $work]
+    if {![llength $devices]} { error "pairscan: no MOS device found in $netlist" }
     set pairs [pairscan::pairs $devices]
     if {![llength $pairs]} { error "pairscan: the MOS devices of $netlist have no two terminals on different nodes" }
     set needed {}

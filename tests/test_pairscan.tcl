@@ -10,7 +10,15 @@
 source $root/scripts/pairscan.tcl
 
 set ps_cases $root/tests/cases
-set ps_net $ps_cases/pairscan_tiny.sp
+# the known netlist with the kit's model lines after its title, so that ngspice can flatten it
+proc ps_with_models {path name} {
+    global env
+    set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    set libs [list ".lib $models/cornerMOSlv.lib mos_tt" ".lib $models/cornerCAP.lib cap_typ" ".lib $models/cornerRES.lib res_typ"]
+    return [tmpfile $name [join [concat [lrange $lines 0 0] $libs [lrange $lines 1 end]] \n]]
+}
+set ps_net [ps_with_models $ps_cases/pairscan_tiny.sp pairscan_tiny.sp]
 set ps_raws $tmpdir/pairscan_raws
 set ps_expect {
     v1 {a|xt.int 0.70 a|b 0.65 a|xt.x1.n 0.63 0|a 0.60 0|xt.x1.n 0.53 b|xt.int 0.30 xt.int|xt.x1.n 0.28 0|xt.int 0.25}
@@ -79,18 +87,45 @@ case pairscan_missing_node {
 }
 
 case pairscan_garbled_netlist {
-    set head "title\n.subckt leaf d g s b\nXM1 d g s b sg13_lv_nmos w=1u l=0.13u\n.ends leaf\n"
+    set head "title\n.lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
+    append head ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ\n"
+    append head ".subckt leaf d g s b\nXM1 d g s b sg13_lv_nmos w=1u l=0.13u\n.ends leaf\n"
     fails {ps_scan [list $ps_raws/pairscan_v1.raw] $tmpdir/no_such.sp} "*netlist file*no_such.sp is missing*"
-    fails {ps_scan [list $ps_raws/pairscan_v1.raw] [tmpfile ps_g1.sp "${head}XT\n"]} "*can't parse 'XT'*no subcircuit*"
-    fails {ps_scan [list $ps_raws/pairscan_v1.raw] [tmpfile ps_g2.sp "${head}?? a b\n"]} "*ps_g2.sp:5: can't parse*"
-    fails {ps_scan [list $ps_raws/pairscan_v1.raw] [tmpfile ps_g3.sp "title\n.subckt leaf d g s b\nXM1 d g s b sg13_lv_nmos\nXT a b a b leaf\n"]} "*has no .ends*"
-    fails {ps_scan [list $ps_raws/pairscan_v1.raw] [tmpfile ps_g4.sp "${head}XT a b a b leef\n"]} "*'leef', defined neither*"
-    fails {ps_scan [list $ps_raws/pairscan_v1.raw] [tmpfile ps_g5.sp "${head}XT a b a leaf\n"]} "*calls leaf with 3 nodes*"
-    fails {ps_scan [list $ps_raws/pairscan_v1.raw] [tmpfile ps_g6.sp "${head}.frob 1\nXT a b a b leaf\n"]} "*unknown command .frob*"
-    fails {ps_scan [list $ps_raws/pairscan_v1.raw] [tmpfile ps_g7.sp "title\n+ w=1u\nR1 a 0 1k\n"]} "*continuation line with no line before*"
-    fails {ps_scan [list $ps_raws/pairscan_v1.raw] [tmpfile ps_g8.sp "title\nR1 a 0 1k\nXC a 0 cap_cmim w=1u l=1u\n"]} "*no MOS device found*"
+    fails {ps_scan [list $ps_raws/pairscan_v1.raw] [tmpfile ps_g4.sp "${head}XT a b a b leef\n"]} "*ngspice*"
+    fails {ps_scan [list $ps_raws/pairscan_v1.raw] [tmpfile ps_g5.sp "${head}XT a b a leaf\n"]} "*ngspice*"
+    fails {ps_scan [list $ps_raws/pairscan_v1.raw] [tmpfile ps_g8.sp "${head}R1 a 0 1k\nXC a 0 cap_cmim w=1u l=1u\n"]} "*no MOS device found*"
 }
-
+case pairscan_unknown_compiled_device {
+    # a compiled device that is neither MOS nor a known resistor must stop the scan, not be passed over
+    set head "title\n.lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
+    append head ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ\n"
+    set deck "${head}XM1 a b 0 0 sg13_lv_nmos w=1u l=0.13u\nXR1 a b 0 rhigh w=0.5e-6 l=10e-6\n"
+    set r [ps_scan [list $ps_raws/pairscan_v1.raw] [tmpfile ps_r1.sp $deck]]
+    expect {[dict get $r devices] eq {sg13_lv_nmos 1}} "the rhigh was taken for a MOS device: [dict get $r devices]"
+    set saved $pairscan::other_models
+    set pairscan::other_models {}
+    set code [catch {ps_scan [list $ps_raws/pairscan_v1.raw] [tmpfile ps_r2.sp $deck]} message]
+    set pairscan::other_models $saved
+    expect {$code != 0 && [string match "*does not know as MOS or not*" $message]} "an unknown compiled model was passed over: $message"
+}
+case pairscan_listing_drops_the_analyses {
+    set deck [pairscan::listing_deck [tmpfile ps_l1.sp "title\n.include cells.spice\nR1 a 0 1k\n.control\ntran 1n 1u\n.endc\n.end\n"]]
+    expect {![string match "*tran 1n*" $deck]} "the deck's analysis is still in the listing deck: $deck"
+    expect {[regexp -line "^\\.include $tmpdir/cells.spice\$" $deck]} "the relative include was not made absolute: $deck"
+    expect {[string match "*listing expand*" $deck]} "no listing command: $deck"
+}
+case pairscan_reads_a_listing {
+    set good "     1 : title\n   217 : n.xh.xr.x1.xmn1.nsg13_lv_nmos xh.xr.x1.p xh.xr.x1.pb 0 0 xh.xr.x1.xmn1:sg13g2_lv_nmos_psp w= 1e-06\n   693 : n.xh.xr1.nr1 a 0 b xh.xr1.dt xh.xr1:rmod_rhigh l= 1e-05\n  1031 : v1 n1 0 1\n"
+    set d [pairscan::read_listing $good]
+    expect {[llength $d] == 1} "one MOS device expected, got [llength $d]: $d"
+    set dev [lindex $d 0]
+    expect {[dict get $dev path] eq "xh.xr.x1.xmn1" && [dict get $dev model] eq "sg13_lv_nmos"} "named [dict get $dev path] ([dict get $dev model])"
+    expect {[dict get $dev terminals] eq {d xh.xr.x1.p g xh.xr.x1.pb s 0 b 0}} "terminals [dict get $dev terminals]"
+    # a warning printed into a device line must stop the scan, not drop the device
+    fails {pairscan::read_listing "     1 : title\n   217 : n.xh.xrWarning: something\n"} "*can't read the listing line*"
+    fails {pairscan::read_listing "     1 : title\n   217 : n.xm1.nsg13_lv_nmos a b 0 xm1:sg13g2_lv_nmos_psp w= 1e-06\n"} "*3 nodes, not 4*"
+    fails {pairscan::read_listing ""} "*holds no line*"
+}
 case pairscan_command_line {
     set dir $tmpdir/pairscan_run
     file mkdir $dir
