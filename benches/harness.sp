@@ -5,3 +5,4 @@
 .include benches/rfsource.sp
 .include benches/sensor.sp
 .include benches/pgstate.sp
+.include benches/rectstate.sp

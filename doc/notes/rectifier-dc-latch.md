@@ -2,10 +2,11 @@
 
 ## What failed
 
-The row sens_mismatch (`signoff sim signoff/fukar.toml sens --corner typ --samples 8`, schematic) is met, with
-VOUT from 0.779 to 0.863 V over the 8 samples against 0.901 V on nominal devices. Sample 7 sets the low end. Its
-run with the rail held at 0.70 V is normal (15.4 uA of surplus, 19.4 uW at the pins). With the rail held at
-0.80 V it gives -4.19 uA, and only 8.7 uW reach the pins, with 65% of the available power reflected.
+The first run of the row sens_mismatch (`signoff sim signoff/fukar.toml sens --corner typ --samples 8`,
+schematic) met the row, but 7 of the 8 samples read 0.779 V against 0.901 V on nominal devices (sample 4 read
+0.863 V). Sample 7's run with the rail held at 0.70 V is normal (15.4 uA of surplus, 19.4 uW at the pins). With
+the rail held at 0.80 V it gives -4.19 uA, and only 8.7 uW reach the pins, with 65% of the available power
+reflected.
 
 The waveforms of that held-rail run were saved in a copy of its deck (build/explore/latch, not committed).
 Stage 1 sits with P at 0.02 V and PB at 0.70 V from the operating point to the end of the run. The node
@@ -20,6 +21,16 @@ the solver finds the latched state instead. In that state MN1 and MP2 are fully 
 pass the RF current straight into the rails, so the pins present a low impedance and reflect most of the power.
 At -15 dBm the pump swing is smaller than the latch's hold. With 0.70 V across the stage, the on devices hold P
 and PB firmly.
+
+## Fix of the benches
+
+The warm benches start from an operating point with the rail held. The state they stand for is the rectifier
+switching under RF, where P and PB of each stage swing about the middle of the stage's span. benches/rectstate.sp,
+which benches/harness.sp includes, gives that state to the solver as .nodeset values (P and PB at a quarter and
+three quarters of the rail, the node between the stages at half). Sample 7's run held at 0.80 V then gives
+14.42 uA of surplus and 19.28 uW at the pins (14.41 uA on nominal devices), and P swings 0.53 V peak to peak. The
+rerun of sens_mismatch gives 0.9003 to 0.9006 V over the 8 samples. The nominal figures are unchanged: sens
+0.9005 V and start 0.9524 V at typ (`signoff sim signoff/fukar.toml start --corner typ`).
 
 ## Consequence and what stands
 
