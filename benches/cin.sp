@@ -1,16 +1,19 @@
-cin: the rectifier's input capacitance at -20 and -10 dBm available (stretch row cin_var)
-* The rail is held at 0.75 V (the working rail) by the bench's source, 4 uA load on, detector state by .nodeset;
-* the RF source drives the pins through the L-match. After 150 RF cycles, over the next 300 the deck takes the
-* fundamental of the differential pin voltage v(RFP) - v(RFN) and of the pin current into RFP as cosine and sine
-* averages (vc, vs, ic, is); scripts/post.tcl cin turns them into G and C of the pins (C from the quadrature
-* part) and prints cp_ff20, cp_ff10 and cp_var_pct = 100 |C(-10) - C(-20)| / C(-20).
+cin: the rectifier's input capacitance at -20 and -10 dBm available
+* ---------------------------------------------------------------------------
+* cin.sp  rectifier input capacitance at -20 and -10 dBm
+* ---------------------------------------------------------------------------
 .include benches/harness.sp
 .param pav=10e-6
-XS RFP RFN ENV fk_rfsource pav={pav} freq=915e6
-VENV ENV 0 1
-XH RFP RFN VOUT PG TAPA TAPB 0 fk_harvester
-XL VOUT PG 0 fk_sensor iload=4e-6 sw=0
+
+* ---------------------------------------------------------------- source, harvester, load
+XS    RFP RFN ENV               fk_rfsource pav={pav} freq=915e6
+VENV  ENV 0                     1
+XH    RFP RFN VOUT PG TAPA TAPB 0 fk_harvester
+XL    VOUT PG 0                 fk_sensor iload=4e-6 sw=0
+
+* the working rail
 VHOLD VOUT 0 0.75
+
 .control
 let per = 1/915e6
 let w = 2*pi*915e6
@@ -23,6 +26,8 @@ foreach dbm 20 10
   alterparam pav = $&pw
   reset
   tran $&dt $&tend 0 $&dt
+
+  * fundamentals of the differential pin voltage and of the current into RFP, as cosine and sine averages
   let vd = v(rfp) - v(rfn)
   let vdc = vd*cos(w*time)
   let vds = vd*sin(w*time)
@@ -37,5 +42,6 @@ foreach dbm 20 10
   echo "ic$dbm = $&ic"
   echo "is$dbm = $&is"
 end
+* scripts/post.tcl cin turns them into G and C of the pins and prints cp_var_pct
 .endc
 .end

@@ -1,17 +1,19 @@
 eff: whole harvester at -10 dBm available, rail held at 0.8 V by the bench's load: efficiency
-* The holding source VHOLD is the load: the DC output is 0.8 V x the average current it takes, after the IP's own
-* current (limiter, power-good, bank, reverse leakage) is served. The sensor's inverter sits on PG; no other load.
-* Starts from the operating point with the rail held and the detector's state reached by .nodeset (review R3);
-* 150 RF cycles settle, averages over the next 300. Printed: eff_pct = 100 x 0.8 V x I / P_avail, iout_ua,
-* p_pins_uw (power reaching the IP's pins), refl_pct (share of the available power not taken), pgr0 (PG/VOUT at
-* the start; the efficiency counts only with PG high, so the deck prints no eff_pct otherwise).
+* ---------------------------------------------------------------------------
+* eff.sp  harvester efficiency at -10 dBm, rail held at 0.8 V
+* ---------------------------------------------------------------------------
 .include benches/harness.sp
 .param pav=100e-6
-XS RFP RFN ENV fk_rfsource pav={pav} freq=915e6
-VENV ENV 0 1
-XH RFP RFN VOUT PG TAPA TAPB 0 fk_harvester
-XL VOUT PG 0 fk_sensor iload=0 sw=0
+
+* ---------------------------------------------------------------- source, harvester, load
+XS    RFP RFN ENV               fk_rfsource pav={pav} freq=915e6
+VENV  ENV 0                     1
+XH    RFP RFN VOUT PG TAPA TAPB 0 fk_harvester
+XL    VOUT PG 0                 fk_sensor iload=0 sw=0
+
+* the load: VHOLD takes what is left after the IP's own current (limiter, detector, bank, reverse leakage)
 VHOLD VOUT 0 0.8
+
 .control
 let per = 1/915e6
 let pav = 100e-6
@@ -20,6 +22,8 @@ let tend = 450*per
 let dt = per/50
 save v(vout) v(pg) i(vhold) v(rfp) v(rfn) i(v.xs.vip) i(v.xs.vin) v(xs.ap) v(xs.an) i(l.xs.lmp) i(l.xs.lmn)
 tran $&dt $&tend 0 $&dt
+
+* averages over 300 RF cycles after 150 of settling
 let ppins = v(rfp)*i(v.xs.vip) + v(rfn)*i(v.xs.vin)
 let pnet = v(xs.ap)*i(l.xs.lmp) + v(xs.an)*i(l.xs.lmn)
 meas tran iout avg i(vhold) from=$&tset to=$&tend
@@ -33,6 +37,8 @@ echo "pgr0 = $&pgr0"
 echo "iout_ua = $&iout_ua"
 echo "p_pins_uw = $&p_pins_uw"
 echo "refl_pct = $&refl_pct"
+
+* the efficiency counts only with PG high at the start
 if pgr0 >= 0.8
   let eff_pct = 100*0.8*iout/pav
   echo "eff_pct = $&eff_pct"

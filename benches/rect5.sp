@@ -1,15 +1,17 @@
 rect5: the rectifier alone at +5 dBm, its output held at 1.15 V and 1.2 V: the current the limiter must sink
-* Review R1 weighs the limiter's current at 1.15 V against the +5 dBm rail current; this is that current. The
-* rectifier (fk_rectifier, no bank, limiter or detector) is driven by the benches' 50 ohm source through the
-* typ-tuned L-match; its output is held by the bench's source VHOLD. After 150 RF cycles, the average over 300
-* of the current into VHOLD is printed as irect_ua115 and irect_ua120, with the power at the pins (p_pins_uw...).
+* ---------------------------------------------------------------------------
+* rect5.sp  rectifier output current at +5 dBm, held rail
+* ---------------------------------------------------------------------------
 .include cells/fk_rectifier.spice
 .include benches/rfsource.sp
 .param vhold=1.15
-XS RFP RFN ENV fk_rfsource pav=3.1623e-3 freq=915e6
-VENV ENV 0 1
-XR RFP RFN VOUT 0 fk_rectifier
-VHOLD VOUT 0 {vhold}
+
+* ---------------------------------------------------------------- source, rectifier, held output
+XS    RFP RFN ENV       fk_rfsource pav=3.1623e-3 freq=915e6
+VENV  ENV 0             1
+XR    RFP RFN VOUT 0    fk_rectifier
+VHOLD VOUT 0            {vhold}
+
 .control
 let per = 1/915e6
 let tset = 150*per
@@ -21,6 +23,8 @@ foreach vh 115 120
   alterparam vhold = $&vv
   reset
   tran $&dt $&tend 0 $&dt
+
+  * averages over 300 RF cycles after 150 of settling
   let ppins = v(rfp)*i(v.xs.vip) + v(rfn)*i(v.xs.vin)
   meas tran irect avg i(vhold) from=$&tset to=$&tend
   meas tran pp avg ppins from=$&tset to=$&tend
