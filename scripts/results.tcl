@@ -1,6 +1,6 @@
 # results.tcl ?RUN?: writes the README's table of results (between its results markers) from the figures of the
 # last `signoff run signoff/fukar.toml` (RUN, default build/signoff/fukar: spec/values.csv and report.json's
-# verdict line is not read; the row's status is taken from the limits here). Every figure is the schematic's.
+# verdict line is not read; the row's status is taken from the limits here).
 # Rows come in the order of the configuration; their limits from signoff/fukar.limits.toml and signoff/fukar.toml.
 source [file join [file dirname [file normalize [info script]]] fklib.tcl]
 
@@ -33,19 +33,21 @@ set rows [concat [spec_rows $fk::root/signoff/fukar.limits.toml] [spec_rows $fk:
 set f [open $csv]; set lines [split [string trim [read $f]] \n]; close $f
 if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { error "$csv: unexpected header '[lindex $lines 0]'" }
 set values {}
+set sources {}
 foreach line [lrange $lines 1 end] {
     lassign [split $line ,] row where value unit netlist
     if {![string is double -strict $value]} { error "$csv: no number in '$line'" }
-    if {$netlist ne "schematic"} { error "$csv: figure of row $row comes from '$netlist'; this table says schematic" }
-    set corner [regsub {_sample_\d+$} $where ""]
+    if {$netlist ni {schematic extracted}} { error "$csv: figure of row $row comes from '$netlist', neither schematic nor extracted" }
+    set corner [regsub {[ _]sample[ _]\d+$} $where ""]
     dict lappend values $row,$corner $value
+    if {![dict exists $sources $row] || $netlist ni [dict get $sources $row]} { dict lappend sources $row $netlist }
 }
 proc show {vals} {
     if {[llength $vals] == 1} { return [format %.4g [lindex $vals 0]] }
     set s [lsort -real $vals]
     return "[format %.4g [lindex $s 0]] .. [format %.4g [lindex $s end]] ([llength $s] samples)"
 }
-set table "| row | figure | limit | typ | slow_cold | fast_hot | status |\n|---|---|---|---|---|---|---|\n"
+set table "| row | figure | limit | typ | slow_cold | fast_hot | from | status |\n|---|---|---|---|---|---|---|---|\n"
 foreach r $rows {
     set name [dict get $r name]
     set unit [expr {[dict exists $r unit] ? " [dict get $r unit]" : ""}]
@@ -65,12 +67,14 @@ foreach r $rows {
     set stretch [expr {[dict exists $r stretch] && [dict get $r stretch] eq "true"}]
     set status [expr {!$any ? "not measured" : ($met ? "met" : "missed")}]
     if {$stretch} { append status " (stretch)" }
-    append table "| $name | [dict get $r figure] | [join $lim { and }]$unit | [join $cells { | }] | $status |\n"
+    set from [expr {[dict exists $sources $name] ? [join [lsort [dict get $sources $name]] " and "] : "-"}]
+    append table "| $name | [dict get $r figure] | [join $lim { and }]$unit | [join $cells { | }] | $from | $status |\n"
 }
 set stamp [clock format [file mtime $csv] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set block "<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of $stamp; not edited by hand -->
-Every figure is from that run, on the **schematic** (kit models, estimated wire loads; nothing is extracted yet).
-Rows above the line \"bank_leak\" are the specification's (locked); the rest are the project's own design targets.
+Every figure is from that run. The column \"from\" says whether it was simulated on the schematic (kit models,
+estimated wire loads) or with the drawn cells' extracted netlists (capacitance only) in place of their schematics.
+The specification's rows (locked) come first, up to cin_var; the rest are the project's own design targets.
 A row the run did not measure, or measured only in part, is on the pending list (signoff/pending) with its reason.
 
 $table<!-- results: end -->"
