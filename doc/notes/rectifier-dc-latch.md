@@ -32,15 +32,16 @@ three quarters of the rail, the node between the stages at half). Sample 7's run
 rerun of sens_mismatch gives 0.9003 to 0.9006 V over the 8 samples. The nominal figures are unchanged: sens
 0.9005 V and start 0.9524 V at typ (`signoff sim signoff/fukar.toml start --corner typ`).
 
-## Consequence and what stands
+## The latch in operation
 
-On the chip, only a long RF outage, with the rail held up by the bank and a light load, gives the latch time to
-form. Near the symmetric point the pair is in weak inversion (tens of nS), so with about 0.8 pF on P and PB its
-time constant is tens of microseconds. A 2 us gap does not latch it, and the gap bench recovers. A latched stage
-lets go once the rail has fallen far enough that the RF swing overcomes it. The run with the rail held at 0.70 V
-shows this: there the same sample rectifies normally.
+A long RF outage gives the latch time to form on the chip too. benches/outage.sp holds the rail at 0.80 V with
+-15 dBm on until 200 ns, stops the RF from 2 to 32 us with no load, then lets -15 dBm return with the 4 uA load
+on. It is a recorded run with no row (`signoff sim signoff/fukar.toml outage --corner typ --samples 8`,
+schematic). In all 8 samples both stages latch during the outage: |P - PB| at its end is 447-511 mV in stage 1
+and 314-382 mV in stage 2, with the rail at 0.824-0.830 V. All 8 recover when the field returns. Over the last
+0.5 us of the run the rail is 0.907-0.914 V under 4 uA, and PG/VOUT is at least 0.907. A first copy of the deck
+ran sample 7 alone with a 100 us outage (rail 0.766 V at its end) and recovered the same way.
 
-The sensitivity figure stays conservative, because the latched run only lowers the zero of the net current.
-These cases have not been run yet: a long outage followed by a -15 dBm return, under mismatch, and an
-equaliser between P and PB, such as a high-value rhigh whose RF loss stays under about 0.1 uW a stage. The item
-is on the pending list as rect_dc_latch.
+So a stage latched with about 0.4-0.5 V across it is flipped back by -15 dBm. The latched operating point of the
+held-rail benches (0.70 V across stage 1) is deeper than anything an outage produced. Not run: a return at a
+weaker field than -15 dBm, and the other corners.
