@@ -7,7 +7,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := fk_rect_stage fk_bank fk_limiter fk_pgood
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(LEAVES))
 
-.PHONY: all netlists test tune om crossings clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := fk_rect_stage
+
+.PHONY: all netlists layout layout-png test tune om crossings clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -16,6 +19,15 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/netlists $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists -N $*.spice $< >/dev/null
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# drawn cells: Magic runs each layout script in build/layout, which gets the .mag and the GDS
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< >$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@ (build/layout/$*.log)"; exit 1; }
 
 test: netlists
 	tclsh tests/run.tcl

@@ -8,8 +8,11 @@ T {fk_rect_stage: self-driven cross-coupled differential-drive rectifier cell (o
 T {RFP and RFN couple through the pump capacitors C1 and C2 into P and PB. MN1/MP1 switch P, MN2/MP2 switch PB;
 each gate is driven by the opposite node, so a device sees the full differential swing as gate drive
 (no threshold lost as in a diode stack). VL is the stage's input rail, VH its output rail.} -40 -480 0 0 0.22 0.22 {}
-T {NMOS bulks sit in an isolated p-well tied to VL (D1: the kit's isolbox, its n-isolation at VH over the substrate),
-so no terminal pair of an upper stage reaches the substrate. PMOS wells at VH.
+T {NMOS bulks sit in an isolated p-well tied to VL, its n-isolation (nwell ring over nBuLay) at VH over the
+substrate at GND, so no terminal pair of an upper stage reaches the substrate. PMOS wells at VH.
+The isolation is drawn (layout/fk_rect_stage.tcl), not a device here: the sign-off's extraction keeps its two
+junctions only as capacitance and its LVS refuses the kit's isolbox, so the schematic holds the NMOS alone with
+bulk on VL (doc/notes/stage-layout.md). The drawn stage's extraction gives the plate and wire loads.
 Sizes: first cut, chosen by make om (doc/om.md). Junction areas: the kit's model computes them (as = 0).} -40 -410 0 0 0.22 0.22 {}
 C {iopin.sym} -20 -300 0 0 {name=p1 lab=RFP}
 C {iopin.sym} -20 -270 0 0 {name=p2 lab=RFN}
@@ -50,22 +53,3 @@ C {lab_pin.sym} 320 270 0 1 {name=l17 lab=PB}
 C {lab_pin.sym} 280 240 0 0 {name=l18 lab=P}
 C {lab_pin.sym} 320 210 0 1 {name=l19 lab=VH}
 C {lab_pin.sym} 320 240 0 1 {name=l20 lab=VH}
-T {D1: isolbox under the NMOS pair, 10 um x 12 um: p-well (isosub) at VL, n-isolation at VH, substrate at GND.} 500 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 560 120 0 0 {name=D1 model=isolbox l=12u w=10u spiceprefix=X}
-C {lab_pin.sym} 560 60 0 1 {name=l21 lab=VL}
-C {lab_pin.sym} 560 120 0 1 {name=l22 lab=VH}
-C {lab_pin.sym} 560 180 0 1 {name=l23 lab=GND}
-T {Estimated wire and plate loads (the kit's cparasitic), removed once the stage is drawn:
-C3, C4: 4 fF of wiring on P and PB; C5, C6: cmim bottom plate to substrate, ~3% of the cmim (22 fF).} 700 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 740 40 0 0 {name=C3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 740 10 0 1 {name=l24 lab=P}
-C {lab_pin.sym} 740 70 0 1 {name=l25 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 840 40 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 840 10 0 1 {name=l26 lab=PB}
-C {lab_pin.sym} 840 70 0 1 {name=l27 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 940 40 0 0 {name=C5 model=cparasitic C=22f spiceprefix=X}
-C {lab_pin.sym} 940 10 0 1 {name=l28 lab=RFP}
-C {lab_pin.sym} 940 70 0 1 {name=l29 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1040 40 0 0 {name=C6 model=cparasitic C=22f spiceprefix=X}
-C {lab_pin.sym} 1040 10 0 1 {name=l30 lab=RFN}
-C {lab_pin.sym} 1040 70 0 1 {name=l31 lab=GND}

@@ -1,0 +1,179 @@
+# -----------------------------------------------------------------------------
+# fk_rect_stage.tcl  rectifier stage layout, Magic's IHP generators
+# -----------------------------------------------------------------------------
+# Run from build/layout (make layout). Writes fk_rect_stage.mag and fk_rect_stage.gds.
+# Coordinates in um; the stage's centre line x = 0 separates the P half (left, C1, RFP)
+# from the PB half (right, C2, RFN).
+
+units microns
+snap internal
+drc off
+
+# paint LAYER over the rectangle x1 y1 x2 y2, offset by the frame ox oy
+proc rect {layer x1 y1 x2 y2 {ox 0} {oy 0}} {
+    set xa [expr {min($x1, $x2) + $ox}]
+    set xb [expr {max($x1, $x2) + $ox}]
+    box values $xa [expr {min($y1, $y2) + $oy}] $xb [expr {max($y1, $y2) + $oy}]
+    paint $layer
+}
+
+# place a generator cell with its own origin at x y
+proc place {gencell name x y args} {
+    box values $x $y $x $y
+    magic::gencell $gencell $name {*}$args
+}
+
+# ----------------------------------------------------------------- frames
+# Each MOS row is one generator device of 2 um fingers. Its diffusion k (k = 0 .. nf) is centred at
+# x = 0.51 + 0.51 k in the row's own frame, finger j lies between diffusions j and j+1, and the row's
+# centre is at (0.51 + 0.255 nf, 1.59). Even diffusions are sources. Odd diffusions are drains that
+# alternate P, PB, P, ...: each drain is shared by its two fingers, so the fingers run
+# A A B B A A B B ... (A: drain P, gate PB; B: drain PB, gate P), and the row read from the right
+# is the same row with P and PB exchanged.
+set pitch 0.51
+set nf_n  16
+set nf_p  32
+set yn    0.0
+set yp    6.5
+set xn    [expr {-(0.51 + 0.255 * $nf_n)}]
+set xp    [expr {-(0.51 + 0.255 * $nf_p)}]
+set on_y  [expr {$yn - 1.59}]
+set op_y  [expr {$yp - 1.59}]
+
+# ----------------------------------------------------------------- devices
+load fk_rect_stage_parts
+
+# NMOS pair MN1/MN2 in one row; its p-tap guard ring is the isolated p-well's tap
+place sg13g2::sg13_lv_nmos xn $xn $on_y w 2 l 0.13 nf $nf_n conn_gates 0 guard 1 doports 0
+
+# PMOS pair MP1/MP2 in one row; its n-tap guard ring is the well's tap
+place sg13g2::sg13_lv_pmos xp $xp $op_y w 2 l 0.13 nf $nf_p conn_gates 0 guard 1 doports 0
+
+# pump capacitors, 22 um x 22 um, plates 23.2 um square, centred on y = 2.4
+set cap_y [expr {2.4 - 11.6}]
+place sg13g2::cap_cmim c1 -36.2 $cap_y w 22 l 22 doports 0
+place sg13g2::cap_cmim c2  13.0 $cap_y w 22 l 22 doports 0
+
+flatten fk_rect_stage
+load fk_rect_stage
+
+# ----------------------------------------------------------------- isolated p-well
+# deep_nwell_draw paints nBuLay over the box and an nwell ring with its taps at the box edge. The ring
+# reaches only 0.365 um inside the nBuLay; nmosi.d wants 0.62 um, so four nwell strips widen it to
+# 0.70 um inside (painting nwell over the whole box and erasing it turned the nfet into a pfet).
+set iso 6.15
+set isoy 3.15
+box values -$iso -$isoy $iso $isoy
+sg13g2::deep_nwell_draw
+rect nwell -$iso -$isoy [expr {-$iso + 0.70}] $isoy
+rect nwell [expr {$iso - 0.70}] -$isoy $iso $isoy
+rect nwell -$iso -$isoy $iso [expr {-$isoy + 0.70}]
+rect nwell -$iso [expr {$isoy - 0.70}] $iso $isoy
+
+# substrate tap ring around both rows (GND)
+box values -10.0 -4.6 10.0 9.4
+sg13g2::subconn_guard_draw
+
+# ----------------------------------------------------------------- row wiring
+# Metal3 buses across each row, in the row's frame: P (y 0.10-1.20) over the P drains and the bottom gate
+# contacts, the source rail (1.44-1.74) in the middle, PB (1.98-3.08) over the PB drains and the top gate
+# contacts. With conn_gates 0 the generator leaves 0.08 um between the gate pads' Metal1 (M1.b), so
+# each finger pair keeps the pads on the side of its gate net only (PB top, P bottom), joined by one
+# Metal1 and Metal2 bar (M2.d, the pads' minimum area); the other side keeps a 0.18 um poly endcap.
+proc row_wiring {nf ox oy} {
+    set p 0.51
+    set xc [expr {0.51 + 0.255 * $nf}]
+    for {set j 0} {$j < $nf} {incr j 2} {
+        set x1 [expr {0.55 + $p * $j}]
+        set x2 [expr {0.98 + $p * ($j + 1)}]
+        if {($j / 2) % 2 == 0} {
+            # drain P, gates PB: top pads kept, bottom ones dropped
+            set keep {2.665 2.955 2.705 2.915 2.71 2.91}
+            set drop {0.10 0.59}
+            set stub {0.41 0.59}
+        } else {
+            set keep {0.225 0.515 0.265 0.475 0.27 0.47}
+            set drop {2.59 3.08}
+            set stub {2.59 2.77}
+        }
+        lassign $keep m2lo m2hi m1lo m1hi vlo vhi
+        lassign $drop dlo dhi
+        box values [expr {$x1 + $ox}] [expr {$dlo + $oy}] [expr {$x2 + $ox}] [expr {$dhi + $oy}]
+        erase pc,m1,via1,m2,poly
+        foreach g [list $j [expr {$j + 1}]] {
+            set xg [expr {0.70 + $p * $g}]
+            rect poly $xg [lindex $stub 0] [expr {$xg + 0.13}] [lindex $stub 1] $ox $oy
+        }
+        rect m1 $x1 $m1lo $x2 $m1hi $ox $oy
+        rect m2 [expr {$x1 + 0.115}] $m2lo [expr {$x2 - 0.115}] $m2hi $ox $oy
+        foreach g [list $j [expr {$j + 1}]] {
+            set xg [expr {0.665 + $p * $g}]
+            rect via2 $xg $vlo [expr {$xg + 0.2}] $vhi $ox $oy
+        }
+    }
+    # drains and sources
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [expr {0.41 + $p * $k}]
+        if {$k % 2 == 0} {
+            rect via2 $xs 1.49 [expr {$xs + 0.2}] 1.69 $ox $oy
+        } elseif {(($k - 1) / 2) % 2 == 0} {
+            rect via2 $xs 0.80 [expr {$xs + 0.2}] 1.00 $ox $oy
+        } else {
+            rect via2 $xs 2.18 [expr {$xs + 0.2}] 2.38 $ox $oy
+        }
+    }
+    # buses: P reaches out left and PB right to the straps
+    rect m3 -1.55 0.10 [expr {2 * $xc + 0.1}] 1.20 $ox $oy
+    rect m3 -0.1 1.98 [expr {2 * $xc + 1.55}] 3.08 $ox $oy
+    rect m3 -0.45 1.44 [expr {2 * $xc + 0.45}] 1.74 $ox $oy
+    # source rail down to the guard ring at both ends (mirror images)
+    foreach {xa xv} [list -0.40 -0.36 [expr {2 * $xc - 0.08}] [expr {2 * $xc + 0.16}]] {
+        rect m1 $xa 1.35 [expr {$xa + 0.48}] 1.83 $ox $oy
+        rect m2 $xa 1.44 [expr {$xa + 0.48}] 1.74 $ox $oy
+        rect via1 $xv 1.49 [expr {$xv + 0.2}] 1.69 $ox $oy
+        rect via2 $xv 1.49 [expr {$xv + 0.2}] 1.69 $ox $oy
+    }
+}
+row_wiring $nf_n $xn $on_y
+row_wiring $nf_p $xp $op_y
+
+# ----------------------------------------------------------------- P and PB
+# Metal4 straps join each row's P bus (left, x -6 .. -5) and PB bus (right, x 5 .. 6); equal lengths.
+set pn_lo [expr {$on_y + 0.10}]
+set pp_hi [expr {$op_y + 1.20}]
+set bn_lo [expr {$on_y + 1.98}]
+set bp_hi [expr {$op_y + 3.08}]
+rect m4 -6.0 $pn_lo -5.0 $pp_hi
+rect via3 -5.9 [expr {$pn_lo + 0.1}] -5.1 [expr {$pn_lo + 1.0}]
+rect via3 -5.9 [expr {$pp_hi - 1.0}] -5.1 [expr {$pp_hi - 0.1}]
+rect m4 5.0 $bn_lo 6.0 $bp_hi
+rect via3 5.1 [expr {$bn_lo + 0.1}] 5.9 [expr {$bn_lo + 1.0}]
+rect via3 5.1 [expr {$bp_hi - 1.0}] 5.9 [expr {$bp_hi - 0.1}]
+
+# out to the pumps' top plates: Metal4, a Metal5 island, TopMetal1 tab (mirror images)
+foreach s {-1 1} {
+    rect m4   [expr {5.0 * $s}]  1.4  [expr {11.6 * $s}] 3.4
+    rect m5   [expr {10.6 * $s}] 1.4  [expr {12.6 * $s}] 3.4
+    rect via4 [expr {10.8 * $s}] 1.8  [expr {11.4 * $s}] 3.0
+    rect via5 [expr {11.8 * $s}] 1.75 [expr {12.5 * $s}] 3.05
+    rect m6   [expr {11.45 * $s}] 1.4 [expr {13.8 * $s}] 3.4
+}
+
+# isolation ring to the PMOS well tap (both VH)
+rect m1 -3.0 3.1 -2.0 [expr {$op_y + 0.08}]
+rect m1 2.0 3.1 3.0 [expr {$op_y + 0.08}]
+
+# ----------------------------------------------------------------- ports
+proc pin {name layer x y} {
+    box values $x $y $x $y
+    label $name c $layer
+}
+pin RFP metal5 -30.0 2.4
+pin RFN metal5  30.0 2.4
+pin VL  metal3 [expr {$xn + 0.19}] [expr {$on_y + 1.59}]
+pin VH  metal3 [expr {$xp + 0.19}] [expr {$op_y + 1.59}]
+pin GND metal1 -10.0 9.4
+
+save fk_rect_stage
+gds write fk_rect_stage
+quit -noprompt
