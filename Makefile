@@ -10,7 +10,7 @@ NETLISTS := $(patsubst %,build/netlists/%.spice,$(LEAVES))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := fk_rect_stage
 
-.PHONY: all netlists layout layout-png test tune om crossings clean
+.PHONY: all netlists layout extract layout-png test tune om crossings clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -29,16 +29,23 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< >$*.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no $@ (build/layout/$*.log)"; exit 1; }
 
+# the extraction that signoff/fukar.toml simulates, for the own scripts that build decks (tune, crossings)
+extract: netlists layout
+	signoff extract signoff/fukar.toml $(DRAWN)
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/fk_rect_stage.gds doc/fk_rect_stage.png 900
+
 test: netlists
 	tclsh tests/run.tcl
 
-tune: netlists
+tune: extract
 	tclsh scripts/tune.tcl
 
 om: netlists
 	tclsh scripts/om.tcl
 
-crossings: netlists
+crossings: extract
 	tclsh scripts/crossings.tcl
 
 clean:

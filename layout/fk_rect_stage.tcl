@@ -1,9 +1,9 @@
 # -----------------------------------------------------------------------------
 # fk_rect_stage.tcl  rectifier stage layout, Magic's IHP generators
 # -----------------------------------------------------------------------------
-# Run from build/layout (make layout). Writes fk_rect_stage.mag and fk_rect_stage.gds.
-# Coordinates in um; the stage's centre line x = 0 separates the P half (left, C1, RFP)
-# from the PB half (right, C2, RFN).
+# Run in build/layout by make layout; writes fk_rect_stage.mag and fk_rect_stage.gds there.
+# Coordinates in um. The centre line x = 0 is the P/PB axis: C1, RFP and the P strap lie left of it,
+# their mirror images C2, RFN and the PB strap right of it.
 
 units microns
 snap internal
@@ -30,26 +30,24 @@ proc place {gencell name x y args} {
 # alternate P, PB, P, ...: each drain is shared by its two fingers, so the fingers run
 # A A B B A A B B ... (A: drain P, gate PB; B: drain PB, gate P), and the row read from the right
 # is the same row with P and PB exchanged.
-set pitch 0.51
 set nf_n  16
 set nf_p  32
-set yn    0.0
-set yp    6.5
 set xn    [expr {-(0.51 + 0.255 * $nf_n)}]
 set xp    [expr {-(0.51 + 0.255 * $nf_p)}]
-set on_y  [expr {$yn - 1.59}]
-set op_y  [expr {$yp - 1.59}]
+# NMOS row centred on y = 0, PMOS row on y = 6.5 (its Activ 1.0 um clear of the nBuLay)
+set on_y  -1.59
+set op_y  [expr {6.5 - 1.59}]
 
 # ----------------------------------------------------------------- devices
 load fk_rect_stage_parts
 
-# NMOS pair MN1/MN2 in one row; its p-tap guard ring is the isolated p-well's tap
+# MN1/MN2: 16 fingers; the p-tap guard ring is the isolated p-well's tap (VL)
 place sg13g2::sg13_lv_nmos xn $xn $on_y w 2 l 0.13 nf $nf_n conn_gates 0 guard 1 doports 0
 
-# PMOS pair MP1/MP2 in one row; its n-tap guard ring is the well's tap
+# MP1/MP2: 32 fingers; the n-tap guard ring is the well's tap (VH)
 place sg13g2::sg13_lv_pmos xp $xp $op_y w 2 l 0.13 nf $nf_p conn_gates 0 guard 1 doports 0
 
-# pump capacitors, 22 um x 22 um, plates 23.2 um square, centred on y = 2.4
+# C1/C2: pumps, 22 um x 22 um; Metal5 bottom plates (23.2 um square) are the pins, centred on y = 2.4
 set cap_y [expr {2.4 - 11.6}]
 place sg13g2::cap_cmim c1 -36.2 $cap_y w 22 l 22 doports 0
 place sg13g2::cap_cmim c2  13.0 $cap_y w 22 l 22 doports 0
@@ -58,7 +56,7 @@ flatten fk_rect_stage
 load fk_rect_stage
 
 # ----------------------------------------------------------------- isolated p-well
-# deep_nwell_draw paints nBuLay over the box and an nwell ring with its taps at the box edge. The ring
+# nBuLay box: the p-well's Activ grown by 1.4 um (nmosi.b wants 1.24). deep_nwell_draw paints nBuLay over the box and an nwell ring with its taps at the box edge. The ring
 # reaches only 0.365 um inside the nBuLay; nmosi.d wants 0.62 um, so four nwell strips widen it to
 # 0.70 um inside (painting nwell over the whole box and erasing it turned the nfet into a pfet).
 set iso 6.15
@@ -138,7 +136,7 @@ row_wiring $nf_n $xn $on_y
 row_wiring $nf_p $xp $op_y
 
 # ----------------------------------------------------------------- P and PB
-# Metal4 straps join each row's P bus (left, x -6 .. -5) and PB bus (right, x 5 .. 6); equal lengths.
+# Metal4 straps join the rows' P buses (left, x -6 .. -5) and PB buses (right, x 5 .. 6), of equal length
 set pn_lo [expr {$on_y + 0.10}]
 set pp_hi [expr {$op_y + 1.20}]
 set bn_lo [expr {$on_y + 1.98}]
@@ -150,7 +148,8 @@ rect m4 5.0 $bn_lo 6.0 $bp_hi
 rect via3 5.1 [expr {$bn_lo + 0.1}] 5.9 [expr {$bn_lo + 1.0}]
 rect via3 5.1 [expr {$bp_hi - 1.0}] 5.9 [expr {$bp_hi - 0.1}]
 
-# out to the pumps' top plates: Metal4, a Metal5 island, TopMetal1 tab (mirror images)
+# out to the pumps' top plates: Metal4, a Metal5 island, a TopMetal1 tab (mirror images). The island stays
+# 0.4 um clear of the bottom plate, Via4 2.2 um from the MIM (MIM.i), TopVia1 1.3 um from the MIM contact.
 foreach s {-1 1} {
     rect m4   [expr {5.0 * $s}]  1.4  [expr {11.6 * $s}] 3.4
     rect m5   [expr {10.6 * $s}] 1.4  [expr {12.6 * $s}] 3.4
@@ -164,6 +163,7 @@ rect m1 -3.0 3.1 -2.0 [expr {$op_y + 0.08}]
 rect m1 2.0 3.1 3.0 [expr {$op_y + 0.08}]
 
 # ----------------------------------------------------------------- ports
+# each label on a spot of its metal clear of vias (a label on a via moves to the via)
 proc pin {name layer x y} {
     box values $x $y $x $y
     label $name c $layer

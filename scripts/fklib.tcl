@@ -6,6 +6,8 @@ package require Tcl 8.6
 namespace eval fk {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kit ihp-sg13g2
+    # drawn leaves: simulated from the sign-off's extraction (make extract), as signoff/fukar.toml does
+    variable drawn {fk_rect_stage}
 }
 
 # fk::corners: {name {process P temp T res R cap C hbt H}} from signoff/corners.toml (a plain reader of the
@@ -136,15 +138,23 @@ proc fk::cmim_size {c} {
     return [expr {(-$b + sqrt($b*$b + 4*$a*$c)) / (2*$a)}]
 }
 
-# fk::cells ?FOLDER? ?TOPS?: the text of every leaf netlist in FOLDER (default build/netlists) with its .subckt line restored (xschem
-# comments out the top cell's .subckt and .ends), then (TOPS = 1) the SPICE levels above them.
+# fk::cells ?FOLDER? ?TOPS?: the text of every leaf netlist in FOLDER with its .subckt line restored (xschem
+# comments out the top cell's .subckt and .ends), then (TOPS = 1) the SPICE levels above them. With no FOLDER,
+# the leaves come from build/netlists and the drawn ones (fk::drawn) from build/extracted, the netlist that
+# `signoff extract signoff/fukar.toml` writes and the sign-off simulates.
 proc fk::cells {{folder ""} {tops 1}} {
     variable root
-    if {$folder eq ""} { set folder $root/build/netlists }
+    variable drawn
     set text ""
     foreach leaf {fk_rect_stage fk_bank fk_limiter fk_pgood} {
-        set path $folder/$leaf.spice
-        if {![file readable $path]} { error "$path is missing: run make first" }
+        if {$folder ne ""} {
+            set path $folder/$leaf.spice
+        } elseif {$leaf in $drawn} {
+            set path $root/build/extracted/$leaf.spice
+        } else {
+            set path $root/build/netlists/$leaf.spice
+        }
+        if {![file readable $path]} { error "$path is missing: run make netlists extract first" }
         set f [open $path]; set body [read $f]; close $f
         regsub -all -line {^\*\*\.subckt } $body {.subckt } body
         regsub -all -line {^\*\*\.ends} $body {.ends} body

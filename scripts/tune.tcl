@@ -1,4 +1,5 @@
-# tune.tcl (make tune): tunes the benches' L-match once, at typ, for -15 dBm, on the schematic.
+# tune.tcl (make tune): tunes the benches' L-match once, at typ, for -15 dBm, on the netlist that the rows
+# simulate (leaf schematics, the drawn stage's extraction: fk::cells).
 # 1. Block runs of the whole harvester with its rail held at 0.75 V, the 4 uA sensor load on and PG high,
 #    driven at the pins by an ideal balanced sine of differential amplitude A: bisection on A for the
 #    threshold V_to, where the rail's net current is zero (the rectifier just carries load and IP).
@@ -48,7 +49,8 @@ set rp [expr {1.0 / $g}]
 set cp [expr {$b / $w}]
 set m [fk::lmatch $rp $cp $freq 30 50]
 set side [fk::cmim_size [dict get $m cm]]
-set text [format {* Written by `make tune` (scripts/tune.tcl) at %s for -15 dBm on the schematic; not edited by hand.
+set text [format {* Written by `make tune` (scripts/tune.tcl) at %s for -15 dBm on the extracted stage (other leaves
+* schematic); not edited by hand.
 * Threshold V_to = %.4f V differential peak (rail held at 0.75 V, 4 uA load, PG high); there the pins
 * present Rp = %.0f ohm and Cp = %.1f fF (differential). L-match from 50 ohm with a Q = 30 inductor:
 * q = %.2f, total tuning capacitance %.1f fF, of which the cmim %.1f fF (%.2f um square);
