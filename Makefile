@@ -9,6 +9,7 @@ NETLISTS := $(patsubst %,build/netlists/%.spice,$(LEAVES))
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := fk_rect_stage
+PYTHON_EXE ?= python3
 
 .PHONY: all netlists layout extract layout-png test tune om crossings clean
 all: netlists

@@ -7,6 +7,10 @@ ovp: +5 dBm available, no load: the highest rail and the largest voltage between
 * node to ovp_a.raw / ovp_b.raw; scripts/pairscan.tcl then flattens the netlist to its MOS devices and prints
 * vpair_max_v, the largest |v(x) - v(y)| over every terminal pair of every device and both runs.
 * The sensor's inverter sits on PG with no load current.
+* Isolation junctions: the extraction keeps each stage's p-well (VL) to n-ring (VH) and n-ring to substrate
+* (GND) junctions only as capacitance, so the run prints the span of VH - VL and VH - GND of every stage over
+* both runs (jhl1, jhl2, jhg2 lo/hi; stage 1 has VL = GND, so its VH - GND is jhl1): a negative value would
+* be a junction forward-biased. vj_lo_v is the lowest of the six lows, vj_hi_v the highest of the highs.
 .include benches/harness.sp
 .param mode=1
 XS RFP RFN ENV fk_rfsource pav=3.1623e-3 freq=915e6
@@ -26,11 +30,51 @@ meas tran vend_a_v find v(vout) at=3u
 * keep run a's maximum past the next analysis (a new plot)
 set vmaxa = "$&vmax_a"
 write ovp_a.raw
+* isolation junctions, run a
+let jhl1 = v(xh.xr.m1)
+let jhl2 = v(vout) - v(xh.xr.m1)
+let jhg2 = v(vout)
+let jhl1_lo_a = vecmin(jhl1)
+let jhl2_lo_a = vecmin(jhl2)
+let jhg2_lo_a = vecmin(jhg2)
+let jhl1_hi_a = vecmax(jhl1)
+let jhl2_hi_a = vecmax(jhl2)
+let jhg2_hi_a = vecmax(jhg2)
+echo "jhl1_lo_a = $&jhl1_lo_a"
+echo "jhl2_lo_a = $&jhl2_lo_a"
+echo "jhg2_lo_a = $&jhg2_lo_a"
+echo "jhl1_hi_a = $&jhl1_hi_a"
+echo "jhl2_hi_a = $&jhl2_hi_a"
+echo "jhg2_hi_a = $&jhg2_hi_a"
+let jlo_a = min(min(jhl1_lo_a, jhl2_lo_a), jhg2_lo_a)
+let jhi_a = max(max(jhl1_hi_a, jhl2_hi_a), jhg2_hi_a)
+set jloa = "$&jlo_a"
+set jhia = "$&jhi_a"
 alterparam mode = 0
 reset
 tran $&dt 2.5u 0 $&dt
 meas tran vmax_b max v(vout)
 write ovp_b.raw
+* isolation junctions, run b
+let jhl1 = v(xh.xr.m1)
+let jhl2 = v(vout) - v(xh.xr.m1)
+let jhg2 = v(vout)
+let jhl1_lo_b = vecmin(jhl1)
+let jhl2_lo_b = vecmin(jhl2)
+let jhg2_lo_b = vecmin(jhg2)
+let jhl1_hi_b = vecmax(jhl1)
+let jhl2_hi_b = vecmax(jhl2)
+let jhg2_hi_b = vecmax(jhg2)
+echo "jhl1_lo_b = $&jhl1_lo_b"
+echo "jhl2_lo_b = $&jhl2_lo_b"
+echo "jhg2_lo_b = $&jhg2_lo_b"
+echo "jhl1_hi_b = $&jhl1_hi_b"
+echo "jhl2_hi_b = $&jhl2_hi_b"
+echo "jhg2_hi_b = $&jhg2_hi_b"
+let vj_lo_v = min(min(min(jhl1_lo_b, jhl2_lo_b), jhg2_lo_b), $jloa)
+let vj_hi_v = max(max(max(jhl1_hi_b, jhl2_hi_b), jhg2_hi_b), $jhia)
+echo "vj_lo_v = $&vj_lo_v"
+echo "vj_hi_v = $&vj_hi_v"
 let vout_max_v = $vmaxa
 if vmax_b > vout_max_v
   let vout_max_v = vmax_b
