@@ -114,3 +114,31 @@ plate and wire loads raise the threshold V_to from 0.533 V to 0.552 V and the pi
 130.3 fF. `make tune` now simulates the extracted stage (fk::cells reads `build/extracted/fk_rect_stage.spice`,
 which `make extract` writes). The new match is lm = 154.93 nH, rlm = 29.69 ohm and a 6.52 um square shunt cmim
 (from 151.75 nH, 29.08 ohm and 7.06 um).
+
+The other corners with the retuned match, on the extracted stage, are given in the table below
+(`signoff sim signoff/fukar.toml sens|eff --corner C`). The schematic's figures are from the CI run in the
+README.
+
+| figure | slow_cold, extracted | slow_cold, schematic | fast_hot, extracted | fast_hot, schematic |
+|---|---|---|---|---|
+| sens.vout_v | 0.9057 V | 0.9054 V | 0.9176 V | 0.918 V |
+| eff.eff_pct | 34.05 % | 33.39 % | 37.85 % | 37.82 % |
+
+## 7. Planted faults
+
+stage_pump_net (tests/faults/stage_pump_net.patch) widens C2's Metal5 island into C2's bottom plate, so the
+plate lands on PB in place of RFN. The stage's DRC still passes, and its LVS fails (one cmim in place of two,
+RFN joined to PB). This fault is listed in signoff/fk_rect_stage.toml, and the run reports it caught by
+lvs:fk_rect_stage.
+
+rect_uncrossed (one PMOS gate tied to its own drain, row sensitivity) patched the schematic. The harvester now
+simulates the extracted stage, so that patch would no longer reach any bench. It now patches the layout
+script instead. In the PMOS row, MP1's finger pairs take their gate contacts from the P bus. On a patched copy,
+`signoff sim signoff/fukar.toml sens` gave 0.838 V at typ, 0.903 V at slow_cold and 0.698 V at fast_hot. The
+fast_hot figure misses the 0.75 V row, so the fault is caught at fast_hot only. The full fault run of
+signoff/fukar.toml was not made here.
+
+## 8. Image
+
+doc/fk_rect_stage.png is written by `make layout-png` (scripts/layout_png.py, KLayout's Python module with
+the kit's layer colours) from build/layout/fk_rect_stage.gds.
