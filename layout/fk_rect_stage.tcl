@@ -1,10 +1,9 @@
 # -----------------------------------------------------------------------------
 # fk_rect_stage.tcl  rectifier stage layout, Magic's IHP generators
 # -----------------------------------------------------------------------------
-# Run in build/layout by make layout; writes fk_rect_stage.mag and fk_rect_stage.gds there.
-# Coordinates in um. The centre line x = 0 is the P/PB axis: C1, RFP and the P strap lie left of it,
-# their mirror images C2, RFN and the PB strap right of it.
 
+# um throughout. The centre line x = 0 is the P/PB axis: C1, RFP and the P strap lie left of it, their
+# mirror images C2, RFN and the PB strap right of it.
 units microns
 snap internal
 drc off
@@ -56,9 +55,9 @@ flatten fk_rect_stage
 load fk_rect_stage
 
 # ----------------------------------------------------------------- isolated p-well
-# nBuLay box: the p-well's Activ grown by 1.4 um (nmosi.b wants 1.24). deep_nwell_draw paints nBuLay over the box and an nwell ring with its taps at the box edge. The ring
-# reaches only 0.365 um inside the nBuLay; nmosi.d wants 0.62 um, so four nwell strips widen it to
-# 0.70 um inside (painting nwell over the whole box and erasing it turned the nfet into a pfet).
+# nBuLay box: the p-well's Activ grown by 1.4 um (nmosi.b wants 1.24). deep_nwell_draw paints nBuLay over
+# the box and an nwell ring with its taps at the box edge. Its ring reaches only 0.365 um inside the nBuLay,
+# so four nwell strips widen that to 0.70 um (nmosi.d wants 0.62).
 set iso 6.15
 set isoy 3.15
 box values -$iso -$isoy $iso $isoy
@@ -174,6 +173,7 @@ pin VL  metal3 [expr {$xn + 0.19}] [expr {$on_y + 1.59}]
 pin VH  metal3 [expr {$xp + 0.19}] [expr {$op_y + 1.59}]
 pin GND metal1 -10.0 9.4
 
+# ----------------------------------------------------------------- output (make layout runs this in build/layout)
 save fk_rect_stage
 gds write fk_rect_stage
 quit -noprompt

@@ -1,15 +1,13 @@
 # -----------------------------------------------------------------------------
 # layout_png.py  PNG of a drawn cell's GDS, KLayout
 # -----------------------------------------------------------------------------
-# Usage: $PYTHON_EXE scripts/layout_png.py GDS PNG [WIDTH]
-# Colours are the kit's KLayout layer properties; the image is small (palette, no antialiasing).
 import os
 import sys
 
 import pya
 
 if len(sys.argv) < 3:
-    sys.exit("usage: layout_png.py GDS PNG [WIDTH]")
+    sys.exit("usage: $PYTHON_EXE scripts/layout_png.py GDS PNG [WIDTH]")
 gds, png = sys.argv[1], sys.argv[2]
 width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
 if not os.path.isfile(gds):
@@ -18,7 +16,7 @@ lyp = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout
 if not os.path.isfile(lyp):
     sys.exit(f"layout_png.py: the kit's layer properties {lyp} are missing")
 
-# view of the top cell, every level
+# view of the top cell, every level, in the kit's layer colours
 view = pya.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(lyp)

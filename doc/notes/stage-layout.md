@@ -87,11 +87,11 @@ which it was met.
 
 | failure | cause | fix |
 |---|---|---|
-| nmosi.b: nBuLay encloses the p-well's Activ by less than 1.24 um (1 error at x 5.57) | the right source-rail via stack was computed from a wrong row centre, and its Via1 landed on the guard ring's P+ diffusion, which then grew to 0.25 um past the ring | row centre x = 0.51 + 0.255 nf, and the right via stack mirrors the left one |
+| nmosi.b: nBuLay encloses the p-well's Activ by less than 1.24 um (1 error at x 5.57) | the rows were placed from a wrong centre (0.255 + 0.255 nf in place of 0.51 + 0.255 nf), so the NMOS row sat 0.255 um right of the nBuLay's centre and its guard ring came 1.155 um from the nBuLay edge | row centre corrected. The NMOS Activ now spans x -4.74 to 4.74 in the nBuLay's -6.15 to 6.15 |
 | M1.b: Metal1 space 0.18 um (94 errors at the gate contacts) | with `conn_gates 0` the generator leaves 0.08 um between the gate pads' Metal1 of adjacent fingers | each finger pair keeps its pads only on the side of its gate's bus (PB at the top, P at the bottom), joined by one Metal1 bar. On the other side the pads are erased, leaving a 0.18 um poly endcap |
 | M2.d: Metal2 area below 0.144 um2 (48 pads) | a single gate pad's Metal2 is 0.2 um x 0.29 um | one Metal2 bar over each kept pair (0.21 um2) |
 | M3.e: Metal3 space 0.24 um beside a wide line over 1 um of run | buses 0.21 um apart | source rail narrowed to 0.30 um, leaving 0.24 um on each side |
-| LVS: 55 nets against 7, gates unconnected | the wiring was offset by half a pitch (the same wrong row centre), then the kept and erased pad sides were exchanged | row centre corrected, pad sides as above |
+| LVS: 55 nets against 7, gates unconnected | after the gate pads were trimmed, the trimming and the vias were offset by half a pitch from the fingers (the same wrong centre), and in the next try the kept and erased pad sides were exchanged | row centre corrected, pad sides as above |
 
 The probe's two known failures did not appear. nmosi.d (ring over nBuLay at least 0.62 um) was avoided by
 four nwell strips that widen the ring to 0.70 um inside the nBuLay. M2.d on the gate pads is covered in the
