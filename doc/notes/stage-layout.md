@@ -24,8 +24,8 @@ A substrate tap ring at GND (`sg13g2::subconn_guard_draw`) surrounds both rows.
 In each row the even diffusions are sources and the odd ones are drains. The drains alternate P, PB, P, and
 so on. Each drain is shared by the two fingers beside it, so the fingers run A A B B A A B B (A: drain P, gate
 PB; B: drain PB, gate P). Read from the right, the row is the same row with P and PB exchanged. The row is
-therefore mirrored about the P/PB axis. The edge diffusions are sources, so P and PB each have four shared
-drains of equal area.
+therefore mirrored about the P/PB axis. The edge diffusions are sources, so P and PB have equal numbers of shared
+drains of equal area (four each in the NMOS row, eight each in the PMOS row).
 
 Three Metal3 buses run across each row: P over the lower half, the source rail in the middle and PB over the
 upper half. Each bus also collects the gate contacts on its own side. Metal4 straps of equal length join the
