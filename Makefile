@@ -7,7 +7,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := fk_rect_stage fk_bank fk_limiter fk_pgood
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(LEAVES))
 
-.PHONY: all netlists test tune om crossings clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := fk_rect_stage
+PYTHON_EXE ?= python3
+
+.PHONY: all netlists layout extract layout-png test tune om crossings clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -17,16 +21,32 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists -N $*.spice $< >/dev/null
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
+# drawn cells: Magic runs each layout script in build/layout, which gets the .mag and the GDS
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< >$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@ (build/layout/$*.log)"; exit 1; }
+
+# the extraction that signoff/fukar.toml simulates, for the own scripts that build decks (tune, crossings)
+extract: netlists layout
+	signoff extract signoff/fukar.toml $(DRAWN)
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/fk_rect_stage.gds doc/fk_rect_stage.png 900
+
 test: netlists
 	tclsh tests/run.tcl
 
-tune: netlists
+tune: extract
 	tclsh scripts/tune.tcl
 
 om: netlists
 	tclsh scripts/om.tcl
 
-crossings: netlists
+crossings: extract
 	tclsh scripts/crossings.tcl
 
 clean:
