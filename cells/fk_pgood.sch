@@ -4,127 +4,227 @@ K {}
 V {}
 S {}
 E {}
-T {fk_pgood: power-good detector with hysteresis, supplied from the rail it watches (VOUT)} -40 -620 0 0 0.35 0.35 {}
-T {PG rises when VOUT (1 - k) equals the reference dV = Vgs(hv NMOS) - Vgs(lv NMOS) at equal current density:
-MH (thick oxide, gate at VOUT) and ML (thin oxide, gate at TAP = k VOUT) form one pair with a common source.
-Each Vgs is CTAT and both shift alike over process; their difference (about 0.365 V here) holds within a few mV
-from ss 0 C to ff 70 C in subthreshold. No bipolar (a Vbe needs ~0.78 V of rail at slow_cold).
-k = 2/5 while PG is low (MS shorts MD6), k = 2/6 once PG is high: rise ~ dV / 0.6, fall ~ dV / 0.667.} -40 -580 0 0 0.2 0.2 {}
-T {Start-up: no self-biased loop and so no zero-current state. Every branch is biased from VOUT through the
-divider: the divider senses the rail and sets the pair's gates and tail at every rail level, on any ramp.
-Below the threshold ML carries more than MH, X sits at VOUT and PG at GND (no false high at 0.2-0.45 V).
-Junction areas: the kit's sg13_lv and sg13_hv models compute them (as = 0).} -40 -470 0 0 0.2 0.2 {}
-C {iopin.sym} -20 -340 0 0 {name=p1 lab=VOUT}
-C {iopin.sym} -20 -310 0 0 {name=p2 lab=GND}
-C {iopin.sym} -20 -280 0 0 {name=p3 lab=PG}
-T {MD1..MD6: rail divider, six equal lv PMOS diodes, 6 um / 0.3 um, each bulk at its own source
-(own n-well): equal Vgs, so TAP = 2/6 or 2/5 of VOUT with no body effect; short L for current per
-gate capacitance (settles at 0.1 mV/us and 1 mV/us alike); ~1-2 nA at 0.75 V typ.} 200 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -200 0 0 {name=MD1 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 -230 0 1 {name=l1 lab=N1}
-C {lab_pin.sym} 220 -200 0 0 {name=l2 lab=GND}
-C {lab_pin.sym} 260 -170 0 1 {name=l3 lab=GND}
-C {lab_pin.sym} 260 -200 0 1 {name=l4 lab=N1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -200 0 0 {name=MD2 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 400 -230 0 1 {name=l5 lab=TAP}
-C {lab_pin.sym} 360 -200 0 0 {name=l6 lab=N1}
-C {lab_pin.sym} 400 -170 0 1 {name=l7 lab=N1}
-C {lab_pin.sym} 400 -200 0 1 {name=l8 lab=TAP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -200 0 0 {name=MD3 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 -230 0 1 {name=l9 lab=N3}
-C {lab_pin.sym} 500 -200 0 0 {name=l10 lab=TAP}
-C {lab_pin.sym} 540 -170 0 1 {name=l11 lab=TAP}
-C {lab_pin.sym} 540 -200 0 1 {name=l12 lab=N3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -200 0 0 {name=MD4 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 -230 0 1 {name=l13 lab=N4}
-C {lab_pin.sym} 640 -200 0 0 {name=l14 lab=N3}
-C {lab_pin.sym} 680 -170 0 1 {name=l15 lab=N3}
-C {lab_pin.sym} 680 -200 0 1 {name=l16 lab=N4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MD5 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 1 {name=l17 lab=N5}
-C {lab_pin.sym} 780 -200 0 0 {name=l18 lab=N4}
-C {lab_pin.sym} 820 -170 0 1 {name=l19 lab=N4}
-C {lab_pin.sym} 820 -200 0 1 {name=l20 lab=N5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 -200 0 0 {name=MD6 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 -230 0 1 {name=l21 lab=VOUT}
-C {lab_pin.sym} 920 -200 0 0 {name=l22 lab=N5}
-C {lab_pin.sym} 960 -170 0 1 {name=l23 lab=N5}
-C {lab_pin.sym} 960 -200 0 1 {name=l24 lab=VOUT}
-T {MS: 0.5 um / 0.5 um lv PMOS across MD6, gate at PG: on while PG is low (k = 2/5), off once PG is high (k = 2/6).
-Its leak when off is pA against the divider's nA.} 200 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -200 0 0 {name=MS l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 -230 0 1 {name=l25 lab=VOUT}
-C {lab_pin.sym} 1120 -200 0 0 {name=l26 lab=PG}
-C {lab_pin.sym} 1160 -170 0 1 {name=l27 lab=N5}
-C {lab_pin.sym} 1160 -200 0 1 {name=l28 lab=VOUT}
-T {MH: hv NMOS 2 um / 0.5 um, gate at VOUT; ML: lv NMOS 2 um / 0.5 um, gate at TAP. Equal W/L and the
-short L hold dV flat over the corners (a 1-4 um L spreads it by 60-110 mV); 1 um2 each for a few mV of
-mismatch. MT: tail, 0.3 um / 6 um lv NMOS at TAP: sets ~10 nA a side at 0.75 V typ, deep subthreshold.} 200 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 120 0 0 {name=MH l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 90 0 1 {name=l29 lab=X}
-C {lab_pin.sym} 220 120 0 0 {name=l30 lab=VOUT}
-C {lab_pin.sym} 260 150 0 1 {name=l31 lab=S}
-C {lab_pin.sym} 260 120 0 1 {name=l32 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 120 0 0 {name=ML l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 90 0 1 {name=l33 lab=Y}
-C {lab_pin.sym} 420 120 0 0 {name=l34 lab=TAP}
-C {lab_pin.sym} 460 150 0 1 {name=l35 lab=S}
-C {lab_pin.sym} 460 120 0 1 {name=l36 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 120 0 0 {name=MT l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 90 0 1 {name=l37 lab=S}
-C {lab_pin.sym} 620 120 0 0 {name=l38 lab=TAP}
-C {lab_pin.sym} 660 150 0 1 {name=l39 lab=GND}
-C {lab_pin.sym} 660 120 0 1 {name=l40 lab=GND}
-T {MP1 (diode, on ML's side), MP2: lv PMOS mirror 1 um / 2 um (long for matching).
-Above the threshold MH out-draws the mirrored ML current and pulls X low.} 200 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 320 0 0 {name=MP1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 290 0 1 {name=l41 lab=VOUT}
-C {lab_pin.sym} 220 320 0 0 {name=l42 lab=Y}
-C {lab_pin.sym} 260 350 0 1 {name=l43 lab=Y}
-C {lab_pin.sym} 260 320 0 1 {name=l44 lab=VOUT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 320 0 0 {name=MP2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 290 0 1 {name=l45 lab=VOUT}
-C {lab_pin.sym} 420 320 0 0 {name=l46 lab=Y}
-C {lab_pin.sym} 460 350 0 1 {name=l47 lab=X}
-C {lab_pin.sym} 460 320 0 1 {name=l48 lab=VOUT}
-T {MNO, MPO: output inverter, X to PG: full swing (PG at VOUT when high, at GND when low);
-drives the sensor's sg13g2_inv_1 and MS. 0.5/0.5 and 1/0.5 um: PG moves in ns once X has moved.} 700 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 320 0 0 {name=MNO l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 290 0 1 {name=l49 lab=PG}
-C {lab_pin.sym} 720 320 0 0 {name=l50 lab=X}
-C {lab_pin.sym} 760 350 0 1 {name=l51 lab=GND}
-C {lab_pin.sym} 760 320 0 1 {name=l52 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 320 0 0 {name=MPO l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 290 0 1 {name=l53 lab=VOUT}
-C {lab_pin.sym} 920 320 0 0 {name=l54 lab=X}
-C {lab_pin.sym} 960 350 0 1 {name=l55 lab=PG}
-C {lab_pin.sym} 960 320 0 1 {name=l56 lab=VOUT}
-T {Estimated wire loads (the kit's cparasitic): 3 fF on TAP, 2 fF on X and 2 fF on PG, 1 fF on each other inner node
-(divider taps N1 N3 N4 N5, tail S, mirror Y).} 200 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 240 500 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 240 470 0 1 {name=l57 lab=TAP}
-C {lab_pin.sym} 240 530 0 1 {name=l58 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 340 500 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 340 470 0 1 {name=l59 lab=X}
-C {lab_pin.sym} 340 530 0 1 {name=l60 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 440 500 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 440 470 0 1 {name=l61 lab=PG}
-C {lab_pin.sym} 440 530 0 1 {name=l62 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 540 500 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 540 470 0 1 {name=l63 lab=N1}
-C {lab_pin.sym} 540 530 0 1 {name=l64 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 640 500 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 640 470 0 1 {name=l65 lab=N3}
-C {lab_pin.sym} 640 530 0 1 {name=l66 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 740 500 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 740 470 0 1 {name=l67 lab=N4}
-C {lab_pin.sym} 740 530 0 1 {name=l68 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 840 500 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 840 470 0 1 {name=l69 lab=N5}
-C {lab_pin.sym} 840 530 0 1 {name=l70 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 940 500 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 940 470 0 1 {name=l71 lab=S}
-C {lab_pin.sym} 940 530 0 1 {name=l72 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1040 500 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1040 470 0 1 {name=l73 lab=Y}
-C {lab_pin.sym} 1040 530 0 1 {name=l74 lab=GND}
+T {fk_pgood: power-good detector with hysteresis, supplied from the rail it watches (VOUT)} -40 -760 0 0 0.35 0.35 {}
+T {PG rises when VOUT (1 - k) reaches dV = Vgs(hv NMOS) - Vgs(lv NMOS): MH (thick oxide, gate at VOUT) and
+ML (thin oxide, gate at TAP = k VOUT, k = 1/3) share the source S, and the PMOS mirror compares their currents.
+Both Vgs are CTAT and shift alike over process, so dV (about 0.40 V) holds within a few mV over the corners.
+Hysteresis is switched from PG in the mirror: while PG is low, MSW adds 3 units to the 2 that pull X up, so MH
+must carry 5/3 of ML's current to pull X down; once PG is high only 2/3 remain (about 55 mV at 27 C).} -40 -720 0 0 0.2 0.2 {}
+T {Every slope of a cold start: the divider is compensated (a cmim across each diode, so the taps divide by
+capacitance in the same ratio as by current), CX balances ML's gate load on TAP, and CB with MBD and MB adds a
+tail current proportional to the rail's slope, so the pair keeps pace with a fast ramp and draws nothing at DC.
+No zero-current state: every branch is biased from VOUT through the dividers at any rail level. Below the
+threshold the mirror and CXV hold X at the rail, and CPG holds PG at GND (no false high at 0.2-0.45 V).
+Junction areas: the kit's sg13_lv and sg13_hv models compute them (as = 0).} -40 -610 0 0 0.2 0.2 {}
+C {iopin.sym} -20 -460 0 0 {name=p1 lab=VOUT}
+C {iopin.sym} -20 -430 0 0 {name=p2 lab=GND}
+C {iopin.sym} -20 -400 0 0 {name=p3 lab=PG}
+T {MD1..MD6: rail divider, six equal lv PMOS diodes 6 um / 0.3 um, each bulk at its own source (own n-well):
+equal Vgs, so TAP = 2/6 of VOUT with no body effect; ~2 nA at 0.6 V typ, tens of pA at slow_cold.} 200 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -380 0 0 {name=MD1 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 -410 0 1 {name=l1 lab=N1}
+C {lab_pin.sym} 220 -380 0 0 {name=l2 lab=GND}
+C {lab_pin.sym} 260 -350 0 1 {name=l3 lab=GND}
+C {lab_pin.sym} 260 -380 0 1 {name=l4 lab=N1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -380 0 0 {name=MD2 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 -410 0 1 {name=l5 lab=TAP}
+C {lab_pin.sym} 360 -380 0 0 {name=l6 lab=N1}
+C {lab_pin.sym} 400 -350 0 1 {name=l7 lab=N1}
+C {lab_pin.sym} 400 -380 0 1 {name=l8 lab=TAP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -380 0 0 {name=MD3 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -410 0 1 {name=l9 lab=N3}
+C {lab_pin.sym} 500 -380 0 0 {name=l10 lab=TAP}
+C {lab_pin.sym} 540 -350 0 1 {name=l11 lab=TAP}
+C {lab_pin.sym} 540 -380 0 1 {name=l12 lab=N3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -380 0 0 {name=MD4 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -410 0 1 {name=l13 lab=N4}
+C {lab_pin.sym} 640 -380 0 0 {name=l14 lab=N3}
+C {lab_pin.sym} 680 -350 0 1 {name=l15 lab=N3}
+C {lab_pin.sym} 680 -380 0 1 {name=l16 lab=N4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -380 0 0 {name=MD5 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -410 0 1 {name=l17 lab=N5}
+C {lab_pin.sym} 780 -380 0 0 {name=l18 lab=N4}
+C {lab_pin.sym} 820 -350 0 1 {name=l19 lab=N4}
+C {lab_pin.sym} 820 -380 0 1 {name=l20 lab=N5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -380 0 0 {name=MD6 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 -410 0 1 {name=l21 lab=VOUT}
+C {lab_pin.sym} 920 -380 0 0 {name=l22 lab=N5}
+C {lab_pin.sym} 960 -350 0 1 {name=l23 lab=N5}
+C {lab_pin.sym} 960 -380 0 1 {name=l24 lab=VOUT}
+T {CC1..CC6: cmim 20 um x 20 um (0.6 pF) across each diode, bottom plate on the lower node: at slow_cold the
+divider is capacitive even at 0.1 mV/us, so the capacitors set its ratio; 0.6 pF keeps ML's gate (~10 fF) a small load.} 200 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 -230 0 0 {name=CC1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 260 -260 0 1 {name=l25 lab=N1}
+C {lab_pin.sym} 260 -200 0 1 {name=l26 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 400 -230 0 0 {name=CC2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -260 0 1 {name=l27 lab=TAP}
+C {lab_pin.sym} 400 -200 0 1 {name=l28 lab=N1}
+C {sg13g2_pr/cap_cmim.sym} 540 -230 0 0 {name=CC3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 540 -260 0 1 {name=l29 lab=N3}
+C {lab_pin.sym} 540 -200 0 1 {name=l30 lab=TAP}
+C {sg13g2_pr/cap_cmim.sym} 680 -230 0 0 {name=CC4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 680 -260 0 1 {name=l31 lab=N4}
+C {lab_pin.sym} 680 -200 0 1 {name=l32 lab=N3}
+C {sg13g2_pr/cap_cmim.sym} 820 -230 0 0 {name=CC5 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 820 -260 0 1 {name=l33 lab=N5}
+C {lab_pin.sym} 820 -200 0 1 {name=l34 lab=N4}
+C {sg13g2_pr/cap_cmim.sym} 960 -230 0 0 {name=CC6 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 -260 0 1 {name=l35 lab=VOUT}
+C {lab_pin.sym} 960 -200 0 1 {name=l36 lab=N5}
+T {CX: cmim 2.8 um x 2.8 um (12 fF), VOUT to TAP: balances the
+ground load on TAP (ML's gate, CC3's bottom plate), so TAP stays
+within 0.3% of VOUT / 3 from 0.2 us to 1 ms ramps at every corner.} 1100 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 -230 0 0 {name=CX model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1140 -260 0 1 {name=l37 lab=VOUT}
+C {lab_pin.sym} 1140 -200 0 1 {name=l38 lab=TAP}
+T {MH: hv NMOS 4 um / 0.5 um, gate at VOUT; ML: lv NMOS 4 um / 0.5 um, gate at TAP. Equal W/L, short L: dV flat
+over the corners. 4 um: at S near GND (fast ramp) the pair's own gate drive sets the current that slews X and Y.} 200 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 -40 0 0 {name=MH l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -70 0 1 {name=l39 lab=X}
+C {lab_pin.sym} 220 -40 0 0 {name=l40 lab=VOUT}
+C {lab_pin.sym} 260 -10 0 1 {name=l41 lab=S}
+C {lab_pin.sym} 260 -40 0 1 {name=l42 lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -40 0 0 {name=ML l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -70 0 1 {name=l43 lab=Y}
+C {lab_pin.sym} 400 -40 0 0 {name=l44 lab=TAP}
+C {lab_pin.sym} 440 -10 0 1 {name=l45 lab=S}
+C {lab_pin.sym} 440 -40 0 1 {name=l46 lab=GND}
+T {MT: tail, lv NMOS 0.15 um / 12 um, gate at M = VOUT / 2
+(MQ1, MQ2: 0.3 um / 1 um diodes, off the accurate divider):
+~40 nA at 0.6 V typ, ~8 nA at slow_cold.} 560 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -40 0 0 {name=MT l=12u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 -70 0 1 {name=l47 lab=S}
+C {lab_pin.sym} 620 -40 0 0 {name=l48 lab=M}
+C {lab_pin.sym} 660 -10 0 1 {name=l49 lab=GND}
+C {lab_pin.sym} 660 -40 0 1 {name=l50 lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -40 0 0 {name=MQ1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 -70 0 1 {name=l51 lab=M}
+C {lab_pin.sym} 760 -40 0 0 {name=l52 lab=GND}
+C {lab_pin.sym} 800 -10 0 1 {name=l53 lab=GND}
+C {lab_pin.sym} 800 -40 0 1 {name=l54 lab=M}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -40 0 0 {name=MQ2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -70 0 1 {name=l55 lab=VOUT}
+C {lab_pin.sym} 880 -40 0 0 {name=l56 lab=M}
+C {lab_pin.sym} 920 -10 0 1 {name=l57 lab=M}
+C {lab_pin.sym} 920 -40 0 1 {name=l58 lab=VOUT}
+T {CB (cmim 8 um x 8 um, 97 fF), MBD (1 um / 1 um), MB (8 um / 1 um):
+slope boost. A ramp of dV/dt drives CB dV/dt into MBD and 8x that
+into the tail (1.5 uA at 2 V/us); at DC B sits at GND and MB is off.} 1040 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 -40 0 0 {name=CB model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 -70 0 1 {name=l59 lab=VOUT}
+C {lab_pin.sym} 1080 -10 0 1 {name=l60 lab=B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -40 0 0 {name=MBD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -70 0 1 {name=l61 lab=B}
+C {lab_pin.sym} 1180 -40 0 0 {name=l62 lab=B}
+C {lab_pin.sym} 1220 -10 0 1 {name=l63 lab=GND}
+C {lab_pin.sym} 1220 -40 0 1 {name=l64 lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -40 0 0 {name=MB l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 -70 0 1 {name=l65 lab=S}
+C {lab_pin.sym} 1320 -40 0 0 {name=l66 lab=B}
+C {lab_pin.sym} 1360 -10 0 1 {name=l67 lab=GND}
+C {lab_pin.sym} 1360 -40 0 1 {name=l68 lab=GND}
+T {MP1A..C (diode, ML's side), MP2A..E: lv PMOS mirror of 0.5 um / 0.5 um units (small gates, so Y keeps up
+with a 2 V/us rail). MP2A, B always pull X up (2/3 of ML's current); MP2C..E add 3/3 through MSW
+(lv PMOS 0.5 um / 0.15 um, gate at PG) while PG is low.} 200 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 180 0 0 {name=MP1A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 150 0 1 {name=l69 lab=VOUT}
+C {lab_pin.sym} 220 180 0 0 {name=l70 lab=Y}
+C {lab_pin.sym} 260 210 0 1 {name=l71 lab=Y}
+C {lab_pin.sym} 260 180 0 1 {name=l72 lab=VOUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 180 0 0 {name=MP1B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 150 0 1 {name=l73 lab=VOUT}
+C {lab_pin.sym} 340 180 0 0 {name=l74 lab=Y}
+C {lab_pin.sym} 380 210 0 1 {name=l75 lab=Y}
+C {lab_pin.sym} 380 180 0 1 {name=l76 lab=VOUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 180 0 0 {name=MP1C l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 150 0 1 {name=l77 lab=VOUT}
+C {lab_pin.sym} 460 180 0 0 {name=l78 lab=Y}
+C {lab_pin.sym} 500 210 0 1 {name=l79 lab=Y}
+C {lab_pin.sym} 500 180 0 1 {name=l80 lab=VOUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 180 0 0 {name=MP2A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 150 0 1 {name=l81 lab=VOUT}
+C {lab_pin.sym} 580 180 0 0 {name=l82 lab=Y}
+C {lab_pin.sym} 620 210 0 1 {name=l83 lab=X}
+C {lab_pin.sym} 620 180 0 1 {name=l84 lab=VOUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 180 0 0 {name=MP2B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 150 0 1 {name=l85 lab=VOUT}
+C {lab_pin.sym} 700 180 0 0 {name=l86 lab=Y}
+C {lab_pin.sym} 740 210 0 1 {name=l87 lab=X}
+C {lab_pin.sym} 740 180 0 1 {name=l88 lab=VOUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 180 0 0 {name=MP2C l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 150 0 1 {name=l89 lab=VOUT}
+C {lab_pin.sym} 820 180 0 0 {name=l90 lab=Y}
+C {lab_pin.sym} 860 210 0 1 {name=l91 lab=Z}
+C {lab_pin.sym} 860 180 0 1 {name=l92 lab=VOUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 180 0 0 {name=MP2D l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 150 0 1 {name=l93 lab=VOUT}
+C {lab_pin.sym} 940 180 0 0 {name=l94 lab=Y}
+C {lab_pin.sym} 980 210 0 1 {name=l95 lab=Z}
+C {lab_pin.sym} 980 180 0 1 {name=l96 lab=VOUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 180 0 0 {name=MP2E l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 150 0 1 {name=l97 lab=VOUT}
+C {lab_pin.sym} 1060 180 0 0 {name=l98 lab=Y}
+C {lab_pin.sym} 1100 210 0 1 {name=l99 lab=Z}
+C {lab_pin.sym} 1100 180 0 1 {name=l100 lab=VOUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 180 0 0 {name=MSW l=0.15u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 150 0 1 {name=l101 lab=Z}
+C {lab_pin.sym} 1220 180 0 0 {name=l102 lab=PG}
+C {lab_pin.sym} 1260 210 0 1 {name=l103 lab=X}
+C {lab_pin.sym} 1260 180 0 1 {name=l104 lab=VOUT}
+T {MNO 0.3 um / 0.3 um, MPO 0.6 um / 0.3 um: output inverter, X to PG, full swing; small gates keep X light.
+CXV (cmim 1.2 um x 1.2 um, 2.3 fF, VOUT to X) holds X at the rail and CPG (cmim 3 um x 3 um, 14 fF) holds PG
+at GND while a fast ramp outruns the devices at a low rail.} 200 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 380 0 0 {name=MNO l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 350 0 1 {name=l105 lab=PG}
+C {lab_pin.sym} 220 380 0 0 {name=l106 lab=X}
+C {lab_pin.sym} 260 410 0 1 {name=l107 lab=GND}
+C {lab_pin.sym} 260 380 0 1 {name=l108 lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 380 0 0 {name=MPO l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 350 0 1 {name=l109 lab=VOUT}
+C {lab_pin.sym} 380 380 0 0 {name=l110 lab=X}
+C {lab_pin.sym} 420 410 0 1 {name=l111 lab=PG}
+C {lab_pin.sym} 420 380 0 1 {name=l112 lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 540 380 0 0 {name=CXV model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 540 350 0 1 {name=l113 lab=VOUT}
+C {lab_pin.sym} 540 410 0 1 {name=l114 lab=X}
+C {sg13g2_pr/cap_cmim.sym} 640 380 0 0 {name=CPG model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 350 0 1 {name=l115 lab=PG}
+C {lab_pin.sym} 640 410 0 1 {name=l116 lab=GND}
+T {Estimated wire and bottom-plate loads (the kit's cparasitic): 5 fF on each divider tap N1 N3 N4 N5 (a cmim bottom
+plate, ~4 fF, and wire), 6 fF on TAP, 2 fF on X and PG, 1 fF on S, Y, Z, B and M.} 200 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 240 560 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 240 530 0 1 {name=l117 lab=TAP}
+C {lab_pin.sym} 240 590 0 1 {name=l118 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 340 560 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 340 530 0 1 {name=l119 lab=X}
+C {lab_pin.sym} 340 590 0 1 {name=l120 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 440 560 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 440 530 0 1 {name=l121 lab=PG}
+C {lab_pin.sym} 440 590 0 1 {name=l122 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 540 560 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 540 530 0 1 {name=l123 lab=N1}
+C {lab_pin.sym} 540 590 0 1 {name=l124 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 640 560 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 640 530 0 1 {name=l125 lab=N3}
+C {lab_pin.sym} 640 590 0 1 {name=l126 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 740 560 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 740 530 0 1 {name=l127 lab=N4}
+C {lab_pin.sym} 740 590 0 1 {name=l128 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 840 560 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 840 530 0 1 {name=l129 lab=N5}
+C {lab_pin.sym} 840 590 0 1 {name=l130 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 940 560 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 940 530 0 1 {name=l131 lab=S}
+C {lab_pin.sym} 940 590 0 1 {name=l132 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 1040 560 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1040 530 0 1 {name=l133 lab=Y}
+C {lab_pin.sym} 1040 590 0 1 {name=l134 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 1140 560 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1140 530 0 1 {name=l135 lab=Z}
+C {lab_pin.sym} 1140 590 0 1 {name=l136 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 1240 560 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1240 530 0 1 {name=l137 lab=B}
+C {lab_pin.sym} 1240 590 0 1 {name=l138 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 1340 560 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1340 530 0 1 {name=l139 lab=M}
+C {lab_pin.sym} 1340 590 0 1 {name=l140 lab=GND}

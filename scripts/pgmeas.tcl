@@ -1,7 +1,7 @@
 # pgmeas.tcl: the power-good detector's thresholds, read from the waveforms that the pg and pgstart benches
 # write into their run folder ($SIGNOFF_DIR). Run after the deck from the project's root:
 #     tclsh scripts/pgmeas.tcl pg        reads pg_1.dat (1 mV/us) and pg_01.dat (0.1 mV/us): rail up and down
-#     tclsh scripts/pgmeas.tcl pgstart   reads pgstart_10u.dat and pgstart_1m.dat: rail from 0 V, once
+#     tclsh scripts/pgmeas.tcl pgstart   reads pgstart_TAG.dat for every ramp of pgmeas::ramps: rail from 0 V
 # Each file is ngspice's wrdata with wr_vecnames and wr_singlescale: a header "time v(vout) v(pg)", then
 # one row of three numbers a time point. Prints "name = number" lines; any missing, short or garbled file,
 # or a PG that never switches, is an error (message on stderr, exit 1), never a quiet value.
@@ -13,14 +13,17 @@
 #   fall = the highest rail above 0.2 V with PG low, on the way down (after the rail's top).
 #   Both interpolate linearly between the two time points around a change of PG.
 #   hysteresis = rise - fall.
-# Where two rates give two values, the figure judged is the worse: the one farther from the middle of the
-# specification's window (0.61 V for the rise, of 0.52-0.70 V; 65 mV for the hysteresis, of 30-100 mV).
+# Where two rates or several ramps give several values, the figure judged is the worst: the one farthest from the
+# middle of the specification's window (0.61 V for the rise, of 0.52-0.70 V; 65 mV for the hysteresis, of
+# 30-100 mV).
 package require Tcl 8.6
 
 namespace eval pgmeas {
     variable vmin 0.2          ;# the rail below which PG is not judged (V)
     variable rise_mid 0.61     ;# middle of the rise window, 0.52-0.70 V
     variable hyst_mid 65.0     ;# middle of the hysteresis window, 30-100 mV
+    # the pgstart ramps 0 -> 0.75 V, by duration (benches/pgstart.sp writes one file for each)
+    variable ramps {200n 500n 1u 3u 10u 100u 1m}
 }
 
 # pgmeas::read PATH: {times rails pgs}, three lists, from a wrdata file; an error for anything else.
@@ -134,13 +137,13 @@ proc pgmeas::pg {dir} {
     return $out
 }
 
-# pgmeas::pgstart DIR: the pgstart bench's figures.
+# pgmeas::pgstart DIR: the pgstart bench's figures: the rise of every ramp, then the worst of them.
 proc pgmeas::pgstart {dir} {
-    variable rise_mid
+    variable rise_mid; variable ramps
     set out {}
     set all {}
-    foreach {tag file} {10u pgstart_10u.dat 1m pgstart_1m.dat} {
-        set r [rise [read [file join $dir $file]]]
+    foreach tag $ramps {
+        set r [rise [read [file join $dir pgstart_$tag.dat]]]
         lappend out rise_${tag}_v $r
         lappend all $r
     }
