@@ -3,7 +3,8 @@
 # high, 2 uV when low. pg_known: PG high from 0.610 V up and down to 0.552 V at one rate (pg_1.dat), from
 # 0.600 V and down to 0.556 V at the other (pg_01.dat). pg_falsehigh: PG also follows the rail from 0.2 to
 # 0.45 V. pg_delayed: PG rises 20 us (20 mV of rail) after the rail passes 0.610 V at one rate.
-# pgstart_known: rail 0 -> 0.75 V, PG rises at 0.580 V (10 us file) and 0.620 V (1 ms file).
+# pgstart_known (written by tests/cases/pgstart_known.tcl): rail 0 -> 0.75 V in 2 mV steps, one file a ramp; PG
+# rises at 0.660 (200n), 0.640 (500n), 0.630 (1u), 0.600 (3u), 0.580 (10u), 0.590 (100u), 0.620 V (1m).
 source [file join $root scripts pgmeas.tcl]
 set pgcases [file join $root tests cases]
 
@@ -75,13 +76,56 @@ case pgmeas_delayed_edge {
     expect {[near [dict get $f rate_mv] 20 1.5]} "rate_mv [dict get $f rate_mv], not 20"
 }
 
-case pgmeas_pgstart_both_orders {
-    lassign [both_orders [file join $pgcases pgstart_known] pgstart pgstart_10u.dat pgstart_1m.dat] a b
-    expect {[near [dict get $a rise_10u_v] 0.579 0.0015]} "rise_10u_v [dict get $a rise_10u_v], not 0.579"
-    expect {[near [dict get $a rise_1m_v] 0.619 0.0015]} "rise_1m_v [dict get $a rise_1m_v], not 0.619"
-    foreach f [list $a $b] {
-        expect {[near [dict get $f rise_v] 0.579 0.0015]} "rise_v [dict get $f rise_v], not the worse 0.579"
+case pgmeas_pgstart_known_answer {
+    lassign [pgrun [file join $pgcases pgstart_known] pgstart] code out
+    expect {$code == 0} "the script failed: $out"
+    set f [figures $out]
+    # the edge lies between two points 2 mV apart: read to 1.5 mV
+    foreach {tag rise} {200n 0.659 500n 0.639 1u 0.629 3u 0.599 10u 0.579 100u 0.589 1m 0.619} {
+        expect {[dict exists $f rise_${tag}_v]} "no rise_${tag}_v printed: $out"
+        expect {[near [dict get $f rise_${tag}_v] $rise 0.0015]} "rise_${tag}_v [dict get $f rise_${tag}_v], not $rise"
     }
+    # 0.659 is 49 mV above 0.61, 0.579 31 mV below: the worst is the high one
+    expect {[near [dict get $f rise_v] 0.659 0.0015]} "rise_v [dict get $f rise_v], not the worst 0.659"
+}
+
+case pgmeas_pgstart_worst_in_both_orders {
+    # the worst (0.659, 200n) and the lowest (0.579, 10u) swap files: the figures follow the files, the worst stays
+    set k [file join $pgcases pgstart_known]
+    set files {}
+    foreach tag $pgmeas::ramps {
+        set target [string map {200n 10u 10u 200n} $tag]
+        lappend files $k/pgstart_$tag.dat pgstart_$target.dat
+    }
+    set a [figures [lindex [pgrun $k pgstart] 1]]
+    set b [figures [lindex [pgrun [copyto pgstart_swapped $files] pgstart] 1]]
+    expect {[near [dict get $a rise_200n_v] 0.659 0.0015]} "rise_200n_v [dict get $a rise_200n_v], not 0.659"
+    expect {[near [dict get $b rise_200n_v] 0.579 0.0015]} "swapped: rise_200n_v [dict get $b rise_200n_v], not 0.579"
+    expect {[near [dict get $b rise_10u_v] 0.659 0.0015]} "swapped: rise_10u_v [dict get $b rise_10u_v], not 0.659"
+    foreach f [list $a $b] {
+        expect {[near [dict get $f rise_v] 0.659 0.0015]} "rise_v [dict get $f rise_v], not the worst 0.659"
+    }
+    # a low worst, first and last among seven
+    set values {0.55 0.60 0.62 0.64 0.61 0.66 0.63}
+    expect {[pgmeas::worst $values 0.61] == 0.55} "worst of $values"
+    expect {[pgmeas::worst [lreverse $values] 0.61] == 0.55} "worst of [lreverse $values]"
+}
+
+case pgmeas_pgstart_missing_ramp_fails {
+    set k [file join $pgcases pgstart_known]
+    set dir [file join $tmpdir pgstart_no3u]
+    file mkdir $dir
+    foreach tag {200n 500n 1u 10u 100u 1m} { file copy -force $k/pgstart_$tag.dat $dir }
+    lassign [pgrun $dir pgstart] code out
+    expect {$code != 0} "a run folder without the 3 us ramp gave exit 0: $out"
+    expect {[string match "*pgstart_3u.dat is missing*" $out]} "unclear message: $out"
+    # a garbled ramp fails too
+    set fh [open $k/pgstart_3u.dat]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set fh [open $dir/pgstart_3u.dat w]
+    puts $fh [join [concat [lrange $lines 0 100] {{ 1.0e-6 0.2 nan}} [lrange $lines 102 end]] \n]
+    close $fh
+    lassign [pgrun $dir pgstart] code out
+    expect {$code != 0 && [string match "*pgstart_3u.dat line*is not a number*" $out]} "a garbled ramp: $code $out"
 }
 
 case pgmeas_missing_input_fails {
