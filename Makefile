@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := fk_rect_stage fk_bank fk_limiter fk_pgood
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(LEAVES))
 
-.PHONY: all netlists test tune om crossings clean
+.PHONY: all netlists test tune om crossings coldstart clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -28,6 +28,9 @@ om: netlists
 
 crossings: netlists
 	tclsh scripts/crossings.tcl
+
+coldstart: netlists
+	tclsh scripts/coldstart.tcl
 
 clean:
 	rm -rf build

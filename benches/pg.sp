@@ -7,6 +7,10 @@ pg: fk_pgood alone with the storage bank and the sensor's inverter, rail 0.2 -> 
 * v(vout) (the cell's own rail, after RS); hysteresis = rise - fall.
 * maxstep: the rail moves 0.5 mV a step at most at either rate (0.5 us at 1 mV/us, 5 us at 0.1 mV/us); the
 * crossing is interpolated between steps, and the solver shortens the step where PG switches.
+* The detector's regenerative edge can make one Newton iterate diverge to NaN when a 5 us step lands on it, and
+* every shorter retry then starts from that iterate (doc/notes/pgood-stall.md). A tighter truncation-error
+* tolerance shortens the steps before the edge; it moves no completed sample's threshold by more than 1 mV.
+.option trtol=1
 XDUT vout 0 pg fk_pgood
 XB vout 0 fk_bank
 XI pgb pg vout 0 sg13g2_inv_1

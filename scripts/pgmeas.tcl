@@ -2,6 +2,7 @@
 # write into their run folder ($SIGNOFF_DIR). Run after the deck from the project's root:
 #     tclsh scripts/pgmeas.tcl pg        reads pg_1.dat (1 mV/us) and pg_01.dat (0.1 mV/us): rail up and down
 #     tclsh scripts/pgmeas.tcl pgstart   reads pgstart_TAG.dat for every ramp of pgmeas::ramps: rail from 0 V
+#     tclsh scripts/pgmeas.tcl coldstart reads coldstart.dat (make coldstart): PG's rise in the harvester
 # Each file is ngspice's wrdata with wr_vecnames and wr_singlescale: a header "time v(vout) v(pg)", then
 # one row of three numbers a time point. Prints "name = number" lines; any missing, short or garbled file,
 # or a PG that never switches, is an error (message on stderr, exit 1), never a quiet value.
@@ -13,6 +14,8 @@
 #   fall = the highest rail above 0.2 V with PG low, on the way down (after the rail's top).
 #   Both interpolate linearly between the two time points around a change of PG.
 #   hysteresis = rise - fall.
+#   coldstart: the rise, and the rails at which PG first passes 10% and 90% of VOUT (the same rule with 0.1 and
+#   0.9 in place of 1/2); span = rail at 90% - rail at 10%, the rail the edge takes.
 # Where two rates or several ramps give several values, the figure judged is the worst: the one farthest from the
 # middle of the specification's window (0.61 V for the rise, of 0.52-0.70 V; 65 mV for the hysteresis, of
 # 30-100 mV).
@@ -66,20 +69,21 @@ proc pgmeas::top {vs} {
     return $last
 }
 
-# pgmeas::edge RAILS PGS FROM TO WANT: the rails at which PG is in state WANT (1 high, 0 low) over the points
-# FROM..TO with the rail above vmin, and those at which it enters WANT, interpolated between two points.
-proc pgmeas::edge {vs ps from to want} {
+# pgmeas::edge RAILS PGS FROM TO WANT ?FRAC?: the rails at which PG is in state WANT (1 high, 0 low) over the
+# points FROM..TO with the rail above vmin, and those at which it enters WANT, interpolated between two points.
+# High is PG > FRAC x VOUT (1/2 unless given).
+proc pgmeas::edge {vs ps from to want {frac 0.5}} {
     variable vmin
     set found {}
     for {set i $from} {$i <= $to} {incr i} {
         set v [lindex $vs $i]
-        set d [expr {[lindex $ps $i] - 0.5*$v}]
+        set d [expr {[lindex $ps $i] - $frac*$v}]
         set state [expr {$d > 0}]
         if {$state != $want} continue
         if {$v > $vmin} { lappend found $v }
         if {$i > $from} {
             set v0 [lindex $vs [expr {$i - 1}]]
-            set d0 [expr {[lindex $ps [expr {$i - 1}]] - 0.5*$v0}]
+            set d0 [expr {[lindex $ps [expr {$i - 1}]] - $frac*$v0}]
             if {($d0 > 0) != $want && $d != $d0} {
                 set vx [expr {$v0 + ($v - $v0) * (0 - $d0) / ($d - $d0)}]
                 if {$vx > $vmin} { lappend found $vx }
@@ -89,12 +93,13 @@ proc pgmeas::edge {vs ps from to want} {
     return $found
 }
 
-# pgmeas::rise WAVE: the rise threshold (V) on the rising part of a waveform {times rails pgs}.
-proc pgmeas::rise {wave} {
+# pgmeas::rise WAVE ?FRAC?: the rise threshold (V) on the rising part of a waveform {times rails pgs}: the
+# lowest rail above vmin with PG > FRAC x VOUT (1/2 unless given).
+proc pgmeas::rise {wave {frac 0.5}} {
     lassign $wave ts vs ps
-    set found [edge $vs $ps 0 [top $vs] 1]
+    set found [edge $vs $ps 0 [top $vs] 1 $frac]
     if {![llength $found]} {
-        error "pgmeas: PG never rose above VOUT/2 with the rail above $pgmeas::vmin V\
+        error "pgmeas: PG never rose above [expr {$frac == 0.5 ? "VOUT/2" : "$frac x VOUT"}] with the rail above $pgmeas::vmin V\
                (the rail reached [format %.4f [tcl::mathfunc::max {*}$vs]] V)"
     }
     return [tcl::mathfunc::min {*}$found]
@@ -151,11 +156,22 @@ proc pgmeas::pgstart {dir} {
     return $out
 }
 
+# pgmeas::coldstart DIR: PG's rise in the harvester's cold start (coldstart.dat): the rail at which PG passes
+# VOUT/2, the rails at 10% and 90% of VOUT, and the span between them (mV).
+proc pgmeas::coldstart {dir} {
+    set wave [read [file join $dir coldstart.dat]]
+    set r [rise $wave]
+    set r10 [rise $wave 0.1]
+    set r90 [rise $wave 0.9]
+    if {$r90 < $r10} { error "pgmeas: PG passed 90% of VOUT at [format %.4f $r90] V, below its 10% point ([format %.4f $r10] V)" }
+    return [list rise_v $r rise10_v $r10 rise90_v $r90 span_mv [expr {1000.0 * ($r90 - $r10)}]]
+}
+
 # pgmeas::main ARGV: the command line; prints the figures or raises an error.
 proc pgmeas::main {argv} {
     global env
-    if {[llength $argv] != 1 || [lindex $argv 0] ni {pg pgstart}} {
-        error "usage: tclsh scripts/pgmeas.tcl pg|pgstart (reads the run folder \$SIGNOFF_DIR)"
+    if {[llength $argv] != 1 || [lindex $argv 0] ni {pg pgstart coldstart}} {
+        error "usage: tclsh scripts/pgmeas.tcl pg|pgstart|coldstart (reads the run folder \$SIGNOFF_DIR)"
     }
     if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} { error "pgmeas: SIGNOFF_DIR is not set" }
     if {![file isdirectory $env(SIGNOFF_DIR)]} { error "pgmeas: the run folder $env(SIGNOFF_DIR) does not exist" }

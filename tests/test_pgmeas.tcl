@@ -5,6 +5,8 @@
 # 0.45 V. pg_delayed: PG rises 20 us (20 mV of rail) after the rail passes 0.610 V at one rate.
 # pgstart_known (written by tests/cases/pgstart_known.tcl): rail 0 -> 0.75 V in 2 mV steps, one file a ramp; PG
 # rises at 0.660 (200n), 0.640 (500n), 0.630 (1u), 0.600 (3u), 0.580 (10u), 0.590 (100u), 0.620 V (1m).
+# pg_coldstart (same script): PG grows from 0 at 0.600 V to VOUT at 0.640 V: 10% at 0.604, 1/2 at 0.620, 90% at
+# 0.636 V, so a span of 32 mV.
 source [file join $root scripts pgmeas.tcl]
 set pgcases [file join $root tests cases]
 
@@ -126,6 +128,36 @@ case pgmeas_pgstart_missing_ramp_fails {
     close $fh
     lassign [pgrun $dir pgstart] code out
     expect {$code != 0 && [string match "*pgstart_3u.dat line*is not a number*" $out]} "a garbled ramp: $code $out"
+}
+
+case pgmeas_coldstart_known_answer {
+    lassign [pgrun [file join $pgcases pg_coldstart] coldstart] code out
+    expect {$code == 0} "the script failed: $out"
+    set f [figures $out]
+    # points 2 mV apart, PG linear in the rail between them: read to 0.5 mV
+    expect {[near [dict get $f rise_v] 0.620 0.0005]} "rise_v [dict get $f rise_v], not 0.620"
+    expect {[near [dict get $f rise10_v] 0.604 0.0005]} "rise10_v [dict get $f rise10_v], not 0.604"
+    expect {[near [dict get $f rise90_v] 0.636 0.0005]} "rise90_v [dict get $f rise90_v], not 0.636"
+    expect {[near [dict get $f span_mv] 32 1]} "span_mv [dict get $f span_mv], not 32"
+}
+
+case pgmeas_coldstart_missing_or_garbled_fails {
+    set dir [file join $tmpdir coldstart_none]
+    file mkdir $dir
+    lassign [pgrun $dir coldstart] code out
+    expect {$code != 0 && [string match "*coldstart.dat is missing*" $out]} "no waveform: $code $out"
+    set fh [open [file join $pgcases pg_coldstart coldstart.dat]]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set fh [open $dir/coldstart.dat w]
+    puts $fh [join [concat [lrange $lines 0 200] {{ 4.0e-4 0.4 0.1 0.2}} [lrange $lines 202 end]] \n]
+    close $fh
+    lassign [pgrun $dir coldstart] code out
+    expect {$code != 0 && [string match "*columns, not 3*" $out]} "a garbled waveform: $code $out"
+    # PG that never passes 90% of VOUT: an error, not a span
+    set w [pgmeas::read [file join $pgcases pg_coldstart coldstart.dat]]
+    lassign $w ts vs ps
+    set low {}
+    foreach v $vs p $ps { lappend low [expr {min($p, 0.8 * $v)}] }
+    fails {pgmeas::rise [list $ts $vs $low] 0.9} "*PG never rose above 0.9 x VOUT*"
 }
 
 case pgmeas_missing_input_fails {

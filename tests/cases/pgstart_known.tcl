@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# pgstart_known.tcl  writes the pgstart test waveforms of tests/cases/pgstart_known
+# pgstart_known.tcl  writes the test waveforms of pgstart_known and pg_coldstart
 # ---------------------------------------------------------------------------
 # Run from the project's root: tclsh tests/cases/pgstart_known.tcl. Each file is a rail ramp 0 -> 0.75 V in
 # 2 mV steps (375 steps over the ramp's duration) in the format of ngspice's wrdata; PG sits at 2 uV until
@@ -27,3 +27,17 @@ foreach {tag duration rise} $ramps {
     }
     close $f
 }
+
+# pg_coldstart/coldstart.dat: rail 0 -> 0.75 V in 2 mV steps (2 us apart); PG at 2 uV up to 0.600 V, then
+# PG = VOUT (VOUT - 0.600) / 0.040 up to 0.640 V, then PG = VOUT: 10% at 0.604, 1/2 at 0.620, 90% at 0.636 V.
+set dir [file join [file dirname [info script]] pg_coldstart]
+file mkdir $dir
+set f [open [file join $dir coldstart.dat] w]
+puts $f " time              v(vout)           v(pg)"
+for {set i 0} {$i <= 375} {incr i} {
+    set v [expr {0.002 * $i}]
+    set share [expr {min(1.0, max(0.0, ($v - 0.600) / 0.040))}]
+    set pg [expr {$share > 0 ? $v * $share : 2e-6}]
+    puts $f [format " %e %e %e" [expr {2e-6 * $i}] $v $pg]
+}
+close $f
