@@ -14,8 +14,8 @@
 #   fall = the highest rail above 0.2 V with PG low, on the way down (after the rail's top).
 #   Both interpolate linearly between the two time points around a change of PG.
 #   hysteresis = rise - fall.
-#   coldstart: the rise, and the rails at which PG first passes 10% and 90% of VOUT (the same rule with 0.1 and
-#   0.9 in place of 1/2); span = rail at 90% - rail at 10%, the rail the edge takes.
+#   coldstart: the rise, and the rails at which the edge that makes it passes 10% and 90% of VOUT;
+#   span = rail at 90% - rail at 10%, the rail the edge takes.
 # Where two rates or several ramps give several values, the figure judged is the worst: the one farthest from the
 # middle of the specification's window (0.61 V for the rise, of 0.52-0.70 V; 65 mV for the hysteresis, of
 # 30-100 mV).
@@ -157,13 +157,40 @@ proc pgmeas::pgstart {dir} {
 }
 
 # pgmeas::coldstart DIR: PG's rise in the harvester's cold start (coldstart.dat): the rail at which PG passes
-# VOUT/2, the rails at 10% and 90% of VOUT, and the span between them (mV).
+# VOUT/2, the rails at which its edge passes 10% and 90% of VOUT, and the span between them (mV). The edge is
+# the one that makes the rise: its 10% point is the last time PG came up through 10% of VOUT before the rise (so
+# that PG's capacitive share of a low rail does not count), its 90% point the first time PG reached 90% after it.
 proc pgmeas::coldstart {dir} {
+    variable vmin
     set wave [read [file join $dir coldstart.dat]]
+    lassign $wave ts vs ps
     set r [rise $wave]
-    set r10 [rise $wave 0.1]
-    set r90 [rise $wave 0.9]
-    if {$r90 < $r10} { error "pgmeas: PG passed 90% of VOUT at [format %.4f $r90] V, below its 10% point ([format %.4f $r10] V)" }
+    set n [llength $vs]
+    # the first point above vmin with PG > VOUT/2
+    set k -1
+    for {set i 0} {$i < $n} {incr i} {
+        set v [lindex $vs $i]
+        if {$v > $vmin && [lindex $ps $i] > 0.5 * $v} { set k $i; break }
+    }
+    # back to the last point below 10%, forward to the first above 90%, each crossing interpolated
+    set r10 ""
+    for {set i $k} {$i > 0} {incr i -1} {
+        set v0 [lindex $vs [expr {$i - 1}]]; set d0 [expr {[lindex $ps [expr {$i - 1}]] - 0.1 * $v0}]
+        set v1 [lindex $vs $i];              set d1 [expr {[lindex $ps $i] - 0.1 * $v1}]
+        if {$d0 <= 0 && $d1 > 0} { set r10 [expr {$v0 + ($v1 - $v0) * (0 - $d0) / ($d1 - $d0)}]; break }
+    }
+    set r90 ""
+    for {set i $k} {$i < $n} {incr i} {
+        set v1 [lindex $vs $i]; set d1 [expr {[lindex $ps $i] - 0.9 * $v1}]
+        if {$d1 > 0} {
+            if {$i == 0} { set r90 $v1; break }
+            set v0 [lindex $vs [expr {$i - 1}]]; set d0 [expr {[lindex $ps [expr {$i - 1}]] - 0.9 * $v0}]
+            set r90 [expr {$d0 <= 0 ? $v0 + ($v1 - $v0) * (0 - $d0) / ($d1 - $d0) : $v1}]
+            break
+        }
+    }
+    if {$r10 eq ""} { error "pgmeas: PG was above 10% of VOUT from the start; its edge has no 10% point" }
+    if {$r90 eq ""} { error "pgmeas: PG never rose above 0.9 x VOUT after its rise" }
     return [list rise_v $r rise10_v $r10 rise90_v $r90 span_mv [expr {1000.0 * ($r90 - $r10)}]]
 }
 

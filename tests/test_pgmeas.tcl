@@ -5,8 +5,8 @@
 # 0.45 V. pg_delayed: PG rises 20 us (20 mV of rail) after the rail passes 0.610 V at one rate.
 # pgstart_known (written by tests/cases/pgstart_known.tcl): rail 0 -> 0.75 V in 2 mV steps, one file a ramp; PG
 # rises at 0.660 (200n), 0.640 (500n), 0.630 (1u), 0.600 (3u), 0.580 (10u), 0.590 (100u), 0.620 V (1m).
-# pg_coldstart (same script): PG grows from 0 at 0.600 V to VOUT at 0.640 V: 10% at 0.604, 1/2 at 0.620, 90% at
-# 0.636 V, so a span of 32 mV.
+# pg_coldstart (same script): PG at 15% of VOUT below 0.3 V, then low, then growing from 0 at 0.600 V to VOUT
+# at 0.640 V: the edge passes 10% at 0.604, 1/2 at 0.620, 90% at 0.636 V, so a span of 32 mV.
 source [file join $root scripts pgmeas.tcl]
 set pgcases [file join $root tests cases]
 
@@ -158,6 +158,12 @@ case pgmeas_coldstart_missing_or_garbled_fails {
     set low {}
     foreach v $vs p $ps { lappend low [expr {min($p, 0.8 * $v)}] }
     fails {pgmeas::rise [list $ts $vs $low] 0.9} "*PG never rose above 0.9 x VOUT*"
+    set f [open $dir/coldstart.dat w]
+    puts $f " time              v(vout)           v(pg)"
+    foreach t $ts v $vs p $low { puts $f " $t $v $p" }
+    close $f
+    lassign [pgrun $dir coldstart] code out
+    expect {$code != 0 && [string match "*never rose above 0.9 x VOUT after its rise*" $out]} "PG short of 90%: $code $out"
 }
 
 case pgmeas_missing_input_fails {

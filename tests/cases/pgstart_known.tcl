@@ -28,8 +28,9 @@ foreach {tag duration rise} $ramps {
     close $f
 }
 
-# pg_coldstart/coldstart.dat: rail 0 -> 0.75 V in 2 mV steps (2 us apart); PG at 2 uV up to 0.600 V, then
-# PG = VOUT (VOUT - 0.600) / 0.040 up to 0.640 V, then PG = VOUT: 10% at 0.604, 1/2 at 0.620, 90% at 0.636 V.
+# pg_coldstart/coldstart.dat: rail 0 -> 0.75 V in 2 mV steps (2 us apart); PG at 15% of VOUT up to 0.300 V (a
+# capacitive share of a low rail), at 2 uV up to 0.600 V, then PG = VOUT (VOUT - 0.600) / 0.040 up to 0.640 V,
+# then PG = VOUT: the edge passes 10% at 0.604, 1/2 at 0.620, 90% at 0.636 V.
 set dir [file join [file dirname [info script]] pg_coldstart]
 file mkdir $dir
 set f [open [file join $dir coldstart.dat] w]
@@ -37,7 +38,7 @@ puts $f " time              v(vout)           v(pg)"
 for {set i 0} {$i <= 375} {incr i} {
     set v [expr {0.002 * $i}]
     set share [expr {min(1.0, max(0.0, ($v - 0.600) / 0.040))}]
-    set pg [expr {$share > 0 ? $v * $share : 2e-6}]
+    set pg [expr {$share > 0 ? $v * $share : ($v <= 0.300 ? 0.15 * $v : 2e-6)}]
     puts $f [format " %e %e %e" [expr {2e-6 * $i}] $v $pg]
 }
 close $f
