@@ -6,9 +6,11 @@ pg: fk_pgood alone with the storage bank and the sensor's inverter, rail 0.2 -> 
 * PG > VOUT/2 on the way up, fall = highest rail above 0.2 V with PG < VOUT/2 on the way down, both read at
 * v(vout) (the cell's own rail, after RS); hysteresis = rise - fall.
 * maxstep: the rail moves 0.05 mV a step at most at either rate (50 ns at 1 mV/us, 0.5 us at 0.1 mV/us); the
-* crossing is interpolated between steps. A step of 0.5 mV of rail could land on the regenerative edge, where one
-* Newton iterate can diverge to NaN and every shorter retry starts from it ('timestep too small'); the shorter
-* step moves no completed sample's threshold by more than 1 mV (doc/notes/pgood-stall.md).
+* crossing is interpolated between steps. Solver: trapezoidal integration and the short step, both for the
+* regenerative edge. Where a long step lands on it, the Jacobian is near singular (the hysteresis fold), one
+* Newton iterate leaves the models' range and turns to NaN, and every shorter retry starts from it ('timestep
+* too small'). Neither moves a completed sample's thresholds by more than 1 mV (doc/notes/pgood-stall.md).
+.option method=trap
 XDUT vout 0 pg fk_pgood
 XB vout 0 fk_bank
 XI pgb pg vout 0 sg13g2_inv_1
