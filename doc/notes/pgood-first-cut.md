@@ -34,3 +34,8 @@ reltol x 0.09 V, is the tightest of the divider), then mend the circuit, not the
   taps lag the rail (nA into fF). A compensated divider (equal cmims across the diodes) would remove it;
   tried above for the stall only, its rise figures were not compared.
 - Hysteresis is 71 mV at typ, 1 mV above the 50-70 mV target; 7 diodes (k = 2/6 -> 2/7) would lower it.
+
+## Replaced
+
+This cut rose between 0.47 and 0.75 V depending on the rail's slope; the cell was replaced
+(doc/notes/pgood-slopes.md). Its stall is followed in doc/notes/pgood-stall.md.

@@ -1,44 +1,57 @@
-# fk_pgood: the "timestep too small" stall while PG switches (still open)
+# fk_pgood: the "timestep too small" stall at the PG edge
 
-What failed: 1-4 of the 90 mismatch runs of the pg bench (30 samples x typ, slow_cold, fast_hot) stop with
-`doAnalyses: TRAN: Timestep too small ... trouble with node "xdut.n1"`, at either PG edge and either rate.
-The rows pg_rise and pg_hyst then have no value. The schematic is not changed yet. This note says what was
-found. All runs are plain ngspice decks built from the pg bench's own run.sp, so the corner, seed and options
-match signoff's. Rates are failed runs out of 300 typ samples (seeds 1-300), unless a corner is named.
+What failed: a few mismatch samples of the pg bench stop with `doAnalyses: TRAN: Timestep too small ...
+trouble with node "xdut.n1"` while PG switches, so pg_rise and pg_hyst have no value. It happened with the
+first cut (7 of 300 samples at typ) and again with the cell as built (doc/notes/pgood-slopes.md). All figures
+below are for the cell as built, schematic, from the pg bench's own run folders (`signoff sim
+signoff/fukar.toml pg --corner C --samples N`), re-run with one solver setting changed at a time.
 
-## Found
+## 1. Why it is numerical and not a metastable circuit
 
-- **N1 is not the cause.** ngspice names the first node in its node list that fails the convergence test,
-  and N1 is listed first. With MH moved to the top of the netlist, the same failures name `xdut.x`
-  (4 of 90, same rate).
-- **The solution turns to NaN.** After the stop, `show all` gives NaN for every device's currents, voltages
-  and capacitances. Up to the last accepted point the waveform is smooth. A re-run of typ sample 3 with a
-  2 ns maximum step passes the same instant: PG falls at 0.25 V/us, X crawls at a few mV/us. So one Newton
-  iterate reaches a point where a device evaluates to NaN, and every shorter retry starts from that
-  poisoned iterate. This explains why no tolerance helped.
-- **The regenerative loop is needed for the stall.** The same cell without its hysteresis feedback
-  (comparator and inverter only) stalls 0 of 300. With feedback, every form tried stalls. None of these is
-  involved: the storage bank (an ideal 1 nF in its place: 10 of 300), the sensor's sg13g2_inv_1 (a 3 fF load
-  in its place: 5 of 300), or PSP's induced gate-noise branch (swign = 0 in a model copy: 7 of 300).
-- DC and fast transients of single lv/hv devices at up to +-1e4 V gave no NaN. The device and bias that
-  give the NaN were not found.
+- The same sample passes the same instant with a shorter step and reads thresholds in line with the others
+  (typ sample 49: rise 0.5990 V, hysteresis 57.5 mV with a 10x shorter step; the 294 completed samples of that
+  run span 0.575-0.636 V and 42-70 mV).
+- The waveform up to the stop is smooth: slow_cold sample 11 stops half-way through PG's fall at 0.1 mV/us,
+  PG at 0.23 V and falling steadily, after twelve accepted steps of 0.08-0.5 us.
+- PG's edge is regenerative and finishes while the rail hardly moves: at 0.1 mV/us and slow_cold (the slowest
+  case) PG goes from 10% to 90% of VOUT in 0.45-1.5 us when it rises and 2-8 us when it falls (under 1 mV of
+  rail), against tens of mV of rail that the comparator alone would take.
+- On the first non-converged iteration every node is already NaN (`set ngdebug` prints `node xdut.n1 is nan`);
+  a metastable circuit has finite node voltages.
+- The stop is moved, not removed, by every solver setting tried (table below), and lands on other seeds: the
+  trajectory decides it, not the circuit.
 
-## Tried (circuit), none removed it
+## 2. Mechanism (found by the runs above; the last step is inferred)
 
-| variant | stalls |
-|---|---|
-| first cut (divider switched by MS) | 7/300 (4/90 over 3 corners) |
-| fixed k = 2/5 (5 diodes); hysteresis by the mirror ratio: MP2 1 of 3 units always, 2 units switched in by PG (PMOS in series, drain side) | 7/300; 4/90 |
-| same, 10 fF on X and PG (slower loop) | 12/300 |
-| same, comparator polarity swapped and two inverters, switch driven by the inner inverter | 17/300 |
-| Allen-Holberg cross-coupled load (beta 1.6) plus a single-ended output stage and inverter | 1/30 |
+The hysteresis is a fold of the DC solution, where the DC Jacobian is singular. With a long step the
+capacitive companions (C/dt) are too small to keep the transient Jacobian away from singular where a step
+lands on the fold. `itl4` = 4 or 6 leaves the stop at exactly the same instant, so the NaN appears in the first
+Newton iterate of that step: the linear solve throws the iterate far outside the devices' range, and the
+compiled PSP model returns NaN there (built-in SPICE devices limit their junction steps; the kit's compiled
+models are not seen to). ngspice then restarts every shorter step from the NaN iterate, down to 6e-19 s.
+The same cell without the hysteresis feedback never stopped (first cut, 0 of 300).
 
-The mirror-ratio variant has no switched divider, and its thresholds hold. At typ sample 3: rise 0.632 V,
-hysteresis 68/67 mV at 1/0.1 mV/us. At slow_cold, all 30 samples ran: rise 0.586-0.634 V, hysteresis
-58-74 mV. It does not stall less, so it was not put into the schematic.
+## 3. Settings tried (seeds 1-300 at typ, 1-30 at slow_cold and fast_hot, the same samples each time)
 
-## Next
+| setting in the bench deck | typ | slow_cold | fast_hot | note |
+|---|---|---|---|---|
+| none (gear, step 0.5 us / 5 us) | 6 of 300 (49, 81, 99, 141, 168, 199) | 2 of 30 (8, 26) | 0 of 30 | the reference |
+| `trtol=1` | 3 of 300 (91, 179, 232) | - | - | other seeds stop |
+| `maxord=1` (backward Euler) | 5 of 300 (85, 147, 197, 209, 272) | 0 of 30 | - | other seeds stop |
+| `method=trap` | 1 in the first 86 (51) | - | - | run stopped there |
+| `cshunt=1e-15` | 4 in the first 91 (36, 72, 75, 90) | - | - | run stopped there |
+| `rshunt=1e12` | the 8 stopped samples pass | - | - | moves slow_cold rises by 16-19 mV (1 pS per node against tens of pA in the divider): rejected |
+| step 10x shorter (50 ns / 0.5 us) | the 8 stopped samples pass | 1 of 30 (11) | 0 of 11 | slow_cold 11 passes with trap added |
+| step 10x shorter and `method=trap` | FINAL_TYP | FINAL_SC | FINAL_FH | in benches/pg.sp |
 
-Find the device that first returns NaN: save every iterate around the stall of typ sample 20 (mirror
-variant, 8.839 ms). A build of ngspice that stops on the first non-finite matrix entry would show it. If it
-is a model fault outside the circuit, the item goes to `signoff/pending` with a `tool:` reason.
+A dash is a run not made. Threshold shifts against the reference, over the samples that completed in both:
+FINAL_SHIFT.
+
+## 4. Remedy
+
+The bench deck (benches/pg.sp) takes a 10x shorter maximum step (the rail moves 0.05 mV a step) and
+trapezoidal integration (2C/dt companions, against 1.5C/dt for gear-2). Both raise the capacitive share of the
+Jacobian where a step meets the fold; nothing in the IP changes. No circuit change removed the stop: the five
+variants of the first cut (its note) and this cell all stop at the same rate, because every detector with
+hysteresis has the fold. Slowing the feedback path (a delay in MSW's gate drive) would widen the fold's time
+constant and was not tried. The cost is about 13 s a sample in place of 2 s (single thread, typ).
