@@ -5,12 +5,8 @@ pg: fk_pgood alone with the storage bank and the sensor's inverter, rail 0.2 -> 
 * (0.1 mV/us). The post script scripts/pgmeas.tcl reads them: rise = lowest rail above 0.2 V with
 * PG > VOUT/2 on the way up, fall = highest rail above 0.2 V with PG < VOUT/2 on the way down, both read at
 * v(vout) (the cell's own rail, after RS); hysteresis = rise - fall.
-* maxstep: the rail moves 0.05 mV a step at most at either rate (50 ns at 1 mV/us, 0.5 us at 0.1 mV/us); the
-* crossing is interpolated between steps. Solver: trapezoidal integration and the short step, both for the
-* regenerative edge. Where a long step lands on it, the Jacobian is near singular (the hysteresis fold), one
-* Newton iterate leaves the models' range and turns to NaN, and every shorter retry starts from it ('timestep
-* too small'). Neither moves a completed sample's thresholds by more than 1 mV (doc/notes/pgood-stall.md).
-.option method=trap
+* maxstep: the rail moves 0.5 mV a step at most at either rate (0.5 us at 1 mV/us, 5 us at 0.1 mV/us); the
+* crossing is interpolated between steps, and the solver shortens the step where PG switches.
 XDUT vout 0 pg fk_pgood
 XB vout 0 fk_bank
 XI pgb pg vout 0 sg13g2_inv_1
@@ -21,10 +17,10 @@ RS vs vout 10k
 .control
 set wr_vecnames
 set wr_singlescale
-tran 50n 1260u 0 50n
+tran 0.5u 1260u 0 0.5u
 wrdata pg_1.dat v(vout) v(pg)
 alter @VS[pwl] = [ 0 0.2 200u 0.2 6.2m 0.8 6.4m 0.8 12.4m 0.2 12.6m 0.2 ]
-tran 0.5u 12.6m 0 0.5u
+tran 5u 12.6m 0 5u
 wrdata pg_01.dat v(vout) v(pg)
 .endc
 .end
