@@ -11,47 +11,63 @@ signoff/fukar.toml pg --corner C --samples N`), re-run with one solver setting c
 - The same sample passes the same instant with a shorter step and reads thresholds in line with the others
   (typ sample 49: rise 0.5990 V, hysteresis 57.5 mV with a 10x shorter step; the 294 completed samples of that
   run span 0.575-0.636 V and 42-70 mV).
-- The waveform up to the stop is smooth: slow_cold sample 11 stops half-way through PG's fall at 0.1 mV/us,
-  PG at 0.23 V and falling steadily, after twelve accepted steps of 0.08-0.5 us.
+- The waveform up to the stop is smooth: slow_cold sample 11 (with the 10x shorter step) stops half-way through
+  PG's fall at 0.1 mV/us, PG at 0.23 V and falling steadily, after twelve accepted steps of 0.08-0.5 us.
 - PG's edge is regenerative and finishes while the rail hardly moves: at 0.1 mV/us and slow_cold (the slowest
   case) PG goes from 10% to 90% of VOUT in 0.45-1.5 us when it rises and 2-8 us when it falls (under 1 mV of
-  rail), against tens of mV of rail that the comparator alone would take.
+  rail), against tens of mV of rail that the comparator alone would take; at typ in 50-280 ns (rise) and
+  0.13-1.4 us (fall).
 - On the first non-converged iteration every node is already NaN (`set ngdebug` prints `node xdut.n1 is nan`);
   a metastable circuit has finite node voltages.
 - The stop is moved, not removed, by every solver setting tried (table below), and lands on other seeds: the
   trajectory decides it, not the circuit.
 
-## 2. Mechanism (found by the runs above; the last step is inferred)
+## 2. What the runs show about the cause
 
-The hysteresis is a fold of the DC solution, where the DC Jacobian is singular. With a long step the
-capacitive companions (C/dt) are too small to keep the transient Jacobian away from singular where a step
-lands on the fold. `itl4` = 4 or 6 leaves the stop at exactly the same instant, so the NaN appears in the first
-Newton iterate of that step: the linear solve throws the iterate far outside the devices' range, and the
-compiled PSP model returns NaN there (built-in SPICE devices limit their junction steps; the kit's compiled
-models are not seen to). ngspice then restarts every shorter step from the NaN iterate, down to 6e-19 s.
-The same cell without the hysteresis feedback never stopped (first cut, 0 of 300).
+- The NaN appears in the first Newton iterate of the failing step. With `itl4` = 4 or 6 the run stops at
+  exactly the same instant, and with the Sparse solver in place of KLU too, so neither the iteration count nor
+  the linear solver decides it. That points to a device evaluation at the start of that step (not a Newton
+  iteration that wanders off); ngspice then starts every shorter retry from the NaN iterate, down to 6e-19 s.
+- The regenerative loop is needed: the same cell with its feedback inverted (the planted fault) never stopped
+  in 90 samples, and the first cut without its hysteresis never stopped in 300.
+- The step length matters but does not decide it: a 10x shorter step let all eight stopped samples through,
+  yet typ seed 52 (with trapezoidal integration) stops half-way through PG's fall after 50 ns steps.
+- The device was not found. Single lv and hv devices swept to +-1e4 V (first cut's note) give no NaN, so the
+  bias that does it is a particular one near the edge, not an extreme one.
 
-## 3. Settings tried (seeds 1-300 at typ, 1-30 at slow_cold and fast_hot, the same samples each time)
+## 3. Settings and circuit variants tried
 
-| setting in the bench deck | typ | slow_cold | fast_hot | note |
+Seeds 1-300 at typ and 1-30 at slow_cold and fast_hot are the same samples in every row; each setting was
+added to the pg bench's own deck, one at a time, and run on the cell as built. Stopped samples are listed by
+seed; the shift is the largest change of any of the four thresholds (rise and fall at both rates) over the
+samples that completed with and without the setting.
+
+| setting or variant | typ | slow_cold | fast_hot | largest shift |
 |---|---|---|---|---|
-| none (gear, step 0.5 us / 5 us) | 6 of 300 (49, 81, 99, 141, 168, 199) | 2 of 30 (8, 26) | 0 of 30 | the reference |
-| `trtol=1` | 3 of 300 (91, 179, 232) | - | - | other seeds stop |
-| `maxord=1` (backward Euler) | 5 of 300 (85, 147, 197, 209, 272) | 0 of 30 | - | other seeds stop |
-| `method=trap` | 1 in the first 86 (51) | - | - | run stopped there |
-| `cshunt=1e-15` | 4 in the first 91 (36, 72, 75, 90) | - | - | run stopped there |
-| `rshunt=1e12` | the 8 stopped samples pass | - | - | moves slow_cold rises by 16-19 mV (1 pS per node against tens of pA in the divider): rejected |
-| step 10x shorter (50 ns / 0.5 us) | the 8 stopped samples pass | 1 of 30 (11) | 0 of 11 | slow_cold 11 passes with trap added |
-| step 10x shorter and `method=trap` | FINAL_TYP | FINAL_SC | FINAL_FH | in benches/pg.sp |
+| none (gear, step 0.5 us / 5 us): the reference | 6 of 300 (49, 81, 99, 141, 168, 199) | 2 of 30 (8, 26) | 0 of 30 | - |
+| `trtol=1` | 3 of 300 (91, 179, 232) | 1 of 30 (20) | 0 of 30 | 0.9 mV typ, 4.4 mV fast_hot |
+| `maxord=1` (backward Euler) | 5 of 300 (85, 147, 197, 209, 272) | 0 of 30 | 0 of 30 | 0.8 mV typ, 4.0 mV fast_hot |
+| step 10x shorter (50 ns / 0.5 us) | the 8 stopped samples pass | 1 of 30 (11) | 0 of 11 | 0.7 mV slow_cold, 1.7 mV fast_hot |
+| step 10x shorter and `method=trap` | 2 of the first 60 (25, 52) | - | - | - |
+| `method=trap` | 1 of the first 86 (51) | - | - | 0.8 mV |
+| `cshunt=1e-15` | 4 of the first 91 (36, 72, 75, 90) | - | - | 0.9 mV |
+| `rshunt=1e12` | the 8 stopped samples pass | - | - | slow_cold rise 16-19 mV lower (1 pS a node against tens of pA in the divider) |
+| `option sparse` (Sparse 1.3 in place of KLU) | stops at the same instants as the reference | - | - | - |
+| `itl4=4`, `itl4=6` | stops at the same instants as the reference | - | - | - |
+| circuit: MSW on the source side of MP2C..E | 6 of the first 150 | - | - | - |
+| circuit: no slope boost (CB, MBD, MB removed) | 8 of the first 150 | - | - | - |
+| the planted fault pg_no_hyst (no regeneration) | 0 of 30 | 0 of 30 | 0 of 30 | - |
 
-A dash is a run not made. Threshold shifts against the reference, over the samples that completed in both:
-FINAL_SHIFT.
+A dash is a run not made. Every setting moves the stop to other seeds at a rate of about 1 to 2%; none removes
+it. Two more facts came out. First, at fast_hot the rise at 0.1 mV/us itself moves by up to 4.4 mV with the
+solver setting (a 5 us step at 0.1 mV/us is 0.5 mV of rail, and PG creeps before it regenerates there), so
+no setting can both refine that figure and keep it within 1 mV of the reference. Second, the planted fault,
+the same cell with its feedback inverted, never stops: the regenerative loop is needed for the stop.
 
-## 4. Remedy
+## 4. Status
 
-The bench deck (benches/pg.sp) takes a 10x shorter maximum step (the rail moves 0.05 mV a step) and
-trapezoidal integration (2C/dt companions, against 1.5C/dt for gear-2). Both raise the capacitive share of the
-Jacobian where a step meets the fold; nothing in the IP changes. No circuit change removed the stop: the five
-variants of the first cut (its note) and this cell all stop at the same rate, because every detector with
-hysteresis has the fold. Slowing the feedback path (a delay in MSW's gate drive) would widen the fold's time
-constant and was not tried. The cost is about 13 s a sample in place of 2 s (single thread, typ).
+Open. The bench deck keeps its own step and integration, because no setting tried removes the stop and each
+one costs accuracy or time. With it, the 30 samples that the rows take at each corner stop at slow_cold seeds 8
+and 26, so pg_rise and pg_hyst are measured on 88 of the 90 samples. The next step is to find the device that returns NaN: a
+debugger on ngspice at the failing step of typ seed 49 (1 mV/us, 0.42 ms, about 1 s of simulation), which
+prints the first non-finite entry that a device loads into the matrix.
