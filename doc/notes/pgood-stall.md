@@ -32,8 +32,14 @@ signoff/fukar.toml pg --corner C --samples N`), re-run with one solver setting c
   in 90 samples, and the first cut without its hysteresis never stopped in 300.
 - The step length matters but does not decide it: a 10x shorter step let all eight stopped samples through,
   yet typ seed 52 (with trapezoidal integration) stops half-way through PG's fall after 50 ns steps.
-- The device was not found. Single lv and hv devices swept to +-1e4 V (first cut's note) give no NaN, so the
-  bias that does it is a particular one near the edge, not an extreme one.
+- The NaN is made inside the kit's compiled PSP model. With floating-point traps on invalid operations
+  (a two-line preloaded library calling `feenableexcept(FE_INVALID)`, ngspice under gdb, a breakpoint on the
+  model's `eval_0` that keeps the instance it is called with), the first invalid operation of a stopped run
+  is in `eval_0` of psp103.osdi, on an instance that is identified by the W and L in its data:
+  typ seed 49 in MQ2 (lv PMOS 0.3 um / 1 um, the tail-bias diode), typ seeds 81 and 99 in the PMOS of the
+  sensor's sg13g2_inv_1 (a bench part, 1.12 um / 0.13 um). A sample that completes (typ seed 1) makes no
+  invalid operation at all. So the model itself makes the NaN (from operands that were not NaN), in different lv PMOS
+  devices, at a bias the regenerative edge passes; the bias itself was not read out.
 
 ## 3. Settings and circuit variants tried
 
@@ -66,8 +72,9 @@ the same cell with its feedback inverted, never stops: the regenerative loop is 
 
 ## 4. Status
 
-Open. The bench deck keeps its own step and integration, because no setting tried removes the stop and each
+Open, as a limit of the tool: the kit's compiled PSP model returns NaN (section 2). The bench deck keeps its own step and integration, because no setting tried removes the stop and each
 one costs accuracy or time. With it, the 30 samples that the rows take at each corner stop at slow_cold seeds 8
-and 26, so pg_rise and pg_hyst are measured on 88 of the 90 samples. The next step is to find the device that returns NaN: a
-debugger on ngspice at the failing step of typ seed 49 (1 mV/us, 0.42 ms, about 1 s of simulation), which
-prints the first non-finite entry that a device loads into the matrix.
+and 26, so pg_rise and pg_hyst are measured on 88 of the 90 samples. The stopped samples complete with a 10x shorter step (all eight
+of the reference), and their thresholds lie inside the others' spread; that re-run is the own check that stands
+in. The next step is to read the terminal voltages that MQ2 is evaluated at when the trap fires (typ seed 49,
+1 mV/us, 0.42 ms, about 1 s of simulation) and report them with the model.
