@@ -24,22 +24,25 @@ signoff/fukar.toml pg --corner C --samples N`), re-run with one solver setting c
 
 ## 2. What the runs show about the cause
 
-- The NaN appears in the first Newton iterate of the failing step. With `itl4` = 4 or 6 the run stops at
-  exactly the same instant, and with the Sparse solver in place of KLU too, so neither the iteration count nor
-  the linear solver decides it. That points to a device evaluation at the start of that step (not a Newton
-  iteration that wanders off); ngspice then starts every shorter retry from the NaN iterate, down to 6e-19 s.
+- The NaN is made inside the kit's compiled PSP model, from a Newton iterate that has already left every
+  physical range. With floating-point traps on invalid operations (a two-line preloaded library calling
+  `feenableexcept(FE_INVALID)`, ngspice under gdb, a breakpoint on the model's `eval_0` that keeps the
+  instance and the simulator data it is called with), the first invalid operation of a stopped run is in
+  `eval_0` of psp103.osdi. At that moment (typ seed 49, the first attempt at a full 0.5 us step from the last
+  accepted point, t = 0.42275 ms) the iterate holds node voltages from -1.6e5 V to +9e6 V. A sample that
+  completes (typ seed 1) makes no invalid operation at all. The instance, found by the W and L in its data, was
+  MQ2 (lv PMOS 0.3 um / 1 um) in seed 49 and the PMOS of the sensor's sg13g2_inv_1 in seeds 81 and 99: whichever
+  device first meets the wild voltages.
+- So one linear solve of the Newton iteration throws the iterate out by 1e5 V. That happens where the
+  transient Jacobian is near singular: at the hysteresis fold the DC Jacobian is singular, and the capacitive
+  companions (C/dt) of a long step are too small to lift it. Built-in SPICE devices limit their junction and
+  gate steps against this; the compiled PSP model does not, and returns NaN. ngspice then starts every
+  shorter retry from the NaN iterate, down to 6e-19 s. `itl4` = 4 or 6 and the Sparse solver leave the stop at
+  the same instant, since the first solve already diverges.
 - The regenerative loop is needed: the same cell with its feedback inverted (the planted fault) never stopped
   in 90 samples, and the first cut without its hysteresis never stopped in 300.
-- The step length matters but does not decide it: a 10x shorter step let all eight stopped samples through,
-  yet typ seed 52 (with trapezoidal integration) stops half-way through PG's fall after 50 ns steps.
-- The NaN is made inside the kit's compiled PSP model. With floating-point traps on invalid operations
-  (a two-line preloaded library calling `feenableexcept(FE_INVALID)`, ngspice under gdb, a breakpoint on the
-  model's `eval_0` that keeps the instance it is called with), the first invalid operation of a stopped run
-  is in `eval_0` of psp103.osdi, on an instance that is identified by the W and L in its data:
-  typ seed 49 in MQ2 (lv PMOS 0.3 um / 1 um, the tail-bias diode), typ seeds 81 and 99 in the PMOS of the
-  sensor's sg13g2_inv_1 (a bench part, 1.12 um / 0.13 um). A sample that completes (typ seed 1) makes no
-  invalid operation at all. So the model itself makes the NaN (from operands that were not NaN), in different lv PMOS
-  devices, at a bias the regenerative edge passes; the bias itself was not read out.
+- A shorter step helps but does not remove it: a 10x shorter step let all eight stopped samples through, yet
+  typ seed 52 (with trapezoidal integration) stops half-way through PG's fall after 50 ns steps.
 
 ## 3. Settings and circuit variants tried
 
@@ -72,9 +75,10 @@ the same cell with its feedback inverted, never stops: the regenerative loop is 
 
 ## 4. Status
 
-Open, as a limit of the tool: the kit's compiled PSP model returns NaN (section 2). The bench deck keeps its own step and integration, because no setting tried removes the stop and each
+Open, as a limit of the tool: the kit's compiled PSP model has no step limiting and returns NaN on a diverged
+iterate (section 2); no circuit without a hysteresis fold would be a power-good detector. The bench deck keeps its own step and integration, because no setting tried removes the stop and each
 one costs accuracy or time. With it, the 30 samples that the rows take at each corner stop at slow_cold seeds 8
 and 26, so pg_rise and pg_hyst are measured on 88 of the 90 samples. The stopped samples complete with a 10x shorter step (all eight
 of the reference), and their thresholds lie inside the others' spread; that re-run is the own check that stands
-in. The next step is to read the terminal voltages that MQ2 is evaluated at when the trap fires (typ seed 49,
-1 mV/us, 0.42 ms, about 1 s of simulation) and report them with the model.
+in. A next step is a Newton step limit for the compiled models in the simulator (the kit's models as
+they are, the limit in ngspice's OSDI loader), tried on typ seed 49 (1 mV/us, 0.42 ms, about 1 s of simulation).
