@@ -20,7 +20,7 @@ C {iopin.sym} -20 -460 0 0 {name=p1 lab=VOUT}
 C {iopin.sym} -20 -430 0 0 {name=p2 lab=GND}
 C {iopin.sym} -20 -400 0 0 {name=p3 lab=PG}
 T {MD1..MD6: rail divider, six equal lv PMOS diodes 6 um / 0.3 um, each bulk at its own source (own n-well):
-equal Vgs, so TAP = 2/6 of VOUT with no body effect; ~2 nA at 0.6 V typ, tens of pA at slow_cold.} 200 -480 0 0 0.2 0.2 {}
+equal Vgs, so TAP = 2/6 of VOUT with no body effect; 1-2 nA at 0.75 V typ, tens of pA at slow_cold.} 200 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -380 0 0 {name=MD1 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -410 0 1 {name=l1 lab=N1}
 C {lab_pin.sym} 220 -380 0 0 {name=l2 lab=GND}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 960 -260 0 1 {name=l35 lab=VOUT}
 C {lab_pin.sym} 960 -200 0 1 {name=l36 lab=N5}
 T {CX: cmim 2.8 um x 2.8 um (12 fF), VOUT to TAP: balances the
 ground load on TAP (ML's gate, CC3's bottom plate), so TAP stays
-within 0.3% of VOUT / 3 from 0.2 us to 1 ms ramps at every corner.} 1100 -330 0 0 0.2 0.2 {}
+within 0.4% of VOUT / 3 from 0.2 us to 1 ms ramps at every corner.} 1100 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 -230 0 0 {name=CX model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 -260 0 1 {name=l37 lab=VOUT}
 C {lab_pin.sym} 1140 -200 0 1 {name=l38 lab=TAP}
@@ -90,8 +90,9 @@ C {lab_pin.sym} 400 -40 0 0 {name=l44 lab=TAP}
 C {lab_pin.sym} 440 -10 0 1 {name=l45 lab=S}
 C {lab_pin.sym} 440 -40 0 1 {name=l46 lab=GND}
 T {MT: tail, lv NMOS 0.15 um / 12 um, gate at M = VOUT / 2
-(MQ1, MQ2: 0.3 um / 1 um diodes, off the accurate divider):
-~40 nA at 0.6 V typ, ~8 nA at slow_cold.} 560 -140 0 0 0.2 0.2 {}
+(MQ1, MQ2: 0.3 um / 1 um diodes, off the accurate divider, so
+that its gate does not load TAP). The cell takes ~45 nA at 0.6 V
+and 126 nA at 0.75 V typ, 8 and 32 nA at slow_cold.} 560 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -40 0 0 {name=MT l=12u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -70 0 1 {name=l47 lab=S}
 C {lab_pin.sym} 620 -40 0 0 {name=l48 lab=M}
@@ -109,7 +110,7 @@ C {lab_pin.sym} 920 -10 0 1 {name=l57 lab=M}
 C {lab_pin.sym} 920 -40 0 1 {name=l58 lab=VOUT}
 T {CB (cmim 8 um x 8 um, 97 fF), MBD (1 um / 1 um), MB (8 um / 1 um):
 slope boost. A ramp of dV/dt drives CB dV/dt into MBD and 8x that
-into the tail (1.5 uA at 2 V/us); at DC B sits at GND and MB is off.} 1040 -140 0 0 0.2 0.2 {}
+into the tail (up to 1.5 uA at 2 V/us); at DC B sits at GND, MB is off.} 1040 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 -40 0 0 {name=CB model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 -70 0 1 {name=l59 lab=VOUT}
 C {lab_pin.sym} 1080 -10 0 1 {name=l60 lab=B}

@@ -34,7 +34,7 @@ Two effects, both confirmed on the 3 us ramp at typ (the first cut, VOUT = 0.600
 
 - A compensated divider: a 0.6 pF cmim across each diode, so that the capacitive and the current ratio are
   the same, and CX (12 fF, VOUT to TAP) to balance the ground load left on TAP. The tail's gate moved to a
-  divider of its own (MQ1, MQ2), so that only ML loads the accurate one. TAP stays within 0.3% of VOUT/3 from
+  divider of its own (MQ1, MQ2), so that only ML loads the accurate one. TAP stays within 0.4% of VOUT/3 from
   0.2 us to 1 ms ramps at all three corners. Smaller cmims (0.2 pF) left 2-6% of error that moved with the
   corner, since at slow_cold the ratio is capacitive at both test rates.
 - A slope boost: CB (97 fF) from VOUT into a diode MBD, mirrored 8x into the tail (MB). The tail then carries
