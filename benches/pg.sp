@@ -1,4 +1,7 @@
 pg: fk_pgood alone with the storage bank and the sensor's inverter, rail 0.2 -> 0.8 -> 0.2 V through 10 kohm
+* ---------------------------------------------------------------------------
+* pg.sp  power-good thresholds at 1 and 0.1 mV/us, mismatch
+* ---------------------------------------------------------------------------
 * The rail source VS ramps 0.2 -> 0.8 -> 0.2 V at 1 mV/us, then again at 0.1 mV/us, through RS = 10 kohm
 * into the bank (fk_bank) that the detector watches; PG drives one sg13g2_inv_1, the sensor's input.
 * Each run writes its waveform (time, v(vout), v(pg)) to the run folder: pg_1.dat (1 mV/us) and pg_01.dat
