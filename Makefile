@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := fk_rect_stage
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout extract layout-png test tune om crossings clean
+.PHONY: all netlists layout extract layout-png test tune om crossings coldstart clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -48,6 +48,9 @@ om: netlists
 
 crossings: extract
 	tclsh scripts/crossings.tcl
+
+coldstart: extract
+	tclsh scripts/coldstart.tcl
 
 clean:
 	rm -rf build

@@ -1,44 +1,84 @@
-# fk_pgood: the "timestep too small" stall while PG switches (still open)
+# fk_pgood: the "timestep too small" stall at the PG edge
 
-What failed: 1-4 of the 90 mismatch runs of the pg bench (30 samples x typ, slow_cold, fast_hot) stop with
-`doAnalyses: TRAN: Timestep too small ... trouble with node "xdut.n1"`, at either PG edge and either rate.
-The rows pg_rise and pg_hyst then have no value. The schematic is not changed yet. This note says what was
-found. All runs are plain ngspice decks built from the pg bench's own run.sp, so the corner, seed and options
-match signoff's. Rates are failed runs out of 300 typ samples (seeds 1-300), unless a corner is named.
+What failed: a few mismatch samples of the pg bench stop with `doAnalyses: TRAN: Timestep too small ...
+trouble with node "xdut.n1"` while PG switches, so pg_rise and pg_hyst have no value. It happened with the
+first cut (7 of 300 samples at typ) and again with the cell as built (doc/notes/pgood-slopes.md). All figures
+below are for the cell as built, schematic, from the pg bench's own run folders (`signoff sim
+signoff/fukar.toml pg --corner C --samples N`), re-run with one solver setting changed at a time.
 
-## Found
+## 1. Why it is numerical and not a metastable circuit
 
-- **N1 is not the cause.** ngspice names the first node in its node list that fails the convergence test,
-  and N1 is listed first. With MH moved to the top of the netlist, the same failures name `xdut.x`
-  (4 of 90, same rate).
-- **The solution turns to NaN.** After the stop, `show all` gives NaN for every device's currents, voltages
-  and capacitances. Up to the last accepted point the waveform is smooth. A re-run of typ sample 3 with a
-  2 ns maximum step passes the same instant: PG falls at 0.25 V/us, X crawls at a few mV/us. So one Newton
-  iterate reaches a point where a device evaluates to NaN, and every shorter retry starts from that
-  poisoned iterate. This explains why no tolerance helped.
-- **The regenerative loop is needed for the stall.** The same cell without its hysteresis feedback
-  (comparator and inverter only) stalls 0 of 300. With feedback, every form tried stalls. None of these is
-  involved: the storage bank (an ideal 1 nF in its place: 10 of 300), the sensor's sg13g2_inv_1 (a 3 fF load
-  in its place: 5 of 300), or PSP's induced gate-noise branch (swign = 0 in a model copy: 7 of 300).
-- DC and fast transients of single lv/hv devices at up to +-1e4 V gave no NaN. The device and bias that
-  give the NaN were not found.
+- The same sample passes the same instant with a shorter step and reads thresholds in line with the others
+  (typ sample 49: rise 0.5990 V, hysteresis 57.5 mV with a 10x shorter step; the 294 completed samples of that
+  run span 0.575-0.636 V and 42-70 mV).
+- The waveform up to the stop is smooth: slow_cold sample 11 (with the 10x shorter step) stops half-way through
+  PG's fall at 0.1 mV/us, PG at 0.23 V and falling steadily, after twelve accepted steps of 0.08-0.5 us.
+- PG's edge is regenerative and finishes while the rail hardly moves: at 0.1 mV/us and slow_cold (the slowest
+  case) PG goes from 10% to 90% of VOUT in 0.45-1.5 us when it rises and 2-8 us when it falls (under 1 mV of
+  rail), against tens of mV of rail that the comparator alone would take; at typ in 50-280 ns (rise) and
+  0.13-1.4 us (fall).
+- On the first non-converged iteration every node is already NaN (`set ngdebug` prints `node xdut.n1 is nan`);
+  a metastable circuit has finite node voltages.
+- The stop is moved, not removed, by every solver setting tried (table below), and lands on other seeds: the
+  trajectory decides it, not the circuit.
 
-## Tried (circuit), none removed it
+## 2. What the runs show about the cause
 
-| variant | stalls |
-|---|---|
-| first cut (divider switched by MS) | 7/300 (4/90 over 3 corners) |
-| fixed k = 2/5 (5 diodes); hysteresis by the mirror ratio: MP2 1 of 3 units always, 2 units switched in by PG (PMOS in series, drain side) | 7/300; 4/90 |
-| same, 10 fF on X and PG (slower loop) | 12/300 |
-| same, comparator polarity swapped and two inverters, switch driven by the inner inverter | 17/300 |
-| Allen-Holberg cross-coupled load (beta 1.6) plus a single-ended output stage and inverter | 1/30 |
+- The NaN is made inside the kit's compiled PSP model, from a Newton iterate that has already left every
+  physical range. With floating-point traps on invalid operations (a two-line preloaded library calling
+  `feenableexcept(FE_INVALID)`, ngspice under gdb, a breakpoint on the model's `eval_0` that keeps the
+  instance and the simulator data it is called with), the first invalid operation of a stopped run is in
+  `eval_0` of psp103.osdi. At that moment (typ seed 49, the first attempt at a full 0.5 us step from the last
+  accepted point, t = 0.42275 ms) the iterate holds node voltages from -1.6e5 V to +9e6 V. A sample that
+  completes (typ seed 1) makes no invalid operation at all. The instance, found by the W and L in its data, was
+  MQ2 (lv PMOS 0.3 um / 1 um) in seed 49 and the PMOS of the sensor's sg13g2_inv_1 in seeds 81 and 99: whichever
+  device first meets the wild voltages.
+- So one linear solve of the Newton iteration throws the iterate out by 1e5 V. That happens where the
+  transient Jacobian is near singular: at the hysteresis fold the DC Jacobian is singular, and the capacitive
+  companions (C/dt) of a long step are too small to lift it. Built-in SPICE devices limit their junction and
+  gate steps against this; the compiled PSP model does not, and returns NaN. ngspice then starts every
+  shorter retry from the NaN iterate, down to 6e-19 s. `itl4` = 4 or 6 and the Sparse solver leave the stop at
+  the same instant, since the first solve already diverges.
+- The regenerative loop is needed: the same cell with its feedback inverted (the planted fault) never stopped
+  in 90 samples, and the first cut without its hysteresis never stopped in 300.
+- A shorter step helps but does not remove it: a 10x shorter step let all eight stopped samples through, yet
+  typ seed 52 (with trapezoidal integration) stops half-way through PG's fall after 50 ns steps.
 
-The mirror-ratio variant has no switched divider, and its thresholds hold. At typ sample 3: rise 0.632 V,
-hysteresis 68/67 mV at 1/0.1 mV/us. At slow_cold, all 30 samples ran: rise 0.586-0.634 V, hysteresis
-58-74 mV. It does not stall less, so it was not put into the schematic.
+## 3. Settings and circuit variants tried
 
-## Next
+Seeds 1-300 at typ and 1-30 at slow_cold and fast_hot are the same samples in every row; each setting was
+added to the pg bench's own deck, one at a time, and run on the cell as built. Stopped samples are listed by
+seed; the shift is the largest change of any of the four thresholds (rise and fall at both rates) over the
+samples that completed with and without the setting.
 
-Find the device that first returns NaN: save every iterate around the stall of typ sample 20 (mirror
-variant, 8.839 ms). A build of ngspice that stops on the first non-finite matrix entry would show it. If it
-is a model fault outside the circuit, the item goes to `signoff/pending` with a `tool:` reason.
+| setting or variant | typ | slow_cold | fast_hot | largest shift |
+|---|---|---|---|---|
+| none (gear, step 0.5 us / 5 us): the reference | 6 of 300 (49, 81, 99, 141, 168, 199) | 2 of 30 (8, 26) | 0 of 30 | - |
+| `trtol=1` | 3 of 300 (91, 179, 232) | 1 of 30 (20) | 0 of 30 | 0.9 mV typ, 4.4 mV fast_hot |
+| `maxord=1` (backward Euler) | 5 of 300 (85, 147, 197, 209, 272) | 0 of 30 | 0 of 30 | 0.8 mV typ, 4.0 mV fast_hot |
+| step 10x shorter (50 ns / 0.5 us) | the 8 stopped samples pass | 1 of 30 (11) | 0 of 11 | 0.7 mV slow_cold, 1.7 mV fast_hot |
+| step 10x shorter and `method=trap` | 2 of the first 60 (25, 52) | - | - | - |
+| `method=trap` | 1 of the first 86 (51) | - | - | 0.8 mV |
+| `cshunt=1e-15` | 4 of the first 91 (36, 72, 75, 90) | - | - | 0.9 mV |
+| `rshunt=1e12` | the 8 stopped samples pass | - | - | slow_cold rise 16-19 mV lower (1 pS a node against tens of pA in the divider) |
+| `option sparse` (Sparse 1.3 in place of KLU) | stops at the same instants as the reference | - | - | - |
+| `itl4=4`, `itl4=6` | stops at the same instants as the reference | - | - | - |
+| circuit: MSW on the source side of MP2C..E | 6 of the first 150 | - | - | - |
+| circuit: no slope boost (CB, MBD, MB removed) | 8 of the first 150 | - | - | - |
+| the planted fault pg_no_hyst (no regeneration) | 0 of 30 | 0 of 30 | 0 of 30 | - |
+
+A dash is a run not made. Every setting moves the stop to other seeds at a rate of about 1 to 2%; none removes
+it. Two more facts came out. First, at fast_hot the rise at 0.1 mV/us itself moves by up to 4.4 mV with the
+solver setting (a 5 us step at 0.1 mV/us is 0.5 mV of rail, and PG creeps before it regenerates there), so
+no setting can both refine that figure and keep it within 1 mV of the reference. Second, the planted fault,
+the same cell with its feedback inverted, never stops: the regenerative loop is needed for the stop.
+
+## 4. Status
+
+Open, as a limit of the tool: the kit's compiled PSP model has no step limiting and returns NaN on a diverged
+iterate (section 2); no circuit without a hysteresis fold would be a power-good detector. The bench deck keeps its own step and integration, because no setting tried removes the stop and each
+one costs accuracy or time. With it, the 30 samples that the rows take at each corner stop at slow_cold seeds 8
+and 26, so pg_rise and pg_hyst are measured on 88 of the 90 samples. The stopped samples complete with a 10x shorter step (all eight
+of the reference), and their thresholds lie inside the others' spread; that re-run is the own check that stands
+in. A next step is a Newton step limit for the compiled models in the simulator (the kit's models as
+they are, the limit in ngspice's OSDI loader), tried on typ seed 49 (1 mV/us, 0.42 ms, about 1 s of simulation).
