@@ -4,140 +4,232 @@ K {}
 V {}
 S {}
 E {}
-T {fk_limiter: shunt overvoltage limiter of the rail VOUT} -40 -720 0 0 0.35 0.35 {}
-T {Two paths drive the shunt gate NG (doc/notes/limiter-window.md, limiter-dynamics.md).
-DC path: D1 over D2 (diode-connected lv PMOS, each bulk at its own source) carry a current that rises exponentially with
-VOUT; MM copies D1's current into the rhigh string R1A+R1+R2, so NG = I x R grows exponentially with VOUT (gain >> 1)
-instead of being taken off the diodes' voltage as in a plain series stack. PK, gate at GND, sinks NG with its off-state
-current, which tracks the diodes' corner: it holds the trip near 1 V from slow_cold to fast_hot. CK kicks PK's source
-below GND when the rail falls, so PK empties NG within ~10 ns when a strong field stops; RK returns it to GND.
-Fast path (arrival of a field): D3 (hv PMOS) over D4 (lv PMOS) is a steeper, faster sensor (~4 nA at 0.75 V typ,
-~30x that at 1.05 V); MF copies D3's current into RY, so Y is 0.03 V at 0.75 V, 0.16 V at 0.85 V and VOUT at 1.05 V
-(typ, DC), and CY couples that swing onto NG. CY blocks DC: the trip stays the DC path's. Below ~0.85 V (typ) Y
-hardly moves, so a rail rising at any rate does not lift NG (no slew clamp, unlike a cmim from VOUT to NG). PB and PY (lv off-state
-currents, gate at source) weaken the fast path at fast_hot, where the hv sensor is ~20x stronger: PB lifts TH, PY pulls Y.
-CT balances TH's capacitive divider (MF's and D3's gate caps to VOUT against D4's and CT to GND) so TH follows VOUT/2 on fast edges.
-TAPA = D1/D2 midpoint, TAPB = a point on the rhigh string; the default is both open. TAPA strapped to VOUT turns
-the DC path off and TAPB strapped to GND lowers its trip; neither reaches the fast path.} -40 -680 0 0 0.22 0.22 {}
+T {fk_limiter: shunt overvoltage limiter of the rail VOUT} -40 -760 0 0 0.35 0.35 {}
+T {The DC path sets the clamp level; a fast path lifts the shunt gate NG on the arrival of a field (doc/notes/limiter-*.md).
+DC path: D1 over D2 (diode-connected lv PMOS, bulks at their sources) carry a current that rises steeply with VOUT. MM1 and MM2,
+two units of D1, copy it into the rhigh string R1A+R1+RT+R2 on NG, so NG = I x R grows exponentially with VOUT. PK (gate at GND)
+sinks NG with its off-state current, which tracks the diodes over the corners; CK kicks its source below GND when the rail falls,
+so NG empties within ~20 ns when a field stops (RK returns SK to GND).
+Fast path: D3 (hv PMOS) over D4 is a steeper sensor; MF1-MF12, twelve units of D3, copy its current into RY, and CY couples the
+swing of Y onto NG. CY blocks DC, so the clamp level is the DC path's. PB and PY weaken the fast path at fast_hot.
+Shunt: MS with RS in its source. RS limits the loop's transconductance at high shunt currents, so the clamp loop on the
+200 pF bank keeps >= 45 degrees of phase margin (benches/lim_loop.sp); it costs ~10 mV of clamp at 0.36 mA.
+Taps (both open by default): TAPA is the source of MA, a weaker mirror unit (0.3 um): TAPA to VOUT adds it (clamp ~47 mV lower).
+TAPB is the gate of MT, which shorts RT (500 um of the 4000 um string): TAPB to VOUT lifts the clamp ~18 mV. PT holds TAPB low when
+open. A strap to GND, or TAPA to TAPB, leaves MA and MT off: the clamp moves by less than 3 mV (benches/lim_taps.sp).} -40 -720 0 0 0.2 0.2 {}
 C {iopin.sym} -20 -300 0 0 {name=p1 lab=VOUT}
 C {iopin.sym} -20 -270 0 0 {name=p2 lab=GND}
 C {iopin.sym} -20 -240 0 0 {name=p3 lab=TAPA}
 C {iopin.sym} -20 -210 0 0 {name=p4 lab=TAPB}
-T {D1, D2: lv PMOS 0.5 um / 20 um, MM: 1 um / 20 um (mirror ratio 2): long for the least threshold spread and
-mirror matching; the stack carries ~5 nA at 0.75 V typ, MM ~10 nA, and MM's copy at the trip (~0.1 uA into 12 MOhm)
-sets NG near 1 V. D2 in its own n-well at TAPA. Half-width diodes save 5 nA of the 80 nA budget; they only set DC.} 0 -130 0 0 0.2 0.2 {}
+T {D1, D2: lv PMOS 0.5 um / 20 um: long for the least threshold spread; ~6 nA at 0.75 V typ.
+MM1, MM2: two units of D1 (mirror ratio 2, each its own instance so each has its own mismatch draw).
+MA: tap unit, 0.3 um / 20 um, source and n-well at TAPA: inert while TAPA is open or at GND.} 0 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 40 0 0 {name=D1 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l1 lab=VOUT}
-C {lab_pin.sym} 80 40 0 0 {name=l2 lab=TAPA}
-C {lab_pin.sym} 120 70 0 1 {name=l3 lab=TAPA}
+C {lab_pin.sym} 80 40 0 0 {name=l2 lab=M}
+C {lab_pin.sym} 120 70 0 1 {name=l3 lab=M}
 C {lab_pin.sym} 120 40 0 1 {name=l4 lab=VOUT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=D2 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 170 0 1 {name=l5 lab=TAPA}
+C {lab_pin.sym} 120 170 0 1 {name=l5 lab=M}
 C {lab_pin.sym} 80 200 0 0 {name=l6 lab=GND}
 C {lab_pin.sym} 120 230 0 1 {name=l7 lab=GND}
-C {lab_pin.sym} 120 200 0 1 {name=l8 lab=TAPA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 40 0 0 {name=MM l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 10 0 1 {name=l9 lab=VOUT}
-C {lab_pin.sym} 280 40 0 0 {name=l10 lab=TAPA}
-C {lab_pin.sym} 320 70 0 1 {name=l11 lab=NG}
-C {lab_pin.sym} 320 40 0 1 {name=l12 lab=VOUT}
-T {R1A + R1 + R2: rhigh 0.5 um wide, 100 + 2900 + 1000 um (~12 MOhm typ): with MM's copy, NG reaches the shunt's
-threshold at ~40 nA. R1A is the first 100 um of the meander drawn as its own instance, so the kit's model (which
-lumps each instance's plate capacitance at its ends) puts ~5 fF, not ~140 fF, of the string's capacitance on NG.} 440 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 500 40 0 0 {name=R1A w=0.5e-6 l=100e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 10 0 1 {name=l13 lab=NG}
-C {lab_pin.sym} 500 70 0 1 {name=l14 lab=RS1}
-C {sg13g2_pr/rhigh.sym} 600 40 0 0 {name=R1 w=0.5e-6 l=2900e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 10 0 1 {name=l15 lab=RS1}
-C {lab_pin.sym} 600 70 0 1 {name=l16 lab=TAPB}
-C {sg13g2_pr/rhigh.sym} 700 40 0 0 {name=R2 w=0.5e-6 l=1000e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 10 0 1 {name=l17 lab=TAPB}
-C {lab_pin.sym} 700 70 0 1 {name=l18 lab=GND}
+C {lab_pin.sym} 120 200 0 1 {name=l8 lab=M}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 40 0 0 {name=MM1 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 10 0 1 {name=l9 lab=VOUT}
+C {lab_pin.sym} 220 40 0 0 {name=l10 lab=M}
+C {lab_pin.sym} 260 70 0 1 {name=l11 lab=NG}
+C {lab_pin.sym} 260 40 0 1 {name=l12 lab=VOUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 200 0 0 {name=MM2 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 170 0 1 {name=l13 lab=VOUT}
+C {lab_pin.sym} 220 200 0 0 {name=l14 lab=M}
+C {lab_pin.sym} 260 230 0 1 {name=l15 lab=NG}
+C {lab_pin.sym} 260 200 0 1 {name=l16 lab=VOUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 40 0 0 {name=MA l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 10 0 1 {name=l17 lab=TAPA}
+C {lab_pin.sym} 360 40 0 0 {name=l18 lab=M}
+C {lab_pin.sym} 400 70 0 1 {name=l19 lab=NG}
+C {lab_pin.sym} 400 40 0 1 {name=l20 lab=TAPA}
+T {R1A + R1 + RT + R2: rhigh 0.5 um wide, 100 + 2400 + 500 + 1000 um (~11 MOhm typ): with the mirror's
+copy, NG reaches the shunt's threshold at ~40 nA. R1A is the first 100 um drawn as its own instance, so the
+kit's model puts ~5 fF, not ~140 fF, of the string's plate capacitance on NG.
+MT: lv NMOS 1 um / 0.5 um, shorts RT when TAPB is at VOUT. PT: lv NMOS 0.3 um / 1 um, gate at GND: its
+off-state current (pA) holds TAPB, and so MT's gate, at GND when TAPB is open.} 480 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 520 40 0 0 {name=R1A w=0.5e-6 l=100e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 10 0 1 {name=l21 lab=NG}
+C {lab_pin.sym} 520 70 0 1 {name=l22 lab=RS1}
+C {sg13g2_pr/rhigh.sym} 600 40 0 0 {name=R1 w=0.5e-6 l=2400e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 10 0 1 {name=l23 lab=RS1}
+C {lab_pin.sym} 600 70 0 1 {name=l24 lab=SB}
+C {sg13g2_pr/rhigh.sym} 680 40 0 0 {name=RT w=0.5e-6 l=500e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 10 0 1 {name=l25 lab=SB}
+C {lab_pin.sym} 680 70 0 1 {name=l26 lab=ST}
+C {sg13g2_pr/rhigh.sym} 760 40 0 0 {name=R2 w=0.5e-6 l=1000e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 10 0 1 {name=l27 lab=ST}
+C {lab_pin.sym} 760 70 0 1 {name=l28 lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=MT l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 170 0 1 {name=l29 lab=SB}
+C {lab_pin.sym} 540 200 0 0 {name=l30 lab=TAPB}
+C {lab_pin.sym} 580 230 0 1 {name=l31 lab=ST}
+C {lab_pin.sym} 580 200 0 1 {name=l32 lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=PT l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 170 0 1 {name=l33 lab=TAPB}
+C {lab_pin.sym} 680 200 0 0 {name=l34 lab=GND}
+C {lab_pin.sym} 720 230 0 1 {name=l35 lab=GND}
+C {lab_pin.sym} 720 200 0 1 {name=l36 lab=GND}
 T {PK: lv NMOS 32 um / 1 um (2 fingers), gate at GND: its off-state current
 sets the fast_hot trip (~1.05 V); 1 um for the lowest threshold spread.
 RK: rhigh 0.5 um x 200 um (~0.6 MOhm) returns SK to GND.
 CK: 3 pF cmim (44.7 um square), the kick: it must take NG's
-charge while SK stays below GND.} 800 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 40 0 0 {name=PK l=1u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 10 0 1 {name=l19 lab=NG}
-C {lab_pin.sym} 820 40 0 0 {name=l20 lab=GND}
-C {lab_pin.sym} 860 70 0 1 {name=l21 lab=SK}
-C {lab_pin.sym} 860 40 0 1 {name=l22 lab=GND}
-C {sg13g2_pr/rhigh.sym} 960 40 0 0 {name=RK w=0.5e-6 l=200e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 10 0 1 {name=l23 lab=SK}
-C {lab_pin.sym} 960 70 0 1 {name=l24 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 1060 40 0 0 {name=CK model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1060 10 0 1 {name=l25 lab=SK}
-C {lab_pin.sym} 1060 70 0 1 {name=l26 lab=VOUT}
+charge while SK stays below GND.} 880 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 40 0 0 {name=PK l=1u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 10 0 1 {name=l37 lab=NG}
+C {lab_pin.sym} 900 40 0 0 {name=l38 lab=GND}
+C {lab_pin.sym} 940 70 0 1 {name=l39 lab=SK}
+C {lab_pin.sym} 940 40 0 1 {name=l40 lab=GND}
+C {sg13g2_pr/rhigh.sym} 1040 40 0 0 {name=RK w=0.5e-6 l=200e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 10 0 1 {name=l41 lab=SK}
+C {lab_pin.sym} 1040 70 0 1 {name=l42 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 1140 40 0 0 {name=CK model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1140 10 0 1 {name=l43 lab=SK}
+C {lab_pin.sym} 1140 70 0 1 {name=l44 lab=VOUT}
 T {MS: shunt, lv NMOS 40 um / 0.13 um, 10 fingers of 4 um: the halo of the shortest channel gives the
-highest threshold, so the least off-state leak for > 3 mA at 1.15 V slow_cold.} 0 320 0 0 0.2 0.2 {}
+highest threshold, so the least off-state leak for > 1 mA at 1.15 V slow_cold.
+RS: rppd 3 um x 4 um (~400 Ohm): source degeneration for the loop's phase margin; 4 um wide for 1 mA.} 0 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 440 0 0 {name=MS l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 410 0 1 {name=l27 lab=VOUT}
-C {lab_pin.sym} 80 440 0 0 {name=l28 lab=NG}
-C {lab_pin.sym} 120 470 0 1 {name=l29 lab=GND}
-C {lab_pin.sym} 120 440 0 1 {name=l30 lab=GND}
+C {lab_pin.sym} 120 410 0 1 {name=l45 lab=VOUT}
+C {lab_pin.sym} 80 440 0 0 {name=l46 lab=NG}
+C {lab_pin.sym} 120 470 0 1 {name=l47 lab=SS}
+C {lab_pin.sym} 120 440 0 1 {name=l48 lab=GND}
+C {sg13g2_pr/rppd.sym} 220 440 0 0 {name=RS w=3e-6 l=4e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 410 0 1 {name=l49 lab=SS}
+C {lab_pin.sym} 220 470 0 1 {name=l50 lab=GND}
+T {Estimated wire and plate loads (the kit's cparasitic), removed once the limiter is drawn: C1 5 fF on NG,
+C2 3 fF on M, C3 3 fF on SK, C5 3 fF on TH, C7 5 fF on SS, C8 and C9 3 fF on the tap pins; C6 13 fF on Y
+(wire + CY's bottom plate, ~3%); C4: CK's bottom plate on VOUT, ~3% of 3 pF (90 fF).
+Junction areas: the kit's model computes them (as = 0).} 400 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 440 440 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 440 410 0 1 {name=l51 lab=NG}
+C {lab_pin.sym} 440 470 0 1 {name=l52 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 530 440 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 530 410 0 1 {name=l53 lab=M}
+C {lab_pin.sym} 530 470 0 1 {name=l54 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 620 440 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 620 410 0 1 {name=l55 lab=SK}
+C {lab_pin.sym} 620 470 0 1 {name=l56 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 710 440 0 0 {name=C4 model=cparasitic C=90f spiceprefix=X}
+C {lab_pin.sym} 710 410 0 1 {name=l57 lab=VOUT}
+C {lab_pin.sym} 710 470 0 1 {name=l58 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 800 440 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 800 410 0 1 {name=l59 lab=TH}
+C {lab_pin.sym} 800 470 0 1 {name=l60 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 890 440 0 0 {name=C6 model=cparasitic C=13f spiceprefix=X}
+C {lab_pin.sym} 890 410 0 1 {name=l61 lab=Y}
+C {lab_pin.sym} 890 470 0 1 {name=l62 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 980 440 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 980 410 0 1 {name=l63 lab=SS}
+C {lab_pin.sym} 980 470 0 1 {name=l64 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 1070 440 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1070 410 0 1 {name=l65 lab=TAPA}
+C {lab_pin.sym} 1070 470 0 1 {name=l66 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 1160 440 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1160 410 0 1 {name=l67 lab=TAPB}
+C {lab_pin.sym} 1160 470 0 1 {name=l68 lab=GND}
 T {D3: hv PMOS 1 um / 0.45 um over D4: lv PMOS 0.3 um / 2 um (own n-well at TH): the hv device's higher threshold keeps
 the pair in weak inversion up to ~1.1 V (~4 nA at 0.75 V typ, ~30x that at 1.05 V); short hv channel: little gate charge on TH.
-MF: hv PMOS 12 um / 0.45 um (12 fingers of D3's size): 12 x D3 into RY, ~50 nA at 0.75 V typ, ~1 uA at 1.05 V.} 0 560 0 0 0.2 0.2 {}
+MF1-MF12: twelve units of D3, each its own instance: 12 x D3 into RY, ~48 nA at 0.75 V typ, ~1 uA at 1.05 V.} 0 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 700 0 0 {name=D3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 670 0 1 {name=l31 lab=VOUT}
-C {lab_pin.sym} 80 700 0 0 {name=l32 lab=TH}
-C {lab_pin.sym} 120 730 0 1 {name=l33 lab=TH}
-C {lab_pin.sym} 120 700 0 1 {name=l34 lab=VOUT}
+C {lab_pin.sym} 120 670 0 1 {name=l69 lab=VOUT}
+C {lab_pin.sym} 80 700 0 0 {name=l70 lab=TH}
+C {lab_pin.sym} 120 730 0 1 {name=l71 lab=TH}
+C {lab_pin.sym} 120 700 0 1 {name=l72 lab=VOUT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 860 0 0 {name=D4 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 830 0 1 {name=l35 lab=TH}
-C {lab_pin.sym} 80 860 0 0 {name=l36 lab=GND}
-C {lab_pin.sym} 120 890 0 1 {name=l37 lab=GND}
-C {lab_pin.sym} 120 860 0 1 {name=l38 lab=TH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 700 0 0 {name=MF l=0.45u w=12u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 670 0 1 {name=l39 lab=VOUT}
-C {lab_pin.sym} 280 700 0 0 {name=l40 lab=TH}
-C {lab_pin.sym} 320 730 0 1 {name=l41 lab=Y}
-C {lab_pin.sym} 320 700 0 1 {name=l42 lab=VOUT}
+C {lab_pin.sym} 120 830 0 1 {name=l73 lab=TH}
+C {lab_pin.sym} 80 860 0 0 {name=l74 lab=GND}
+C {lab_pin.sym} 120 890 0 1 {name=l75 lab=GND}
+C {lab_pin.sym} 120 860 0 1 {name=l76 lab=TH}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1020 0 0 {name=MF1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 990 0 1 {name=l77 lab=VOUT}
+C {lab_pin.sym} 80 1020 0 0 {name=l78 lab=TH}
+C {lab_pin.sym} 120 1050 0 1 {name=l79 lab=Y}
+C {lab_pin.sym} 120 1020 0 1 {name=l80 lab=VOUT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 210 1020 0 0 {name=MF2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 230 990 0 1 {name=l81 lab=VOUT}
+C {lab_pin.sym} 190 1020 0 0 {name=l82 lab=TH}
+C {lab_pin.sym} 230 1050 0 1 {name=l83 lab=Y}
+C {lab_pin.sym} 230 1020 0 1 {name=l84 lab=VOUT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 1020 0 0 {name=MF3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 990 0 1 {name=l85 lab=VOUT}
+C {lab_pin.sym} 300 1020 0 0 {name=l86 lab=TH}
+C {lab_pin.sym} 340 1050 0 1 {name=l87 lab=Y}
+C {lab_pin.sym} 340 1020 0 1 {name=l88 lab=VOUT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 430 1020 0 0 {name=MF4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 450 990 0 1 {name=l89 lab=VOUT}
+C {lab_pin.sym} 410 1020 0 0 {name=l90 lab=TH}
+C {lab_pin.sym} 450 1050 0 1 {name=l91 lab=Y}
+C {lab_pin.sym} 450 1020 0 1 {name=l92 lab=VOUT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 1020 0 0 {name=MF5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 560 990 0 1 {name=l93 lab=VOUT}
+C {lab_pin.sym} 520 1020 0 0 {name=l94 lab=TH}
+C {lab_pin.sym} 560 1050 0 1 {name=l95 lab=Y}
+C {lab_pin.sym} 560 1020 0 1 {name=l96 lab=VOUT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 650 1020 0 0 {name=MF6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 670 990 0 1 {name=l97 lab=VOUT}
+C {lab_pin.sym} 630 1020 0 0 {name=l98 lab=TH}
+C {lab_pin.sym} 670 1050 0 1 {name=l99 lab=Y}
+C {lab_pin.sym} 670 1020 0 1 {name=l100 lab=VOUT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 1020 0 0 {name=MF7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 990 0 1 {name=l101 lab=VOUT}
+C {lab_pin.sym} 740 1020 0 0 {name=l102 lab=TH}
+C {lab_pin.sym} 780 1050 0 1 {name=l103 lab=Y}
+C {lab_pin.sym} 780 1020 0 1 {name=l104 lab=VOUT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1180 0 0 {name=MF8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1150 0 1 {name=l105 lab=VOUT}
+C {lab_pin.sym} 80 1180 0 0 {name=l106 lab=TH}
+C {lab_pin.sym} 120 1210 0 1 {name=l107 lab=Y}
+C {lab_pin.sym} 120 1180 0 1 {name=l108 lab=VOUT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 210 1180 0 0 {name=MF9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 230 1150 0 1 {name=l109 lab=VOUT}
+C {lab_pin.sym} 190 1180 0 0 {name=l110 lab=TH}
+C {lab_pin.sym} 230 1210 0 1 {name=l111 lab=Y}
+C {lab_pin.sym} 230 1180 0 1 {name=l112 lab=VOUT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 1180 0 0 {name=MF10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1150 0 1 {name=l113 lab=VOUT}
+C {lab_pin.sym} 300 1180 0 0 {name=l114 lab=TH}
+C {lab_pin.sym} 340 1210 0 1 {name=l115 lab=Y}
+C {lab_pin.sym} 340 1180 0 1 {name=l116 lab=VOUT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 430 1180 0 0 {name=MF11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 450 1150 0 1 {name=l117 lab=VOUT}
+C {lab_pin.sym} 410 1180 0 0 {name=l118 lab=TH}
+C {lab_pin.sym} 450 1210 0 1 {name=l119 lab=Y}
+C {lab_pin.sym} 450 1180 0 1 {name=l120 lab=VOUT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 1180 0 0 {name=MF12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 560 1150 0 1 {name=l121 lab=VOUT}
+C {lab_pin.sym} 520 1180 0 0 {name=l122 lab=TH}
+C {lab_pin.sym} 560 1210 0 1 {name=l123 lab=Y}
+C {lab_pin.sym} 560 1180 0 1 {name=l124 lab=VOUT}
 T {RY: rhigh 0.5 um x 300 um (~0.8 MOhm): Y = MF's current x RY, ~0.03 V at 0.75 V and ~0.8 V at 1.0 V typ (DC).
-CY: 0.34 pF cmim (15 um square, bottom plate on Y): couples Y's swing onto NG (NG ~0.2 pF with the shunt gate).
-CT: 0.12 pF cmim (9 um square) from TH to GND: TH's divider follows VOUT/2 on a fast edge, so MF sees the step.} 440 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 500 700 0 0 {name=RY w=0.5e-6 l=300e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 670 0 1 {name=l43 lab=Y}
-C {lab_pin.sym} 500 730 0 1 {name=l44 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=CY model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 670 0 1 {name=l45 lab=NG}
-C {lab_pin.sym} 600 730 0 1 {name=l46 lab=Y}
-C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=CT model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 670 0 1 {name=l47 lab=TH}
-C {lab_pin.sym} 700 730 0 1 {name=l48 lab=GND}
-T {PB: lv PMOS 100 um / 0.13 um (10 fingers), gate and source at VOUT, drain TH: ~2 nA of off-state current
-at typ but ~0.09 uA at fast_hot, which lifts TH there and cuts MF's current (fast_hot leak 0.67 -> 0.45 uA in a sizing run).
+CY: 0.34 pF cmim (15 um square, bottom plate on Y): couples Y's swing onto NG.
+CT: 0.12 pF cmim (9 um square) from TH to GND: TH's divider follows VOUT/2 on a fast edge, so MF sees the step.} 900 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 940 700 0 0 {name=RY w=0.5e-6 l=300e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 670 0 1 {name=l125 lab=Y}
+C {lab_pin.sym} 940 730 0 1 {name=l126 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 1040 700 0 0 {name=CY model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 670 0 1 {name=l127 lab=NG}
+C {lab_pin.sym} 1040 730 0 1 {name=l128 lab=Y}
+C {sg13g2_pr/cap_cmim.sym} 1140 700 0 0 {name=CT model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1140 670 0 1 {name=l129 lab=TH}
+C {lab_pin.sym} 1140 730 0 1 {name=l130 lab=GND}
+T {PB: lv PMOS 100 um / 0.13 um (10 fingers), gate and source at VOUT, drain TH: ~2 nA off-state at typ,
+~0.09 uA at fast_hot, where it lifts TH and cuts MF's current.
 PY: lv NMOS 90 um / 0.5 um (9 fingers), gate at GND: ~15 nA off-state at typ, 0.3-1.2 uA at fast_hot, where it holds Y
-down below ~0.85 V, so a cold start at fast_hot is not slowed (lim vstart15_v). 0.5 um: most off-current per um.} 800 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 700 0 0 {name=PB l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 670 0 1 {name=l49 lab=VOUT}
-C {lab_pin.sym} 820 700 0 0 {name=l50 lab=VOUT}
-C {lab_pin.sym} 860 730 0 1 {name=l51 lab=TH}
-C {lab_pin.sym} 860 700 0 1 {name=l52 lab=VOUT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 700 0 0 {name=PY l=0.5u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 670 0 1 {name=l53 lab=Y}
-C {lab_pin.sym} 1020 700 0 0 {name=l54 lab=GND}
-C {lab_pin.sym} 1060 730 0 1 {name=l55 lab=GND}
-C {lab_pin.sym} 1060 700 0 1 {name=l56 lab=GND}
-T {Estimated wire and plate loads (the kit's cparasitic), removed once the limiter is drawn: C1 5 fF on NG,
-C2 3 fF on TAPA, C3 3 fF on SK, C5 3 fF on TH; C6 13 fF on Y (wire + CY's bottom plate, ~3%);
-C4: CK's bottom plate on VOUT, ~3% of 3 pF (90 fF). Junction areas: the kit's model computes them (as = 0).} 300 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 340 440 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 340 410 0 1 {name=l57 lab=NG}
-C {lab_pin.sym} 340 470 0 1 {name=l58 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 440 440 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 440 410 0 1 {name=l59 lab=TAPA}
-C {lab_pin.sym} 440 470 0 1 {name=l60 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 540 440 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 540 410 0 1 {name=l61 lab=SK}
-C {lab_pin.sym} 540 470 0 1 {name=l62 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 640 440 0 0 {name=C4 model=cparasitic C=90f spiceprefix=X}
-C {lab_pin.sym} 640 410 0 1 {name=l63 lab=VOUT}
-C {lab_pin.sym} 640 470 0 1 {name=l64 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 740 440 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 740 410 0 1 {name=l65 lab=TH}
-C {lab_pin.sym} 740 470 0 1 {name=l66 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 840 440 0 0 {name=C6 model=cparasitic C=13f spiceprefix=X}
-C {lab_pin.sym} 840 410 0 1 {name=l67 lab=Y}
-C {lab_pin.sym} 840 470 0 1 {name=l68 lab=GND}
+down below ~0.85 V, so a cold start at fast_hot is not slowed (lim vstart15_v). 0.5 um: most off-current per um.} 900 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 960 0 0 {name=PB l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 930 0 1 {name=l131 lab=VOUT}
+C {lab_pin.sym} 920 960 0 0 {name=l132 lab=VOUT}
+C {lab_pin.sym} 960 990 0 1 {name=l133 lab=TH}
+C {lab_pin.sym} 960 960 0 1 {name=l134 lab=VOUT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 960 0 0 {name=PY l=0.5u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 930 0 1 {name=l135 lab=Y}
+C {lab_pin.sym} 1060 960 0 0 {name=l136 lab=GND}
+C {lab_pin.sym} 1100 990 0 1 {name=l137 lab=GND}
+C {lab_pin.sym} 1100 960 0 1 {name=l138 lab=GND}
