@@ -13,17 +13,17 @@ so NG empties within ~20 ns when a field stops (RK returns SK to GND).
 Fast path: D3 (hv PMOS) over D4 is a steeper sensor; MF1-MF12, twelve units of D3, copy its current into RY, and CY couples the
 swing of Y onto NG. CY blocks DC, so the clamp level is the DC path's. PB and PY weaken the fast path at fast_hot.
 Shunt: MS with RS in its source. RS limits the loop's transconductance at high shunt currents, so the clamp loop on the
-200 pF bank keeps >= 45 degrees of phase margin (benches/lim_loop.sp); it costs ~10 mV of clamp at 0.36 mA.
-Taps (both open by default): TAPA is the source of MA, a weaker mirror unit (0.3 um): TAPA to VOUT adds it (clamp ~47 mV lower).
-TAPB is the gate of MT, which shorts RT (500 um of the 4000 um string): TAPB to VOUT lifts the clamp ~18 mV. PT holds TAPB low when
-open. A strap to GND, or TAPA to TAPB, leaves MA and MT off: the clamp moves by less than 3 mV (benches/lim_taps.sp).} -40 -720 0 0 0.2 0.2 {}
+200 pF bank keeps >= 45 degrees of phase margin (benches/lim_loop.sp); it lifts the 0.5 mA clamp level by ~40 mV (slow_cold).
+Taps (both open by default): TAPA is the source of MA, a weaker mirror unit (0.2 um wide): TAPA to VOUT adds it (clamp ~35 mV lower at typ).
+TAPB is the gate of MT, which shorts RT (500 um of the 4000 um string): TAPB to VOUT lifts the clamp ~19 mV. PT holds TAPB low when
+open. A strap to GND, or TAPA to TAPB, leaves MA and MT off: the clamp moves by less than 4 mV (benches/lim_taps.sp).} -40 -720 0 0 0.2 0.2 {}
 C {iopin.sym} -20 -300 0 0 {name=p1 lab=VOUT}
 C {iopin.sym} -20 -270 0 0 {name=p2 lab=GND}
 C {iopin.sym} -20 -240 0 0 {name=p3 lab=TAPA}
 C {iopin.sym} -20 -210 0 0 {name=p4 lab=TAPB}
 T {D1, D2: lv PMOS 0.5 um / 20 um: long for the least threshold spread; ~6 nA at 0.75 V typ.
 MM1, MM2: two units of D1 (mirror ratio 2, each its own instance so each has its own mismatch draw).
-MA: tap unit, 0.3 um / 20 um, source and n-well at TAPA: inert while TAPA is open or at GND.} 0 -150 0 0 0.2 0.2 {}
+MA: tap unit, 0.2 um / 20 um, source and n-well at TAPA: inert while TAPA is open or at GND.} 0 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 40 0 0 {name=D1 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l1 lab=VOUT}
 C {lab_pin.sym} 80 40 0 0 {name=l2 lab=M}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 260 170 0 1 {name=l13 lab=VOUT}
 C {lab_pin.sym} 220 200 0 0 {name=l14 lab=M}
 C {lab_pin.sym} 260 230 0 1 {name=l15 lab=NG}
 C {lab_pin.sym} 260 200 0 1 {name=l16 lab=VOUT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 40 0 0 {name=MA l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 40 0 0 {name=MA l=20u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 10 0 1 {name=l17 lab=TAPA}
 C {lab_pin.sym} 360 40 0 0 {name=l18 lab=M}
 C {lab_pin.sym} 400 70 0 1 {name=l19 lab=NG}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1140 10 0 1 {name=l43 lab=SK}
 C {lab_pin.sym} 1140 70 0 1 {name=l44 lab=VOUT}
 T {MS: shunt, lv NMOS 40 um / 0.13 um, 10 fingers of 4 um: the halo of the shortest channel gives the
 highest threshold, so the least off-state leak for > 1 mA at 1.15 V slow_cold.
-RS: rppd 3 um x 4 um (~400 Ohm): source degeneration for the loop's phase margin; 4 um wide for 1 mA.} 0 330 0 0 0.2 0.2 {}
+RS: rppd 3 um x 4 um: source degeneration for the loop's phase margin (3 um wide for 1 mA); 4 um long: the least that holds 45 degrees at slow_cold.} 0 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 440 0 0 {name=MS l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 410 0 1 {name=l45 lab=VOUT}
 C {lab_pin.sym} 80 440 0 0 {name=l46 lab=NG}
