@@ -23,7 +23,8 @@ C {iopin.sym} -20 -240 0 0 {name=p3 lab=TAPA}
 C {iopin.sym} -20 -210 0 0 {name=p4 lab=TAPB}
 T {D1, D2: lv PMOS 0.5 um / 20 um: long for the least threshold spread; ~6 nA at 0.75 V typ.
 MM1, MM2: two units of D1 (mirror ratio 2, each its own instance so each has its own mismatch draw).
-MA: tap unit, 0.2 um / 20 um, source and n-well at TAPA: inert while TAPA is open or at GND.} 0 -150 0 0 0.2 0.2 {}
+MA: tap unit, 0.2 um / 20 um, source at TAPA, n-well at VOUT (so that no strap forward-biases its junctions):
+it carries nothing while TAPA is open or at GND.} 0 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 40 0 0 {name=D1 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l1 lab=VOUT}
 C {lab_pin.sym} 80 40 0 0 {name=l2 lab=M}
@@ -48,7 +49,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 380 40 0 0 {name=MA l=20u w=0.2u ng=1 m=1 model=s
 C {lab_pin.sym} 400 10 0 1 {name=l17 lab=TAPA}
 C {lab_pin.sym} 360 40 0 0 {name=l18 lab=M}
 C {lab_pin.sym} 400 70 0 1 {name=l19 lab=NG}
-C {lab_pin.sym} 400 40 0 1 {name=l20 lab=TAPA}
+C {lab_pin.sym} 400 40 0 1 {name=l20 lab=VOUT}
 T {R1A + R1 + RT + R2: rhigh 0.5 um wide, 100 + 2400 + 500 + 1000 um (~11 MOhm typ): with the mirror's
 copy, NG reaches the shunt's threshold at ~40 nA. R1A is the first 100 um drawn as its own instance, so the
 kit's model puts ~5 fF, not ~140 fF, of the string's plate capacitance on NG.
