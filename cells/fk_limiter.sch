@@ -14,9 +14,9 @@ Fast path: D3 (hv PMOS) over D4 is a steeper sensor; MF1-MF12, twelve units of D
 swing of Y onto NG. CY blocks DC, so the clamp level is the DC path's. PB and PY weaken the fast path at fast_hot.
 Shunt: MS with RS in its source. RS limits the loop's transconductance at high shunt currents, so the clamp loop on the
 200 pF bank keeps >= 45 degrees of phase margin (benches/lim_loop.sp); it lifts the 0.5 mA clamp level by ~40 mV (slow_cold).
-Taps (both open by default): TAPA is the source of MA, a weaker mirror unit (0.2 um wide): TAPA to VOUT adds it (clamp ~35 mV lower at typ).
-TAPB is the gate of MT, which shorts RT (500 um of the 4000 um string): TAPB to VOUT lifts the clamp ~19 mV. PT holds TAPB low when
-open. A strap to GND, or TAPA to TAPB, leaves MA and MT off: the clamp moves by less than 4 mV (benches/lim_taps.sp).} -40 -720 0 0 0.2 0.2 {}
+Taps (both open by default): TAPA is the source of MA, a weaker mirror unit (0.2 um wide): TAPA to VOUT adds it (clamp 35 mV lower at typ).
+TAPB is the gate of MT, which shorts RT (500 um of the 4000 um string): TAPB to VOUT lifts the clamp 20 mV. PT holds TAPB low when
+open. A strap to GND, or TAPA to TAPB, leaves MA and MT off: the clamp moves by less than 0.1 mV (benches/lim_taps.sp).} -40 -720 0 0 0.2 0.2 {}
 C {iopin.sym} -20 -300 0 0 {name=p1 lab=VOUT}
 C {iopin.sym} -20 -270 0 0 {name=p2 lab=GND}
 C {iopin.sym} -20 -240 0 0 {name=p3 lab=TAPA}

@@ -86,6 +86,10 @@ plain ngspice run at typ by hand with build/netlists): 0 dBm: 0.976 V at 1.5 us,
 
 ## Open
 
+Since this note, RS (shunt source degeneration, limiter-loop.md) moved the slow_cold bound to 1.243 V and the
+ovp arrival at slow_cold to 1.187 V; MF is twelve unit instances. The settled clamp after an arrival is in
+limiter-settling.md.
+
 - slow_cold arrival 1.214 V and ss + bcs 1.272 V on the ideal 0.5 mA step (the fast path is 25x weaker
   there); the typ leak is 72 of the 80 nA budget, and fast_hot 533 nA of 1 uA: a stronger MF buys slow_cold
   arrival with both.

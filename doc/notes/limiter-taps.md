@@ -19,8 +19,8 @@ exponentially, so any strap either removes the clamp or moves it by hundreds of 
 
 The pins now drive two small parts beside the sense path:
 
-- TAPA is the source and n-well of MA, a mirror unit 0.2 um wide (D1 is 0.5 um) with its gate on the sense
-  midpoint M. With TAPA at VOUT, MA adds its copy to MM's, so the clamp is lower. With TAPA open or at GND, MA has
+- TAPA is the source of MA, a mirror unit 0.2 um wide (D1 is 0.5 um) with its gate on the sense midpoint M and
+  its n-well at VOUT. With TAPA at VOUT, MA adds its copy to MM's, so the clamp is lower. With TAPA open or at GND, MA has
   no supply and is off.
 - TAPB is the gate of MT, which shorts RT (500 um of the 4000 um string). With TAPB at VOUT the string is 12.5 %
   shorter, so the clamp is higher. PT, an NMOS with its gate at GND, holds TAPB low when it is open.
@@ -35,17 +35,24 @@ Clamp level is the rail at which the copy sinks 0.5 mA. Arrival is the lim bound
 
 | strap | clamp level | step | leak at 0.75 V | arrival |
 |---|---|---|---|---|
-| open (default) | 0.985 V | 0 | 73.9 nA | 1.100 V |
-| TAPA to GND | 0.989 V | +3.5 mV | 73.9 nA | 1.100 V |
-| TAPA to VOUT | 0.950 V | -35.1 mV | 78.0 nA | 1.110 V |
-| TAPB to GND | 0.985 V | 0 | 73.9 nA | 1.100 V |
-| TAPB to VOUT | 1.004 V | +18.6 mV | 73.8 nA | 1.100 V |
-| TAPA to TAPB | 0.986 V | +0.9 mV | 73.9 nA | 1.100 V |
+| open (default) | 1.006 V | 0 | 73.9 nA | 1.114 V |
+| TAPA to GND | 1.006 V | +0.02 mV | 73.9 nA | 1.114 V |
+| TAPA to VOUT | 0.971 V | -35.1 mV | 78.0 nA | 1.110 V |
+| TAPB to GND | 1.006 V | 0 | 73.9 nA | 1.114 V |
+| TAPB to VOUT | 1.026 V | +19.8 mV | 73.8 nA | 1.114 V |
+| TAPA to TAPB | 1.006 V | +0.02 mV | 73.9 nA | 1.114 V |
 
 Only the two straps to VOUT step the clamp by a useful amount. The straps to GND, and TAPA to TAPB, leave it
-within 4 mV. Each strap has rows at typ in signoff/fukar.toml (lim_tap_*). The strap TAPA to VOUT leaves 2 nA of
+within 0.1 mV. Each strap has rows at typ in signoff/fukar.toml (lim_tap_*). The strap TAPA to VOUT leaves 2 nA of
 the 80 nA leak budget, because the default already takes 73.9 nA (review L3).
 
 ## 5. Not run
 
 The straps on the whole harvester (ovp, gap_strong, sens) and at corners other than typ.
+
+## 6. A strap that forward-biased a junction
+
+In the first try MA's n-well was at TAPA too. TAPA to GND then put MA's drain junction (at NG, ~0.45 V) forward
+on the grounded well, which pulled NG down. The clamp rose by 35.9 mV with TAPA at GND and by 19.6 mV with TAPA
+to TAPB (the well's current lifted TAPB and so MT's gate). With the n-well at VOUT every junction of MA stays
+reverse-biased, and both straps move the clamp by 0.02 mV.
