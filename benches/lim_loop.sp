@@ -32,7 +32,6 @@ IR 0 vr dc 0 ac 1
 .option rshunt=1e12
 .param vpt=1.0 rrect=4k
 .control
-* rising DC sweep at each point: the rail where the limiter sinks that current
 set pmmin = 1000
 set ncross = 0
 set nbad = 0

@@ -23,8 +23,9 @@ both resistances and all five points. It is computed in the deck, so no script i
 
 ## 2. What failed
 
-The cell of limiter-arrival.md gave 36.7 degrees at typ and 40.3 degrees at slow_cold, against the 45 degree row
-(a copy of the cell, the same deck). The lowest margin was at 1 mA, with the crossover near 7 MHz.
+The cell of limiter-arrival.md gave 36.4 degrees at typ, 37.0 at slow_cold and 62.7 at fast_hot against the
+45 degree row (a copy of the cell, the same deck), and 40.0 and 62.0 degrees at the two crossings. The lowest
+margin was at 1 mA, with the crossover near 7 MHz at typ and 4 MHz at slow_cold. Margins at typ, in degrees:
 
 | corner | 10 uA | 30 uA | 100 uA | 300 uA | 1 mA |
 |---|---|---|---|---|---|
@@ -42,11 +43,12 @@ more than 50 degrees.
 
 RS, an rppd resistor in the shunt's source, limits the shunt's transconductance at high currents. The crossover
 moves down to where Ylim lags less. The resistor's length was stepped at slow_cold, the corner with the least
-margin. The rows below use RS = 3 um x 4 um, the shortest that holds 45 degrees there.
+margin. The cell uses RS = 3 um x 4 um, the shortest of these that holds 45 degrees there. The ovp figures
+are the clamp row (whole harvester); the none row is the CI run of the earlier cell.
 
 | RS (rppd) | typ | slow_cold | ovp clamp, slow_cold | lim varr_max_v, slow_cold |
 |---|---|---|---|---|
-| none | 36.7 | 40.3 | 1.172 V | 1.214 V |
+| none | 36.4 | 37.0 | 1.172 V | 1.214 V |
 | 2 um x 1 um | 47.3 | 43.2 | 1.181 V | 1.228 V |
 | 3 um x 3 um | 47.3 | 44.5 | - | 1.236 V |
 | 3 um x 4 um | 48.8 | 45.9 | 1.187 V | 1.243 V |
@@ -62,3 +64,16 @@ settled on a false solution of the limiter's high-impedance nodes. The limiter a
 the right current at the same rail. The deck now reaches each point with a DC sweep after a reset. It also sets
 `.option rshunt=1e12`, which removed the false solutions, and it checks the shunt current against the target.
 A point that is off by more than 3 % is reported, and pm_deg is then not printed, so the row fails.
+
+## 6. Result (RS = 3 um x 4 um)
+
+`signoff sim signoff/fukar.toml lim_loop --corner typ,slow_cold,fast_hot`; the crossings from `make crossings`
+(doc/crossings.md).
+
+| corner | pm_deg |
+|---|---|
+| typ | 48.8 |
+| slow_cold | 45.9 |
+| fast_hot | 59.8 |
+
+The margin at slow_cold is 0.9 degrees. It has not been run with mismatch.

@@ -49,6 +49,20 @@ New figures (same bench, `signoff sim signoff/fukar.toml lim --corner C`; crossi
 | ss + bcs, 0 C | 6.4 nA | 13.7 nA | 3.40 mA | 1.093 V |
 | ff + wcs, 70 C | 557 nA | 948 nA | 13.5 mA | 0.956 V |
 
+With RS in the shunt's source, MM and MF as unit instances and the taps (limiter-loop.md, limiter-taps.md), the
+same bench (`signoff sim signoff/fukar.toml lim --corner C`; the crossings from `make crossings`) gives:
+
+| corner | leak 0.75 V | leak 0.80 V | I 1.15 V | V at 0.5 mA | varr_max_v |
+|---|---|---|---|---|---|
+| typ | 73.9 nA | 153 nA | 1.10 mA | 1.006 V | 1.114 V |
+| slow_cold | 6.4 nA | 13.8 nA | 0.93 mA | 1.057 V | 1.243 V |
+| fast_hot | 545 nA | 911 nA | 1.05 mA | 1.071 V | 1.034 V |
+| ss + bcs, 0 C | 6.4 nA | 13.8 nA | 0.65 mA | 1.132 V | 1.298 V |
+| ff + wcs, 70 C | FFWCS_L075 | FFWCS_L080 | FFWCS_I115 | FFWCS_V500 | FFWCS_VARR |
+
+Under mismatch (30 samples, `--samples 30`) the leak at 0.75 V at typ spans 64.2-85.6 nA (sigma 5.1 nA), so 6 of
+30 samples exceed 80 nA (review L3 is not mended). At slow_cold, V at 0.5 mA spans 1.053-1.059 V.
+
 The table below is the first mirror cell's, kept as the record of that run.
 
 Run: `signoff sim signoff/fukar.toml lim --corner C`;
