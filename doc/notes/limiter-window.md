@@ -58,7 +58,7 @@ same bench (`signoff sim signoff/fukar.toml lim --corner C`; the crossings from 
 | slow_cold | 6.4 nA | 13.8 nA | 0.93 mA | 1.057 V | 1.243 V |
 | fast_hot | 545 nA | 911 nA | 1.05 mA | 1.071 V | 1.034 V |
 | ss + bcs, 0 C | 6.4 nA | 13.8 nA | 0.65 mA | 1.132 V | 1.298 V |
-| ff + wcs, 70 C | FFWCS_L075 | FFWCS_L080 | FFWCS_I115 | FFWCS_V500 | FFWCS_VARR |
+| ff + wcs, 70 C | 579 nA | 1010 nA | 1.12 mA | 0.973 V | 1.006 V |
 
 Under mismatch (30 samples, `--samples 30`) the leak at 0.75 V at typ spans 64.2-85.6 nA (sigma 5.1 nA), so 6 of
 30 samples exceed 80 nA (review L3 is not mended). At slow_cold, V at 0.5 mA spans 1.053-1.059 V.
