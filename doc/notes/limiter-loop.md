@@ -72,8 +72,11 @@ A point that is off by more than 3 % is reported, and pm_deg is then not printed
 
 | corner | pm_deg |
 |---|---|
-| typ | 48.8 |
-| slow_cold | 45.9 |
-| fast_hot | 59.8 |
+| typ | 48.9 |
+| slow_cold | 46.1 |
+| fast_hot | 59.4 |
+| ss + bcs, 0 C | 52.0 |
+| ff + wcs, 70 C | 56.7 |
 
-The margin at slow_cold is 0.9 degrees. It has not been run with mismatch.
+The margin at slow_cold is 1.1 degrees. The crossings were run before PA was added to the tap pin (it does
+not change the limiter's DC or AC figures at the corners). The loop has not been run with mismatch.

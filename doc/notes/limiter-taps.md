@@ -23,7 +23,7 @@ The pins now drive two small parts beside the sense path:
   its n-well at VOUT. With TAPA at VOUT, MA adds its copy to MM's, so the clamp is lower. With TAPA open or at GND, MA has
   no supply and is off.
 - TAPB is the gate of MT, which shorts RT (500 um of the 4000 um string). With TAPB at VOUT the string is 12.5 %
-  shorter, so the clamp is higher. PT, an NMOS with its gate at GND, holds TAPB low when it is open.
+  shorter, so the clamp is higher. PT and PA, NMOS devices with their gates at GND, hold TAPB and TAPA low when they are open.
 
 No strap reaches NG, the shunt's gate or the sense diodes directly, so none can remove the clamp or pull the rail
 down.
@@ -56,3 +56,10 @@ In the first try MA's n-well was at TAPA too. TAPA to GND then put MA's drain ju
 on the grounded well, which pulled NG down. The clamp rose by 35.9 mV with TAPA at GND and by 19.6 mV with TAPA
 to TAPB (the well's current lifted TAPB and so MT's gate). With the n-well at VOUT every junction of MA stays
 reverse-biased, and both straps move the clamp by 0.02 mV.
+
+## 7. A floating tap pin
+
+With TAPA open and no pull-down, TAPA floated to 0.42 V at ff with wcs passives, 70 C, with the rail at 0.86 V.
+MA still carried nothing measurable, but the pin's open state was not defined. PA (lv NMOS 0.3 um / 1 um, gate at
+GND) now holds it at GND. The lim, lim_loop and lim_taps figures at typ, slow_cold and fast_hot moved by less
+than 0.5 degrees and 0.1 nA with it.
