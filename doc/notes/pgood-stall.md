@@ -61,13 +61,17 @@ samples that completed with and without the setting.
 | `method=trap` | 1 of the first 86 (51) | - | - | 0.8 mV |
 | `cshunt=1e-15` | 4 of the first 91 (36, 72, 75, 90) | - | - | 0.9 mV |
 | `rshunt=1e12` | the 8 stopped samples pass | - | - | slow_cold rise 16-19 mV lower (1 pS a node against tens of pA in the divider) |
+| `rshunt=1e16` (60 aA a node at 0.6 V) | not run | 1 of 30 (30) | 4 of 30 (4 and three more) | - |
 | `option sparse` (Sparse 1.3 in place of KLU) | stops at the same instants as the reference | - | - | - |
 | `itl4=4`, `itl4=6` | stops at the same instants as the reference | - | - | - |
 | circuit: MSW on the source side of MP2C..E | 6 of the first 150 | - | - | - |
 | circuit: no slope boost (CB, MBD, MB removed) | 8 of the first 150 | - | - | - |
 | the planted fault pg_no_hyst (no regeneration) | 0 of 30 | 0 of 30 | 0 of 30 | - |
 
-A dash is a run not made. Every setting moves the stop to other seeds at a rate of about 1 to 2%; none removes
+A dash is a run not made. The rshunt=1e16 row comes from `signoff sim signoff/fukar.toml pg --corner C --samples 30`
+with the option in the bench; hand-written copies of slow_cold seeds 8 and 26 with rshunt=1e14 and 1e16 had
+finished (rise 0.601 and 0.596 V, hysteresis 46.6-56.5 mV), so the whole corners were run, and the stops moved
+to other seeds. Every setting moves the stop to other seeds at a rate of about 1 to 2%; none removes
 it. Two more facts came out. First, at fast_hot the rise at 0.1 mV/us itself moves by up to 4.4 mV with the
 solver setting (a 5 us step at 0.1 mV/us is 0.5 mV of rail, and PG creeps before it regenerates there), so
 no setting can both refine that figure and keep it within 1 mV of the reference. Second, the planted fault,
