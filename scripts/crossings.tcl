@@ -72,9 +72,10 @@ set f [open $fk::root/doc/crossings.md w]
 puts $f "# The blocks' shortest benches at the crossings
 
 Written by `make crossings` (scripts/crossings.tcl) on [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1],
-schematic; not edited by hand. ss_bcs_cold: slow process at 0 C with the bcs resistors, capacitors and
-bipolars; ff_wcs_hot: fast process at 70 C with the wcs ones. Each deck ran as in the sign-off, nominal
-devices (no mismatch). The rows' bounds are those of signoff/fukar.toml; the judgement is in doc/review.md.
+extracted [join $fk::drawn {, }] (capacitance only) with the other cells' schematics; not edited by hand.
+ss_bcs_cold: slow process at 0 C with the bcs resistors, capacitors and bipolars; ff_wcs_hot: fast process at
+70 C with the wcs ones. Each deck ran as in the sign-off, nominal devices (no mismatch). The rows' bounds are
+those of signoff/fukar.toml; the judgement is in doc/design_review.rst.
 
 | crossing | bench | figures |
 |---|---|---|

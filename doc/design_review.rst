@@ -1,0 +1,176 @@
+Fukar design review
+===================
+
+The review of the plan (R1 to R10), the second review's cases (C1 to C3), the review of the first working
+harvester (L1 to L10) and the findings of later building work (D1 to D3) are kept in the table below. Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+Severity is *high* where a row of the specification fails or cannot be judged, *medium* where a design target or
+margin is missed, and *low* where a bench or a measurement could mislead. "sim B" means
+``signoff sim signoff/fukar.toml B --corner C``; "CI" means ``signoff run`` on the configurations, as ``.ci/run``
+calls it. Figures are from the schematic, with the drawn rectifier stage extracted in the whole-harvester
+benches, unless a row says otherwise. Rows still open are on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 34 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - R1
+     - The plain stack of two diodes over the shunt leaks microamps at fast_hot if sized for the slow_cold clamp,
+       or clamps near 1.3 V if sized for the leak.
+     - high
+     - The stack fell about 100x short (7.8 uA at 0.75 V typ, doc/notes/limiter-window.md). The diodes' current
+       is mirrored into the rhigh string, a pull-down tracks the corners, an AC-coupled fast path handles
+       arrivals. Limiter alone at typ: 73.9 nA at 0.75 V, 0.5 mA at 1.006 V.
+     - sim lim at three corners; rows lim_leak_typ, lim_leak075, lim_leak080, lim_sink; make crossings
+   * - R2
+     - A bipolar reference needs a 0.78 V rail at slow_cold, so PG rises late.
+     - high
+     - All-MOS detector: a compensated rail divider against the gate-source difference of an hv and an lv NMOS.
+       The rail at which the reference settles is not printed, because the threshold is a ratio of the rail
+       with no reference node of its own.
+     - rows pg_start, pg_rise; pending pg_reference_settle
+   * - R3
+     - Precharged benches leave the detector in its zero-current state.
+     - high
+     - Operating point with the rail held and the detector's state by .nodeset (benches/pgstate.sp, rewritten
+       for the rebuilt cell); each warm bench prints PG at the start and gives no figure without it.
+     - tests post_sens_gives_no_figure_without_pg, post_gap_gives_no_figure_without_pg; the eff and iq decks
+   * - R4
+     - The match tuned once at typ drifts at the corners and after extraction.
+     - high
+     - Series L with the rectifier's own capacitance as most of the tuning C; retuned at typ on the extracted
+       stage by ``make tune`` (V_to 0.552 V, Rp 39.1 kohm, Cp 130.3 fF). Benches print the power at the pins
+       and the reflected share.
+     - make tune; sim sens at slow_cold, sim eff at fast_hot (34.05 % and 37.85 % after the retune)
+   * - R5
+     - The model leaves out the IP's own rail current.
+     - high
+     - Not built: the model is the next step of the work.
+     - pending model_agree
+   * - R6
+     - +5 dBm stress at the top stage, and the arrival's overshoot.
+     - high
+     - NMOS in an isolated p-well at VL, now drawn; ovp runs the arrival and the start from empty and scans every
+       terminal pair of every MOS device from ngspice's own flattened listing (scripts/pairscan.tcl).
+     - rows clamp, stress, iso_junction_stress; tests/test_pairscan.tcl
+   * - R7
+     - The power-good benches can pass a broken detector.
+     - medium
+     - Rise is the lowest rail above 0.2 V with PG above VOUT/2; pgstart at seven slopes; both rates of pg. The
+       two rates differ by 6.1-10.3 mV at slow_cold against the 5 mV target.
+     - tests/test_pgmeas.tcl (false-high and delayed waveforms); pending pg_rate_slow_cold
+   * - R8
+     - The gap starts wherever RF left the rail.
+     - medium
+     - The rail is held at 0.75 V until the gap; no figure unless the start is within 2 mV.
+     - test gap_figures_refuse_an_off_start; row gap_vout
+   * - R9
+     - An lv MOS-capacitor bank tunnels microamps.
+     - high
+     - Thick-oxide NMOS gate with cmim above, chosen on a bank-alone deck: 6 fA at 0.75 V, 220 pF at worst.
+     - sim bank, bank_choice; rows bank_leak, bank_ceff
+   * - R10
+     - No CI time budget.
+     - medium
+     - Time table of every bench (doc/ci-time.md), rewritten from each CI run; long records are make targets.
+     - scripts/citime.tcl
+   * - C1
+     - The limiter stays on after a strong field and drains the bank.
+     - high
+     - A kick on the pull-down's source lets the shunt go within 10-25 ns.
+     - rows lim_toff, gap_strong_vout, gap_strong_pg, gap_strong_clamp
+   * - C2
+     - The model has no storage.
+     - medium
+     - Not built: waits for the model.
+     - pending model_storage
+   * - C3
+     - The model's tables omit the input capacitance.
+     - medium
+     - Not built: waits for the model. The transistor side varies by 5.95 % between -20 and -10 dBm at typ (sim
+       cin, extracted stage), 5.8 % and 9.6 % at slow_cold and fast_hot on the schematic.
+     - stretch row cin_var; pending model_cin_tables
+   * - L1
+     - At slow_cold the clamp crosses 1.2 V near 1.4 sigma of the fast path's mismatch (MF copies one D3 at
+       12:1).
+     - high
+     - Mirrors are unit arrays of separate instances. D3 is still one device: two units with 24 or 14 MF units
+       cost the typ leak (100 nA) or the arrival (1.226 V). Open: 8 samples at slow_cold give 1.161-1.226 V.
+     - row clamp_arrival_mc (ovp_arr, 8 samples); lim_arrival_mc (30 samples); both pending
+   * - L2
+     - The tap pins give no usable clamp level, and TAPA to VOUT removes the clamp.
+     - high
+     - The pins drive two small parts beside the sense path: TAPA to VOUT adds a 0.2 um mirror unit (-35.2 mV),
+       TAPB to VOUT shorts an eighth of the string (+19.8 mV); the other straps leave the clamp within 0.1 mV. No
+       strap reaches the shunt's gate.
+     - sim lim_taps at typ; 20 rows lim_tap_* (doc/notes/limiter-taps.md)
+   * - L3
+     - The limiter's leak budget fails under mismatch (2 of 30 over 80 nA).
+     - medium
+     - Open: 6 of 30 samples over 80 nA (64.2-85.6 nA); the fast path carries about 48 nA of the 74 nA.
+     - row lim_leak_typ_mc (30 samples), pending
+   * - L4
+     - After an arrival the rail sits 70-100 mV above the DC clamp for microseconds.
+     - high
+     - Open: the fast path's coupling capacitor holds the shunt's gate low for about 5 us. Five DC-coupled gate
+       drives were tried (doc/notes/limiter-settling.md); each failed on corner spread, margin or arrival.
+     - row clamp_settled (1.137 V at slow_cold against 1.10 V), pending
+   * - L5
+     - PG rises at 0.50 V on a real cold start: the divider divides capacitively on a fast ramp.
+     - high
+     - A cmim across each divider diode, a slope boost into the tail and a wider pair. Rise 0.601-0.671 V from a
+       0.2 us to a 1 ms ramp at three corners; 0.616 V with a 2.1 mV edge in a -15 dBm cold start.
+     - row pg_start (sim pgstart, seven slopes); make coldstart (doc/coldstart.md)
+   * - L6
+     - One mismatch sample stalls the solver at the PG edge.
+     - high
+     - Open as a tool limit: the kit's compiled PSP model returns NaN on a diverged Newton iterate at the
+       hysteresis fold. No setting tried removes it without moving other thresholds (doc/notes/pgood-stall.md).
+       88 of 90 samples complete: rise 0.581-0.629 V, hysteresis 44.7-75.5 mV.
+     - rows pg_rise, pg_hyst (30 samples a corner), pending
+   * - L7
+     - The gap figures do not refuse a low PG at the start.
+     - medium
+     - fk::gap_figures takes PG/VOUT at t = 0 and refuses below 0.8.
+     - tests gap_figures_refuse_a_low_pg_at_the_start, post_gap_gives_no_figure_without_pg
+   * - L8
+     - .ci/run skips configurations named signoff/dev_*.
+     - medium
+     - Every configuration in signoff/ is run.
+     - .ci/run
+   * - L9
+     - The clamp loop's stability is not shown (36.4 degrees at typ once measured).
+     - high
+     - A source resistor in the shunt lowers its transconductance at high current. Phase margin 48.9 / 46.1 /
+       59.4 degrees at typ / slow_cold / fast_hot, 52.0 and 56.7 at the crossings; not run with mismatch.
+     - row stability (sim lim_loop); tests/test_lim_loop.tcl
+   * - L10
+     - The sensitivity is not stated in dBm.
+     - low
+     - psens holds the rail at 0.75 V under 4 uA and steps the power down from -15 dBm: -20.25 dBm at typ.
+     - row psens_dbm (at most -18 dBm); tests power_zero_*
+   * - D1
+     - With no RF the cross-coupled stage is a latch; an operating point solved without a guess found it
+       latched in 7 of 8 mismatch samples at typ, and -15 dBm did not flip it.
+     - medium
+     - The warm benches start the pumps at their switching state (benches/rectstate.sp). A 30 us RF outage
+       latches both stages in all 8 samples, and -15 dBm flips them back: 0.907-0.914 V under 4 uA after the
+       return (doc/notes/rectifier-dc-latch.md).
+     - row sens_mismatch (8 samples); recorded run sim outage with 8 samples
+   * - D2
+     - The rail's first 16 ns from empty at +5 dBm lift stage 2's p-well 0.131 V above its n-ring; the
+       sign-off cannot check the isolation.
+     - low
+     - The junction passes under 0.1 nA at 0.3 V forward (kit's model, an estimate); the ovp bench prints every
+       stage's VH - VL and VH - GND as the stand-in.
+     - rows iso_junction, iso_junction_stress; pending fk_rect_stage_isolbox (tool)
+   * - D3
+     - At ss with bcs passives the clamp peaks at 1.263 V: the trip rests on rhigh's sheet resistance.
+     - high
+     - Open: 75 mV between the wcs and bcs sheets at the slow corners.
+     - make crossings (doc/crossings.md); pending crossing_ss_bcs_clamp
