@@ -15,7 +15,7 @@ set benches {
     bank    {deck benches/bank.sp post {} show {leak_na ceff_pf}}
     lim     {deck benches/lim.sp post {} show {leak075_na leak080_na i115_ua vclamp500u_v toff_ns varr_max_v istart_pct}}
     lim_loop {deck benches/lim_loop.sp post {} show {pm_deg}}
-    pgstart {deck benches/pgstart.sp post {tclsh scripts/pgmeas.tcl pgstart} show {rise_10u_v rise_1m_v rise_v}}
+    pgstart {deck benches/pgstart.sp post {tclsh scripts/pgmeas.tcl pgstart} show {rise_200n_v rise_1u_v rise_10u_v rise_1m_v rise_v}}
     rect5   {deck benches/rect5.sp post {} show {irect_ua115}}
     sens    {deck benches/sens.sp post {tclsh scripts/post.tcl sens} show {inet_ua70 p_pins_uw70 vout_v}}
     ovp     {deck benches/ovp.sp post {tclsh scripts/pairscan.tcl} show {vmax_a vmax_b vout_max_v vpair_max_v}}
