@@ -1,22 +1,21 @@
 # Fukar
 
 Fukar is an open 915 MHz RF energy-harvesting front end for battery-free sensor chips, on IHP SG13G2
-(`ihp-sg13g2`, sg13_lv devices). Two RF pins in; out come one rail, VOUT, and a power-good flag, PG. Its main
-figure is sensitivity: it holds a 0.75 V rail under a 4 uA sensor load from -15 dBm of available power. It
-is built from four blocks:
+(`ihp-sg13g2`, sg13_lv devices). Its main figure is sensitivity: it holds a 0.75 V rail under a 4 uA sensor load
+from -15 dBm of available power, at 0 to 70 C, with input from -20 to +5 dBm and loads from 0 to 15 uA.
 
-- a cross-coupled differential-drive rectifier, the self-driven synchronous cell in two charge-pump stages
-  on cap_cmim pumps;
-- a storage bank;
-- a shunt overvoltage limiter;
-- a self-biased power-good detector with hysteresis.
+## 1. Design
 
-Every block is at transistor level. The leaves are xschem schematics (`cells/*.sch`), with the rectifier and
-the top level (`fk_harvester`) as hand-written SPICE above them. All figures on this page are from the
-**schematic**: nothing is drawn or extracted yet, and the model does not exist yet. A figure in the text
-below comes from the row named beside it in the results table, that is from the CI run the table names.
+Two balanced RF pins feed a cross-coupled differential-drive rectifier: two self-driven synchronous stages in a
+charge-pump series, each an NMOS pair and a PMOS pair whose gates are driven from the opposite pump node
+through cap_cmim pump capacitors. The rail VOUT carries a 200 pF storage bank, a shunt overvoltage limiter with
+two tap pins and a self-biased power-good detector with hysteresis, whose output PG is full swing.
 
-## Block diagram
+Every block is at transistor level, on the kit under `$PDK_ROOT`. The leaves are xschem schematics
+(`cells/*.sch`); the rectifier and the top level (`fk_harvester`) are hand-written SPICE above them. The
+rectifier stage is drawn in Magic Tcl (`layout/fk_rect_stage.tcl`), and every whole-harvester bench simulates its
+extracted netlist. The limiter is not drawn yet. The IP has no logic, so it has no digital flow, and its
+real-number model is not built yet.
 
 ```
             balanced 50 ohm source (bench)       IP: fk_harvester
@@ -27,16 +26,30 @@ below comes from the row named beside it in the results table, that is from the 
                                  +--------------------------- GND      +-- sensor load (bench): 4 uA, inverter on PG
 ```
 
-| cell | view | ports | what it is |
+## 2. Cells
+
+The cells of the IP are listed below with their views and ports.
+
+| cell | view | ports | description |
 |---|---|---|---|
-| fk_rect_stage | xschem | RFP RFN VL VH GND | NMOS and PMOS pairs, cross-coupled; their gates are driven differentially by the two 22 um cmim pumps. The NMOS sits in an isolated p-well at VL (the kit's isolbox), and the PMOS wells are at VH. |
+| fk_rect_stage | xschem, drawn | RFP RFN VL VH GND | NMOS pair (16 um) and PMOS pair (32 um), cross-coupled, gates driven by two 22 um cmim pumps whose bottom plates are the pins. The NMOS sit in an isolated p-well at VL over nBuLay, with the n-ring at VH; the PMOS wells are at VH. Drawn as 72.4 um x 23.2 um, fingers interdigitated and mirrored about the P/PB axis (doc/fk_rect_stage.png). |
 | fk_rectifier | SPICE | RFP RFN VOUT GND | two stages in series |
-| fk_bank | xschem | VOUT GND | 44,000 um2 of thick-oxide NMOS gate, with 43,200 um2 of cmim stacked above it |
-| fk_limiter | xschem | VOUT GND TAPA TAPB | Two diode-connected lv PMOS set the DC trip near 1 V (0.5 mA at 0.97-1.05 V, lim bench in the CI run): their current is mirrored into an rhigh string on the gate of a wide NMOS shunt. An off-state pull-down tracks the corners, and a kick capacitor turns the shunt off within 10-22 ns when the rail falls (row lim_toff). An AC-coupled hv PMOS path lifts the gate on a fast arrival (doc/notes/limiter-*.md). |
-| fk_pgood | xschem | VOUT GND PG | six-PMOS-diode rail divider, an hv/lv NMOS gate-source difference comparator and an output inverter. Hysteresis comes from switching the divider's ratio from PG. |
+| fk_bank | xschem | VOUT GND | 44,000 um2 of thick-oxide NMOS gate with cmim stacked above it |
+| fk_limiter | xschem | VOUT GND TAPA TAPB | two diode-connected lv PMOS whose current is mirrored by unit arrays into an rhigh string on the gate of a wide NMOS shunt with a source resistor; an off-state pull-down tracks the corners, a kick turns the shunt off when the rail falls, an AC-coupled fast path lifts the gate on an arrival |
+| fk_pgood | xschem | VOUT GND PG | compensated six-diode rail divider against the gate-source difference of an hv and an lv NMOS, a slope boost into the comparator's tail, hysteresis by a mirror ratio switched from PG, an output inverter |
 | fk_harvester | SPICE | RFP RFN VOUT PG TAPA TAPB GND | the IP's top level |
 
-## Results
+The tap pins are open by default, and the rows of the specification judge that default. The straps below were
+measured on the limiter alone at typ (`signoff sim signoff/fukar.toml lim_taps --corner typ`, schematic).
+
+| strap | clamp level at 0.5 mA | step |
+|---|---|---|
+| none (default) | 1.006 V | 0 |
+| TAPA to VOUT | 0.971 V | -35.2 mV |
+| TAPB to VOUT | 1.026 V | +19.8 mV |
+| TAPA to GND, TAPB to GND, TAPA to TAPB | 1.006 V | within 0.1 mV |
+
+## 3. Results
 
 <!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-23 05:57 UTC; not edited by hand -->
 Every figure is from that run, on the **schematic** (kit models, estimated wire loads; nothing is extracted yet).
@@ -75,29 +88,34 @@ A row the run did not measure, or measured only in part, is on the pending list 
 | gap_strong_clamp | gap_strong.vret_max_v | >= 0 and <= 1.2 V | 1.05 | 1.163 | 0.9966 | met |
 <!-- results: end -->
 
-## Use
+## 4. Use
 
-Tools it needs: the `signoff` command (the project's sign-off; only its last line `SIGNOFF PASS` is signed off,
-and `SIGNOFF OPEN` means every failure is on the pending list), ngspice, xschem, Tcl 8.6, make, patch, and the
-IHP SG13G2 kit under `$PDK_ROOT`.
+The project needs the `signoff` command, the project's sign-off. Only its last line `SIGNOFF PASS` is signed
+off; `SIGNOFF OPEN` means that every failure is on the pending list. It also needs ngspice, xschem, Magic, Tcl 8.6,
+make, patch and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 - Main command: the sensitivity bench at the typical corner, which prints VOUT at -15 dBm and 4 uA:
 
-      make netlists && signoff sim signoff/fukar.toml sens --corner typ
+      make netlists layout && signoff sim signoff/fukar.toml sens --corner typ
 
-- Test command (CI): `.ci/run`. It builds the netlists, runs the project's own tests (`make test`, which ends
-  with `N passed, N failed`), runs `signoff run` on each configuration in `signoff/`, and prints
-  `signoff/pending`.
-- `make tune` retunes the benches' L-match at typ for -15 dBm and writes `benches/match.inc`.
+- Test command (CI): `.ci/run`. It builds the netlists and the drawn stage, runs the project's own tests
+  (`make test`, which ends with `N passed, N failed`), runs `signoff run` on each configuration in `signoff/`, and
+  prints `signoff/pending`.
+- `make tune` retunes the benches' L-match at typ for -15 dBm on the extracted stage and writes
+  `benches/match.inc`.
 - `make om` runs the rectifier's sizing sweep (`doc/om.md`).
 - `make crossings` runs each block's shortest bench, and the overvoltage bench, once at the crossings of the
   specification's ranges (ss with bcs passives at 0 C, ff with wcs passives at 70 C), outside CI
   (`doc/crossings.md`).
+- `make coldstart` runs a -15 dBm cold start of the whole harvester at typ and records PG's rise
+  (`doc/coldstart.md`).
+- `make layout-png` draws `doc/fk_rect_stage.png` from the stage's GDS.
 
-## Where things are
+## 5. Repository
 
-`cells/` holds the schematics and SPICE, `benches/` the ngspice decks (one per bench, `name = number`
-figures), and `scripts/` the Tcl: match tuning, the sizing sweep, and the project's own measurements
-(`postlib.tcl`, `pairscan.tcl`, `pgmeas.tcl`). `signoff/` holds the configuration, the locked copies and the
-pending list. `tests/` holds the own tests, their cases and the planted faults. `doc/` holds the review table
-(`review.md`), the CI time table (`ci-time.md`), the sizing table (`om.md`) and the design notes (`notes/`).
+`cells/` holds the schematics and SPICE, `layout/` the Magic Tcl of the drawn stage, `benches/` the ngspice decks
+(one a bench, `name = number` figures), and `scripts/` the Tcl: match tuning, the sizing sweep, the records and
+the project's own measurements (`postlib.tcl`, `pairscan.tcl`, `pgmeas.tcl`). `signoff/` holds the
+configurations, the locked copies and the pending list. `tests/` holds the own tests, their cases and the
+planted faults. `doc/` holds the review table (`design_review.rst`), the CI time table (`ci-time.md`), the
+records of the make targets and the design notes (`notes/`).
