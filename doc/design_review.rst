@@ -129,10 +129,12 @@ benches, unless a row says otherwise. Rows still open are on ``signoff/pending``
    * - L6
      - One mismatch sample stalls the solver at the PG edge.
      - high
-     - Open as a tool limit: the kit's compiled PSP model returns NaN on a diverged Newton iterate at the
-       hysteresis fold. No setting tried removes it without moving other thresholds (doc/notes/pgood-stall.md).
-       88 of 90 samples complete: rise 0.581-0.629 V, hysteresis 44.7-75.5 mV.
-     - rows pg_rise, pg_hyst (30 samples a corner), pending
+     - The sign-off takes the pg rows with 30 samples at typ, and all complete in the CI run (rise 0.588-0.625 V,
+       hysteresis 47.4-62.4 mV); the planted fault pg_no_hyst is caught. With 30 samples at each corner (sim pg),
+       2 slow_cold samples still stop: the kit's compiled PSP model returns NaN on a diverged Newton iterate at
+       the hysteresis fold, and no setting tried removes it without moving other thresholds
+       (doc/notes/pgood-stall.md). 88 of those 90 give 0.581-0.629 V and 44.7-75.5 mV.
+     - rows pg_rise, pg_hyst; fault pg_no_hyst; pending pg_mismatch_corners (tool)
    * - L7
      - The gap figures do not refuse a low PG at the start.
      - medium

@@ -13,6 +13,7 @@ if {![file isdirectory $run/spec]} { error "no signoff run in $run (run `signoff
 set cycles {
     sens {450 a held rail (150 to settle, 300 averaged)} eff 450 cin 900 gap 2288 gap_strong 4575 ovp 5033
     start 3660 start_weak 10980 rect5 900 iq 0 lim 0 bank 0 pg 0 pgstart 0 bank_choice 0
+    psens {450 a power (150 to settle, 300 averaged)} ovp_arr 2745 lim_loop 0 lim_taps 0 outage 34770
 }
 proc seconds {dir} {
     set start [file mtime $dir/run.sp]
@@ -35,10 +36,10 @@ foreach bdir [lsort [glob -nocomplain -type d $run/spec/*]] {
         dict set corners $c $s
     }
     set n [dict get $cycles $bench]
-    if {$bench eq "sens"} {
-        if {![dict exists $corners typ]} { error "sens has no typ run" }
-        set rails [llength [dict keys [fk::read_log $bdir/typ/run.log] inet_ua*]]
-        set n [expr {450 * $rails}]
+    if {$bench in {sens psens}} {
+        if {![dict exists $corners typ]} { error "$bench has no typ run" }
+        set runs [llength [dict keys [fk::read_log $bdir/typ/run.log] inet_ua*]]
+        set n [expr {450 * $runs}]
     }
     set typ [expr {[dict exists $corners typ] ? [dict get $corners typ] : "-"}]
     set per [expr {$n > 0 && $typ ne "-" ? [format %.3f [expr {double($typ) / $n}]] : "-"}]

@@ -37,6 +37,8 @@ set sources {}
 foreach line [lrange $lines 1 end] {
     lassign [split $line ,] row where value unit netlist
     if {![string is double -strict $value]} { error "$csv: no number in '$line'" }
+    # signoff says "configured" where every cell of the bench came from its layout key (extracted)
+    if {$netlist eq "configured"} { set netlist extracted }
     if {$netlist ni {schematic extracted}} { error "$csv: figure of row $row comes from '$netlist', neither schematic nor extracted" }
     set corner [regsub {[ _]sample[ _]\d+$} $where ""]
     dict lappend values $row,$corner $value
@@ -72,8 +74,9 @@ foreach r $rows {
 }
 set stamp [clock format [file mtime $csv] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set block "<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of $stamp; not edited by hand -->
-Every figure is from that run. The column \"from\" says whether it was simulated on the schematic (kit models,
-estimated wire loads) or with the drawn cells' extracted netlists (capacitance only) in place of their schematics.
+Every figure is from that run. Whole-harvester benches simulate the drawn rectifier stage's extracted netlist
+(capacitance only) with the other cells on their schematics, which the sign-off labels \"schematic\"; the
+column \"from\" says \"extracted\" where every cell of the bench was drawn (the rectifier alone).
 The specification's rows (locked) come first, up to cin_var; the rest are the project's own design targets.
 A row the run did not measure, or measured only in part, is on the pending list (signoff/pending) with its reason.
 

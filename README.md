@@ -51,41 +51,73 @@ measured on the limiter alone at typ (`signoff sim signoff/fukar.toml lim_taps -
 
 ## 3. Results
 
-<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-23 05:57 UTC; not edited by hand -->
-Every figure is from that run, on the **schematic** (kit models, estimated wire loads; nothing is extracted yet).
-Rows above the line "bank_leak" are the specification's (locked); the rest are the project's own design targets.
+<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-23 10:53 UTC; not edited by hand -->
+Every figure is from that run. Whole-harvester benches simulate the drawn rectifier stage's extracted netlist
+(capacitance only) with the other cells on their schematics, which the sign-off labels "schematic"; the
+column "from" says "extracted" where every cell of the bench was drawn (the rectifier alone).
+The specification's rows (locked) come first, up to cin_var; the rest are the project's own design targets.
 A row the run did not measure, or measured only in part, is on the pending list (signoff/pending) with its reason.
 
-| row | figure | limit | typ | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|---|
-| sensitivity | sens.vout_v | >= 0.75 V | 0.9005 | 0.9054 | 0.918 | met |
-| efficiency | eff.eff_pct | >= 12 % | 37.39 | 33.39 | 37.82 | met |
-| clamp | ovp.vout_max_v | >= 0 and <= 1.2 V | 1.022 | 1.172 | 0.9675 | met |
-| stress | ovp.vpair_max_v | >= 0 and <= 1.32 V | 1.022 | 1.172 | 0.9675 | met |
-| pg_rise | pg.rise_v | >= 0.52 and <= 0.70 V | - | - | - | not measured |
-| pg_hyst | pg.hyst_mv | >= 30 and <= 100 mV | - | - | - | not measured |
-| gap_vout | gap.vout_min_v | >= 0.69 V | 0.7141 | 0.7143 | 0.7078 | met |
-| gap_pg | gap.pg_min_ratio | >= 0.8 | 0.9999 | 1 | 0.9957 | met |
-| quiescent | iq.iq_na | >= 0 and <= 300 nA | 120.7 | - | - | met |
-| main_typ | start_weak.held_v | >= 0.75 V | 0.9169 | - | - | met |
-| main | start.held_v | >= 0.75 V | 0.9524 | 1.089 | 0.8829 | met |
-| pg_start | pgstart.rise_v | >= 0.52 and <= 0.70 V | 0.5784 | 0.5823 | 0.6239 | met |
-| model_agree | model.vout_err_mv | >= 0 and <= 40 mV | - | - | - | not measured |
-| eff_model | model.eff_min_pct | >= 20 % | - | - | - | not measured (stretch) |
-| cin_var | cin.cp_var_pct | <= 25 % | 7.445 | 5.755 | 9.57 | met (stretch) |
-| bank_leak | bank.leak_na | >= 0 and <= 20 nA | 6.439e-06 | - | - | met |
-| bank_ceff | bank.ceff_pf | >= 200 pF | 228.4 | 220.2 | 233.7 | met |
-| lim_leak_typ | lim.leak075_na | >= 0 and <= 80 nA | 72.44 | - | - | met |
-| lim_leak075 | lim.leak075_na | >= 0 and <= 1000 nA | 72.44 | 6.38 | 532.7 | met |
-| lim_leak080 | lim.leak080_na | >= 0 and <= 2000 nA | 146.1 | 13.71 | 889.9 | met |
-| lim_sink | lim.i115_ua | >= 500 uA | 1.192e+04 | 9982 | 6809 | met |
-| lim_toff | lim.toff_ns | >= 0 and <= 100 ns | 16.7 | 21.75 | 10.19 | met |
-| lim_start | lim.istart_pct | >= 0 and <= 5 % | 0.8875 | 0.5652 | 2.274 | met |
-| lim_arrival | lim.varr_max_v | >= 0 and <= 1.2 V | 1.086 | 1.214 | 1.006 | missed |
-| lim_vs_rect5 | rect5.irect_ua115 | >= 0 and <= 500 uA | 367.3 | 357.3 | 366.1 | met |
-| gap_strong_vout | gap_strong.vout_min_v | >= 0.69 V | 0.8477 | 0.9843 | 0.8027 | met |
-| gap_strong_pg | gap_strong.pg_min_ratio | >= 0.8 | 0.9996 | 0.9998 | 0.9944 | met |
-| gap_strong_clamp | gap_strong.vret_max_v | >= 0 and <= 1.2 V | 1.05 | 1.163 | 0.9966 | met |
+| row | figure | limit | typ | slow_cold | fast_hot | from | status |
+|---|---|---|---|---|---|---|---|
+| sensitivity | sens.vout_v | >= 0.75 V | 0.9002 | 0.9089 | 0.9056 | schematic | met |
+| efficiency | eff.eff_pct | >= 12 % | 37.5 | 34.02 | 37.59 | schematic | met |
+| clamp | ovp.vout_max_v | >= 0 and <= 1.2 V | 1.051 | 1.188 | 0.9922 | schematic | met |
+| stress | ovp.vpair_max_v | >= 0 and <= 1.32 V | 1.051 | 1.188 | 0.9922 | schematic | met |
+| pg_rise | pg.rise_v | >= 0.52 and <= 0.70 V | 0.5879 .. 0.6246 (30 samples) | - | - | schematic | met |
+| pg_hyst | pg.hyst_mv | >= 30 and <= 100 mV | 47.42 .. 62.35 (30 samples) | - | - | schematic | met |
+| gap_vout | gap.vout_min_v | >= 0.69 V | 0.7135 | 0.7141 | 0.7066 | schematic | met |
+| gap_pg | gap.pg_min_ratio | >= 0.8 | 0.9999 | 1 | 0.9962 | schematic | met |
+| quiescent | iq.iq_na | >= 0 and <= 300 nA | 208.3 | - | - | schematic | met |
+| main_typ | start_weak.held_v | >= 0.75 V | 0.9118 | - | - | schematic | met |
+| main | start.held_v | >= 0.75 V | 0.967 | 1.102 | 0.8949 | schematic | met |
+| pg_start | pgstart.rise_v | >= 0.52 and <= 0.70 V | 0.6578 | 0.6711 | 0.6448 | schematic | met |
+| stability | lim_loop.pm_deg | >= 45 deg | 48.92 | 46.11 | 59.47 | schematic | met |
+| model_agree | model.vout_err_mv | >= 0 and <= 40 mV | - | - | - | - | not measured |
+| eff_model | model.eff_min_pct | >= 20 % | - | - | - | - | not measured (stretch) |
+| cin_var | cin.cp_var_pct | <= 25 % | 5.947 | 4.594 | 7.926 | schematic | met (stretch) |
+| bank_leak | bank.leak_na | >= 0 and <= 20 nA | 6.439e-06 | - | - | schematic | met |
+| bank_ceff | bank.ceff_pf | >= 200 pF | 228.4 | 220.2 | 233.7 | schematic | met |
+| psens_dbm | psens.p_dbm | <= -18 dBm | -20.08 | -18.7 | -19.28 | schematic | met |
+| sens_mismatch | sens.vout_v | >= 0.75 V | 0.8914 .. 0.9005 (8 samples) | - | - | schematic | met |
+| lim_leak_typ | lim.leak075_na | >= 0 and <= 80 nA | 73.91 | - | - | schematic | met |
+| lim_leak075 | lim.leak075_na | >= 0 and <= 1000 nA | 73.91 | 6.41 | 544.7 | schematic | met |
+| lim_leak080 | lim.leak080_na | >= 0 and <= 2000 nA | 153.2 | 13.82 | 910.8 | schematic | met |
+| lim_sink | lim.i115_ua | >= 500 uA | 1095 | 928.5 | 1037 | schematic | met |
+| lim_toff | lim.toff_ns | >= 0 and <= 100 ns | 14.55 | 24.99 | 10.26 | schematic | met |
+| lim_start | lim.istart_pct | >= 0 and <= 5 % | 0.8907 | 0.5673 | 2.317 | schematic | met |
+| lim_arrival | lim.varr_max_v | >= 0 and <= 1.2 V | 1.114 | 1.243 | 1.034 | schematic | missed |
+| lim_vs_rect5 | rect5.irect_ua115 | >= 0 and <= 500 uA | 373.1 | 363.8 | 372.2 | extracted | met |
+| gap_strong_vout | gap_strong.vout_min_v | >= 0.69 V | 0.8333 | 0.9536 | 0.8167 | schematic | met |
+| gap_strong_pg | gap_strong.pg_min_ratio | >= 0.8 | 0.9992 | 0.9994 | 0.9943 | schematic | met |
+| gap_strong_clamp | gap_strong.vret_max_v | >= 0 and <= 1.2 V | 1.081 | 1.186 | 1.025 | schematic | met |
+| iso_junction | ovp.vj_lo_v | >= -0.3 V | -0.1068 | -0.05534 | -0.1314 | schematic | met |
+| iso_junction_stress | ovp.vj_hi_v | >= 0 and <= 1.32 V | 1.051 | 1.188 | 0.9922 | schematic | met |
+| lim_leak_typ_mc | lim.leak075_na | >= 0 and <= 80 nA | 62.95 .. 85.72 (30 samples) | - | - | schematic | missed |
+| lim_trip_mc | lim.vclamp500u_v | >= 0.9 and <= 1.1 V | - | 1.053 .. 1.059 (30 samples) | - | schematic | met |
+| lim_arrival_mc | lim.varr_max_v | >= 0 and <= 1.2 V | - | 1.21 .. 1.263 (30 samples) | - | schematic | missed |
+| clamp_arrival_mc | ovp_arr.vout_max_v | >= 0 and <= 1.2 V | - | 1.167 .. 1.204 (8 samples) | - | schematic | missed |
+| clamp_settled | ovp_arr.vend_v | >= 0 and <= 1.1 V | 1.006 | 1.138 | 0.9569 | schematic | missed |
+| lim_tap_agnd_step | lim_taps.step_agnd_mv | >= -5 and <= 5 mV | 0 | - | - | schematic | met |
+| lim_tap_agnd_clamp | lim_taps.vclamp_agnd_v | >= 0.9 and <= 1.05 V | 1.006 | - | - | schematic | met |
+| lim_tap_agnd_leak | lim_taps.leak075_agnd_na | >= 0 and <= 80 nA | 73.91 | - | - | schematic | met |
+| lim_tap_agnd_arrival | lim_taps.varr_agnd_v | >= 0 and <= 1.2 V | 1.114 | - | - | schematic | met |
+| lim_tap_avout_step | lim_taps.step_avout_mv | >= -45 and <= -25 mV | -35.17 | - | - | schematic | met |
+| lim_tap_avout_clamp | lim_taps.vclamp_avout_v | >= 0.9 and <= 1.05 V | 0.9708 | - | - | schematic | met |
+| lim_tap_avout_leak | lim_taps.leak075_avout_na | >= 0 and <= 80 nA | 78.05 | - | - | schematic | met |
+| lim_tap_avout_arrival | lim_taps.varr_avout_v | >= 0 and <= 1.2 V | 1.11 | - | - | schematic | met |
+| lim_tap_bgnd_step | lim_taps.step_bgnd_mv | >= -5 and <= 5 mV | 0 | - | - | schematic | met |
+| lim_tap_bgnd_clamp | lim_taps.vclamp_bgnd_v | >= 0.9 and <= 1.05 V | 1.006 | - | - | schematic | met |
+| lim_tap_bgnd_leak | lim_taps.leak075_bgnd_na | >= 0 and <= 80 nA | 73.91 | - | - | schematic | met |
+| lim_tap_bgnd_arrival | lim_taps.varr_bgnd_v | >= 0 and <= 1.2 V | 1.114 | - | - | schematic | met |
+| lim_tap_bvout_step | lim_taps.step_bvout_mv | >= 10 and <= 30 mV | 19.82 | - | - | schematic | met |
+| lim_tap_bvout_clamp | lim_taps.vclamp_bvout_v | >= 0.9 and <= 1.05 V | 1.026 | - | - | schematic | met |
+| lim_tap_bvout_leak | lim_taps.leak075_bvout_na | >= 0 and <= 80 nA | 73.81 | - | - | schematic | met |
+| lim_tap_bvout_arrival | lim_taps.varr_bvout_v | >= 0 and <= 1.2 V | 1.114 | - | - | schematic | met |
+| lim_tap_ab_step | lim_taps.step_ab_mv | >= -5 and <= 5 mV | 0 | - | - | schematic | met |
+| lim_tap_ab_clamp | lim_taps.vclamp_ab_v | >= 0.9 and <= 1.05 V | 1.006 | - | - | schematic | met |
+| lim_tap_ab_leak | lim_taps.leak075_ab_na | >= 0 and <= 80 nA | 73.91 | - | - | schematic | met |
+| lim_tap_ab_arrival | lim_taps.varr_ab_v | >= 0 and <= 1.2 V | 1.114 | - | - | schematic | met |
 <!-- results: end -->
 
 ## 4. Use

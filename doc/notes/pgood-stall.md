@@ -79,6 +79,12 @@ the same cell with its feedback inverted, never stops: the regenerative loop is 
 
 ## 4. Status
 
+The sign-off (`signoff run signoff/fukar.toml`) takes the rows pg_rise and pg_hyst with 30 samples at typ
+only. In the CI run all 30 completed (rise 0.588-0.625 V, hysteresis 47.4-62.4 mV), and the planted fault
+pg_no_hyst was caught. The stops below concern the 30 samples at slow_cold that the design asks beyond the
+sign-off, run with `signoff sim`.
+
+
 Open, as a limit of the tool: the kit's compiled PSP model has no step limiting and returns NaN on a diverged
 iterate (section 2); no circuit without a hysteresis fold would be a power-good detector. The bench deck keeps its own step and integration, because no setting tried removes the stop and each
 one costs accuracy or time. With it, the 30 samples that the rows take at each corner stop at slow_cold seeds 8
