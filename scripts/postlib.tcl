@@ -9,6 +9,16 @@ proc fk::num {name value} {
     return [expr {double($value)}]
 }
 
+# fk::pairs POINTS WHAT FORM: POINTS as {X I} pairs of doubles, or an error naming WHAT (the abscissa) and FORM.
+proc fk::pairs {points what form} {
+    set clean {}
+    foreach p $points {
+        if {[llength $p] != 2} { error "a $what point must be {$form}, not '$p'" }
+        lappend clean [list [fk::num $what [lindex $p 0]] [fk::num "net current" [lindex $p 1]]]
+    }
+    return $clean
+}
+
 # fk::rail_zero POINTS: the rail voltage at which the net rail current is zero. POINTS is a list of {V I} pairs,
 # the rails held in rising order with the surplus current into the holding source (positive: the rectifier
 # carries more than the load and the IP). The zero is taken on the straight line through the first two
@@ -16,11 +26,7 @@ proc fk::num {name value} {
 # two points nearest the side the zero lies on, flagged as extrapolated. Returns {vout V extrapolated 0|1}.
 proc fk::rail_zero {points} {
     if {[llength $points] < 2} { error "the net current needs at least two held rails, not [llength $points]" }
-    set clean {}
-    foreach p $points {
-        if {[llength $p] != 2} { error "a held-rail point must be {V I}, not '$p'" }
-        lappend clean [list [fk::num "held rail" [lindex $p 0]] [fk::num "net current" [lindex $p 1]]]
-    }
+    set clean [fk::pairs $points "held rail" "V I"]
     for {set k 1} {$k < [llength $clean]} {incr k} {
         if {[lindex $clean $k 0] <= [lindex $clean [expr {$k-1}] 0]} { error "the held rails must rise: [lindex $points [expr {$k-1}] 0] then [lindex $points $k 0] V" }
     }
@@ -53,11 +59,7 @@ proc fk::rail_zero {points} {
 # Returns {p_dbm P bound 0|1}.
 proc fk::power_zero {points} {
     if {[llength $points] < 1} { error "the net current needs at least one power" }
-    set clean {}
-    foreach p $points {
-        if {[llength $p] != 2} { error "a power point must be {P I}, not '$p'" }
-        lappend clean [list [fk::num "available power" [lindex $p 0]] [fk::num "net current" [lindex $p 1]]]
-    }
+    set clean [fk::pairs $points "available power" "P I"]
     for {set k 1} {$k < [llength $clean]} {incr k} {
         lassign [lindex $clean [expr {$k-1}]] p1 i1
         lassign [lindex $clean $k] p2 i2

@@ -104,22 +104,23 @@ proc y_rising {i w} {
     return [c_div [list [expr {$i/$ll_vs}] [expr {$w*1e-12}]] [list 1 [expr {$w*1e-12/$g1}]]]
 }
 
-case lim_loop_known_margin_worst_at_high_current {
-    set out [ll_run fixed $ll_lim_fixed]
+# ll_known NAME STANDIN YPROC WORST WHERE: the bench's margin on a stand-in against the margin computed from YPROC,
+# and the worst point at one of the indices WORST (WHERE says which points those are)
+proc ll_known {name standin yproc worst where} {
+    set out [ll_run $name $standin]
     set got [ll_pm_deg $out]
     expect {$got ne ""} "no pm_deg printed: [lindex [split $out \n] end]"
-    lassign [ll_expect y_fixed] want at
-    expect {$at == 4 || $at == 9} "the stand-in's worst point should be a 1 mA point, is $at"
+    lassign [ll_expect $yproc] want at
+    expect {$at in $worst} "the stand-in's worst point should be $where, is $at"
     expect {[near $got $want 0.5]} "pm_deg $got, expected $want"
 }
 
+case lim_loop_known_margin_worst_at_high_current {
+    ll_known fixed $ll_lim_fixed y_fixed {4 9} "a 1 mA point"
+}
+
 case lim_loop_known_margin_worst_at_low_current {
-    set out [ll_run rising $ll_lim_rising]
-    set got [ll_pm_deg $out]
-    expect {$got ne ""} "no pm_deg printed: [lindex [split $out \n] end]"
-    lassign [ll_expect y_rising] want at
-    expect {$at == 5 || $at == 6} "the stand-in's worst point should be at 100 kohm and 10 or 30 uA (the first points with a crossover), is $at"
-    expect {[near $got $want 0.5]} "pm_deg $got, expected $want"
+    ll_known rising $ll_lim_rising y_rising {5 6} "at 100 kohm and 10 or 30 uA (the first points with a crossover)"
 }
 
 case lim_loop_no_margin_when_a_point_is_missing {
