@@ -1,5 +1,6 @@
-# Fukar: build from source. `make` netlists the xschem leaf cells into build/netlists (never committed).
-# Long sweeps (om, tune) are targets of their own; their results are committed with the command that made them.
+# -----------------------------------------------------------------------------
+# Makefile  build, layout, tests and long sweeps
+# -----------------------------------------------------------------------------
 SHELL := /bin/bash
 PDK := ihp-sg13g2
 export PDK

@@ -1,8 +1,6 @@
-# citime.tcl ?RUN? ?WALL_S?: writes doc/ci-time.md, the CI time table (review R10), from the run folders of the
-# last `signoff run signoff/fukar.toml` (RUN, default build/signoff/fukar) and the wall time of .ci/run in
-# seconds (WALL_S, as .ci/run prints it; "-" if not given). A bench's seconds are the time from its deck being
-# written to its log (and post script) being done, read off the files' times; its RF cycles are what the deck
-# simulates (typed in below from the decks; sens adds 450 a held rail, counted from its log).
+# -----------------------------------------------------------------------------
+# citime.tcl  CI time table from a sign-off run
+# -----------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] postlib.tcl]
 
 set run [expr {[llength $argv] > 0 ? [lindex $argv 0] : "$fk::root/build/signoff/fukar"}]

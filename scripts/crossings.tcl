@@ -1,8 +1,6 @@
-# crossings.tcl: each block's shortest bench once at the crossings of the specification's ranges, which are not
-# corners of the sign-off: slow process, cold, with the bcs passives; fast process, hot, with the wcs passives.
-# Runs outside CI (`make crossings`) on the schematic and writes doc/crossings.md (generated; not edited by
-# hand). A deck runs as signoff would run it: the kit's models at the crossing, the leaf netlists, then the deck;
-# a post script where the bench has one.
+# -----------------------------------------------------------------------------
+# crossings.tcl  short benches at the range crossings
+# -----------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] postlib.tcl]
 
 set crossings {

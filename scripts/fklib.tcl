@@ -1,6 +1,6 @@
-# fklib.tcl: what the project's Tcl scripts share: the corners, the kit's model lines for a corner,
-# running ngspice in a folder of its own, reading "name = number" lines, and small numeric helpers.
-# Scripts source it; nothing here simulates by itself.
+# -----------------------------------------------------------------------------
+# fklib.tcl  corners, kit lines and ngspice runs shared by scripts
+# -----------------------------------------------------------------------------
 package require Tcl 8.6
 
 namespace eval fk {

@@ -1,8 +1,9 @@
-# match.tcl: the lumped L-match of the benches, from the rectifier's large-signal input at its threshold.
-# Network: source Rs -> series L (loss RL = w L / QL) -> the pins, where the shunt tuning cap Cm and the
-# IP's own input (Rp || Cp) sit. With Ct = Cp + Cm and q = w Ct Rp, the load Rp || Ct is
-#   Z = Rp / (1 + q^2) - j Rp q / (1 + q^2),
-# and the input is matched (real Rs) when w L = Rp q / (1 + q^2) and Rp (1 + q / QL) / (1 + q^2) = Rs.
+# -----------------------------------------------------------------------------
+# match.tcl  lumped L-match from the pins' input
+# -----------------------------------------------------------------------------
+
+# L-match: source Rs, series L with loss w L / QL, then Rp || Ct at the pins (Ct = Cp + Cm, q = w Ct Rp).
+# Matched when w L = Rp q / (1 + q^2) and Rp (1 + q / QL) / (1 + q^2) = Rs.
 
 # fk::lmatch RP CP F QL RS: dict with l (H), rl (ohm), ct and cm (F), q, and share (power reaching Rp
 # as a share of the available power: the inductor's loss).

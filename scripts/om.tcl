@@ -1,23 +1,6 @@
-# om.tcl (make om): the rectifier's figure of merit and power-up threshold over stage count N and device width W,
-# on the schematic, and the worst-corner margin of each point with its typ-tuned match held (review R4).
-# Method (Low-Power CMOS Rectifier Design for RFID Applications, Sections II.D, III.E and VI.A):
-#   1. typ, block runs of the whole harvester (real bank, limiter and power-good cells) with the rail held at
-#      0.75 V, the 4 uA sensor load on and PG high, driven at the pins by an ideal balanced sine of differential
-#      amplitude A: a bracketed search on A for the threshold V_to, where the rail's net current is zero.
-#   2. At V_to the pins' large-signal input: Rp = A / I_sin, Cp = I_cos / (w A) (fundamental, differential).
-#   3. OM = V_to sqrt(Cp); P_th = V_to^2 / (2 Rp (1 - |Gamma|^2)) with the typ-tuned L-match (scripts/match.tcl),
-#      and the same with the Q = 30 inductor's loss (P_th / share).
-#   4. With that match held, the bench's 50 ohm source (benches/rfsource.sp) at slow_cold, -15 dBm, rail held
-#      at 0.75 V with the 4 uA load: net rail current (as benches/sens.sp at one held rail); and at fast_hot,
-#      -10 dBm, rail held at 0.8 V: efficiency (as benches/eff.sp).
-#   5. Margins as the share of the row's current: sensitivity inet / 4 uA (zero when VOUT sits at 0.75 V);
-#      efficiency eff / 12 % - 1. The point's margin is the worse of the two; the best point has the largest.
-# The variant stage is the committed leaf netlist (the x4 point) with w and ng of its four MOS devices scaled
-# together (l kept), and its isolbox's inner p-well area scaled with the NMOS width (the 1.05 um ring kept);
-# the pump cmims and wire estimates stay as drawn. The N-stage rectifier and the harvester around it are written
-# here as text; the committed cells are not touched.
-# Usage: tclsh scripts/om.tcl [--points NxK,...] [--out FILE] [--kit KIT] [--typ C] [--slow C] [--fast C]
-#   default: the full grid N = 2..6 x W = x1, x2, x4, x6 into doc/om.md. Work folder: /tmp/om.
+# -----------------------------------------------------------------------------
+# om.tcl  rectifier figure of merit over stages and width
+# -----------------------------------------------------------------------------
 set om_here [file dirname [file normalize [info script]]]
 source $om_here/fklib.tcl
 source $om_here/match.tcl
@@ -447,7 +430,7 @@ proc om::by_point {a b} {
     return [expr {$d < 0 ? -1 : $d > 0 ? 1 : 0}]
 }
 
-# om::main ARGV
+# om::main ARGV: --points NxK,... --out FILE --kit KIT --typ C --slow C --fast C (default: the whole grid into doc/om.md)
 proc om::main {argv} {
     variable work
     # the committed width over N and the widths at N = 2 first, then the rest of the grid

@@ -1,6 +1,6 @@
-# post.tcl BENCH ?LOG?: figures computed from what a whole-harvester bench printed (signoff runs it after the
-# deck, in the project's root, with SIGNOFF_DIR the run's folder; LOG defaults to $SIGNOFF_DIR/run.log).
-# Prints "name = number" lines; exits non-zero, printing why, when no figure can be given.
+# -----------------------------------------------------------------------------
+# post.tcl  figures from a harvester bench's log
+# -----------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] postlib.tcl]
 
 proc post {bench log} {

@@ -1,6 +1,6 @@
-# postlib.tcl: the project's own measurements on what the whole-harvester benches print (product code; its
-# tests are tests/test_post.tcl). Each proc takes plain numbers and returns figures, or raises an error that
-# says why no figure can be given; scripts/post.tcl reads a run's log and prints the figures.
+# -----------------------------------------------------------------------------
+# postlib.tcl  measurements on the harvester benches' output
+# -----------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] fklib.tcl]
 
 # fk::num NAME VALUE: VALUE as a double, or an error naming NAME.

@@ -1,7 +1,6 @@
-# results.tcl ?RUN?: writes the README's table of results (between its results markers) from the figures of the
-# last `signoff run signoff/fukar.toml` (RUN, default build/signoff/fukar: spec/values.csv and report.json's
-# verdict line is not read; the row's status is taken from the limits here).
-# Rows come in the order of the configuration; their limits from signoff/fukar.limits.toml and signoff/fukar.toml.
+# -----------------------------------------------------------------------------
+# results.tcl  README results table from a sign-off run
+# -----------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] fklib.tcl]
 
 set run [expr {[llength $argv] > 0 ? [lindex $argv 0] : "$fk::root/build/signoff/fukar"}]

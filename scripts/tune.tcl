@@ -1,16 +1,12 @@
-# tune.tcl (make tune): tunes the benches' L-match once, at typ, for -15 dBm, on the netlist that the rows
-# simulate (leaf schematics, the drawn stage's extraction: fk::cells).
-# 1. Block runs of the whole harvester with its rail held at 0.75 V, the 4 uA sensor load on and PG high,
-#    driven at the pins by an ideal balanced sine of differential amplitude A: bisection on A for the
-#    threshold V_to, where the rail's net current is zero (the rectifier just carries load and IP).
-# 2. At V_to: the large-signal input Rp = A / I_sin and Cp = I_cos / (w A) of the pins (fundamental).
-# 3. The L-match for Rp || Cp from 50 ohm with a Q = 30 inductor (scripts/match.tcl).
-# 4. benches/match.inc is written with the values and the figures that made them.
-# Usage: tclsh scripts/tune.tcl [CORNER] (default typ; the benches use the typ-tuned match at every corner).
+# -----------------------------------------------------------------------------
+# tune.tcl  tunes the benches' L-match at typ
+# -----------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 source $here/fklib.tcl
 source $here/match.tcl
 
+# Bisection on the drive for the threshold V_to (rail held at 0.75 V, 4 uA, PG high), the pins' Rp and Cp
+# there, then the L-match with a Q = 30 inductor into benches/match.inc.
 set corner [expr {[llength $argv] ? [lindex $argv 0] : "typ"}]
 set header [fk::header ihp-sg13g2 $corner]
 # FK_NETLISTS may name another folder of leaf netlists (default build/netlists).

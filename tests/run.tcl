@@ -1,10 +1,9 @@
-# The project's own tests: every tests/test_*.tcl is sourced here, in order.
-# A test file calls `case NAME BODY`; BODY fails by raising an error (see `expect` and `fails`).
-# A case named in tests/cases/known_misses.txt that fails is printed as a listed miss and does not fail the run;
-# one that is listed there and passes is reported, so the list is kept true.
-# The last line is "N passed, N failed".
+# -----------------------------------------------------------------------------
+# run.tcl  runs the project's own tests
+# -----------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+# A case listed in tests/cases/known_misses.txt that fails is printed as a listed miss and does not fail the run.
 set passed 0
 set failed 0
 set misses {}

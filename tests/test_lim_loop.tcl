@@ -1,9 +1,8 @@
-# The clamp loop's phase margin computed inside benches/lim_loop.sp: the deck's control block run on stand-in
-# cells whose return ratio is known in closed form. The limiter stand-in sinks I = I0 exp(v(n1)/VS), where n1 is
-# the rail through a first-order filter (R1 and C1, or a conductance that grows with the current); the bank is a
-# 200 pF capacitor and the detector a 2 Gohm pair. For each DC point (10 uA ... 1 mA, at 4 kohm and 100 kohm) the
-# expected margin is 180 + arg T where |T| = 1, T = Ylim Zrest, worked out here with complex arithmetic.
+# -----------------------------------------------------------------------------
+# test_lim_loop.tcl  tests of the clamp loop's phase margin
+# -----------------------------------------------------------------------------
 
+# stand-in limiter I = I0 exp(v(n1)/VS), n1 the rail through a first-order filter; the margin in closed form
 set ll_vs 0.05
 set ll_i0 [expr {1e-3 * exp(-1.0 / $ll_vs)}]
 set ll_cbank [expr {200e-12 + 20e-15}]

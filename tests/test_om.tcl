@@ -1,5 +1,6 @@
-# Tests of scripts/om.tcl: the threshold search, the variant stage and rectifier text, P_th, |Gamma|, the
-# margins and the pick of the best point, and its refusal of a kit or corner that does not exist.
+# -----------------------------------------------------------------------------
+# test_om.tcl  tests of the figure-of-merit sweep
+# -----------------------------------------------------------------------------
 source $root/scripts/om.tcl
 
 # a rectifier-like net current: exponential below, zero at A = 0.45 V

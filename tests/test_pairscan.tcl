@@ -1,12 +1,6 @@
-# The ovp bench's terminal-pair scan (scripts/pairscan.tcl): a known two-level netlist
-# (tests/cases/pairscan_tiny.sp) against raw files that ngspice writes from voltage sources on the same nodes
-# (tests/cases/pairscan_src.sp), whose maxima are worked out by hand in that deck's table:
-#   pair            v1     v2        pair              v1     v2
-#   a|xt.int        0.70   0.10      0|xt.x1.n         0.53   0.53
-#   a|b             0.65   0.65      b|xt.int          0.30   0.55
-#   a|xt.x1.n       0.63   0.63      xt.int|xt.x1.n    0.28   0.53
-#   0|a             0.60   0.60      0|xt.int          0.25   0.55
-# a|xt.int peaks on its positive side in v1 (+0.70 against -0.35), a|b on its negative side (-0.65 against +0.50).
+# -----------------------------------------------------------------------------
+# test_pairscan.tcl  tests of the terminal-pair scan
+# -----------------------------------------------------------------------------
 source $root/scripts/pairscan.tcl
 
 set ps_cases $root/tests/cases
@@ -20,6 +14,7 @@ proc ps_with_models {path name} {
 }
 set ps_net [ps_with_models $ps_cases/pairscan_tiny.sp pairscan_tiny.sp]
 set ps_raws $tmpdir/pairscan_raws
+# maxima of each pair in the two raw files, as tabled in tests/cases/pairscan_src.sp
 set ps_expect {
     v1 {a|xt.int 0.70 a|b 0.65 a|xt.x1.n 0.63 0|a 0.60 0|xt.x1.n 0.53 b|xt.int 0.30 xt.int|xt.x1.n 0.28 0|xt.int 0.25}
     v2 {a|xt.int 0.10 a|b 0.65 a|xt.x1.n 0.63 0|a 0.60 0|xt.x1.n 0.53 b|xt.int 0.55 xt.int|xt.x1.n 0.53 0|xt.int 0.55}

@@ -1,5 +1,6 @@
-# Tests of scripts/postlib.tcl and scripts/post.tcl: the zero of the net rail current, "held", the gap's
-# figures, the pins' admittance, and the corner and kit checks of scripts/fklib.tcl.
+# -----------------------------------------------------------------------------
+# test_post.tcl  tests of the harvester benches' measurements
+# -----------------------------------------------------------------------------
 source $root/scripts/postlib.tcl
 
 case rail_zero_known {

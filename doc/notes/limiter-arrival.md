@@ -2,7 +2,7 @@
 
 Schematic figures (ngspice, kit models), limiter alone, from benches/lim.sp. Runs:
 `signoff sim signoff/fukar.toml lim --corner C` at typ,
-slow_cold and fast_hot; the crossings once by hand, the same deck with the kit's .lib lines written for
+slow_cold and fast_hot; the crossings once, in a copy of the same deck with the kit's .lib lines written for
 mos_ss + res/cap_bcs at 0 C and mos_ff + res/cap_wcs at 70 C. Sizes were chosen in hand-written copies of the
 cell (about 60 short runs, typ first, then the three corners and the crossings).
 
@@ -80,7 +80,7 @@ microseconds (Y has swung to ~0.45 V and CY's charge holds NG at ~0.37 V until i
 string): a level-triggered hold near 0.9 V there, not a slew clamp.
 
 Whole harvester, cold start from an empty rail (benches/start.sp cut to 3.2 us, v(vout) read at 1.5 and 3 us; a
-plain ngspice run at typ by hand with build/netlists): 0 dBm: 0.976 V at 1.5 us, 0.961 V at 3 us, peak 1.000 V at
+plain ngspice run at typ of a hand-written deck with build/netlists): 0 dBm: 0.976 V at 1.5 us, 0.961 V at 3 us, peak 1.000 V at
 0.93 us (it was 0.656 V at 3 us with CC); +5 dBm: 0.987 V at 1.5 us, 0.972 V at 3 us, peak 1.021 V at 0.50 us
 (it was 0.55 V at 2.5 us).
 

@@ -39,7 +39,7 @@ typ, slow_cold, fast_hot and both crossings.
 Since then (limiter-arrival.md) D1/D2 are 0.5 um wide (mirror ratio 2), R1 is drawn as R1A + R1, CC is gone and
 an AC-coupled fast path (D3, D4, MF, RY, CY, CT, PB, PY) adds ~50 nA typ (~0.4 uA fast_hot) to the rail current
 at 0.75 V; the trip is unchanged.
-New figures (same bench, `signoff sim signoff/fukar.toml lim --corner C`; crossings by hand):
+New figures (same bench, `signoff sim signoff/fukar.toml lim --corner C`; crossings in copies of the deck):
 
 | corner | leak 0.75 V | leak 0.80 V | I 1.15 V | V at 0.5 mA |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ Under mismatch (30 samples, `--samples 30`) the leak at 0.75 V at typ spans 64.2
 The table below is the first mirror cell's, kept as the record of that run.
 
 Run: `signoff sim signoff/fukar.toml lim --corner C`;
-crossings by hand, the same deck with the kit's .lib lines written for mos_ss + res/cap_bcs at 0 C and
+crossings in copies of the same deck with the kit's .lib lines written for mos_ss + res/cap_bcs at 0 C and
 mos_ff + res/cap_wcs at 70 C.
 
 | corner | leak 0.75 V | leak 0.80 V | I 1.15 V | I 1.20 V | V at 0.5 mA | window (dec) |
