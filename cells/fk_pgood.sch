@@ -14,7 +14,7 @@ T {Every slope of a cold start: the divider is compensated (a cmim across each d
 capacitance in the same ratio as by current), CX balances ML's gate load on TAP, and CB with MBD and MB adds a
 tail current proportional to the rail's slope, so the pair keeps pace with a fast ramp and draws nothing at DC.
 No zero-current state: every branch is biased from VOUT through the dividers at any rail level. Below the
-threshold the mirror and CXV hold X at the rail, and CPG holds PG at GND (no false high at 0.2-0.45 V).
+threshold the mirror holds X at the rail, and CPG holds PG at GND (no false high at 0.2-0.45 V).
 Junction areas: the kit's sg13_lv and sg13_hv models compute them (as = 0).} -40 -610 0 0 0.2 0.2 {}
 C {iopin.sym} -20 -460 0 0 {name=p1 lab=VOUT}
 C {iopin.sym} -20 -430 0 0 {name=p2 lab=GND}
@@ -77,33 +77,35 @@ within 0.4% of VOUT / 3 from 0.2 us to 1 ms ramps at every corner.} 1100 -330 0 
 C {sg13g2_pr/cap_cmim.sym} 1140 -230 0 0 {name=CX model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 -260 0 1 {name=l37 lab=VOUT}
 C {lab_pin.sym} 1140 -200 0 1 {name=l38 lab=TAP}
-T {MH: hv NMOS 4 um / 0.5 um, gate at VOUT; ML: lv NMOS 4 um / 0.5 um, gate at TAP. Equal W/L, short L: dV flat
-over the corners. 4 um: at S near GND (fast ramp) the pair's own gate drive sets the current that slews X and Y.} 200 -140 0 0 0.2 0.2 {}
+T {MH: hv NMOS 4 um / 0.5 um, gate at VOUT; ML: lv NMOS 5 um / 0.5 um, gate at TAP. Short L: dV flat over the corners.
+4 um: at S near GND (fast ramp) the pair's own gate drive sets the current that slews X and Y. ML 5 um: less Vgs,
+so S stays high enough to keep MT saturated (rise 17 mV higher than with 4 um, the falling edge faster).} 200 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 -40 0 0 {name=MH l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -70 0 1 {name=l39 lab=X}
 C {lab_pin.sym} 220 -40 0 0 {name=l40 lab=VOUT}
 C {lab_pin.sym} 260 -10 0 1 {name=l41 lab=S}
 C {lab_pin.sym} 260 -40 0 1 {name=l42 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -40 0 0 {name=ML l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -40 0 0 {name=ML l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -70 0 1 {name=l43 lab=Y}
 C {lab_pin.sym} 400 -40 0 0 {name=l44 lab=TAP}
 C {lab_pin.sym} 440 -10 0 1 {name=l45 lab=S}
 C {lab_pin.sym} 440 -40 0 1 {name=l46 lab=GND}
-T {MT: tail, lv NMOS 0.15 um / 12 um, gate at M = VOUT / 2
-(MQ1, MQ2: 0.3 um / 1 um diodes, off the accurate divider, so
-that its gate does not load TAP). The cell takes ~45 nA at 0.6 V
-and 126 nA at 0.75 V typ, 8 and 32 nA at slow_cold.} 560 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -40 0 0 {name=MT l=12u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MT: tail, lv NMOS 0.45 um / 12 um, gate at M = VOUT / 2
+(MQ1, MQ2: 0.15 um / 4 um diodes, off the accurate divider, so
+that its gate does not load TAP; a few nA). 0.45 um: at
+slow_cold the falling edge at 1 mV/us needs ~7 nA in the pair
+(doc/notes/pgood-rate.md).} 560 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -40 0 0 {name=MT l=12u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -70 0 1 {name=l47 lab=S}
 C {lab_pin.sym} 620 -40 0 0 {name=l48 lab=M}
 C {lab_pin.sym} 660 -10 0 1 {name=l49 lab=GND}
 C {lab_pin.sym} 660 -40 0 1 {name=l50 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -40 0 0 {name=MQ1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -40 0 0 {name=MQ1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -70 0 1 {name=l51 lab=M}
 C {lab_pin.sym} 760 -40 0 0 {name=l52 lab=GND}
 C {lab_pin.sym} 800 -10 0 1 {name=l53 lab=GND}
 C {lab_pin.sym} 800 -40 0 1 {name=l54 lab=M}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -40 0 0 {name=MQ2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -40 0 0 {name=MQ2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -70 0 1 {name=l55 lab=VOUT}
 C {lab_pin.sym} 880 -40 0 0 {name=l56 lab=M}
 C {lab_pin.sym} 920 -10 0 1 {name=l57 lab=M}
@@ -173,8 +175,8 @@ C {lab_pin.sym} 1220 180 0 0 {name=l102 lab=PG}
 C {lab_pin.sym} 1260 210 0 1 {name=l103 lab=X}
 C {lab_pin.sym} 1260 180 0 1 {name=l104 lab=VOUT}
 T {MNO 0.3 um / 0.3 um, MPO 0.6 um / 0.3 um: output inverter, X to PG, full swing; small gates keep X light.
-CXV (cmim 1.2 um x 1.2 um, 2.3 fF, VOUT to X) holds X at the rail and CPG (cmim 3 um x 3 um, 14 fF) holds PG
-at GND while a fast ramp outruns the devices at a low rail.} 200 260 0 0 0.2 0.2 {}
+CPG (cmim 3 um x 3 um, 14 fF) holds PG at GND while a fast ramp outruns the devices at a low rail. X has no
+capacitor to VOUT: every fF on X slows the falling edge at 1 mV/us (doc/notes/pgood-rate.md).} 200 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 380 0 0 {name=MNO l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 350 0 1 {name=l105 lab=PG}
 C {lab_pin.sym} 220 380 0 0 {name=l106 lab=X}
@@ -185,9 +187,6 @@ C {lab_pin.sym} 420 350 0 1 {name=l109 lab=VOUT}
 C {lab_pin.sym} 380 380 0 0 {name=l110 lab=X}
 C {lab_pin.sym} 420 410 0 1 {name=l111 lab=PG}
 C {lab_pin.sym} 420 380 0 1 {name=l112 lab=VOUT}
-C {sg13g2_pr/cap_cmim.sym} 540 380 0 0 {name=CXV model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 540 350 0 1 {name=l113 lab=VOUT}
-C {lab_pin.sym} 540 410 0 1 {name=l114 lab=X}
 C {sg13g2_pr/cap_cmim.sym} 640 380 0 0 {name=CPG model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 350 0 1 {name=l115 lab=PG}
 C {lab_pin.sym} 640 410 0 1 {name=l116 lab=GND}
