@@ -3,8 +3,10 @@
 #     tclsh scripts/pgmeas.tcl pg        reads pg_1.dat (1 mV/us) and pg_01.dat (0.1 mV/us): rail up and down
 #     tclsh scripts/pgmeas.tcl pgstart   reads pgstart_TAG.dat for every ramp of pgmeas::ramps: rail from 0 V
 #     tclsh scripts/pgmeas.tcl coldstart reads coldstart.dat (make coldstart): PG's rise in the harvester
+#     tclsh scripts/pgmeas.tcl pgref     reads pgref.dat (benches/pgref.sp): the rail at which the threshold's
+#                                        elements have settled, on a slow ramp from 0 V
 # Each file is ngspice's wrdata with wr_vecnames and wr_singlescale: a header "time v(vout) v(pg)", then
-# one row of three numbers a time point. Prints "name = number" lines; any missing, short or garbled file,
+# one row of three numbers a time point (pgref.dat: five, with v(xdut.tap) and v(xdut.x)). Prints "name = number" lines; any missing, short or garbled file,
 # or a PG that never switches, is an error (message on stderr, exit 1), never a quiet value.
 #
 # Definitions (the rail is v(vout), the detector's own supply; "high" is PG > VOUT/2):
@@ -16,6 +18,13 @@
 #   hysteresis = rise - fall.
 #   coldstart: the rise, and the rails at which the edge that makes it passes 10% and 90% of VOUT;
 #   span = rail at 90% - rail at 10%, the rail the edge takes.
+#   ref_settle (pgref): the detector has no reference node; its threshold is where the pair balances, at
+#          VOUT (1 - k) = Vgs(MH) - Vgs(ML) with TAP = k VOUT. Its settled rail is the lowest rail on the
+#          rising ramp from which, up to PG's rise, both hold at every point: the tap, referred to the input
+#          (|TAP - kf VOUT| / (1 - k), kf the TAP/VOUT read at the top of the ramp), is within 2 mV, and the
+#          comparator holds its decision (X > 0.9 VOUT: the mirror keeps X at the rail below the threshold).
+#          X leaves the rail as the pair balances, so the scan starts below that edge, which must lie within
+#          50 mV of rail below the rise.
 # Where two rates or several ramps give several values, the figure judged is the worst: the one farthest from the
 # middle of the specification's window (0.61 V for the rise, of 0.52-0.70 V; 65 mV for the hysteresis, of
 # 30-100 mV).
@@ -27,35 +36,43 @@ namespace eval pgmeas {
     variable hyst_mid 65.0     ;# middle of the hysteresis window, 30-100 mV
     # the pgstart ramps 0 -> 0.75 V, by duration (benches/pgstart.sp writes one file for each)
     variable ramps {200n 500n 1u 3u 10u 100u 1m}
+    variable k [expr {1.0 / 3.0}]   ;# the divider's ratio TAP / VOUT, as designed
+    variable ref_tol 2e-3      ;# settled: the tap within 2 mV, referred to the input (V)
+    variable hold_frac 0.9     ;# the comparator holds its decision: X above this share of VOUT
+    variable edge_max 0.05     ;# X's edge before PG's rise spans at most this much rail (V)
 }
 
-# pgmeas::read PATH: {times rails pgs}, three lists, from a wrdata file; an error for anything else.
-proc pgmeas::read {path} {
+# pgmeas::read PATH ?HEADER?: one list a column ({times rails pgs} for the default header) from a wrdata
+# file; an error for anything else.
+proc pgmeas::read {path {header {time v(vout) v(pg)}}} {
     if {![file exists $path]} { error "pgmeas: the waveform $path is missing (did the deck's wrdata run?)" }
     set f [open $path]; set text [::read $f]; close $f
     set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
     if {[llength $lines] == 0} { error "pgmeas: $path is empty" }
     set head [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
-    if {$head ne {time v(vout) v(pg)}} {
-        error "pgmeas: $path: the header is '[string trim [lindex $lines 0]]', not 'time v(vout) v(pg)'"
+    if {$head ne $header} {
+        error "pgmeas: $path: the header is '[string trim [lindex $lines 0]]', not '$header'"
     }
-    set ts {}; set vs {}; set ps {}
+    set width [llength $header]
+    for {set j 0} {$j < $width} {incr j} { set col($j) {} }
     set n 1
     foreach line [lrange $lines 1 end] {
         incr n
         set cols [regexp -all -inline {\S+} $line]
-        if {[llength $cols] != 3} { error "pgmeas: $path line $n: [llength $cols] columns, not 3: '$line'" }
+        if {[llength $cols] != $width} { error "pgmeas: $path line $n: [llength $cols] columns, not $width: '$line'" }
         foreach c $cols {
             if {![string is double -strict $c] || [string match -nocase *nan* $c] || [string match -nocase *inf* $c]} {
                 error "pgmeas: $path line $n: '$c' is not a number"
             }
         }
-        lassign $cols t v p
-        if {[llength $ts] && $t < [lindex $ts end]} { error "pgmeas: $path line $n: time goes back ($t)" }
-        lappend ts $t; lappend vs $v; lappend ps $p
+        set t [lindex $cols 0]
+        if {[llength $col(0)] && $t < [lindex $col(0) end]} { error "pgmeas: $path line $n: time goes back ($t)" }
+        for {set j 0} {$j < $width} {incr j} { lappend col($j) [lindex $cols $j] }
     }
-    if {[llength $ts] < 10} { error "pgmeas: $path holds [llength $ts] time points; a ramp needs more" }
-    return [list $ts $vs $ps]
+    if {[llength $col(0)] < 10} { error "pgmeas: $path holds [llength $col(0)] time points; a ramp needs more" }
+    set columns {}
+    for {set j 0} {$j < $width} {incr j} { lappend columns $col($j) }
+    return $columns
 }
 
 # pgmeas::top RAILS: the index that splits the rising part from the falling part: the last point at which
@@ -194,11 +211,48 @@ proc pgmeas::coldstart {dir} {
     return [list rise_v $r rise10_v $r10 rise90_v $r90 span_mv [expr {1000.0 * ($r90 - $r10)}]]
 }
 
+# pgmeas::pgref DIR: the rail at which the threshold's elements have settled (pgref.dat, a rising ramp from
+# 0 V that ends held at its top): ref_settle_v (see the definitions above), ref_ratio (kf, TAP / VOUT at the
+# top) and ref_rise_v (PG's rise on this ramp).
+proc pgmeas::pgref {dir} {
+    variable k; variable ref_tol; variable hold_frac; variable vmin; variable edge_max
+    lassign [read [file join $dir pgref.dat] {time v(vout) v(pg) v(xdut.tap) v(xdut.x)}] ts vs ps taps xs
+    set n [llength $vs]
+    set vtop [lindex $vs end]
+    if {$vtop < 0.7} { error "pgmeas: pgref.dat ends at a rail of [format %.4f $vtop] V, not held at the ramp's top" }
+    set kf [expr {[lindex $taps end] / $vtop}]
+    # the first point above vmin with PG high: the rise
+    set irise -1
+    for {set i 0} {$i < $n} {incr i} {
+        set v [lindex $vs $i]
+        if {$v > $vmin && [lindex $ps $i] > 0.5 * $v} { set irise $i; break }
+    }
+    if {$irise < 1} { error "pgmeas: PG never rose above VOUT/2 on the pgref ramp" }
+    # back over X's edge (the pair deciding), then back while both conditions hold
+    set vrise [lindex $vs $irise]
+    set i [expr {$irise - 1}]
+    while {$i >= 0 && [lindex $xs $i] <= $hold_frac * [lindex $vs $i]} { incr i -1 }
+    if {$i < 0 || $vrise - [lindex $vs $i] > $edge_max} {
+        error "pgmeas: the comparator did not hold X above $hold_frac x VOUT within [expr {1000 * $edge_max}] mV below the rise ($vrise V)"
+    }
+    set settle -1
+    for {} {$i >= 0} {incr i -1} {
+        set v [lindex $vs $i]
+        set err [expr {abs([lindex $taps $i] - $kf * $v) / (1.0 - $k)}]
+        if {$err > $ref_tol || [lindex $xs $i] <= $hold_frac * $v} break
+        set settle $i
+    }
+    if {$settle < 0} {
+        error "pgmeas: the pgref ramp never settled below the rise (tap or comparator off at [format %.4f [lindex $vs [expr {$irise - 1}]]] V)"
+    }
+    return [list ref_settle_v [lindex $vs $settle] ref_ratio $kf ref_rise_v [rise [list $ts $vs $ps]]]
+}
+
 # pgmeas::main ARGV: the command line; prints the figures or raises an error.
 proc pgmeas::main {argv} {
     global env
-    if {[llength $argv] != 1 || [lindex $argv 0] ni {pg pgstart coldstart}} {
-        error "usage: tclsh scripts/pgmeas.tcl pg|pgstart|coldstart (reads the run folder \$SIGNOFF_DIR)"
+    if {[llength $argv] != 1 || [lindex $argv 0] ni {pg pgstart coldstart pgref}} {
+        error "usage: tclsh scripts/pgmeas.tcl pg|pgstart|coldstart|pgref (reads the run folder \$SIGNOFF_DIR)"
     }
     if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} { error "pgmeas: SIGNOFF_DIR is not set" }
     if {![file isdirectory $env(SIGNOFF_DIR)]} { error "pgmeas: the run folder $env(SIGNOFF_DIR) does not exist" }

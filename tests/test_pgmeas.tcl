@@ -7,6 +7,8 @@
 # rises at 0.660 (200n), 0.640 (500n), 0.630 (1u), 0.600 (3u), 0.580 (10u), 0.590 (100u), 0.620 V (1m).
 # pg_coldstart (same script): PG at 15% of VOUT below 0.3 V, then low, then growing from 0 at 0.600 V to VOUT
 # at 0.640 V: the edge passes 10% at 0.604, 1/2 at 0.620, 90% at 0.636 V, so a span of 32 mV.
+# pgref_known, pgref_hold (written by tests/cases/pgref_known.tcl): a ramp to 0.8 V whose tap is off by 4.5 mV
+# (referred to the input) below 0.300 V and by 2.4 mV up to 0.449 V, or whose X is not held below 0.500 V.
 source [file join $root scripts pgmeas.tcl]
 set pgcases [file join $root tests cases]
 
@@ -207,4 +209,47 @@ case pgmeas_never_switching_fails {
     # PG stuck high after its rise: no fall
     set high $vs
     fails {pgmeas::fall [list $ts $vs $high]} "*PG never fell*"
+}
+
+case pgmeas_pgref_known_answer {
+    lassign [pgrun [file join $pgcases pgref_known] pgref] code out
+    expect {$code == 0} "the script failed: $out"
+    set f [figures $out]
+    # the tap's 1.6 mV from 0.300 to 0.449 V is 2.4 mV at the input: settled at 0.450 V, not at 0.300 V
+    expect {[near [dict get $f ref_settle_v] 0.450 0.0015]} "ref_settle_v [dict get $f ref_settle_v], not 0.450"
+    expect {[near [dict get $f ref_ratio] 0.33333 0.0001]} "ref_ratio [dict get $f ref_ratio], not 1/3"
+    expect {[near [dict get $f ref_rise_v] 0.6195 0.0015]} "ref_rise_v [dict get $f ref_rise_v], not 0.6195"
+    lassign [pgrun [file join $pgcases pgref_hold] pgref] code out
+    expect {$code == 0} "the script failed: $out"
+    set f [figures $out]
+    # X at VOUT/2 below 0.500 V: the comparator holds its decision only from there
+    expect {[near [dict get $f ref_settle_v] 0.500 0.0015]} "pgref_hold: ref_settle_v [dict get $f ref_settle_v], not 0.500"
+}
+
+case pgmeas_pgref_missing_or_garbled_fails {
+    set dir [file join $tmpdir pgref_none]
+    file mkdir $dir
+    lassign [pgrun $dir pgref] code out
+    expect {$code != 0 && [string match "*pgref.dat is missing*" $out]} "no waveform: $code $out"
+    set fh [open [file join $pgcases pgref_known pgref.dat]]; set lines [split [string trim [read $fh]] \n]; close $fh
+    # a number garbled
+    set fh [open $dir/pgref.dat w]
+    puts $fh [join [concat [lrange $lines 0 300] {{ 3.0e-3 0.3 2e-6 0.1 nan}} [lrange $lines 302 end]] \n]
+    close $fh
+    lassign [pgrun $dir pgref] code out
+    expect {$code != 0 && [string match "*pgref.dat line*is not a number*" $out]} "a garbled point: $code $out"
+    # the tap and X columns missing (a pg bench's waveform under the pgref name)
+    file copy -force [file join $pgcases pg_known pg_1.dat] $dir/pgref.dat
+    lassign [pgrun $dir pgref] code out
+    expect {$code != 0 && [string match "*header*" $out]} "three columns: $code $out"
+    # a comparator that never holds X: no figure
+    set fh [open $dir/pgref.dat w]
+    puts $fh [lindex $lines 0]
+    foreach line [lrange $lines 1 end] {
+        lassign $line t v pg tap x
+        puts $fh [format " %e %e %e %e %e" $t $v $pg $tap [expr {0.5 * $v}]]
+    }
+    close $fh
+    lassign [pgrun $dir pgref] code out
+    expect {$code != 0 && [string match "*did not hold X*" $out]} "X never held: $code $out"
 }
