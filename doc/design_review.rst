@@ -31,9 +31,10 @@ benches, unless a row says otherwise. Rows still open are on ``signoff/pending``
      - A bipolar reference needs a 0.78 V rail at slow_cold, so PG rises late.
      - high
      - All-MOS detector: a compensated rail divider against the gate-source difference of an hv and an lv NMOS.
-       The rail at which the reference settles is not printed, because the threshold is a ratio of the rail
-       with no reference node of its own.
-     - rows pg_start, pg_rise; pending pg_reference_settle
+       It has no reference node, so the pgref bench prints the rail from which the threshold's elements have
+       settled on a 0.1 mV/us ramp (the tap within 2 mV referred to the input, the comparator holding its
+       decision): 0.090 V at slow_cold, 0.015 V typ, 0.001 V fast_hot (doc/notes/pgood-rate.md).
+     - rows pg_start, pg_rise, pg_ref_settle (sim pgref at three corners)
    * - R3
      - Precharged benches leave the detector in its zero-current state.
      - high
@@ -62,8 +63,10 @@ benches, unless a row says otherwise. Rows still open are on ``signoff/pending``
      - The power-good benches can pass a broken detector.
      - medium
      - Rise is the lowest rail above 0.2 V with PG above VOUT/2; pgstart at seven slopes; both rates of pg. The
-       two rates differ by 6.1-10.3 mV at slow_cold against the 5 mV target.
-     - tests/test_pgmeas.tcl (false-high and delayed waveforms); pending pg_rate_slow_cold
+       falling edge at 1 mV/us lagged at slow_cold (comparator delay, 1.7 nA in the pair): a wider tail and ML,
+       a weaker tail divider and no capacitor on X give 3.77 / 0.71 / 2.50 mV at slow_cold / typ / fast_hot,
+       and 2.74-4.90 mV over the 26 of 30 slow_cold samples that complete (doc/notes/pgood-rate.md).
+     - tests/test_pgmeas.tcl (false-high and delayed waveforms); row pg_rate (sim pg at three corners)
    * - R8
      - The gap starts wherever RF left the rail.
      - medium
