@@ -9,7 +9,7 @@ LEAVES := fk_rect_stage fk_bank fk_limiter fk_pgood
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(LEAVES))
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := fk_rect_stage
+DRAWN := fk_rect_stage fk_limiter
 PYTHON_EXE ?= python3
 
 .PHONY: all netlists layout extract layout-png test tune om crossings coldstart clean
@@ -25,11 +25,12 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 # drawn cells: Magic runs each layout script in build/layout, which gets the .mag and the GDS
 layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl scripts/res_marks.py
 	@mkdir -p build/layout
-	rm -f $@
+	rm -f $@ build/layout/$*.res
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< >$*.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no $@ (build/layout/$*.log)"; exit 1; }
+	$(PYTHON_EXE) scripts/res_marks.py $@ build/layout/$*.res
 
 # the extraction that signoff/fukar.toml simulates, for the own scripts that build decks (tune, crossings)
 extract: netlists layout
@@ -37,6 +38,7 @@ extract: netlists layout
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/fk_rect_stage.gds doc/fk_rect_stage.png 900
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/fk_limiter.gds doc/fk_limiter.png 900
 
 test: netlists
 	tclsh tests/run.tcl

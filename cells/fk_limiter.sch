@@ -86,8 +86,8 @@ C {lab_pin.sym} 400 200 0 1 {name=l40 lab=GND}
 T {PK: lv NMOS 32 um / 1 um (2 fingers), gate at GND: its off-state current
 sets the fast_hot trip (~1.05 V); 1 um for the lowest threshold spread.
 RK: rhigh 0.5 um x 200 um (~0.6 MOhm) returns SK to GND.
-CK: 3 pF cmim (44.7 um square), the kick: it must take NG's
-charge while SK stays below GND.} 880 -150 0 0 0.2 0.2 {}
+CK1-CK4: 3 pF in four 22.35 um cmim units (Magic's generator draws
+at most 30 um), the kick: it must take NG's charge while SK stays below GND.} 880 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 40 0 0 {name=PK l=1u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 10 0 1 {name=l41 lab=NG}
 C {lab_pin.sym} 900 40 0 0 {name=l42 lab=GND}
@@ -96,9 +96,18 @@ C {lab_pin.sym} 940 40 0 1 {name=l44 lab=GND}
 C {sg13g2_pr/rhigh.sym} 1040 40 0 0 {name=RK w=0.5e-6 l=200e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 10 0 1 {name=l45 lab=SK}
 C {lab_pin.sym} 1040 70 0 1 {name=l46 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 1140 40 0 0 {name=CK model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1140 10 0 1 {name=l47 lab=SK}
-C {lab_pin.sym} 1140 70 0 1 {name=l48 lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1140 40 0 0 {name=CK1 model=cap_cmim w=22.35e-6 l=22.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1140 10 0 1 {name=l300 lab=SK}
+C {lab_pin.sym} 1140 70 0 1 {name=l301 lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1200 40 0 0 {name=CK2 model=cap_cmim w=22.35e-6 l=22.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 10 0 1 {name=l302 lab=SK}
+C {lab_pin.sym} 1200 70 0 1 {name=l303 lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1260 40 0 0 {name=CK3 model=cap_cmim w=22.35e-6 l=22.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 10 0 1 {name=l304 lab=SK}
+C {lab_pin.sym} 1260 70 0 1 {name=l305 lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1320 40 0 0 {name=CK4 model=cap_cmim w=22.35e-6 l=22.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 10 0 1 {name=l306 lab=SK}
+C {lab_pin.sym} 1320 70 0 1 {name=l307 lab=VOUT}
 T {MS: shunt, lv NMOS 40 um / 0.13 um, 10 fingers of 4 um: the halo of the shortest channel gives the
 highest threshold, so the least off-state leak for > 1 mA at 1.15 V slow_cold.
 RS: rppd 3 um x 4 um: source degeneration for the loop's phase margin (3 um wide for 1 mA); 4 um long: the least that holds 45 degrees at slow_cold.} 0 330 0 0 0.2 0.2 {}
@@ -110,37 +119,8 @@ C {lab_pin.sym} 120 440 0 1 {name=l52 lab=GND}
 C {sg13g2_pr/rppd.sym} 220 440 0 0 {name=RS w=3e-6 l=4e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 410 0 1 {name=l53 lab=SS}
 C {lab_pin.sym} 220 470 0 1 {name=l54 lab=GND}
-T {Estimated wire and plate loads (the kit's cparasitic), removed once the limiter is drawn: C1 5 fF on NG,
-C2 3 fF on M, C3 3 fF on SK, C5 3 fF on TH, C7 5 fF on SS, C8 and C9 3 fF on the tap pins; C6 13 fF on Y
-(wire + CY's bottom plate, ~3%); C4: CK's bottom plate on VOUT, ~3% of 3 pF (90 fF).
-Junction areas: the kit's model computes them (as = 0).} 400 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 440 440 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 440 410 0 1 {name=l55 lab=NG}
-C {lab_pin.sym} 440 470 0 1 {name=l56 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 530 440 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 530 410 0 1 {name=l57 lab=M}
-C {lab_pin.sym} 530 470 0 1 {name=l58 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 620 440 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 620 410 0 1 {name=l59 lab=SK}
-C {lab_pin.sym} 620 470 0 1 {name=l60 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 710 440 0 0 {name=C4 model=cparasitic C=90f spiceprefix=X}
-C {lab_pin.sym} 710 410 0 1 {name=l61 lab=VOUT}
-C {lab_pin.sym} 710 470 0 1 {name=l62 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 800 440 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 410 0 1 {name=l63 lab=TH}
-C {lab_pin.sym} 800 470 0 1 {name=l64 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 890 440 0 0 {name=C6 model=cparasitic C=13f spiceprefix=X}
-C {lab_pin.sym} 890 410 0 1 {name=l65 lab=Y}
-C {lab_pin.sym} 890 470 0 1 {name=l66 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 980 440 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 980 410 0 1 {name=l67 lab=SS}
-C {lab_pin.sym} 980 470 0 1 {name=l68 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1070 440 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1070 410 0 1 {name=l69 lab=TAPA}
-C {lab_pin.sym} 1070 470 0 1 {name=l70 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1160 440 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1160 410 0 1 {name=l71 lab=TAPB}
-C {lab_pin.sym} 1160 470 0 1 {name=l72 lab=GND}
+T {Drawn in layout/fk_limiter.tcl: the wire and plate loads come from the extraction, so the schematic carries none.
+Junction areas: the kit's model computes them here (as = 0); the extraction gives the drawn ones.} 400 330 0 0 0.2 0.2 {}
 T {D3: hv PMOS 1 um / 0.45 um over D4: lv PMOS 0.3 um / 2 um (own n-well at TH): the hv device's higher threshold keeps
 the pair in weak inversion up to ~1.1 V (~4 nA at 0.75 V typ, ~30x that at 1.05 V); short hv channel: little gate charge on TH.
 MF1-MF12: twelve units of D3, each its own instance: 12 x D3 into RY, ~48 nA at 0.75 V typ, ~1 uA at 1.05 V.} 0 560 0 0 0.2 0.2 {}
