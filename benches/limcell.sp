@@ -2,12 +2,13 @@ limcell: the drawn limiter alone, rail current against VOUT
 * ---------------------------------------------------------------------------
 * limcell.sp  limiter alone: rail at 0.5 mA, leak at 0.75 V
 * ---------------------------------------------------------------------------
-* Figures (DC, rising sweep, TAPA and TAPB open):
-*  vclamp500u_v   VOUT where the limiter sinks 0.5 mA
-*  leak075_na     I(VOUT) at 0.75 V
+
+* limiter on a held rail, TAPA and TAPB open
 XDUT vout 0 tapa tapb fk_limiter
 VS vout 0 dc 0.75
 .save v(vout) i(VS)
+
+* rising sweep: the rail where the limiter sinks 0.5 mA, and its current at 0.75 V
 .control
 dc VS 0.6 1.4 0.002
 let ilim = -i(VS)

@@ -1,9 +1,6 @@
 # -----------------------------------------------------------------------------
 # res_marks.py  adds EXTBlock and nSD to Magic's poly resistors, KLayout
 # -----------------------------------------------------------------------------
-# Magic writes the kit's rppd and rhigh without EXTBlock (111/0), and rhigh without nSD (7/0). The layout
-# script lists each resistor's region in CELL.res ("rhigh|rppd x1 y1 x2 y2", um). Every PolyRes body must lie
-# in a listed region. EXTBlock copies the SalBlock over each body, and nSD copies the pSD over each rhigh.
 import os
 import sys
 
@@ -33,7 +30,7 @@ bodies = region(128)
 salblock = region(28)
 psd = region(14)
 
-# read the regions
+# the layout script lists each resistor's region, one a line: rhigh|rppd x1 y1 x2 y2 (um)
 regions = {"rhigh": pya.Region(), "rppd": pya.Region()}
 if os.path.isfile(listing):
     with open(listing) as f:
@@ -58,7 +55,8 @@ if not stray.is_empty():
     box = stray.bbox().to_dtype(dbu)
     sys.exit(f"res_marks.py: a resistor body at {box} lies in no listed region")
 
-# add the marks
+# Magic writes rppd and rhigh without EXTBlock (111/0) and rhigh without nSD (7/0): EXTBlock copies the
+# SalBlock over each body, nSD the pSD over each listed rhigh
 extblock = salblock.interacting(bodies)
 nsd = psd & regions["rhigh"]
 if not regions["rhigh"].is_empty() and nsd.is_empty():
