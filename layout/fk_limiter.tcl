@@ -34,18 +34,26 @@ proc place {gencell name x y args} {
 }
 
 # ----------------------------------------------------------------- channel
-# track i is Metal3 from y(i) to y(i) + 0.6
-set tracks {GND VOUT TAPA TAPB ST SB SK TH Y NG}
+# track i is Metal3 from y(i) to y(i) + 0.6. TH and Y, the fast path's nodes, lie between quiet nets (TH
+# between TAPA and GND, Y between GND and NG), because their coupling to VOUT and to each other slows the
+# limiter's arrival. Each track spans only its drops.
+set tracks {VOUT SK TAPA TH GND Y NG SB ST TAPB}
 proc ty {net} {
     global tracks
     return [expr {20.0 + 1.4 * [lsearch $tracks $net]}]
 }
-set chan_x1 -6.0
-set chan_x2 163.0
+# span NET X: widen the track of NET to reach x
+proc span {net x} {
+    global span_lo span_hi
+    if {![info exists span_lo($net)] || $x < $span_lo($net)} { set span_lo($net) $x }
+    if {![info exists span_hi($net)] || $x > $span_hi($net)} { set span_hi($net) $x }
+}
 
 # Metal2 drop at x (0.3 um wide) from y to the track of NET, with via2 on the track
 proc drop {net x y} {
     set t [ty $net]
+    span $net [expr {$x - 0.3}]
+    span $net [expr {$x + 0.3}]
     rect m2 [expr {$x - 0.15}] [expr {min($y, $t)}] [expr {$x + 0.15}] [expr {max($y, $t + 0.6)}]
     rect m2 [expr {$x - 0.2}] [expr {$t + 0.1}] [expr {$x + 0.2}] [expr {$t + 0.5}]
     cut via2 $x [expr {$t + 0.3}]
@@ -54,6 +62,8 @@ proc drop {net x y} {
 # Metal4 drop (1 um wide) from y to the track of NET, with via3 on the track
 proc drop4 {net x1 y} {
     set t [ty $net]
+    span $net $x1
+    span $net [expr {$x1 + 1.0}]
     rect m4 $x1 [expr {min($y, $t)}] [expr {$x1 + 1.0}] [expr {max($y, $t + 0.6)}]
     rect via3 [expr {$x1 + 0.3}] [expr {$t + 0.1}] [expr {$x1 + 0.7}] [expr {$t + 0.5}]
 }
@@ -167,18 +177,6 @@ box values [expr {$d4_x - 0.8}] [expr {$d4_y - 0.7}] [expr {$d4_x + 4.1}] [expr 
 sg13g2::nwell_draw
 box values [expr {$pb_x - 0.7}] [expr {$pb_y - 0.6}] [expr {$pb_x + 6.7}] [expr {$pb_y + 11.4}]
 sg13g2::nwell_draw
-
-# ----------------------------------------------------------------- channel tracks and ports
-foreach net $tracks {
-    rect m3 $chan_x1 [ty $net] $chan_x2 [expr {[ty $net] + 0.6}]
-}
-proc pin {name layer x y} {
-    box values $x $y $x $y
-    label $name c $layer
-}
-foreach net {VOUT GND TAPA TAPB} {
-    pin $net metal3 -5.5 [expr {[ty $net] + 0.3}]
-}
 
 # ----------------------------------------------------------------- mirror array wiring
 # Per row (unit frame): left pad x 0.33-0.59, gate bar from x 0.67 (0.70 for MA), right pad from x 20.71
@@ -466,6 +464,19 @@ rect m5   [expr {$ct_x - 2.6}] $ctb [expr {$ct_x + 0.3}] [expr {$ctb + 2.0}]
 rect via4 [expr {$ct_x - 2.4}] [expr {$ctb + 0.4}] [expr {$ct_x - 1.6}] [expr {$ctb + 1.6}]
 rect m4   [expr {$ct_x - 5.5}] $ctb [expr {$ct_x - 1.4}] [expr {$ctb + 2.0}]
 drop4 GND [expr {$ct_x - 5.5}] $ctb
+
+# ----------------------------------------------------------------- channel tracks and ports
+# the ports are labelled at the left end of their tracks
+foreach net $tracks {
+    rect m3 $span_lo($net) [ty $net] $span_hi($net) [expr {[ty $net] + 0.6}]
+}
+proc pin {name layer x y} {
+    box values $x $y $x $y
+    label $name c $layer
+}
+foreach net {VOUT GND TAPA TAPB} {
+    pin $net metal3 [expr {$span_lo($net) + 0.1}] [expr {[ty $net] + 0.3}]
+}
 
 # ----------------------------------------------------------------- resistor regions
 # Magic writes no EXTBlock and no nSD for these; scripts/res_marks.py adds them from this list
