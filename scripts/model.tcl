@@ -1,0 +1,200 @@
+# -----------------------------------------------------------------------------
+# model.tcl  model bench: block tables, Icarus run, transistor check
+# -----------------------------------------------------------------------------
+set here [file dirname [file normalize [info script]]]
+source $here/fklib.tcl
+source $here/modellib.tcl
+
+namespace eval model {
+    variable freq 915e6
+}
+
+# model::includes HEADER NETLIST ?HARNESS?: the deck lines that load the corner and the cells, and (HARNESS 1)
+# the bench parts that whole-harvester benches share
+proc model::includes {header netlist {harness 1}} {
+    global env
+    set std $env(PDK_ROOT)/$fk::kit/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+    set text ".include $header\n.include $netlist\n.include $std\n"
+    if {$harness} { append text ".include $fk::root/benches/harness.sp\n" }
+    return $text
+}
+
+# ------------------------------------------------------------- held-rail runs
+# the whole harvester, its rail held, no load, driven at the pins by an ideal balanced sine of amplitude A
+proc model::held_runs {work incl amps rails} {
+    variable freq
+    set per [expr {1.0 / $freq}]
+    set settle [expr {120 * $per}]
+    set stop [expr {$settle + 100 * $per}]
+    set dt [expr {$per / 50}]
+    set deck "model tables: held rails, ideal balanced drive
+$incl.param amp=0.5 vhold=0.8
+VP    RFP  0 sin(0 {amp/2} $freq)
+VN    RFN  0 sin(0 {-amp/2} $freq)
+XH    RFP RFN VOUT PG TAPA TAPB 0 fk_harvester
+VHOLD VOUT 0 {vhold}
+.control
+save i(vhold) i(vp) v(pg)
+foreach v [join $rails { }]
+  foreach a [join $amps { }]
+    alterparam vhold = \$v
+    alterparam amp = \$a
+    reset
+    tran $dt $stop 0 $dt
+    let w = 2*pi*$freq
+    let isin = -i(vp)*sin(w*time)
+    let icos = -i(vp)*cos(w*time)
+    meas tran inet avg i(vhold) from=$settle to=$stop
+    meas tran is avg isin from=$settle to=$stop
+    meas tran ic avg icos from=$settle to=$stop
+    let g = 2*is/\$a
+    let b = 2*ic/\$a
+    echo \"held \$a \$v \$&inet \$&g \$&b\"
+  end
+end
+.endc
+.end"
+    set out [fk::ngspice $work held $deck]
+    set runs {}
+    foreach line [split $out \n] {
+        if {[regexp {^held\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a v inet g b]} {
+            lappend runs [list $a $v $inet $g $b]
+        }
+    }
+    if {[llength $runs] != [llength $amps] * [llength $rails]} {
+        error "the held-rail deck printed [llength $runs] of [expr {[llength $amps] * [llength $rails]}] runs ($work/held.log)"
+    }
+    return $runs
+}
+
+# ------------------------------------------------------------- no RF: the IP's own current, the bank, the cmim
+proc model::dc_runs {work incl} {
+    set deck "model tables: the IP's own rail current with no RF, the rail's capacitance, the match's cmim
+$incl.param vhold=0.75
+VP    RFP  0 0
+VN    RFN  0 0
+XH    RFP RFN VOUT PG TAPA TAPB 0 fk_harvester
+VHOLD VOUT 0 dc {vhold} ac 1
+VCM   CT   0 dc 0 ac 1
+XCMT  CT   0 cap_cmim w={cm_w} l={cm_l}
+.control
+dc VHOLD 0 1.3 0.005
+let iip = -i(vhold)
+let k = 0
+while k < length(iip)
+  let vk = v(vout)\[k\]
+  let ik = iip\[k\]
+  echo \"ip \$&vk \$&ik\"
+  let k = k + 1
+end
+ac lin 1 100k 100k
+let cbank = abs(imag(i(vhold)))/(2*pi*100e3)
+let ccm = abs(imag(i(vcm)))/(2*pi*100e3)
+echo \"cbank = \$&cbank\"
+echo \"ccm = \$&ccm\"
+.endc
+.end"
+    set out [fk::ngspice $work dc $deck]
+    set ip {}
+    foreach line [split $out \n] {
+        if {[regexp {^ip\s+(\S+)\s+(\S+)\s*$} $line -> v i]} { lappend ip [list $v $i] }
+    }
+    if {[llength $ip] < 260} { error "the DC sweep printed [llength $ip] rails ($work/dc.log)" }
+    set values [fk::values $out]
+    return [list $ip [fk::need $values cbank] [fk::need $values ccm]]
+}
+
+# ------------------------------------------------------------- power-good thresholds
+# the detector alone on a rail ramped 0.45 -> 0.75 -> 0.45 V at 1 mV/us
+proc model::pg_runs {work incl} {
+    set deck "model tables: power-good thresholds at 1 mV/us
+$incl
+VR    VOUT 0 pwl(0 0 10u 0.45 310u 0.75 320u 0.75 620u 0.45)
+XP    VOUT 0 PG fk_pgood
+BD    D    0 V = v(pg) - 0.5*v(vout)
+.control
+tran 0.2u 620u
+meas tran trise when v(d)=0 rise=1 from=10u
+meas tran tfall when v(d)=0 fall=1 from=320u
+meas tran vrise find v(vout) at=trise
+meas tran vfall find v(vout) at=tfall
+echo \"pgrise = \$&vrise\"
+echo \"pgfall = \$&vfall\"
+.endc
+.end"
+    set values [fk::values [fk::ngspice $work pg $deck]]
+    return [list [fk::need $values pgrise] [fk::need $values pgfall]]
+}
+
+# ------------------------------------------------------------- the transistors at -15 dBm and 4 uA
+# benches/sens.sp as the sign-off runs it, its zero read by scripts/post.tcl
+proc model::sens_run {work incl} {
+    set f [open $fk::root/benches/sens.sp]; set lines [split [read $f] \n]; close $f
+    set deck "[lindex $lines 0]\n$incl[join [lrange $lines 1 end] \n]"
+    fk::ngspice $work sens $deck
+    set out [exec tclsh $fk::root/scripts/post.tcl sens $work/sens.log]
+    return [fk::need [fk::values $out] vout_v]
+}
+
+# ------------------------------------------------------------- the model in Icarus
+proc model::icarus {work tables args} {
+    set vvp $work/tb.vvp
+    if {![file exists $vvp]} {
+        exec iverilog -g2012 -o $vvp -Ptb_fk_harvester.TABLES=\"$tables\" \
+            $fk::root/model/fk_harvester.sv $fk::root/model/tb_fk_harvester.sv 2>@1
+    }
+    set code [catch {exec vvp -n $vvp {*}$args 2>@1} out]
+    if {$code || [regexp -line {^(FATAL|ERROR)} $out]} { error "the model failed: [lindex [split $out \n] 0]" }
+    return $out
+}
+
+# model::characterise WORK HEADER NETLIST AMPS RAILS: the table file in WORK, from block runs at the corner
+proc model::characterise {work header netlist amps rails} {
+    variable freq
+    set incl [model::includes $header $netlist]
+    set runs [model::held_runs $work $incl $amps $rails]
+    lassign [model::dc_runs $work $incl] ip cbank ccm
+    lassign [model::pg_runs $work [model::includes $header $netlist 0]] rise fall
+    set f [open $fk::root/benches/match.inc]; set match [read $f]; close $f
+    if {![regexp -line {^\.param .*\mlm=(\S+)} $match -> lm]} { error "benches/match.inc gives no lm" }
+    set fixed [dict create bank_f $cbank pg_rise_v $rise pg_fall_v $fall match_l_h $lm match_q 30 \
+                   match_c_f $ccm source_ohm 50]
+    set text [fk::model_tables $runs $ip $fixed [expr {2 * acos(-1) * $freq}]]
+    set path $work/tables.txt
+    set f [open $path w]; puts -nonewline $f $text; close $f
+    return $path
+}
+
+# model::figures WORK TABLES: the model's VOUT at -15 dBm and 4 uA, and its lowest efficiency at 0.8 V
+proc model::figures {work tables} {
+    set out [model::icarus $work $tables +dbm=-15 +iload=4e-6 +run_us=300 +trace_ns=1000]
+    set vout [fk::need [fk::values $out] vout_v]
+    set out [model::icarus $work $tables +held_v=0.8 +held_from_dbm=-18 +held_to_dbm=-8 +iload=0]
+    set effs {}
+    foreach line [split $out \n] {
+        if {[regexp {^held .* efficiency (\S+) %} $line -> e]} { lappend effs [fk::num efficiency $e] }
+    }
+    if {[llength $effs] != 11} { error "the model printed [llength $effs] of 11 efficiencies" }
+    return [list $vout [tcl::mathfunc::min {*}$effs]]
+}
+
+# ------------------------------------------------------------- the command bench
+proc model::bench {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} { error "$name is not set: the model bench runs under signoff" }
+    }
+    set work $env(SIGNOFF_DIR)
+    set tables [model::characterise $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+                    {0.40 0.50 0.55 0.60 0.65 0.70 0.85 1.00} {0.70 0.85}]
+    lassign [model::figures $work $tables] vout eff
+    set vtr [model::sens_run $work [model::includes $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) 0]]
+    puts "vout_v = $vout"
+    puts "vout_tr_v = $vtr"
+    puts "vout_err_mv = [expr {1000 * abs($vout - $vtr)}]"
+    puts "eff_min_pct = $eff"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
+    if {[catch model::bench message]} { puts stderr "model.tcl: $message"; exit 1 }
+}

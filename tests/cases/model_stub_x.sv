@@ -1,0 +1,25 @@
+// ---------------------------------------------------------------------------
+// model_stub_x.sv  stand-in model whose pg is unknown
+// ---------------------------------------------------------------------------
+// Deliberate test input: the testbench must refuse an X on pg.
+`timescale 1ns / 1ps
+
+module fk_harvester #(
+    parameter        TABLES  = "tables.txt",
+    parameter real   STEP_NS = 10.0
+) (
+    input  real  p_avail_dbm,
+    input  real  freq_hz,
+    input  real  i_load,
+    output real  vout,
+    output logic pg
+);
+    function automatic real held_current(input real v_rail);
+        return v_rail;
+    endfunction
+
+    initial begin
+        vout = 0.9;
+        pg   = 1'bx;
+    end
+endmodule

@@ -1,0 +1,127 @@
+# -----------------------------------------------------------------------------
+# test_model.tcl  tests of the model and its tables
+# -----------------------------------------------------------------------------
+source $root/scripts/modellib.tcl
+
+# model_run TABLES ARGS ?MODEL?: compile the model (or a stand-in) with its testbench and run it
+proc model_run {tables args} {
+    global root tmpdir
+    set model $root/model/fk_harvester.sv
+    if {[llength $args] && [string match *.sv [lindex $args 0]]} { set model [lindex $args 0]; set args [lrange $args 1 end] }
+    set vvp $tmpdir/model[clock clicks].vvp
+    exec iverilog -g2012 -o $vvp -Ptb_fk_harvester.TABLES=\"$tables\" $model $root/model/tb_fk_harvester.sv 2>@1
+    set code [catch {exec vvp -n $vvp {*}$args 2>@1} out]
+    return [list [expr {$code || [regexp -line {^(FATAL|ERROR)} $out]}] $out]
+}
+
+# the closed form of tests/cases/model_closed.txt: constant G, Rout and pins, no IP current
+proc model_closed_vout {dbm iload} {
+    set w [expr {2 * acos(-1) * 915e6}]
+    set vs [expr {sqrt(8 * 50 * 1e-3 * 10 ** ($dbm / 10.0))}]
+    set rs [expr {50 + $w * 155e-9 / 30}]
+    set xs [expr {$w * 155e-9}]
+    set g 25e-6
+    set b [expr {$w * (65e-15 + 130e-15)}]
+    set a [expr {$vs / hypot(1 + $rs*$g - $xs*$b, $rs*$b + $xs*$g)}]
+    return [expr {2.0 * $a - 50e3 * $iload}]
+}
+
+case interp_known {
+    set p {{0.0 1.0} {1.0 3.0} {2.0 4.0}}
+    expect {[near [fk::interp $p 0.5] 2.0 1e-12]} "interp at 0.5"
+    expect {[near [fk::interp $p 1.5] 3.5 1e-12]} "interp at 1.5"
+    expect {[near [fk::interp $p -1] 1.0 1e-12] && [near [fk::interp $p 9] 4.0 1e-12]} "held flat beyond the ends"
+    fails {fk::interp {{1.0 1} {0.5 2}} 0.7} "*must rise*"
+}
+
+case rect_fit_known_in_both_orders {
+    # I = (2 x 0.5 - V) / 50 kohm
+    foreach rails {{0.8 1.0} {1.0 0.8}} {
+        set currents {}
+        foreach v $rails { lappend currents [expr {(1.0 - $v) / 50e3}] }
+        set fit [fk::rect_fit $rails $currents 0.5]
+        expect {[near [dict get $fit gain] 2.0 1e-9]} "gain [dict get $fit gain], not 2 (rails $rails)"
+        expect {[near [dict get $fit rout] 50e3 1e-3]} "rout [dict get $fit rout], not 50 kohm (rails $rails)"
+    }
+}
+
+case rect_fit_refuses_bad_input {
+    fails {fk::rect_fit {0.8 1.0} {1e-6 2e-6} 0.5} "*does not fall*"
+    fails {fk::rect_fit {0.8} {1e-6} 0.5} "*two or more rails*"
+    fails {fk::rect_fit {0.8 1.0} {1e-6 abc} 0.5} "*not a number*"
+    fails {fk::rect_fit {0.8 0.8} {1e-6 0} 0.5} "*all the same*"
+}
+
+set model_fixed {bank_f 200e-12 pg_rise_v 0.6 pg_fall_v 0.55 match_l_h 155e-9 match_q 30 match_c_f 65e-15 source_ohm 50}
+set model_ip {{0.0 0.0} {1.5 1e-6}}
+set model_w [expr {2 * acos(-1) * 915e6}]
+
+case model_tables_known {
+    # rectifier current (1 - V) / 50 kohm at A = 0.5 and (2 - V) / 40 kohm at A = 1.0, less 1 uA / 1.5 V of IP
+    set runs {}
+    foreach a {0.5 1.0} vnl {1.0 2.0} r {50e3 40e3} {
+        foreach v {0.8 1.0} {
+            set inet [expr {($vnl - $v) / $r - [fk::interp $model_ip $v]}]
+            lappend runs [list $a $v $inet 2e-5 [expr {$model_w * 1.3e-13}]]
+        }
+    }
+    set text [fk::model_tables $runs $model_ip $model_fixed $model_w]
+    expect {[regexp -line {^gain (\S+) (\S+)$} $text -> g1 g2] && [near $g1 2.0 1e-6] && [near $g2 2.0 1e-6]} "gain line: $text"
+    expect {[regexp -line {^rout (\S+) (\S+)$} $text -> r1 r2] && [near $r1 50e3 0.1] && [near $r2 40e3 0.1]} "rout line: $text"
+    expect {[regexp -line {^c_in (\S+)} $text -> c] && [near $c 1.3e-13 1e-18]} "c_in line: $text"
+}
+
+case model_tables_refuse_missing_or_garbled_runs {
+    set runs {{0.5 0.8 1e-6 2e-5 1e-3} {0.5 1.0 0 2e-5 1e-3} {1.0 0.8 3e-6 2e-5 1e-3}}
+    fails {fk::model_tables $runs $model_ip $model_fixed $model_w} "*no held-rail run at A = 1.0*"
+    lappend runs {1.0 1.0 x 2e-5 1e-3}
+    fails {fk::model_tables $runs $model_ip $model_fixed $model_w} "*not a number*"
+    fails {fk::model_tables {{0.5 0.8 1e-6}} $model_ip $model_fixed $model_w} "*must be {A V INET G B}*"
+    fails {fk::model_tables {{0.5 0.8 1e-6 2e-5 1e-3} {0.5 1.0 0 2e-5 1e-3} {1.0 0.8 3e-6 2e-5 1e-3} {1.0 1.0 1e-6 2e-5 1e-3}} \
+               $model_ip [dict remove $model_fixed bank_f] $model_w} "*no bank_f*"
+}
+
+case model_closed_form_vout {
+    set want [model_closed_vout -15 4e-6]
+    lassign [model_run $root/tests/cases/model_closed.txt +dbm=-15 +iload=4e-6 +run_us=120] code out
+    expect {!$code} "the model failed: $out"
+    set got [fk::need [fk::values $out] vout_v]
+    # tau = 200 pF x 50 kohm = 10 us: 12 tau settle to well under 1 mV
+    expect {[near $got $want 0.001]} "model VOUT $got V, closed form $want V"
+    expect {[fk::need [fk::values $out] pg] == 1} "pg is not high at $got V"
+}
+
+case model_closed_form_held_current {
+    lassign [model_run $root/tests/cases/model_closed.txt +held_v=0.8 +held_from_dbm=-15 +held_to_dbm=-15 +iload=0] code out
+    expect {!$code} "the model failed: $out"
+    set want [expr {([model_closed_vout -15 0] - 0.8) / 50e3}]
+    expect {[regexp {held -15.00 dBm 0.8000 V: (\S+) A} $out -> got] && [near $got $want [expr {1e-3 * $want}]]} \
+        "held current '$out', closed form $want A"
+}
+
+case model_refuses_missing_or_garbled_tables {
+    lassign [model_run $tmpdir/no_such_tables.txt +run_us=1] code out
+    expect {$code && [string match "*cannot be opened*" $out]} "a missing table: $out"
+    set f [open $root/tests/cases/model_closed.txt]; set text [read $f]; close $f
+    set bad [tmpfile model_garbled.txt [string map {"rout 50e3 50e3" "rout 50e3 fifty"} $text]]
+    lassign [model_run $bad +run_us=1] code out
+    expect {$code && [string match "*no number for rout*" $out]} "a garbled table: $out"
+    set bad [tmpfile model_cut.txt [string range $text 0 [string first "c_in" $text]]]
+    lassign [model_run $bad +run_us=1] code out
+    expect {$code} "a cut table: $out"
+}
+
+case model_testbench_refuses_x {
+    lassign [model_run $root/tests/cases/model_closed.txt $root/tests/cases/model_stub_x.sv +run_us=1] code out
+    expect {$code && [string match "*pg is x*" $out]} "an X on pg passed: $out"
+}
+
+case model_lints_clean {
+    set code [catch {exec verilator --lint-only -Wall $root/model/fk_harvester.sv 2>@1} out]
+    expect {!$code && ![regexp {%Warning|%Error} $out]} "verilator: $out"
+}
+
+case rect_fit_no_current_under_threshold {
+    set fit [fk::rect_fit {0.7 0.85} {-1e-9 -2e-6} 0.4]
+    expect {[dict get $fit gain] == 0} "a drive that carries nothing got gain [dict get $fit gain]"
+}
