@@ -20,7 +20,8 @@ module tb_fk_harvester;
     );
 
     // ------------------------------------------------------------- run settings
-    real dbm, freq, load, run_us, gap_at_us, gap_us, trace_ns, held_v;
+    real dbm, freq, load, run_us, gap_at_us, gap_us, trace_ns, held_v, v_gap, vmin;
+    bit  load_on_pg, preset;
     string trace;
     int fd;
 
@@ -45,6 +46,8 @@ module tb_fk_harvester;
         gap_us    = plus_real("gap_us", 0.0);
         trace_ns  = plus_real("trace_ns", 100.0);
         held_v    = plus_real("held_v", -1.0);
+        v_gap     = plus_real("v_gap", -1.0);
+        load_on_pg = plus_real("load_on_pg", 0.0) > 0.5;
         p_avail_dbm = dbm;
         freq_hz     = freq;
         i_load      = load;
@@ -71,13 +74,24 @@ module tb_fk_harvester;
             if (fd == 0) $fatal(1, "tb: cannot write %s", trace);
             $fdisplay(fd, "# t_us vout_v pg");
         end
+        // the rail may be preset where the gap starts, as the gap bench holds it until then
+        vmin = 1e9;
+        preset = 1'b0;
         while ($realtime < run_us * 1e3) begin
-            p_avail_dbm = ($realtime >= gap_at_us * 1e3 && $realtime < (gap_at_us + gap_us) * 1e3 && gap_at_us >= 0.0)
+            if (gap_at_us >= 0.0 && $realtime >= gap_at_us * 1e3 && !preset && v_gap >= 0.0) begin
+                dut.v_rail = v_gap;
+                preset = 1'b1;
+            end
+            p_avail_dbm = (gap_at_us >= 0.0 && $realtime >= gap_at_us * 1e3 && $realtime < (gap_at_us + gap_us) * 1e3)
                           ? -200.0 : dbm;
+            i_load = (load_on_pg && !pg) ? 0.0 : load;
             #(trace_ns);
             check_known();
+            if (gap_at_us >= 0.0 && $realtime > gap_at_us * 1e3 && $realtime <= (gap_at_us + gap_us) * 1e3 + trace_ns
+                && vout < vmin) vmin = vout;
             if (fd != 0) $fdisplay(fd, "%.4f %.6f %0d", $realtime / 1e3, vout, pg);
         end
+        if (gap_at_us >= 0.0) $display("vmin_v = %.6f", vmin);
         if (fd != 0) $fclose(fd);
         $display("vout_v = %.6f", vout);
         $display("pg = %0d", pg);

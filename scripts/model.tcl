@@ -19,6 +19,18 @@ proc model::includes {header netlist {harness 1}} {
     return $text
 }
 
+# model::probe: the IP's top level as cells/fk_harvester.spice has it, renamed fk_probe, with an ammeter VM in
+# the rectifier's output, so that a deck reads the rectifier's current apart from the other blocks'
+proc model::probe {} {
+    set f [open $fk::root/cells/fk_harvester.spice]; set text [read $f]; close $f
+    if {![regexp -lineanchor {^\.subckt fk_harvester .*?^\.ends fk_harvester$} $text top]} {
+        error "cells/fk_harvester.spice has no fk_harvester subcircuit"
+    }
+    set n [regsub -line {^XR (\S+) (\S+) VOUT (\S+) fk_rectifier$} $top "XR \\1 \\2 VR \\3 fk_rectifier\nVM VR VOUT 0" top]
+    if {$n != 1} { error "the IP's top level has no rectifier XR on VOUT" }
+    return [string map {fk_harvester fk_probe} $top]\n
+}
+
 # ------------------------------------------------------------- held-rail runs
 # the whole harvester, its rail held, no load, driven at the pins by an ideal balanced sine of amplitude A
 proc model::held_runs {work incl amps rails} {
@@ -28,13 +40,13 @@ proc model::held_runs {work incl amps rails} {
     set stop [expr {$settle + 100 * $per}]
     set dt [expr {$per / 50}]
     set deck "model tables: held rails, ideal balanced drive
-$incl.param amp=0.5 vhold=0.8
+$incl[model::probe].param amp=0.5 vhold=0.8
 VP    RFP  0 sin(0 {amp/2} $freq)
 VN    RFN  0 sin(0 {-amp/2} $freq)
-XH    RFP RFN VOUT PG TAPA TAPB 0 fk_harvester
+XH    RFP RFN VOUT PG TAPA TAPB 0 fk_probe
 VHOLD VOUT 0 {vhold}
 .control
-save i(vhold) i(vp) v(pg)
+save i(v.xh.vm) i(vp) v(pg)
 foreach v [join $rails { }]
   foreach a [join $amps { }]
     alterparam vhold = \$v
@@ -44,12 +56,12 @@ foreach v [join $rails { }]
     let w = 2*pi*$freq
     let isin = -i(vp)*sin(w*time)
     let icos = -i(vp)*cos(w*time)
-    meas tran inet avg i(vhold) from=$settle to=$stop
+    meas tran irect avg i(v.xh.vm) from=$settle to=$stop
     meas tran is avg isin from=$settle to=$stop
     meas tran ic avg icos from=$settle to=$stop
     let g = 2*is/\$a
     let b = 2*ic/\$a
-    echo \"held \$a \$v \$&inet \$&g \$&b\"
+    echo \"held \$a \$v \$&irect \$&g \$&b\"
   end
 end
 .endc
@@ -57,8 +69,8 @@ end
     set out [fk::ngspice $work held $deck]
     set runs {}
     foreach line [split $out \n] {
-        if {[regexp {^held\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a v inet g b]} {
-            lappend runs [list $a $v $inet $g $b]
+        if {[regexp {^held\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a v irect g b]} {
+            lappend runs [list $a $v $irect $g $b]
         }
     }
     if {[llength $runs] != [llength $amps] * [llength $rails]} {
@@ -69,17 +81,17 @@ end
 
 # ------------------------------------------------------------- no RF: the IP's own current, the bank, the cmim
 proc model::dc_runs {work incl} {
-    set deck "model tables: the IP's own rail current with no RF, the rail's capacitance, the match's cmim
-$incl.param vhold=0.75
+    set deck "model tables: the other blocks' rail current with no RF, the rail's capacitance, the match's cmim
+$incl[model::probe].param vhold=0.75
 VP    RFP  0 0
 VN    RFN  0 0
-XH    RFP RFN VOUT PG TAPA TAPB 0 fk_harvester
+XH    RFP RFN VOUT PG TAPA TAPB 0 fk_probe
 VHOLD VOUT 0 dc {vhold} ac 1
 VCM   CT   0 dc 0 ac 1
 XCMT  CT   0 cap_cmim w={cm_w} l={cm_l}
 .control
 dc VHOLD 0 1.3 0.005
-let iip = -i(vhold)
+let iip = i(v.xh.vm) - i(vhold)
 let k = 0
 while k < length(iip)
   let vk = v(vout)\[k\]
@@ -87,6 +99,8 @@ while k < length(iip)
   echo \"ip \$&vk \$&ik\"
   let k = k + 1
 end
+let ileak = i(v.xh.vm)\[150\]
+echo \"rect_leak_075 = \$&ileak\"
 ac lin 1 100k 100k
 let cbank = abs(imag(i(vhold)))/(2*pi*100e3)
 let ccm = abs(imag(i(vcm)))/(2*pi*100e3)
@@ -186,7 +200,7 @@ proc model::bench {} {
     }
     set work $env(SIGNOFF_DIR)
     set tables [model::characterise $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-                    {0.40 0.50 0.55 0.60 0.65 0.70 0.85 1.00} {0.70 0.85}]
+                    {0.40 0.50 0.55 0.60 0.65 0.70 0.85 1.00} {0.80 0.95}]
     lassign [model::figures $work $tables] vout eff
     set vtr [model::sens_run $work [model::includes $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) 0]]
     puts "vout_v = $vout"

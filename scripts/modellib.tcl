@@ -39,26 +39,26 @@ proc fk::rect_fit {rails currents a} {
     set slope [expr {($n*$svi - $sv*$si) / $den}]
     set icpt [expr {($si - $slope*$sv) / $n}]
     if {$a <= 0} { error "the drive must be positive, not $a V" }
-    # a drive under the rectifier's threshold carries no current at any held rail: G = 0, so none in the model
+    # a drive under the rectifier's threshold carries no forward current at any held rail: G = 0, none in the model
     if {[tcl::mathfunc::max {*}$currents] <= 0} { return [list gain 0.0 rout 1e9] }
     if {$slope >= 0} { error "at A = $a V the rectifier's current does not fall as the rail rises (slope $slope A/V)" }
     set rout [expr {-1.0 / $slope}]
     return [list gain [expr {$icpt * $rout / $a}] rout $rout]
 }
 
-# fk::model_tables RUNS IP FIXED: the text of the model's table file. RUNS is a list of {A V INET G B}, the
-# held-rail runs (INET the surplus into the holding source, G and B the pins' fundamental admittance). IP is a list
-# of {V I}, the IP's own rail current with no RF. FIXED is a dict of bank_f pg_rise_v pg_fall_v match_l_h match_q
+# fk::model_tables RUNS IP FIXED W: the text of the model's table file. RUNS is a list of {A V IRECT G B}, the
+# held-rail runs (IRECT the rectifier's DC output current, G and B the pins' fundamental admittance at W). IP is a
+# list of {V I}, the other blocks' rail current. FIXED is a dict of bank_f pg_rise_v pg_fall_v match_l_h match_q
 # match_c_f source_ohm.
 proc fk::model_tables {runs ip fixed w} {
     set amps {}; set rails {}
     foreach r $runs {
-        if {[llength $r] != 5} { error "a held-rail run must be {A V INET G B}, not '$r'" }
-        lassign $r a v inet g b
-        foreach {name x} [list drive $a rail $v "net current" $inet conductance $g susceptance $b] { fk::num $name $x }
+        if {[llength $r] != 5} { error "a held-rail run must be {A V IRECT G B}, not '$r'" }
+        lassign $r a v irect g b
+        foreach {name x} [list drive $a rail $v "rectifier current" $irect conductance $g susceptance $b] { fk::num $name $x }
         if {$a ni $amps} { lappend amps $a }
         if {$v ni $rails} { lappend rails $v }
-        set cell($a,$v) [list $inet $g $b]
+        set cell($a,$v) [list $irect $g $b]
     }
     set amps [lsort -real $amps]; set rails [lsort -real $rails]
     if {[llength $amps] < 2 || [llength $rails] < 2} { error "the tables need two drives and two rails at least" }
@@ -75,8 +75,8 @@ proc fk::model_tables {runs ip fixed w} {
     foreach a $amps {
         set irect {}
         foreach v $rails {
-            lassign $cell($a,$v) inet g b
-            lappend irect [expr {$inet + [fk::interp $ip $v]}]
+            lassign $cell($a,$v) i g b
+            lappend irect $i
             lappend gins $g
             lappend cins [expr {$b / $w}]
         }

@@ -57,11 +57,11 @@ set model_ip {{0.0 0.0} {1.5 1e-6}}
 set model_w [expr {2 * acos(-1) * 915e6}]
 
 case model_tables_known {
-    # rectifier current (1 - V) / 50 kohm at A = 0.5 and (2 - V) / 40 kohm at A = 1.0, less 1 uA / 1.5 V of IP
+    # rectifier current (1 - V) / 50 kohm at A = 0.5 and (2 - V) / 40 kohm at A = 1.0
     set runs {}
     foreach a {0.5 1.0} vnl {1.0 2.0} r {50e3 40e3} {
         foreach v {0.8 1.0} {
-            set inet [expr {($vnl - $v) / $r - [fk::interp $model_ip $v]}]
+            set inet [expr {($vnl - $v) / $r}]
             lappend runs [list $a $v $inet 2e-5 [expr {$model_w * 1.3e-13}]]
         }
     }
@@ -76,7 +76,7 @@ case model_tables_refuse_missing_or_garbled_runs {
     fails {fk::model_tables $runs $model_ip $model_fixed $model_w} "*no held-rail run at A = 1.0*"
     lappend runs {1.0 1.0 x 2e-5 1e-3}
     fails {fk::model_tables $runs $model_ip $model_fixed $model_w} "*not a number*"
-    fails {fk::model_tables {{0.5 0.8 1e-6}} $model_ip $model_fixed $model_w} "*must be {A V INET G B}*"
+    fails {fk::model_tables {{0.5 0.8 1e-6}} $model_ip $model_fixed $model_w} "*must be {A V IRECT G B}*"
     fails {fk::model_tables {{0.5 0.8 1e-6 2e-5 1e-3} {0.5 1.0 0 2e-5 1e-3} {1.0 0.8 3e-6 2e-5 1e-3} {1.0 1.0 1e-6 2e-5 1e-3}} \
                $model_ip [dict remove $model_fixed bank_f] $model_w} "*no bank_f*"
 }

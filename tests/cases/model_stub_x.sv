@@ -14,8 +14,10 @@ module fk_harvester #(
     output real  vout,
     output logic pg
 );
-    function automatic real held_current(input real v_rail);
-        return v_rail;
+    real v_rail;
+
+    function automatic real held_current(input real v);
+        return v;
     endfunction
 
     initial begin

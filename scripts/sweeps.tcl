@@ -1,0 +1,193 @@
+# -----------------------------------------------------------------------------
+# sweeps.tcl  long sweeps on the model, checked by transistor points
+# -----------------------------------------------------------------------------
+set here [file dirname [file normalize [info script]]]
+source $here/model.tcl
+source $here/pgmeas.tcl
+
+set corner typ
+set work $fk::root/build/sweeps
+file delete -force $work
+file mkdir $work
+
+# the corner's header and the netlist the rows simulate (drawn cells extracted), as files for the decks
+proc write_file {path text} { set f [open $path w]; puts -nonewline $f $text; close $f; return $path }
+set header [write_file $work/header.spice [fk::header ihp-sg13g2 $corner]]
+set cells [fk::cells {} 0]
+regsub -all -line {^\.include .*sg13g2_stdcell\.spice$} $cells {} cells
+set netlist [write_file $work/cells.spice $cells]
+
+# seconds that SCRIPT takes
+proc timed {script} {
+    set t0 [clock milliseconds]
+    uplevel 1 $script
+    return [expr {([clock milliseconds] - $t0) / 1000.0}]
+}
+
+# ------------------------------------------------------------- tables over the whole power range
+set amps {0.30 0.40 0.50 0.55 0.60 0.65 0.70 0.80 0.90 1.00 1.20 1.50 2.00 2.50}
+set rails {0.50 0.70 0.85}
+set tcharacterise [timed { set tables [model::characterise $work $header $netlist $amps $rails] }]
+puts "tables: $tables ([format %.0f $tcharacterise] s)"
+
+proc model_vout {dbm iload {freq 915e6}} {
+    global work tables
+    set out [model::icarus $work $tables +dbm=$dbm +iload=$iload +freq=$freq +run_us=300 +trace_ns=1000]
+    return [fk::need [fk::values $out] vout_v]
+}
+
+# ------------------------------------------------------------- the model's sweeps
+set powers {}
+for {set p -200} {$p <= 50} {incr p 5} { lappend powers [expr {$p / 10.0}] }
+set f [open $work/vout_power.dat w]
+puts $f "# dBm vout_0uA vout_4uA vout_15uA (model, $corner)"
+foreach p $powers {
+    puts $f [format "%.1f %.4f %.4f %.4f" $p [model_vout $p 0] [model_vout $p 4e-6] [model_vout $p 15e-6]]
+}
+close $f
+
+set out [model::icarus $work $tables +held_v=0.8 +held_from_dbm=-20 +held_to_dbm=5 +held_step_db=0.5 +iload=0]
+set f [open $work/eff_power.dat w]
+puts $f "# dBm efficiency_pct at 0.8 V (model, $corner)"
+foreach line [split $out \n] {
+    if {[regexp {^held (\S+) dBm .* efficiency (\S+) %} $line -> p e]} { puts $f "$p $e" }
+}
+close $f
+
+set f [open $work/vout_freq.dat w]
+puts $f "# MHz vout_4uA at -15 dBm (model, $corner)"
+for {set mhz 860} {$mhz <= 960} {incr mhz 5} {
+    puts $f [format "%d %.4f" $mhz [model_vout -15 4e-6 [expr {$mhz * 1e6}]]]
+}
+close $f
+
+# ------------------------------------------------------------- transistor points
+# Each deck runs in a folder of its own, four at a time; the seconds of a run are its own wall time, with the others
+# running beside it.
+set jobs {}
+proc deck_of {bench map} {
+    global header netlist
+    set f [open $fk::root/benches/$bench.sp]; set lines [split [string map $map [read $f]] \n]; close $f
+    return "[lindex $lines 0]\n[model::includes $header $netlist 0][join [lrange $lines 1 end] \n]"
+}
+proc job {name deck} {
+    global work jobs
+    set dir $work/$name
+    file mkdir $dir
+    fk::spiceinit $dir
+    set f [open $dir/run.sp w]; puts $f $deck; close $f
+    lappend jobs $name
+}
+proc run_jobs {most} {
+    global work jobs env
+    set env(PDK) $fk::kit
+    set waiting $jobs; set running {}
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $running] < $most && [llength $waiting]} {
+            set name [lindex $waiting 0]; set waiting [lrange $waiting 1 end]
+            set dir $work/$name
+            set env(SPICE_USERINIT_DIR) $dir
+            set ::started($name) [clock milliseconds]
+            exec sh -c {cd "$1" && ngspice -b run.sp > run.log 2>&1; echo $? > done} sh $dir &
+            lappend running $name
+        }
+        after 2000
+        foreach name $running {
+            if {[file exists $work/$name/done]} {
+                set ::seconds($name) [expr {([clock milliseconds] - $::started($name)) / 1000.0}]
+                set running [lsearch -all -inline -not -exact $running $name]
+            }
+        }
+    }
+    foreach name $jobs {
+        set f [open $work/$name/done]; set code [string trim [read $f]]; close $f
+        set f [open $work/$name/run.log]; set log [read $f]; close $f
+        if {$code != 0 || [regexp -line -nocase {^\s*(error|fatal)\b|timestep too small} $log]} {
+            error "ngspice failed in $work/$name (run.log)"
+        }
+    }
+}
+
+foreach p {-20 -15 -10 -5 5} {
+    job sens_p$p [deck_of sens [list 31.623e-6 [format %.6g [expr {1e-3 * 10 ** ($p / 10.0)}]]]]
+}
+foreach mhz {868 960} { job sens_f$mhz [deck_of sens [list 915e6 ${mhz}e6]] }
+job coldstart [deck_of coldstart {}]
+job gap [deck_of gap {}]
+run_jobs 4
+
+# VOUT where the net rail current is zero, read by scripts/post.tcl sens
+proc sens_vout {name} {
+    global work
+    if {[catch {exec tclsh $fk::root/scripts/post.tcl sens $work/$name/run.log} out]} { return [list "" $out] }
+    set v [fk::values $out]
+    return [list [fk::need $v vout_v] [expr {[fk::need $v extrapolated] ? "extrapolated" : ""}]]
+}
+
+set checks {}
+set tmodel 0.0
+set tspice 0.0
+foreach p {-20 -15 -10 -5 5} {
+    lassign [sens_vout sens_p$p] vt note
+    set tm [timed { set vm [model_vout $p 4e-6] }]
+    set tspice [expr {$tspice + $seconds(sens_p$p)}]; set tmodel [expr {$tmodel + $tm}]
+    lappend checks [list "$p dBm, 915 MHz" $vm $vt $note $tm $seconds(sens_p$p)]
+}
+foreach mhz {868 960} {
+    lassign [sens_vout sens_f$mhz] vt note
+    set tm [timed { set vm [model_vout -15 4e-6 ${mhz}e6] }]
+    lappend checks [list "-15 dBm, $mhz MHz" $vm $vt $note $tm $seconds(sens_f$mhz)]
+}
+
+# cold start at -15 dBm, 4 uA switched on by PG (benches/coldstart.sp), 8 us
+lassign [pgmeas::read $work/coldstart/coldstart.dat] ts vs ps
+set f [open $work/coldstart_tr.dat w]
+puts $f "# t_us vout_v pg_v (transistors, $corner)"
+set k 0
+foreach t $ts v $vs p $ps { if {[incr k] % 20 == 0} { puts $f [format "%.4f %.5f %.5f" [expr {$t * 1e6}] $v $p] } }
+close $f
+set tr_rise ""
+foreach t $ts v $vs p $ps { if {$v > 0.2 && $p > 0.5 * $v} { set tr_rise [expr {$t * 1e6}]; break } }
+if {$tr_rise eq ""} { error "PG never rose in the transistors' cold start" }
+set tr_end [lindex $vs end]
+model::icarus $work $tables +dbm=-15 +iload=4e-6 +load_on_pg=1 +run_us=8 +trace_ns=20 +trace=$work/coldstart_model.dat
+set m_rise ""
+set f [open $work/coldstart_model.dat]
+foreach line [split [read $f] \n] {
+    if {[llength $line] == 3 && [lindex $line 2] == 1 && $m_rise eq ""} { set m_rise [lindex $line 0] }
+    if {[llength $line] == 3} { set m_end [lindex $line 1] }
+}
+close $f
+if {$m_rise eq ""} { error "PG never rose in the model's cold start" }
+
+# a 2 us gap at 4 uA from 0.75 V (benches/gap.sp)
+set f [open $work/gap/run.log]; set gv [fk::values [read $f]]; close $f
+set gap_tr [fk::need $gv vmin_v]
+set out [model::icarus $work $tables +dbm=-15 +iload=4e-6 +run_us=43 +gap_at_us=40 +gap_us=2 +v_gap=[fk::need $gv vstart_v] +trace_ns=10]
+set gap_model [fk::need [fk::values $out] vmin_v]
+
+# ------------------------------------------------------------- the record
+set lines {}
+foreach c $checks {
+    lassign $c what vm vt note tm ts
+    set err [expr {$vt eq "" ? "-" : [format %.1f [expr {1000 * ($vm - $vt)}]]}]
+    set vts [expr {$vt eq "" ? "no figure" : [format %.4f $vt]}]
+    if {$note ne "" && $vt ne ""} { append vts " ($note)" }
+    lappend lines [format "| VOUT at 4 uA, %s | %.4f V | %s | %s | %.1f | %.0f |" $what $vm $vts $err $tm $ts]
+}
+lappend lines [format "| cold start at -15 dBm: time at which PG rises | %s us | %s us | %s | - | - |" \
+    [format %.2f $m_rise] [format %.2f $tr_rise] [format "%+.2f us" [expr {$m_rise - $tr_rise}]]]
+lappend lines [format "| cold start at -15 dBm: VOUT at 8 us | %.4f V | %.4f V | %.1f | - | - |" $m_end $tr_end \
+    [expr {1000 * ($m_end - $tr_end)}]]
+lappend lines [format "| 2 us gap from %.3f V: lowest VOUT | %.4f V | %.4f V | %.1f | - | - |" [fk::need $gv vstart_v] \
+    $gap_model $gap_tr [expr {1000 * ($gap_model - $gap_tr)}]]
+
+set f [open $work/checks.md w]
+puts $f [join $lines \n]
+close $f
+puts [join $lines \n]
+puts [format "speed: the model took %.1f s for the five power points, ngspice %.0f s: a ratio of %.0f" \
+    $tmodel $tspice [expr {$tspice / $tmodel}]]
+set f [open $work/speed.txt w]
+puts $f [format "%.2f %.1f %.1f" $tmodel $tspice $tcharacterise]
+close $f
