@@ -140,14 +140,63 @@ echo \"pgfall = \$&vfall\"
     return [list [fk::need $values pgrise] [fk::need $values pgfall]]
 }
 
-# ------------------------------------------------------------- the transistors at -15 dBm and 4 uA
-# benches/sens.sp as the sign-off runs it, its zero read by scripts/post.tcl
-proc model::sens_run {work incl} {
-    set f [open $fk::root/benches/sens.sp]; set lines [split [read $f] \n]; close $f
-    set deck "[lindex $lines 0]\n$incl[join [lrange $lines 1 end] \n]"
-    fk::ngspice $work sens $deck
-    set out [exec tclsh $fk::root/scripts/post.tcl sens $work/sens.log]
-    return [fk::need [fk::values $out] vout_v]
+# ------------------------------------------------------------- the transistors at a power and a frequency, 4 uA
+# The netlist of benches/sens.sp (50 ohm source, L-match, 4 uA load, rail held), one held rail a run. The rail
+# steps by 0.1 V from 0.70 V to bracket the zero of the surplus, which four halvings narrow to 6 mV. (The sens
+# bench reads its zero on the 0.1 V bracket, which reads low where the limiter's steep current sets it.)
+proc model::held_surplus {work netlist per v} {
+    set deck "$netlist
+.control
+alterparam vhold = $v
+reset
+save i(vhold) v(vout) v(pg)
+tran [expr {$per / 50}] [expr {450 * $per}] 0 [expr {$per / 50}]
+meas tran inet avg i(vhold) from=[expr {150 * $per}] to=[expr {450 * $per}]
+let pgr0 = v(pg)\[0\]/v(vout)\[0\]
+echo \"inet = \$&inet\"
+echo \"pgr0 = \$&pgr0\"
+.endc
+.end"
+    set values [fk::values [fk::ngspice $work held_[format %.4f $v] $deck]]
+    if {![fk::pg_high [fk::need $values pgr0]]} { error "PG was not high at the start of the run held at $v V" }
+    return [fk::need $values inet]
+}
+
+proc model::sens_search {work incl dbm freq} {
+    set f [open $fk::root/benches/sens.sp]; set text [read $f]; close $f
+    set pav [format %.6g [expr {1e-3 * 10 ** ($dbm / 10.0)}]]
+    set lines [split [string map [list 31.623e-6 $pav 915e6 $freq] $text] \n]
+    set stop [lsearch -exact $lines .control]
+    if {$stop < 0} { error "benches/sens.sp has no .control" }
+    set netlist "[lindex $lines 0]\n$incl[join [lrange $lines 1 $stop-1] \n]"
+    set per [expr {1.0 / $freq}]
+
+    # bracket: lo carries a surplus, hi does not
+    set v 0.70
+    set i [model::held_surplus $work $netlist $per $v]
+    set points [list [list $v $i]]
+    set step [expr {$i >= 0 ? 0.1 : -0.1}]
+    while {1} {
+        set v [expr {$v + $step}]
+        if {$v < 0.15 || $v > 1.45} { error "no zero of the surplus between 0.2 and 1.4 V at $dbm dBm" }
+        set i [model::held_surplus $work $netlist $per $v]
+        lappend points [list $v $i]
+        if {($step > 0) == ($i < 0)} break
+    }
+    set points [lsort -real -index 0 $points]
+    lassign [lindex $points end-1] lo ilo
+    lassign [lindex $points end] hi ihi
+    if {$step < 0} { lassign [lindex $points 0] lo ilo; lassign [lindex $points 1] hi ihi }
+
+    # halvings
+    for {set n 0} {$n < 4} {incr n} {
+        set mid [expr {($lo + $hi) / 2}]
+        set i [model::held_surplus $work $netlist $per $mid]
+        lappend points [list $mid $i]
+        if {$i >= 0} { set lo $mid; set ilo $i } else { set hi $mid; set ihi $i }
+    }
+    set z [fk::rail_zero [list [list $lo $ilo] [list $hi $ihi]]]
+    return [dict get $z vout]
 }
 
 # ------------------------------------------------------------- the model in Icarus
@@ -202,13 +251,22 @@ proc model::bench {} {
     set tables [model::characterise $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
                     {0.40 0.50 0.55 0.60 0.65 0.70 0.85 1.00} {0.80 0.95}]
     lassign [model::figures $work $tables] vout eff
-    set vtr [model::sens_run $work [model::includes $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) 0]]
+    set vtr [model::sens_search $work [model::includes $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) 0] -15 915e6]
     puts "vout_v = $vout"
     puts "vout_tr_v = $vtr"
     puts "vout_err_mv = [expr {1000 * abs($vout - $vtr)}]"
     puts "eff_min_pct = $eff"
 }
 
+# tclsh scripts/model.tcl: the command bench; tclsh scripts/model.tcl sens WORK HEADER NETLIST DBM FREQ: one
+# transistor point of the sweeps
 if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
+    if {[lindex $argv 0] eq "sens"} {
+        lassign [lrange $argv 1 end] work header netlist dbm freq
+        if {[catch {puts "vout_v = [model::sens_search $work [model::includes $header $netlist 0] $dbm $freq]"} message]} {
+            puts stderr "model.tcl sens: $message"; exit 1
+        }
+        exit 0
+    }
     if {[catch model::bench message]} { puts stderr "model.tcl: $message"; exit 1 }
 }

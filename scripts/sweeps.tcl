@@ -77,6 +77,15 @@ proc job {name deck} {
     fk::spiceinit $dir
     set f [open $dir/run.sp w]; puts $f $deck; close $f
     lappend jobs $name
+    set ::command($name) {ngspice -b run.sp}
+}
+
+# a transistor point of benches/sens.sp, searched by scripts/model.tcl
+proc sens_job {name dbm freq} {
+    global work jobs header netlist
+    file mkdir $work/$name
+    lappend jobs $name
+    set ::command($name) [list tclsh $fk::root/scripts/model.tcl sens $work/$name $header $netlist $dbm $freq]
 }
 proc run_jobs {most} {
     global work jobs env
@@ -88,7 +97,7 @@ proc run_jobs {most} {
             set dir $work/$name
             set env(SPICE_USERINIT_DIR) $dir
             set ::started($name) [clock milliseconds]
-            exec sh -c {cd "$1" && ngspice -b run.sp > run.log 2>&1; echo $? > done} sh $dir &
+            exec sh -c {cd "$1" && shift && "$@" > run.log 2>&1; echo $? > done} sh $dir {*}$::command($name) &
             lappend running $name
         }
         after 2000
@@ -108,20 +117,49 @@ proc run_jobs {most} {
     }
 }
 
-foreach p {-20 -15 -10 -5 5} {
-    job sens_p$p [deck_of sens [list 31.623e-6 [format %.6g [expr {1e-3 * 10 ** ($p / 10.0)}]]]]
-}
-foreach mhz {868 960} { job sens_f$mhz [deck_of sens [list 915e6 ${mhz}e6]] }
+foreach p {-20 -15 -10 -5 5} { sens_job sens_p$p $p 915e6 }
+foreach mhz {868 960} { sens_job sens_f$mhz -15 ${mhz}e6 }
 job coldstart [deck_of coldstart {}]
 job gap [deck_of gap {}]
+
+# the detector alone on a 1 mV/us ramp up and down, at each corner
+foreach c {typ slow_cold fast_hot} {
+    job pg_$c "power-good on a 1 mV/us ramp, $c
+[model::includes [write_file $work/header_$c.spice [fk::header ihp-sg13g2 $c]] $netlist 0]
+VR VOUT 0 pwl(0 0 10u 0.45 310u 0.75 320u 0.75 620u 0.45)
+XP VOUT 0 PG fk_pgood
+.control
+set wr_singlescale
+tran 0.2u 620u
+wrdata pg.dat v(vout) v(pg)
+.endc
+.end"
+}
+
+# the limiter alone, its rail swept, open and at each strap
+set straps {open {} tapa_vout {VSA TAPA VOUT 0} tapb_vout {VSB TAPB VOUT 0} tapa_gnd {VSA TAPA 0 0}
+            tapb_gnd {VSB TAPB 0 0} tapa_tapb {VSA TAPA TAPB 0}}
+foreach {name strap} $straps {
+    job lim_$name "limiter I-V, strap $name
+[model::includes $header $netlist 0]
+VR VOUT 0 0
+XL VOUT 0 TAPA TAPB fk_limiter
+$strap
+.control
+set wr_singlescale
+dc VR 0.6 1.25 0.005
+let ilim = -i(vr)
+wrdata lim.dat ilim
+.endc
+.end"
+}
 run_jobs 4
 
-# VOUT where the net rail current is zero, read by scripts/post.tcl sens
+# VOUT where the net rail current is zero, as scripts/model.tcl sens printed it
 proc sens_vout {name} {
     global work
-    if {[catch {exec tclsh $fk::root/scripts/post.tcl sens $work/$name/run.log} out]} { return [list "" $out] }
-    set v [fk::values $out]
-    return [list [fk::need $v vout_v] [expr {[fk::need $v extrapolated] ? "extrapolated" : ""}]]
+    set f [open $work/$name/run.log]; set v [fk::values [read $f]]; close $f
+    return [list [fk::need $v vout_v] ""]
 }
 
 set checks {}
@@ -133,11 +171,20 @@ foreach p {-20 -15 -10 -5 5} {
     set tspice [expr {$tspice + $seconds(sens_p$p)}]; set tmodel [expr {$tmodel + $tm}]
     lappend checks [list "$p dBm, 915 MHz" $vm $vt $note $tm $seconds(sens_p$p)]
 }
+set f [open $work/checks_power.dat w]
+puts $f "# dBm vout_4uA (transistors, $corner)"
+foreach c $checks { if {[lindex $c 2] ne ""} { puts $f "[lindex [lindex $c 0] 0] [lindex $c 2]" } }
+close $f
+set f [open $work/checks_freq.dat w]
+puts $f "# MHz vout_4uA at -15 dBm (transistors, $corner)"
+foreach c [lrange $checks 1 1] { puts $f "915 [lindex $c 2]" }
 foreach mhz {868 960} {
     lassign [sens_vout sens_f$mhz] vt note
+    if {$vt ne ""} { puts $f "$mhz $vt" }
     set tm [timed { set vm [model_vout -15 4e-6 ${mhz}e6] }]
     lappend checks [list "-15 dBm, $mhz MHz" $vm $vt $note $tm $seconds(sens_f$mhz)]
 }
+close $f
 
 # cold start at -15 dBm, 4 uA switched on by PG (benches/coldstart.sp), 8 us
 lassign [pgmeas::read $work/coldstart/coldstart.dat] ts vs ps
@@ -191,3 +238,7 @@ puts [format "speed: the model took %.1f s for the five power points, ngspice %.
 set f [open $work/speed.txt w]
 puts $f [format "%.2f %.1f %.1f" $tmodel $tspice $tcharacterise]
 close $f
+
+# the detector's and the limiter's curves, for the plots
+foreach c {typ slow_cold fast_hot} { file copy -force $work/pg_$c/pg.dat $work/pg_$c.dat }
+foreach {name strap} $straps { file copy -force $work/lim_$name/lim.dat $work/lim_$name.dat }
