@@ -142,7 +142,7 @@ echo \"pgfall = \$&vfall\"
 
 # ------------------------------------------------------------- the transistors at a power and a frequency, 4 uA
 # The netlist of benches/sens.sp (50 ohm source, L-match, 4 uA load, rail held), one held rail a run. The rail
-# steps by 0.1 V from 0.70 V to bracket the zero of the surplus, which four halvings narrow to 6 mV. (The sens
+# steps by 0.1 V from 0.90 V to bracket the zero of the surplus, which four halvings narrow to 6 mV. (The sens
 # bench reads its zero on the 0.1 V bracket, which reads low where the limiter's steep current sets it.)
 proc model::held_surplus {work netlist per v} {
     set deck "$netlist
@@ -172,7 +172,7 @@ proc model::sens_search {work incl dbm freq} {
     set per [expr {1.0 / $freq}]
 
     # bracket: lo carries a surplus, hi does not
-    set v 0.70
+    set v 0.90
     set i [model::held_surplus $work $netlist $per $v]
     set points [list [list $v $i]]
     set step [expr {$i >= 0 ? 0.1 : -0.1}]
@@ -241,6 +241,24 @@ proc model::figures {work tables} {
     return [list $vout [tcl::mathfunc::min {*}$effs]]
 }
 
+# ------------------------------------------------------------- runs beside the script
+# model::spawn DIR ARGS: run the command ARGS in DIR in the background, its output in DIR/run.log
+proc model::spawn {dir args} {
+    file mkdir $dir
+    file delete $dir/done
+    exec sh -c {cd "$1" && shift && "$@" > run.log 2>&1; echo $? > done} sh $dir {*}$args &
+}
+
+# model::wait DIR: the output of a spawned run once it is done, or an error if it failed
+proc model::wait {dir} {
+    while {![file exists $dir/done]} { after 2000 }
+    after 100
+    set f [open $dir/done]; set code [string trim [read $f]]; close $f
+    set f [open $dir/run.log]; set out [read $f]; close $f
+    if {$code ne "0"} { error "the run in $dir failed: [lindex [split [string trim $out] \n] end]" }
+    return $out
+}
+
 # ------------------------------------------------------------- the command bench
 proc model::bench {} {
     global env
@@ -248,10 +266,12 @@ proc model::bench {} {
         if {![info exists env($name)]} { error "$name is not set: the model bench runs under signoff" }
     }
     set work $env(SIGNOFF_DIR)
+    # the transistors beside the block runs: two ngspice runs at a time
+    model::spawn $work/sens tclsh $::here/model.tcl sens $work/sens $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) -15 915e6
     set tables [model::characterise $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-                    {0.40 0.50 0.55 0.60 0.65 0.70 0.85 1.00} {0.80 0.95}]
+                    {0.45 0.55 0.65 0.75 0.90 1.05} {0.80 0.95}]
     lassign [model::figures $work $tables] vout eff
-    set vtr [model::sens_search $work [model::includes $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) 0] -15 915e6]
+    set vtr [fk::need [fk::values [model::wait $work/sens]] vout_v]
     puts "vout_v = $vout"
     puts "vout_tr_v = $vtr"
     puts "vout_err_mv = [expr {1000 * abs($vout - $vtr)}]"

@@ -94,10 +94,9 @@ proc run_jobs {most} {
     while {[llength $waiting] || [llength $running]} {
         while {[llength $running] < $most && [llength $waiting]} {
             set name [lindex $waiting 0]; set waiting [lrange $waiting 1 end]
-            set dir $work/$name
-            set env(SPICE_USERINIT_DIR) $dir
+            set env(SPICE_USERINIT_DIR) $work/$name
             set ::started($name) [clock milliseconds]
-            exec sh -c {cd "$1" && shift && "$@" > run.log 2>&1; echo $? > done} sh $dir {*}$::command($name) &
+            model::spawn $work/$name {*}$::command($name)
             lappend running $name
         }
         after 2000
@@ -109,11 +108,8 @@ proc run_jobs {most} {
         }
     }
     foreach name $jobs {
-        set f [open $work/$name/done]; set code [string trim [read $f]]; close $f
-        set f [open $work/$name/run.log]; set log [read $f]; close $f
-        if {$code != 0 || [regexp -line -nocase {^\s*(error|fatal)\b|timestep too small} $log]} {
-            error "ngspice failed in $work/$name (run.log)"
-        }
+        set log [model::wait $work/$name]
+        if {[regexp -line -nocase {^\s*(error|fatal)\b|timestep too small} $log]} { error "ngspice failed in $work/$name (run.log)" }
     }
 }
 
