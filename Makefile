@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := fk_rect_stage fk_limiter
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout extract layout-png test tune om crossings coldstart clean
+.PHONY: all netlists layout extract layout-png test tune om crossings coldstart sweeps plots clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -54,6 +54,13 @@ crossings: extract
 
 coldstart: extract
 	tclsh scripts/coldstart.tcl
+
+# the model's long sweeps at typ with their transistor checks (build/sweeps), then doc/sweeps.md
+sweeps: extract
+	tclsh scripts/sweeps.tcl
+
+plots:
+	tclsh scripts/plots.tcl
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ namespace eval fk {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kit ihp-sg13g2
     # drawn leaves: simulated from the sign-off's extraction (make extract), as signoff/fukar.toml does
-    variable drawn {fk_rect_stage}
+    variable drawn {fk_rect_stage fk_limiter}
 }
 
 # fk::corners: {name {process P temp T res R cap C hbt H}} from signoff/corners.toml (a plain reader of the

@@ -225,15 +225,89 @@ lappend lines [format "| cold start at -15 dBm: VOUT at 8 us | %.4f V | %.4f V |
 lappend lines [format "| 2 us gap from %.3f V: lowest VOUT | %.4f V | %.4f V | %.1f | - | - |" [fk::need $gv vstart_v] \
     $gap_model $gap_tr [expr {1000 * ($gap_model - $gap_tr)}]]
 
-set f [open $work/checks.md w]
-puts $f [join $lines \n]
+lassign [list $tmodel $tspice] tm ts
+set ratio [expr {$ts / $tm}]
+
+# ------------------------------------------------------------- doc/sweeps.md
+proc table_of {path cols} {
+    set f [open $path]; set rows {}
+    foreach line [split [read $f] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend rows $line
+    }
+    close $f
+    return $rows
+}
+set vp {}
+foreach line [table_of $work/vout_power.dat 4] {
+    lassign $line p v0 v4 v15
+    if {abs(fmod($p, 2.5)) < 1e-9} { lappend vp "| $p | $v0 | $v4 | $v15 |" }
+}
+set ep {}
+foreach line [table_of $work/eff_power.dat 2] {
+    lassign $line p e
+    if {abs(fmod($p, 2.5)) < 1e-9} { lappend ep [format "| %.1f | %.1f |" $p $e] }
+}
+set vf {}
+foreach line [table_of $work/vout_freq.dat 2] {
+    lassign $line mhz v
+    if {$mhz % 10 == 0 || $mhz == 915 || $mhz == 865} { lappend vf "| $mhz | $v |" }
+}
+set stamp [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
+set f [open $fk::root/doc/sweeps.md w]
+puts $f "# Long sweeps on the model, checked by transistors
+
+Written by `make sweeps` (scripts/sweeps.tcl) on $stamp; not edited by hand. Corner $corner, nominal devices.
+The model is model/fk_harvester.sv in Icarus, its tables characterised in the same run on the netlist that the
+sign-off simulates: the drawn cells ([join $fk::drawn {, }]) extracted with capacitance only, the other cells on
+their schematics. The tables hold [llength $amps] drives from [lindex $amps 0] to [lindex $amps end] V and the
+rails [join $rails {, }] V; characterising them took [format %.0f $tcharacterise] s. Each model point settles
+for 300 us of model time. The transistor points search the zero of the surplus current with the rail held
+(scripts/model.tcl sens, the sens bench's netlist), to 6 mV.
+
+## 1. VOUT against available power
+
+The model's VOUT at 915 MHz is listed every 2.5 dB below (the curve, every 0.5 dB, is doc/vout_power.png).
+
+| dBm | 0 uA (V) | 4 uA (V) | 15 uA (V) |
+|---|---|---|---|
+[join $vp \n]
+
+## 2. Efficiency against available power
+
+The model's efficiency with the rail held at 0.8 V (the surplus current into the holding source times 0.8 V,
+over the available power) is listed below. The stretch row eff_model asks at least 20 % from -18 to -8 dBm.
+
+| dBm | efficiency (%) |
+|---|---|
+[join $ep \n]
+
+## 3. VOUT against frequency
+
+The model's VOUT at -15 dBm and 4 uA with the match tuned at 915 MHz is listed below (868 and 915 MHz
+included).
+
+| MHz | VOUT (V) |
+|---|---|
+[join $vf \n]
+
+## 4. The model against the transistors
+
+Each check below gives the model's figure, the transistors' figure, the error (model minus transistors) and,
+for the power points, the wall seconds of each side.
+
+| check | model | transistors | error (mV or us) | model (s) | ngspice (s) |
+|---|---|---|---|---|---|
+[join $lines \n]
+
+## 5. Speed
+
+On the five power points of section 4 the model took [format %.1f $tm] s and ngspice [format %.0f $ts] s, a
+ratio of [format %.0f $ratio]. The ngspice runs ran four at a time on the machine's cores, each a search of
+six to eight held-rail runs; the model's time includes Icarus starting once a point. Characterising the tables
+is not counted on either side."
 close $f
-puts [join $lines \n]
-puts [format "speed: the model took %.1f s for the five power points, ngspice %.0f s: a ratio of %.0f" \
-    $tmodel $tspice [expr {$tspice / $tmodel}]]
-set f [open $work/speed.txt w]
-puts $f [format "%.2f %.1f %.1f" $tmodel $tspice $tcharacterise]
-close $f
+puts "wrote doc/sweeps.md"
 
 # the detector's and the limiter's curves, for the plots
 foreach c {typ slow_cold fast_hot} { file copy -force $work/pg_$c/pg.dat $work/pg_$c.dat }

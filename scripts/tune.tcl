@@ -45,14 +45,14 @@ set rp [expr {1.0 / $g}]
 set cp [expr {$b / $w}]
 set m [fk::lmatch $rp $cp $freq 30 50]
 set side [fk::cmim_size [dict get $m cm]]
-set text [format {* Written by `make tune` (scripts/tune.tcl) at %s for -15 dBm on the extracted stage (other leaves
+set text [format {* Written by `make tune` (scripts/tune.tcl) at %s for -15 dBm on the extracted %s (other leaves
 * schematic); not edited by hand.
 * Threshold V_to = %.4f V differential peak (rail held at 0.75 V, 4 uA load, PG high); there the pins
 * present Rp = %.0f ohm and Cp = %.1f fF (differential). L-match from 50 ohm with a Q = 30 inductor:
 * q = %.2f, total tuning capacitance %.1f fF, of which the cmim %.1f fF (%.2f um square);
 * %.0f%% of the available power reaches Rp (the rest heats the inductor).
 .param lm=%.5g rlm=%.5g cm_w=%.4gu cm_l=%.4gu} \
-    $corner $vto $rp [expr {$cp*1e15}] [dict get $m q] [expr {[dict get $m ct]*1e15}] [expr {[dict get $m cm]*1e15}] \
+    $corner [join $fk::drawn { and }] $vto $rp [expr {$cp*1e15}] [dict get $m q] [expr {[dict get $m ct]*1e15}] [expr {[dict get $m cm]*1e15}] \
     $side [expr {100*[dict get $m share]}] [dict get $m l] [dict get $m rl] $side $side]
 set f [open $fk::root/benches/match.inc w]; puts $f $text; close $f
 puts $text
