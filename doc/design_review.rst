@@ -8,7 +8,7 @@ Severity is *high* where a row of the specification fails or cannot be judged, *
 margin is missed, and *low* where a bench or a measurement could mislead. "sim B" means
 ``signoff sim signoff/fukar.toml B --corner C``; "CI" means ``signoff run`` on the configurations, as ``.ci/run``
 calls it. Figures are from the schematic, with the drawn rectifier stage extracted in the whole-harvester
-benches, unless a row says otherwise. Rows still open are on ``signoff/pending``.
+benches, unless a row says otherwise; since the limiter was drawn, CI simulates it extracted too. Rows still open are on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -45,14 +45,15 @@ benches, unless a row says otherwise. Rows still open are on ``signoff/pending``
      - The match tuned once at typ drifts at the corners and after extraction.
      - high
      - Series L with the rectifier's own capacitance as most of the tuning C; retuned at typ on the extracted
-       stage by ``make tune`` (V_to 0.552 V, Rp 39.1 kohm, Cp 130.3 fF). Benches print the power at the pins
-       and the reflected share.
-     - make tune; sim sens at slow_cold, sim eff at fast_hot (34.05 % and 37.85 % after the retune)
+       stage and limiter by ``make tune`` (V_to 0.554 V, Rp 37.5 kohm, Cp 130.4 fF). Benches print the power at
+       the pins and the reflected share.
+     - make tune; rows sensitivity and efficiency at three corners (CI)
    * - R5
      - The model leaves out the IP's own rail current.
      - high
-     - Not built: the model is the next step of the work.
-     - pending model_agree
+     - The model adds the bank's, limiter's and detector's current against VOUT, read apart from the
+       rectifier's by an ammeter in a probe copy of the top level (scripts/model.tcl).
+     - row model_agree (bench model at three corners); tests/test_model.tcl
    * - R6
      - +5 dBm stress at the top stage, and the arrival's overshoot.
      - high
@@ -90,14 +91,16 @@ benches, unless a row says otherwise. Rows still open are on ``signoff/pending``
    * - C2
      - The model has no storage.
      - medium
-     - Not built: waits for the model.
-     - pending model_storage
+     - The net current is integrated onto the rail's capacitance, measured at the corner, by a backward-Euler
+       step; PG has two thresholds, measured on the detector at 1 mV/us, and a stored state. A 2 us gap and a
+       cold start are compared with transistor runs (doc/sweeps.md).
+     - make sweeps (doc/sweeps.md, section 4); tests/test_model.tcl (closed form)
    * - C3
      - The model's tables omit the input capacitance.
      - medium
-     - Not built: waits for the model. The transistor side varies by 5.95 % between -20 and -10 dBm at typ (sim
-       cin, extracted stage), 5.8 % and 9.6 % at slow_cold and fast_hot on the schematic.
-     - stretch row cin_var; pending model_cin_tables
+     - The tables hold the pins' conductance and capacitance against amplitude and rail, used in the match step.
+       The model is checked at -10 dBm, at 868 MHz and at the 960 MHz band edge (doc/sweeps.md).
+     - stretch row cin_var; make sweeps (doc/sweeps.md, section 4)
    * - L1
      - At slow_cold the clamp crosses 1.2 V near 1.4 sigma of the fast path's mismatch (MF copies one D3 at
        12:1).

@@ -69,13 +69,16 @@ foreach r $rows {
     set status [expr {!$any ? "not measured" : ($met ? "met" : "missed")}]
     if {$stretch} { append status " (stretch)" }
     set from [expr {[dict exists $sources $name] ? [join [lsort [dict get $sources $name]] " and "] : "-"}]
+    if {[string match model.* [dict get $r figure]]} { set from model }
     append table "| $name | [dict get $r figure] | [join $lim { and }]$unit | [join $cells { | }] | $from | $status |\n"
 }
 set stamp [clock format [file mtime $csv] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set block "<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of $stamp; not edited by hand -->
-Every figure is from that run. Whole-harvester benches simulate the drawn rectifier stage's extracted netlist
-(capacitance only) with the other cells on their schematics, which the sign-off labels \"schematic\"; the
-column \"from\" says \"extracted\" where every cell of the bench was drawn (the rectifier alone).
+Every figure is from that run. Whole-harvester benches simulate the drawn rectifier stage and limiter from their
+extraction (capacitance only) with the bank and the detector on their schematics, which the sign-off labels
+\"schematic\"; the column \"from\" says \"extracted\" where every cell of the bench was drawn (the limiter
+alone), and \"model\" for the real-number model's figures (bench model). The drawn cells' own rows are in
+doc/datasheet.md, section 4.
 The specification's rows (locked) come first, up to cin_var; the rest are the project's own design targets.
 A row the run did not measure, or measured only in part, is on the pending list (signoff/pending) with its reason.
 
@@ -87,3 +90,66 @@ if {![regexp {(?s)^(.*)<!-- results:.*?<!-- results: end -->(.*)$} $text -> head
 }
 set f [open $path w]; puts -nonewline $f "$head$block$tail"; close $f
 puts "wrote the results table of README.md ($stamp)"
+
+# ------------------------------------------------------------- doc/datasheet.md, section 4
+# Each row once: min, typ and max over the three corners (and their samples), with the drawn cells' own rows
+# from their configurations' runs beside RUN.
+proc corner_values {csvpath} {
+    set f [open $csvpath]; set lines [split [string trim [read $f]] \n]; close $f
+    set out {}
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] row where value unit netlist
+        if {![string is double -strict $value]} { error "$csvpath: no number in '$line'" }
+        if {$netlist eq "configured"} { set netlist extracted }
+        dict lappend out $row [list [regsub {[ _]sample[ _]\d+$} $where ""] $value $netlist]
+    }
+    return $out
+}
+set sheet {}
+set configs [list fukar $fk::root/signoff/fukar.limits.toml $fk::root/signoff/fukar.toml]
+foreach cell $fk::drawn { lappend configs $cell {} $fk::root/signoff/$cell.toml }
+foreach {config locked own} $configs {
+    set path [file join [file dirname $run] $config spec values.csv]
+    if {![file readable $path]} { error "no figures at $path" }
+    set vals [corner_values $path]
+    set specrows [spec_rows $own]
+    if {$locked ne ""} { set specrows [concat [spec_rows $locked] $specrows] }
+    foreach r $specrows {
+        set name [dict get $r name]
+        set figure [dict get $r figure]
+        set unit [expr {[dict exists $r unit] ? [dict get $r unit] : ""}]
+        set lim {}
+        if {[dict exists $r min]} { lappend lim ">= [dict get $r min]" }
+        if {[dict exists $r max]} { lappend lim "<= [dict get $r max]" }
+        if {![dict exists $vals $name]} {
+            append sheet "| $name | [dict get $r about] | - | - | - | $unit | [join $lim { and }] | not measured | $config |\n"
+            continue
+        }
+        set all {}; set typ {}; set from {}
+        foreach v [dict get $vals $name] {
+            lassign $v corner value netlist
+            lappend all $value
+            if {$corner eq "typ"} { lappend typ $value }
+            if {$netlist ni $from} { lappend from $netlist }
+        }
+        if {[string match model.* $figure]} { set from model }
+        set all [lsort -real $all]
+        set t [expr {[llength $typ] == 1 ? [format %.4g [lindex $typ 0]] : ([llength $typ] ? "[format %.4g [tcl::mathfunc::min {*}$typ]] .. [format %.4g [tcl::mathfunc::max {*}$typ]]" : "-")}]
+        set bench [lindex [split $figure .] 0]
+        append sheet "| $name | [dict get $r about] | [format %.4g [lindex $all 0]] | $t | [format %.4g [lindex $all end]] | $unit | [join $lim { and }] | [join $from { and }] | $config, bench $bench |\n"
+    }
+}
+set block "<!-- characteristics: begin -->
+Written by `tclsh scripts/results.tcl` from the sign-off runs of .ci/run of $stamp (signoff run on
+signoff/fukar.toml and on each drawn cell's configuration); not edited by hand.
+
+| row | condition | min | typ | max | unit | limit | source | run |
+|---|---|---|---|---|---|---|---|---|
+$sheet<!-- characteristics: end -->"
+set path $fk::root/doc/datasheet.md
+set f [open $path]; set text [read $f]; close $f
+if {![regexp {(?s)^(.*)<!-- characteristics: begin -->.*?<!-- characteristics: end -->(.*)$} $text -> head tail]} {
+    error "doc/datasheet.md has no characteristics markers"
+}
+set f [open $path w]; puts -nonewline $f "$head$block$tail"; close $f
+puts "wrote the characteristics of doc/datasheet.md"

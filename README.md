@@ -13,9 +13,10 @@ two tap pins and a self-biased power-good detector with hysteresis, whose output
 
 Every block is at transistor level, on the kit under `$PDK_ROOT`. The leaves are xschem schematics
 (`cells/*.sch`); the rectifier and the top level (`fk_harvester`) are hand-written SPICE above them. The
-rectifier stage is drawn in Magic Tcl (`layout/fk_rect_stage.tcl`), and every whole-harvester bench simulates its
-extracted netlist. The limiter is not drawn yet. The IP has no logic, so it has no digital flow, and its
-real-number model is not built yet.
+rectifier stage and the limiter are drawn in Magic Tcl (`layout/fk_rect_stage.tcl`, `layout/fk_limiter.tcl`),
+and every whole-harvester bench simulates their extracted netlists. The IP has no logic, so it has no digital
+flow. A real-number SystemVerilog model (`model/fk_harvester.sv`) stands in for the transistors in a chip's
+mixed-signal runs; its tables come from block runs at each corner. The datasheet is `doc/datasheet.md`.
 
 ```
             balanced 50 ohm source (bench)       IP: fk_harvester
@@ -35,7 +36,7 @@ The cells of the IP are listed below with their views and ports.
 | fk_rect_stage | xschem, drawn | RFP RFN VL VH GND | NMOS pair (16 um) and PMOS pair (32 um), cross-coupled, gates driven by two 22 um cmim pumps whose bottom plates are the pins. The NMOS sit in an isolated p-well at VL over nBuLay, with the n-ring at VH; the PMOS wells are at VH. Drawn as 72.4 um x 23.2 um, fingers interdigitated and mirrored about the P/PB axis (doc/fk_rect_stage.png). |
 | fk_rectifier | SPICE | RFP RFN VOUT GND | two stages in series |
 | fk_bank | xschem | VOUT GND | 44,000 um2 of thick-oxide NMOS gate with cmim stacked above it |
-| fk_limiter | xschem | VOUT GND TAPA TAPB | two diode-connected lv PMOS whose current is mirrored by unit arrays into an rhigh string on the gate of a wide NMOS shunt with a source resistor; an off-state pull-down tracks the corners, a kick turns the shunt off when the rail falls, an AC-coupled fast path lifts the gate on an arrival |
+| fk_limiter | xschem, drawn | VOUT GND TAPA TAPB | two diode-connected lv PMOS whose current is mirrored by unit arrays into an rhigh string on the gate of a wide NMOS shunt with a source resistor; an off-state pull-down tracks the corners, a kick turns the shunt off when the rail falls, an AC-coupled fast path lifts the gate on an arrival. Drawn as 171.2 um x 90.3 um with common-centroid mirror arrays and the string as one array of rhigh units (doc/fk_limiter.png). |
 | fk_pgood | xschem | VOUT GND PG | compensated six-diode rail divider against the gate-source difference of an hv and an lv NMOS, a slope boost into the comparator's tail, hysteresis by a mirror ratio switched from PG, an output inverter |
 | fk_harvester | SPICE | RFP RFN VOUT PG TAPA TAPB GND | the IP's top level |
 
@@ -124,16 +125,17 @@ A row the run did not measure, or measured only in part, is on the pending list 
 
 The project needs the `signoff` command, the project's sign-off. Only its last line `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that every failure is on the pending list. It also needs ngspice, xschem, Magic, Tcl 8.6,
-make, patch and the IHP SG13G2 kit under `$PDK_ROOT`.
+make, patch, Icarus Verilog, Verilator, KLayout's Python module (as `$PYTHON_EXE`) and the IHP SG13G2 kit under
+`$PDK_ROOT`.
 
 - Main command: the sensitivity bench at the typical corner, which prints VOUT at -15 dBm and 4 uA:
 
       make netlists layout && signoff sim signoff/fukar.toml sens --corner typ
 
-- Test command (CI): `.ci/run`. It builds the netlists and the drawn stage, runs the project's own tests
+- Test command (CI): `.ci/run`. It builds the netlists and the drawn cells, runs the project's own tests
   (`make test`, which ends with `N passed, N failed`), runs `signoff run` on each configuration in `signoff/`, and
   prints `signoff/pending`.
-- `make tune` retunes the benches' L-match at typ for -15 dBm on the extracted stage and writes
+- `make tune` retunes the benches' L-match at typ for -15 dBm on the extracted cells and writes
   `benches/match.inc`.
 - `make om` runs the rectifier's sizing sweep (`doc/om.md`).
 - `make crossings` runs each block's shortest bench, and the overvoltage bench, once at the crossings of the
@@ -141,13 +143,16 @@ make, patch and the IHP SG13G2 kit under `$PDK_ROOT`.
   (`doc/crossings.md`).
 - `make coldstart` runs a -15 dBm cold start of the whole harvester at typ and records PG's rise
   (`doc/coldstart.md`).
-- `make layout-png` draws `doc/fk_rect_stage.png` from the stage's GDS.
+- `make layout-png` draws `doc/fk_rect_stage.png` and `doc/fk_limiter.png` from the cells' GDS.
+- `make sweeps` runs the model's long sweeps at typ with their transistor checks (`doc/sweeps.md`), and
+  `make plots` draws the datasheet's curves from them with gnuplot.
 
 ## 5. Repository
 
-`cells/` holds the schematics and SPICE, `layout/` the Magic Tcl of the drawn stage, `benches/` the ngspice decks
+`cells/` holds the schematics and SPICE, `layout/` the Magic Tcl of the drawn cells, `model/` the real-number
+model and its testbench, `benches/` the ngspice decks
 (one a bench, `name = number` figures), and `scripts/` the Tcl: match tuning, the sizing sweep, the records and
-the project's own measurements (`postlib.tcl`, `pairscan.tcl`, `pgmeas.tcl`). `signoff/` holds the
+the project's own measurements (`postlib.tcl`, `pairscan.tcl`, `pgmeas.tcl`, `modellib.tcl`). `signoff/` holds the
 configurations, the locked copies and the pending list. `tests/` holds the own tests, their cases and the
-planted faults. `doc/` holds the review table (`design_review.rst`), the CI time table (`ci-time.md`), the
-records of the make targets and the design notes (`notes/`).
+planted faults. `doc/` holds the datasheet (`datasheet.md`), the review table (`design_review.rst`), the CI time table
+(`ci-time.md`), the records of the make targets and the design notes (`notes/`).
