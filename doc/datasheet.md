@@ -111,7 +111,7 @@ detector are not drawn.
 | cell | size | notes |
 |---|---|---|
 | fk_rect_stage | 72.4 um x 23.2 um | NMOS in an isolated p-well over nBuLay; fingers interdigitated and mirrored about the P/PB axis (doc/notes/stage-layout.md) |
-| fk_limiter | 171.2 um x 90.3 um | common-centroid mirror arrays with dummies, the rhigh string as one array of 50 um units, CK as four cmim units (doc/notes/limiter-layout.md) |
+| fk_limiter | 170.4 um x 90.3 um | mirror arrays with dummies (MM1 and MM2 about D1, the MF units about D3), the rhigh string as one array of 50 um units, CK as four cmim units (doc/notes/limiter-layout.md) |
 
 ![rectifier stage](fk_rect_stage.png)
 
