@@ -2,7 +2,7 @@ Fukar design review
 ===================
 
 The review of the plan (R1 to R10), the second review's cases (C1 to C3), the review of the first working
-harvester (L1 to L10) and the findings of later building work (D1 to D3) are kept in the table below. Each row
+harvester (L1 to L10) and the findings of later building work (D1 to D4) are kept in the table below. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Severity is *high* where a row of the specification fails or cannot be judged, *medium* where a design target or
 margin is missed, and *low* where a bench or a measurement could mislead. "sim B" means
@@ -182,3 +182,13 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - high
      - Open: 75 mV between the wcs and bcs sheets at the slow corners.
      - make crossings (doc/crossings.md); pending crossing_ss_bcs_clamp
+   * - D4
+     - The first drawn limiter's long Metal3 channel put about 60 fF on TH and 50 fF on Y against estimates of 3
+       and 13 fF; the ovp arrival at slow_cold reached 1.212 V against the clamp row's 1.2 V.
+     - high
+     - TH and Y moved between quiet tracks and every track cut to the span of its drops: 1.191 V on the ovp
+       arrival at slow_cold (doc/notes/limiter-layout.md). The limiter alone passes DRC, LVS and its trip row
+       at every corner.
+     - CI: rows clamp and lim_arrival on the extracted limiter; signoff run signoff/fk_limiter.toml (row
+       lim_cell_trip, fault lim_ng_tap)
+
