@@ -11,9 +11,14 @@ if {![file isdirectory $run/spec]} { error "no signoff run in $run (run `signoff
 set cycles {
     sens {450 a held rail (150 to settle, 300 averaged)} eff 450 cin 900 gap 2288 gap_strong 4575 ovp 5033
     start 3660 start_weak 10980 rect5 900 iq 0 lim 0 bank 0 pg 0 pgstart 0 bank_choice 0
-    psens {450 a power (150 to settle, 300 averaged)} ovp_arr 2745 lim_loop 0 lim_taps 0 outage 34770
+    psens {450 a power (150 to settle, 300 averaged)} ovp_arr 2745 lim_loop 0 lim_taps 0 outage 34770 pgref 0
+    model {12 held runs of 220 and 6 to 8 of 450, two at a time}
 }
 proc seconds {dir} {
+    # a command bench leaves its command line and its log
+    if {![file exists $dir/run.sp] && [file exists $dir/command.log]} {
+        return [expr {[file mtime $dir/command.log] - [file mtime $dir/command.log.cmd]}]
+    }
     set start [file mtime $dir/run.sp]
     set end [file mtime $dir/run.log]
     if {[file exists $dir/post.log]} { set end [expr {max($end, [file mtime $dir/post.log])}] }
@@ -27,7 +32,9 @@ foreach bdir [lsort [glob -nocomplain -type d $run/spec/*]] {
     set corners {}; set samples 0; set ssum 0
     foreach cdir [lsort [glob -nocomplain -type d $bdir/*]] {
         set c [file tail $cdir]
-        if {![file exists $cdir/run.sp] || ![file exists $cdir/run.log]} { error "run folder $cdir is incomplete" }
+        if {!([file exists $cdir/run.sp] && [file exists $cdir/run.log]) && ![file exists $cdir/command.log]} {
+            error "run folder $cdir is incomplete"
+        }
         set s [seconds $cdir]
         incr total $s
         if {[regexp {_sample_} $c]} { incr samples; incr ssum $s; continue }
@@ -40,11 +47,11 @@ foreach bdir [lsort [glob -nocomplain -type d $run/spec/*]] {
         set n [expr {450 * $runs}]
     }
     set typ [expr {[dict exists $corners typ] ? [dict get $corners typ] : "-"}]
-    set per [expr {$n > 0 && $typ ne "-" ? [format %.3f [expr {double($typ) / $n}]] : "-"}]
+    set per [expr {[string is integer -strict $n] && $n > 0 && $typ ne "-" ? [format %.3f [expr {double($typ) / $n}]] : "-"}]
     set others {}
     dict for {c s} $corners { if {$c ne "typ"} { lappend others "$c $s" } }
     if {$samples} { lappend others "$samples mismatch samples, $ssum in all" }
-    lappend rows "| $bench | [expr {$n ? $n : {no RF}}] | $typ | $per | [join $others {; }] |"
+    lappend rows "| $bench | [expr {![string is integer -strict $n] || $n ? $n : {no RF}}] | $typ | $per | [join $others {; }] |"
 }
 set devices "-"
 if {[file exists $run/spec/ovp/typ/post.log]} {
@@ -55,7 +62,7 @@ set out [open $fk::root/doc/ci-time.md w]
 puts $out "# CI time table (review R10)
 
 Written by `tclsh scripts/citime.tcl` from the run folders of `signoff run signoff/fukar.toml` in .ci/run
-(schematic); not edited by hand. Seconds are wall seconds of one ngspice run, read off its files' times, while
+(the drawn stage and limiter extracted, the other cells schematic); not edited by hand. Seconds are wall seconds of one ngspice run, read off its files' times, while
 signoff ran several runs at once on the machine's 8 cores, so they are upper bounds of a run alone.
 RF cycles are at 915 MHz with the time step at most T/50.
 
