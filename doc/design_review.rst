@@ -92,15 +92,16 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - The model has no storage.
      - medium
      - The net current is integrated onto the rail's capacitance, measured at the corner, by a backward-Euler
-       step; PG has two thresholds, measured on the detector at 1 mV/us, and a stored state. A 2 us gap and a
-       cold start are compared with transistor runs (doc/sweeps.md).
-     - make sweeps (doc/sweeps.md, section 4); tests/test_model.tcl (closed form)
+       step; PG has two thresholds, measured on the detector at 1 mV/us, and a stored state. The comparison of
+       a 2 us gap and a cold start with transistor runs is scripted in make sweeps and not yet recorded.
+     - tests/test_model.tcl (closed form); pending model_sweeps
    * - C3
      - The model's tables omit the input capacitance.
      - medium
      - The tables hold the pins' conductance and capacitance against amplitude and rail, used in the match step.
-       The model is checked at -10 dBm, at 868 MHz and at the 960 MHz band edge (doc/sweeps.md).
-     - stretch row cin_var; make sweeps (doc/sweeps.md, section 4)
+       The checks at -10 dBm, at 868 MHz and at the 960 MHz band edge are scripted in make sweeps and not yet
+       recorded.
+     - stretch row cin_var; pending model_sweeps
    * - L1
      - At slow_cold the clamp crosses 1.2 V near 1.4 sigma of the fast path's mismatch (MF copies one D3 at
        12:1).

@@ -60,29 +60,10 @@ cin_var are the specification's; the rest are the project's own design targets.
 
 ## 5. Typical curves
 
-The curves below come from `make sweeps` (scripts/sweeps.tcl) at typ, drawn by `make plots`
-(scripts/plots.tcl, gnuplot). The model's curves are checked against transistor points of the same run, whose
-errors are given in doc/sweeps.md, section 4.
-
-VOUT against available power at 0, 4 and 15 uA (model), with the transistor points at 4 uA:
-
-![VOUT against power](vout_power.png)
-
-Efficiency against available power with VOUT held at 0.8 V (model):
-
-![efficiency against power](eff_power.png)
-
-VOUT against frequency at -15 dBm and 4 uA (model), with the transistor points at 868, 915 and 960 MHz:
-
-![VOUT against frequency](vout_freq.png)
-
-A cold start at -15 dBm from an empty rail, the 4 uA load switched on by PG (transistors and model):
-
-![cold start](coldstart.png)
-
-PG against the rail on a 1 mV/us ramp up and down at the three corners (the detector alone, schematic):
-
-![power-good over the corners](pg_corners.png)
+The typical curves (VOUT and efficiency against power, VOUT against frequency, the cold start, PG over the
+corners and the limiter's I-V at each strap) are written by `make sweeps` (scripts/sweeps.tcl, the model at typ
+with transistor points) and drawn by `make plots` (scripts/plots.tcl, gnuplot). Neither has yet been run to
+its end on the final cells, so no curve is given here. The item is on the pending list (model_sweeps).
 
 ## 6. Limiter tap modes
 
@@ -96,10 +77,6 @@ level by the step below, measured on the limiter alone at typ (`signoff sim sign
 | TAPA to VOUT | -35.2 mV |
 | TAPB to VOUT | +19.8 mV |
 | TAPA to GND, TAPB to GND, TAPA to TAPB | within 0.1 mV |
-
-The limiter's current against the rail at each strap (limiter alone, extracted, typ, `make sweeps`):
-
-![limiter I-V at each strap](limiter_taps.png)
 
 ## 7. Layout
 
@@ -138,7 +115,7 @@ are written by scripts/model.tcl from block runs at one corner. The sign-off's b
 at each corner, runs the model in Icarus and compares it with the transistors at -15 dBm and 4 uA (row
 model_agree, at most 40 mV). A chip includes model/fk_harvester.sv, points its parameter TABLES at a table file
 and sets STEP_NS (default 10 ns); tb_fk_harvester.sv shows the use. The model's errors against the transistors
-over power, frequency, a gap and a cold start are in doc/sweeps.md.
+over power, frequency, a gap and a cold start are to be recorded by `make sweeps` (pending model_sweeps).
 
 ## 9. Open items
 
