@@ -56,6 +56,8 @@ whole-harvester benches the stage and the limiter are extracted and the bank and
 cin_var are the specification's; the rest are the project's own design targets.
 
 <!-- characteristics: begin -->
+Not written yet: the table is written by `tclsh scripts/results.tcl` from a completed .ci/run on the final
+cells, and none has completed yet. The README's results table gives the last completed run.
 <!-- characteristics: end -->
 
 ## 5. Typical curves
