@@ -115,19 +115,17 @@ module fk_harvester #(
         return y0 + w * (y1 - y0);
     endfunction
 
-    function automatic real gain_at(input real a);
-        real p;
+    // G (resistance = 0) or Rout (resistance = 1) at Vin
+    function automatic real rectifier_at(input real a, input bit resistance);
+        real p, w;
+        int  k;
         p = locate(a, AMP, n_amp);
-        return lerp(gain[$rtoi(p)], gain[$rtoi(p) + 1], p - $floor(p));
+        k = $rtoi(p);
+        w = p - $floor(p);
+        return resistance ? lerp(rout[k], rout[k + 1], w) : lerp(gain[k], gain[k + 1], w);
     endfunction
 
-    function automatic real rout_at(input real a);
-        real p;
-        p = locate(a, AMP, n_amp);
-        return lerp(rout[$rtoi(p)], rout[$rtoi(p) + 1], p - $floor(p));
-    endfunction
-
-    // bilinear in (Vin, VOUT) of g_in (pins = 0) or c_in (pins = 1)
+    // bilinear in (Vin, VOUT) of g_in (capacitance = 0) or c_in (capacitance = 1)
     function automatic real pins_at(input real a, input real v, input bit capacitance);
         int k00, k10; real pa, pv, wa, wv;
         pa  = locate(a, AMP, n_amp);
@@ -195,7 +193,7 @@ module fk_harvester #(
     // ------------------------------------------------------------- rail current
     function automatic real rectifier_current(input real a, input real v);
         real i;
-        i = (gain_at(a) * a - v) / rout_at(a);
+        i = (rectifier_at(a, 1'b0) * a - v) / rectifier_at(a, 1'b1);
         return (a > 0.0 && i > 0.0) ? i : 0.0;
     endfunction
 
