@@ -41,7 +41,9 @@ proc inline {text {depth 0}} {
 }
 set only [lrange $argv 0 end]
 set cells [fk::cells "" 0]
-set rows {}
+# every run's deck in its folder, then the runs four at a time (one ngspice thread each), then the figures
+set runs {}
+set jobs {}
 foreach {xname corner} $crossings {
     set header [fk::header_of ihp-sg13g2 $xname $corner]
     foreach {bench spec} $benches {
@@ -52,18 +54,27 @@ foreach {xname corner} $crossings {
         set body [join [lrange [split $deck \n] 1 end] \n]
         set folder $fk::root/build/crossings/$xname/$bench
         file delete -force $folder
-        set out [fk::ngspice $folder run [inline "$title\n$header$cells$body"]]
-        set v [fk::values $out]
-        if {[dict get $spec post] ne ""} {
-            set env(SIGNOFF_DIR) $folder
-            set post [exec {*}[dict get $spec post] 2>@1]
-            set v [dict merge $v [fk::values $post]]
-        }
-        set shown {}
-        foreach name [dict get $spec show] { lappend shown "$name = [format %.4g [fk::need $v $name]]" }
-        puts "$xname $bench: [join $shown {, }]"
-        lappend rows "| $xname | $bench | [join $shown {; }] |"
+        fk::spiceinit $folder
+        set f [open $folder/run.sp w]; puts $f [inline "$title\n$header$cells$body"]; close $f
+        lappend jobs $folder {ngspice -b run.sp}
+        lappend runs $xname $bench $folder
     }
+}
+fk::pool $jobs 4
+set rows {}
+foreach {xname bench folder} $runs {
+    set spec [dict get $benches $bench]
+    set out [fk::ngspice_wait $folder]
+    set v [fk::values $out]
+    if {[dict get $spec post] ne ""} {
+        set env(SIGNOFF_DIR) $folder
+        set post [exec {*}[dict get $spec post] 2>@1]
+        set v [dict merge $v [fk::values $post]]
+    }
+    set shown {}
+    foreach name [dict get $spec show] { lappend shown "$name = [format %.4g [fk::need $v $name]]" }
+    puts "$xname $bench: [join $shown {, }]"
+    lappend rows "| $xname | $bench | [join $shown {; }] |"
 }
 if {[llength $only]} { exit 0 }
 set f [open $fk::root/doc/crossings.md w]
@@ -73,7 +84,8 @@ Written by `make crossings` (scripts/crossings.tcl) on [clock format [clock seco
 extracted [join $fk::drawn {, }] (capacitance only) with the other cells' schematics; not edited by hand.
 ss_bcs_cold: slow process at 0 C with the bcs resistors, capacitors and bipolars; ff_wcs_hot: fast process at
 70 C with the wcs ones. Each deck ran as in the sign-off, nominal devices (no mismatch). The rows' bounds are
-those of signoff/fukar.toml; the judgement is in doc/design_review.rst.
+those of signoff/fukar.toml; the judgement is in doc/design_review.rst. The runs ran four at a time, one
+ngspice thread each.
 
 | crossing | bench | figures |
 |---|---|---|

@@ -69,7 +69,7 @@ proc fk::header_of {kit name c} {
                                 HBT hbt_[dict get $c hbt] DIO dio_$dio] {
         lappend lines ".lib $models/corner$file.lib $section"
     }
-    lappend lines ".temp [dict get $c temp]" ".param vdd=[dict get $c vdd]" ".option method=gear reltol=1e-4"
+    lappend lines ".temp [dict get $c temp]" ".param vdd=[dict get $c vdd]" ".option klu method=gear reltol=1e-4"
     return [join $lines \n]\n
 }
 
@@ -104,12 +104,85 @@ proc fk::ngspice {folder name deck} {
     cd $here
     set f [open $folder/$name.log w]; puts $f $out; close $f
     if {$code} { error "ngspice failed on $path: [lindex [split $out \n] end]" }
+    fk::ngspice_check $out $folder/$name.log
+    return $out
+}
+
+# fk::ngspice_check OUT LOG: an error naming LOG if ngspice's output OUT holds an error, a fatal line, a failed
+# measure or a time step too small
+proc fk::ngspice_check {out log} {
     foreach line [split $out \n] {
         if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|failed!} $line]} {
-            error "ngspice: '[string trim $line]' in $folder/$name.log"
+            error "ngspice: '[string trim $line]' in $log"
         }
     }
+}
+
+# ------------------------------------------------------------- runs side by side
+# fk::spawn DIR ARGS: run the command ARGS in DIR in the background, its output in DIR/run.log, its exit code
+# in DIR/done when it ends
+proc fk::spawn {dir args} {
+    file mkdir $dir
+    file delete $dir/done
+    exec sh -c {cd "$1" && shift && "$@" > run.log 2>&1; echo $? > done} sh $dir {*}$args &
+}
+
+# fk::wait DIR: the output of a spawned run once it is done, or an error if it failed
+proc fk::wait {dir} {
+    while {![file exists $dir/done]} { after 2000 }
+    after 100
+    set f [open $dir/done]; set code [string trim [read $f]]; close $f
+    set f [open $dir/run.log]; set out [read $f]; close $f
+    if {$code ne "0"} { error "the run in $dir failed: [lindex [split [string trim $out] \n] end]" }
     return $out
+}
+
+# fk::ngspice_spawn DIR DECK: ngspice on DECK (text, written to DIR/run.sp) in DIR in the background, one
+# thread, as fk::ngspice runs it
+proc fk::ngspice_spawn {dir deck} {
+    global env
+    fk::spiceinit $dir
+    set f [open $dir/run.sp w]; puts $f $deck; close $f
+    set env(SPICE_USERINIT_DIR) $dir
+    set env(PDK) $fk::kit
+    fk::spawn $dir ngspice -b run.sp
+}
+
+# fk::ngspice_wait DIR: the output of a spawned ngspice run, or an error if it failed or printed an error
+proc fk::ngspice_wait {dir} {
+    set out [fk::wait $dir]
+    fk::ngspice_check $out $dir/run.log
+    return $out
+}
+
+# fk::pool JOBS MOST: JOBS is a list of DIR {ARGS}; each command runs in its DIR as fk::spawn runs it, at most
+# MOST at a time, with SPICE_USERINIT_DIR set to its DIR. Returns a dict of DIR and the run's wall seconds
+# (polled every 2 s), once all have ended; an error names the first run that failed.
+proc fk::pool {jobs most} {
+    global env
+    set env(PDK) $fk::kit
+    set waiting $jobs
+    set running {}
+    set seconds [dict create]
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $running] < $most && [llength $waiting]} {
+            lassign [lrange $waiting 0 1] dir command
+            set waiting [lrange $waiting 2 end]
+            set env(SPICE_USERINIT_DIR) $dir
+            set started($dir) [clock milliseconds]
+            fk::spawn $dir {*}$command
+            lappend running $dir
+        }
+        after 2000
+        foreach dir $running {
+            if {[file exists $dir/done]} {
+                dict set seconds $dir [expr {([clock milliseconds] - $started($dir)) / 1000.0}]
+                set running [lsearch -all -inline -not -exact $running $dir]
+            }
+        }
+    }
+    foreach {dir command} $jobs { fk::wait $dir }
+    return $seconds
 }
 
 # fk::values TEXT: a dict of every "name = number" line (the last value of a name wins).

@@ -32,14 +32,39 @@ proc model::probe {} {
 }
 
 # ------------------------------------------------------------- held-rail runs
-# the whole harvester, its rail held, no load, driven at the pins by an ideal balanced sine of amplitude A
-proc model::held_runs {work incl amps rails} {
+# the whole harvester, its rail held, no load, driven at the pins by an ideal balanced sine of amplitude A. With
+# APART 1 each rail runs in a deck of its own, the decks side by side (one ngspice thread each).
+proc model::held_runs {work incl amps rails {apart 0}} {
+    if {$apart} {
+        foreach v $rails {
+            set dir $work/held_$v
+            fk::ngspice_spawn $dir [model::held_deck $incl $amps [list $v]]
+        }
+        set out ""
+        foreach v $rails { append out [fk::ngspice_wait $work/held_$v] \n }
+    } else {
+        set out [fk::ngspice $work held [model::held_deck $incl $amps $rails]]
+    }
+    set runs {}
+    foreach line [split $out \n] {
+        if {[regexp {^held\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a v irect g b]} {
+            lappend runs [list $a $v $irect $g $b]
+        }
+    }
+    if {[llength $runs] != [llength $amps] * [llength $rails]} {
+        error "the held-rail decks printed [llength $runs] of [expr {[llength $amps] * [llength $rails]}] runs ($work)"
+    }
+    return $runs
+}
+
+# model::held_deck INCL AMPS RAILS: the deck of the held-rail runs, every drive at every rail
+proc model::held_deck {incl amps rails} {
     variable freq
     set per [expr {1.0 / $freq}]
     set settle [expr {120 * $per}]
     set stop [expr {$settle + 100 * $per}]
     set dt [expr {$per / 50}]
-    set deck "model tables: held rails, ideal balanced drive
+    return "model tables: held rails, ideal balanced drive
 $incl[model::probe].param amp=0.5 vhold=0.8
 VP    RFP  0 sin(0 {amp/2} $freq)
 VN    RFN  0 sin(0 {-amp/2} $freq)
@@ -66,17 +91,6 @@ foreach v [join $rails { }]
 end
 .endc
 .end"
-    set out [fk::ngspice $work held $deck]
-    set runs {}
-    foreach line [split $out \n] {
-        if {[regexp {^held\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a v irect g b]} {
-            lappend runs [list $a $v $irect $g $b]
-        }
-    }
-    if {[llength $runs] != [llength $amps] * [llength $rails]} {
-        error "the held-rail deck printed [llength $runs] of [expr {[llength $amps] * [llength $rails]}] runs ($work/held.log)"
-    }
-    return $runs
 }
 
 # ------------------------------------------------------------- no RF: the IP's own current, the bank, the cmim
@@ -142,7 +156,8 @@ echo \"pgfall = \$&vfall\"
 
 # ------------------------------------------------------------- the transistors at a power and a frequency, 4 uA
 # The netlist of benches/sens.sp (50 ohm source, L-match, 4 uA load, rail held), one held rail a run. The rail
-# steps by 0.1 V from 0.90 V to bracket the zero of the surplus, which four halvings narrow to 6 mV. (The sens
+# steps by STEP (0.1 V) from START (0.90 V) to bracket the zero of the surplus, which HALVINGS (four) narrow to
+# 6 mV; the sweeps start at the model's figure with 0.05 V steps and three halvings, also 6 mV. (The sens
 # bench reads its zero on the 0.1 V bracket, which reads low where the limiter's steep current sets it.)
 proc model::held_surplus {work netlist per v} {
     set deck "$netlist
@@ -158,24 +173,31 @@ echo \"pgr0 = \$&pgr0\"
 .endc
 .end"
     set values [fk::values [fk::ngspice $work held_[format %.4f $v] $deck]]
-    if {![fk::pg_high [fk::need $values pgr0]]} { error "PG was not high at the start of the run held at $v V" }
+    # at 0.70 V and above (the highest rise the specification allows) PG must be high; below, either state
+    if {$v >= 0.70 && ![fk::pg_high [fk::need $values pgr0]]} { error "PG was not high at the start of the run held at $v V" }
     return [fk::need $values inet]
 }
 
-proc model::sens_search {work incl dbm freq} {
+proc model::sens_search {work incl dbm freq {start 0.90} {step 0.1} {halvings 4}} {
     set f [open $fk::root/benches/sens.sp]; set text [read $f]; close $f
     set pav [format %.6g [expr {1e-3 * 10 ** ($dbm / 10.0)}]]
-    set lines [split [string map [list 31.623e-6 $pav 915e6 $freq] $text] \n]
+    # the bench's own power and frequency parameters, each set once on its .param line
+    foreach {name value} [list pav $pav fr $freq] {
+        if {[regsub -line "^(\\.param .*\\m$name=)\\S+" $text "\\1$value" text] != 1} {
+            error "benches/sens.sp has no .param line setting $name"
+        }
+    }
+    set lines [split $text \n]
     set stop [lsearch -exact $lines .control]
     if {$stop < 0} { error "benches/sens.sp has no .control" }
     set netlist "[lindex $lines 0]\n$incl[join [lrange $lines 1 $stop-1] \n]"
     set per [expr {1.0 / $freq}]
 
     # bracket: lo carries a surplus, hi does not
-    set v 0.90
+    set v $start
     set i [model::held_surplus $work $netlist $per $v]
     set points [list [list $v $i]]
-    set step [expr {$i >= 0 ? 0.1 : -0.1}]
+    set step [expr {$i >= 0 ? $step : -$step}]
     while {1} {
         set v [expr {$v + $step}]
         if {$v < 0.15 || $v > 1.45} { error "no zero of the surplus between 0.2 and 1.4 V at $dbm dBm" }
@@ -189,7 +211,7 @@ proc model::sens_search {work incl dbm freq} {
     if {$step < 0} { lassign [lindex $points 0] lo ilo; lassign [lindex $points 1] hi ihi }
 
     # halvings
-    for {set n 0} {$n < 4} {incr n} {
+    for {set n 0} {$n < $halvings} {incr n} {
         set mid [expr {($lo + $hi) / 2}]
         set i [model::held_surplus $work $netlist $per $mid]
         lappend points [list $mid $i]
@@ -211,11 +233,12 @@ proc model::icarus {work tables args} {
     return $out
 }
 
-# model::characterise WORK HEADER NETLIST AMPS RAILS: the table file in WORK, from block runs at the corner
-proc model::characterise {work header netlist amps rails} {
+# model::characterise WORK HEADER NETLIST AMPS RAILS ?APART?: the table file in WORK, from block runs at the corner
+# (APART: the held rails side by side, as model::held_runs)
+proc model::characterise {work header netlist amps rails {apart 0}} {
     variable freq
     set incl [model::includes $header $netlist]
-    set runs [model::held_runs $work $incl $amps $rails]
+    set runs [model::held_runs $work $incl $amps $rails $apart]
     lassign [model::dc_runs $work $incl] ip cbank ccm
     lassign [model::pg_runs $work [model::includes $header $netlist 0]] rise fall
     set f [open $fk::root/benches/match.inc]; set match [read $f]; close $f
@@ -241,24 +264,6 @@ proc model::figures {work tables} {
     return [list $vout [tcl::mathfunc::min {*}$effs]]
 }
 
-# ------------------------------------------------------------- runs beside the script
-# model::spawn DIR ARGS: run the command ARGS in DIR in the background, its output in DIR/run.log
-proc model::spawn {dir args} {
-    file mkdir $dir
-    file delete $dir/done
-    exec sh -c {cd "$1" && shift && "$@" > run.log 2>&1; echo $? > done} sh $dir {*}$args &
-}
-
-# model::wait DIR: the output of a spawned run once it is done, or an error if it failed
-proc model::wait {dir} {
-    while {![file exists $dir/done]} { after 2000 }
-    after 100
-    set f [open $dir/done]; set code [string trim [read $f]]; close $f
-    set f [open $dir/run.log]; set out [read $f]; close $f
-    if {$code ne "0"} { error "the run in $dir failed: [lindex [split [string trim $out] \n] end]" }
-    return $out
-}
-
 # ------------------------------------------------------------- the command bench
 proc model::bench {} {
     global env
@@ -267,23 +272,24 @@ proc model::bench {} {
     }
     set work $env(SIGNOFF_DIR)
     # the transistors beside the block runs: two ngspice runs at a time
-    model::spawn $work/sens tclsh $::here/model.tcl sens $work/sens $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) -15 915e6
+    fk::spawn $work/sens tclsh $::here/model.tcl sens $work/sens $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) -15 915e6
     set tables [model::characterise $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
                     {0.45 0.55 0.65 0.75 0.90 1.05} {0.80 0.95}]
     lassign [model::figures $work $tables] vout eff
-    set vtr [fk::need [fk::values [model::wait $work/sens]] vout_v]
+    set vtr [fk::need [fk::values [fk::wait $work/sens]] vout_v]
     puts "vout_v = $vout"
     puts "vout_tr_v = $vtr"
     puts "vout_err_mv = [expr {1000 * abs($vout - $vtr)}]"
     puts "eff_min_pct = $eff"
 }
 
-# tclsh scripts/model.tcl: the command bench; tclsh scripts/model.tcl sens WORK HEADER NETLIST DBM FREQ: one
-# transistor point of the sweeps
+# tclsh scripts/model.tcl: the command bench; tclsh scripts/model.tcl sens WORK HEADER NETLIST DBM FREQ ?START?:
+# one transistor point of the sweeps, its search started at START
 if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
     if {[lindex $argv 0] eq "sens"} {
-        lassign [lrange $argv 1 end] work header netlist dbm freq
-        if {[catch {puts "vout_v = [model::sens_search $work [model::includes $header $netlist 0] $dbm $freq]"} message]} {
+        lassign [lrange $argv 1 end] work header netlist dbm freq start
+        set search [expr {$start eq "" ? {} : [list $start 0.05 3]}]
+        if {[catch {puts "vout_v = [model::sens_search $work [model::includes $header $netlist 0] $dbm $freq {*}$search]"} message]} {
             puts stderr "model.tcl sens: $message"; exit 1
         }
         exit 0

@@ -24,10 +24,40 @@ proc timed {script} {
     return [expr {([clock milliseconds] - $t0) / 1000.0}]
 }
 
+# ------------------------------------------------------------- transistor runs
+# Each deck runs in a folder of its own: the cold start and the gap beside the tables' three held-rail decks, then
+# the rest four at a time; the seconds of a run are its own wall time, with the others running beside it.
+set jobs {}
+proc deck_of {bench map} {
+    global header netlist
+    set f [open $fk::root/benches/$bench.sp]; set lines [split [string map $map [read $f]] \n]; close $f
+    return "[lindex $lines 0]\n[model::includes $header $netlist 0][join [lrange $lines 1 end] \n]"
+}
+# job NAME DECK: an ngspice run of DECK in build/sweeps/NAME, for the pool
+proc job {name deck} {
+    global work jobs
+    fk::spiceinit $work/$name
+    set f [open $work/$name/run.sp w]; puts $f $deck; close $f
+    lappend jobs $work/$name {ngspice -b run.sp}
+}
+# sens_job NAME DBM FREQ START: a transistor point of benches/sens.sp, searched by scripts/model.tcl from START
+proc sens_job {name dbm freq start} {
+    global work jobs header netlist
+    file mkdir $work/$name
+    lappend jobs $work/$name [list tclsh $fk::root/scripts/model.tcl sens $work/$name $header $netlist $dbm $freq $start]
+}
+
+# the machine's load (1-minute average) at the start, given in the record
+set load_start [lindex [exec cat /proc/loadavg] 0]
+
+# the two long runs start first, beside the tables
+fk::ngspice_spawn $work/coldstart [deck_of coldstart {}]
+fk::ngspice_spawn $work/gap [deck_of gap {}]
+
 # ------------------------------------------------------------- tables over the whole power range
 set amps {0.30 0.40 0.50 0.55 0.60 0.65 0.70 0.80 0.90 1.00 1.20 1.50 2.00 2.50}
 set rails {0.50 0.70 0.85}
-set tcharacterise [timed { set tables [model::characterise $work $header $netlist $amps $rails] }]
+set tcharacterise [timed { set tables [model::characterise $work $header $netlist $amps $rails 1] }]
 puts "tables: $tables ([format %.0f $tcharacterise] s)"
 
 proc model_vout {dbm iload {freq 915e6}} {
@@ -62,61 +92,10 @@ for {set mhz 860} {$mhz <= 960} {incr mhz 5} {
 close $f
 
 # ------------------------------------------------------------- transistor points
-# Each deck runs in a folder of its own, four at a time; the seconds of a run are its own wall time, with the others
-# running beside it.
-set jobs {}
-proc deck_of {bench map} {
-    global header netlist
-    set f [open $fk::root/benches/$bench.sp]; set lines [split [string map $map [read $f]] \n]; close $f
-    return "[lindex $lines 0]\n[model::includes $header $netlist 0][join [lrange $lines 1 end] \n]"
-}
-proc job {name deck} {
-    global work jobs
-    set dir $work/$name
-    file mkdir $dir
-    fk::spiceinit $dir
-    set f [open $dir/run.sp w]; puts $f $deck; close $f
-    lappend jobs $name
-    set ::command($name) {ngspice -b run.sp}
-}
-
-# a transistor point of benches/sens.sp, searched by scripts/model.tcl
-proc sens_job {name dbm freq} {
-    global work jobs header netlist
-    file mkdir $work/$name
-    lappend jobs $name
-    set ::command($name) [list tclsh $fk::root/scripts/model.tcl sens $work/$name $header $netlist $dbm $freq]
-}
-proc run_jobs {most} {
-    global work jobs env
-    set env(PDK) $fk::kit
-    set waiting $jobs; set running {}
-    while {[llength $waiting] || [llength $running]} {
-        while {[llength $running] < $most && [llength $waiting]} {
-            set name [lindex $waiting 0]; set waiting [lrange $waiting 1 end]
-            set env(SPICE_USERINIT_DIR) $work/$name
-            set ::started($name) [clock milliseconds]
-            model::spawn $work/$name {*}$::command($name)
-            lappend running $name
-        }
-        after 2000
-        foreach name $running {
-            if {[file exists $work/$name/done]} {
-                set ::seconds($name) [expr {([clock milliseconds] - $::started($name)) / 1000.0}]
-                set running [lsearch -all -inline -not -exact $running $name]
-            }
-        }
-    }
-    foreach name $jobs {
-        set log [model::wait $work/$name]
-        if {[regexp -line -nocase {^\s*(error|fatal)\b|timestep too small} $log]} { error "ngspice failed in $work/$name (run.log)" }
-    }
-}
-
-foreach p {-20 -15 -10 -5 5} { sens_job sens_p$p $p 915e6 }
-foreach mhz {868 960} { sens_job sens_f$mhz -15 ${mhz}e6 }
-job coldstart [deck_of coldstart {}]
-job gap [deck_of gap {}]
+# The searches start at the model's VOUT, rounded to 10 mV.
+proc start_of {dbm freq} { format %.2f [model_vout $dbm 4e-6 $freq] }
+foreach p {-20 -15 -10 -5 5} { sens_job sens_p$p $p 915e6 [start_of $p 915e6] }
+foreach mhz {868 960} { sens_job sens_f$mhz -15 ${mhz}e6 [start_of -15 ${mhz}e6] }
 
 # the detector alone on a 1 mV/us ramp up and down, at each corner
 foreach c {typ slow_cold fast_hot} {
@@ -149,7 +128,10 @@ wrdata lim.dat ilim
 .endc
 .end"
 }
-run_jobs 4
+set seconds [fk::pool $jobs 4]
+foreach {dir command} $jobs { fk::ngspice_check [fk::wait $dir] $dir/run.log }
+foreach name {coldstart gap} { fk::ngspice_wait $work/$name }
+set load_end [lindex [exec cat /proc/loadavg] 0]
 
 # VOUT where the net rail current is zero, as scripts/model.tcl sens printed it
 proc sens_vout {name} {
@@ -164,8 +146,8 @@ set tspice 0.0
 foreach p {-20 -15 -10 -5 5} {
     lassign [sens_vout sens_p$p] vt note
     set tm [timed { set vm [model_vout $p 4e-6] }]
-    set tspice [expr {$tspice + $seconds(sens_p$p)}]; set tmodel [expr {$tmodel + $tm}]
-    lappend checks [list "$p dBm, 915 MHz" $vm $vt $note $tm $seconds(sens_p$p)]
+    set tspice [expr {$tspice + [dict get $seconds $work/sens_p$p]}]; set tmodel [expr {$tmodel + $tm}]
+    lappend checks [list "$p dBm, 915 MHz" $vm $vt $note $tm [dict get $seconds $work/sens_p$p]]
 }
 set f [open $work/checks_power.dat w]
 puts $f "# dBm vout_4uA (transistors, $corner)"
@@ -178,7 +160,7 @@ foreach mhz {868 960} {
     lassign [sens_vout sens_f$mhz] vt note
     if {$vt ne ""} { puts $f "$mhz $vt" }
     set tm [timed { set vm [model_vout -15 4e-6 ${mhz}e6] }]
-    lappend checks [list "-15 dBm, $mhz MHz" $vm $vt $note $tm $seconds(sens_f$mhz)]
+    lappend checks [list "-15 dBm, $mhz MHz" $vm $vt $note $tm [dict get $seconds $work/sens_f$mhz]]
 }
 close $f
 
@@ -303,9 +285,11 @@ for the power points, the wall seconds of each side.
 ## 5. Speed
 
 On the five power points of section 4 the model took [format %.1f $tm] s and ngspice [format %.0f $ts] s, a
-ratio of [format %.0f $ratio]. The ngspice runs ran four at a time on the machine's cores, each a search of
-six to eight held-rail runs; the model's time includes Icarus starting once a point. Characterising the tables
-is not counted on either side."
+ratio of [format %.0f $ratio]. The ngspice searches ran four runs at a time, the cold start and the gap beside
+them; the five searches made [llength [glob $work/sens_p*/held_*.log]] held-rail runs of 450 RF cycles between them;
+the model's time includes Icarus starting once a point. The machine's load average (1 minute) was $load_start
+when the sweeps started and $load_end when the transistor runs ended, other work included. Characterising the
+tables is not counted on either side."
 close $f
 puts "wrote doc/sweeps.md"
 
