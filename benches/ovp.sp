@@ -3,7 +3,8 @@ ovp: +5 dBm available, no load: the highest rail and the largest voltage between
 *  a) arrival: the rail held at 0.75 V by the bench's switch until 50 ns (detector state by .nodeset), -15 dBm
 *     until 0.5 us, then the amplitude ramps linearly to +5 dBm over 1 us and stays to 3 us;
 *  b) from an empty rail: every capacitor at 0 V, +5 dBm arriving with a 10 ns edge, 2.5 us.
-* Printed: vmax_a, vmax_b and vout_max_v (the higher), vend_a_v (rail at the end of a). Each run writes every
+* Printed: vmax_a, vmax_b and vout_max_v (the higher), vend_a_v (rail at the end of a), vend_v (run a's rail
+* averaged over 2.7-3 us, 1.2 us after the ramp ends: the settled clamp level). Each run writes every
 * node to ovp_a.raw / ovp_b.raw; scripts/pairscan.tcl then flattens the netlist to its MOS devices and prints
 * vpair_max_v, the largest |v(x) - v(y)| over every terminal pair of every device and both runs.
 * The sensor's inverter sits on PG with no load current.
@@ -27,6 +28,7 @@ let dt = per/50
 tran $&dt 3u 0 $&dt
 meas tran vmax_a max v(vout)
 meas tran vend_a_v find v(vout) at=3u
+meas tran vend_v avg v(vout) from=2.7u to=3u
 * keep run a's maximum past the next analysis (a new plot)
 set vmaxa = "$&vmax_a"
 write ovp_a.raw

@@ -1,4 +1,4 @@
-ovp_arr: the +5 dBm arrival from -15 dBm alone, for mismatch runs: highest rail and settled rail
+ovp_arr: the +5 dBm arrival from -15 dBm alone, for mismatch runs: highest rail
 * ---------------------------------------------------------------------------
 * ovp_arr.sp  +5 dBm arrival over 1 us, rail maximum, for mismatch
 * ---------------------------------------------------------------------------
@@ -6,8 +6,8 @@ ovp_arr: the +5 dBm arrival from -15 dBm alone, for mismatch runs: highest rail 
 * rail, VOUT to GND, at every corner): the rail held at 0.75 V by the bench's switch until 50 ns (detector
 * state by .nodeset), -15 dBm until 0.5 us, then the amplitude ramps linearly to +5 dBm over 1 us and stays
 * to 3 us. No load.
-* Printed: vout_max_v (the highest rail over the run), vend_v (the rail averaged over 2.7-3 us, 1.5 us after
-* the ramp ends: the settled clamp level).
+* Printed: vout_max_v (the highest rail over the run). The settled clamp level of the same run is the ovp
+* bench's vend_v.
 .include benches/harness.sp
 XS RFP RFN ENV fk_rfsource pav=3.1623e-3 freq=915e6
 BENV ENV 0 V = pwl(time, 0, 0.1, 0.5u, 0.1, 1.5u, 1, 10, 1)
@@ -23,6 +23,5 @@ let per = 1/915e6
 let dt = per/50
 tran $&dt 3u 0 $&dt
 meas tran vout_max_v max v(vout)
-meas tran vend_v avg v(vout) from=2.7u to=3u
 .endc
 .end

@@ -2,7 +2,7 @@ Fukar design review
 ===================
 
 The review of the plan (R1 to R10), the second review's cases (C1 to C3), the review of the first working
-harvester (L1 to L10) and the findings of later building work (D1 to D4) are kept in the table below. Each row
+harvester (L1 to L10) and the findings of later building work (D1 to D6) are kept in the table below. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Severity is *high* where a row of the specification fails or cannot be judged, *medium* where a design target or
 margin is missed, and *low* where a bench or a measurement could mislead. "sim B" means
@@ -192,4 +192,17 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
        at every corner.
      - CI: rows clamp and lim_arrival on the extracted limiter; signoff run signoff/fk_limiter.toml (row
        lim_cell_trip, fault lim_ng_tap)
-
+   * - D5
+     - With the limiter simulated from its extraction, the sign-off on a clean clone outran CI's 7,200 s: each
+       whole-harvester bench took about three times as long, and start_weak did not finish in 30 minutes.
+     - high
+     - ngspice's default solver here, Sparse 1.3, spent two thirds of a run factoring the extracted netlist;
+       every configuration and the project's own header now name KLU (doc/notes/solver-ci-time.md).
+     - CI wall time (doc/ci-time.md)
+   * - D6
+     - The planted fault rect_uncrossed (MP1 uncrossed) fails the row sensitivity at fast_hot (0.697 V) but
+       leaves the model's VOUT above 0.75 V at every corner (0.848 V at fast_hot), so model_vout does not fail.
+     - medium
+     - Open: the model's tables are taken with an ideal balanced drive at the pins, and the faulted stage
+       unbalances them (doc/notes/model-fault-balance.md). Nominal, the model is within 5 mV of the transistors.
+     - CI: fault rect_uncrossed_model, listed on signoff/pending

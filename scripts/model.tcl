@@ -271,10 +271,10 @@ proc model::bench {} {
         if {![info exists env($name)]} { error "$name is not set: the model bench runs under signoff" }
     }
     set work $env(SIGNOFF_DIR)
-    # the transistors beside the block runs: two ngspice runs at a time
+    # the transistors beside the block runs, whose two held rails run side by side: three ngspice runs at a time
     fk::spawn $work/sens tclsh $::here/model.tcl sens $work/sens $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) -15 915e6
     set tables [model::characterise $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-                    {0.45 0.55 0.65 0.75 0.90 1.05} {0.80 0.95}]
+                    {0.45 0.55 0.65 0.75 0.90 1.05} {0.80 0.95} 1]
     lassign [model::figures $work $tables] vout eff
     set vtr [fk::need [fk::values [fk::wait $work/sens]] vout_v]
     puts "vout_v = $vout"

@@ -56,8 +56,74 @@ whole-harvester benches the stage and the limiter are extracted and the bank and
 cin_var are the specification's; the rest are the project's own design targets.
 
 <!-- characteristics: begin -->
-Not written yet: the table is written by `tclsh scripts/results.tcl` from a completed .ci/run on the final
-cells, and none has completed yet. The README's results table gives the last completed run.
+Written by `tclsh scripts/results.tcl` from the sign-off runs of .ci/run of 2026-12-23 23:32 UTC (signoff run on
+signoff/fukar.toml and on each drawn cell's configuration); not edited by hand.
+
+| row | condition | min | typ | max | unit | limit | source | run |
+|---|---|---|---|---|---|---|---|---|
+| sensitivity | VOUT at 4 uA load with -15 dBm available | 0.9002 | 0.9002 | 0.9088 | V | >= 0.75 | schematic | fukar, bench sens |
+| efficiency | DC output over available power at -10 dBm, VOUT held at 0.8 V | 34.2 | 37.77 | 38.04 | % | >= 12 | schematic | fukar, bench eff |
+| clamp | highest VOUT at +5 dBm, no load | 0.9894 | 1.05 | 1.191 | V | >= 0 and <= 1.2 | schematic | fukar, bench ovp |
+| stress | largest voltage between any two terminals of any MOS device, +5 dBm, no load | 0.9894 | 1.05 | 1.191 | V | >= 0 and <= 1.32 | schematic | fukar, bench ovp |
+| pg_rise | rail at which power-good rises, untrimmed, schematic, mismatch | 0.6055 | 0.6055 .. 0.6417 | 0.6417 | V | >= 0.52 and <= 0.70 | schematic | fukar, bench pg |
+| pg_hyst | power-good hysteresis, untrimmed, schematic, mismatch | 47.24 | 47.24 .. 62.23 | 62.23 | mV | >= 30 and <= 100 | schematic | fukar, bench pg |
+| gap_vout | lowest VOUT over a 2 us RF gap at 4 uA, from 0.75 V | 0.707 | 0.7131 | 0.7138 | V | >= 0.69 | schematic | fukar, bench gap |
+| gap_pg | lowest power-good level over the gap, as a share of VOUT (high means at least 0.8) | 0.9971 | 0.9999 | 1 |  | >= 0.8 | schematic | fukar, bench gap |
+| quiescent | rail current with no RF and no load, rail at 0.75 V | 251.5 | 251.5 | 251.5 | nA | >= 0 and <= 300 | schematic | fukar, bench iq |
+| main_typ | cold start at -10 dBm: rail held under 4 uA with power-good high | 0.9128 | 0.9128 | 0.9128 | V | >= 0.75 | schematic | fukar, bench start_weak |
+| main | cold start at 0 dBm: rail held under 4 uA with power-good high | 0.8974 | 0.9692 | 1.104 | V | >= 0.75 | schematic | fukar, bench start |
+| pg_start | power-good rise on a rail ramped from 0 V, over 10 us and over 1 ms (both judged) | 0.6516 | 0.6666 | 0.6666 | V | >= 0.52 and <= 0.70 | schematic | fukar, bench pgstart |
+| stability | phase margin of the limiter's clamp loop on the rail, with the bank and the rectifier's output, lowest over shunt currents from 10 uA to 1 mA | 46.65 | 46.71 | 62.32 | deg | >= 45 | schematic | fukar, bench lim_loop |
+| model_agree | |VOUT of the model - VOUT of the transistors| at -15 dBm and 4 uA | 1.094 | 1.094 | 4.723 | mV | >= 0 and <= 40 | model | fukar, bench model |
+| eff_model | lowest efficiency from -18 to -8 dBm, VOUT held at 0.8 V, on the model | 21.52 | 31.32 | 31.32 | % | >= 20 | model | fukar, bench model |
+| cin_var | variation of the rectifier's input capacitance between -20 and -10 dBm | 4.618 | 5.995 | 8.004 | % | <= 25 | schematic | fukar, bench cin |
+| bank_leak | storage bank alone: leakage at 0.75 V | -0 | 0 | -0 | nA | >= 0 and <= 20 | schematic | fukar, bench bank |
+| bank_ceff | storage bank alone: charge per volt between 0.69 and 0.75 V (C = I t / dV for 4.5 uA, 2 us, 45 mV) | 220.2 | 228.4 | 233.7 | pF | >= 200 | schematic | fukar, bench bank |
+| psens_dbm | lowest available power with zero net rail current, rail held at 0.75 V under 4 uA | -20.03 | -20.03 | -18.64 | dBm | <= -18 | schematic | fukar, bench psens |
+| sens_mismatch | VOUT at 4 uA with -15 dBm available, 8 mismatch samples | 0.8902 | 0.8902 .. 0.9006 | 0.9006 | V | >= 0.75 | schematic | fukar, bench sens |
+| lim_leak_typ | limiter alone: rail current at 0.75 V | 73.94 | 73.94 | 73.94 | nA | >= 0 and <= 80 | extracted | fukar, bench lim |
+| lim_leak075 | limiter alone: rail current at 0.75 V, every corner (review R1) | 6.415 | 73.94 | 544.8 | nA | >= 0 and <= 1000 | extracted | fukar, bench lim |
+| lim_leak080 | limiter alone: rail current at 0.80 V, every corner (review R1) | 13.82 | 153.2 | 911 | nA | >= 0 and <= 2000 | extracted | fukar, bench lim |
+| lim_sink | limiter alone: rail current at 1.15 V, at least the +5 dBm rail current | 928.8 | 1095 | 1095 | uA | >= 500 | extracted | fukar, bench lim |
+| lim_toff | limiter alone: rail stepped from its 0.5 mA level to 0.75 V in 10 ns; last instant the rail current is 5 uA or more | 10.31 | 16.08 | 24.95 | ns | >= 0 and <= 100 | extracted | fukar, bench lim |
+| lim_start | limiter alone: cold start, 220 pF from 0 V fed 200 uA: most the limiter takes (own caps included) while the rail is below 0.85 V | 0.5439 | 0.8525 | 2.319 | % | >= 0 and <= 5 | extracted | fukar, bench lim |
+| lim_arrival | limiter alone: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V (a bound; the ovp bench is the judge) | 1.035 | 1.119 | 1.255 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim |
+| lim_vs_rect5 | rectifier alone at +5 dBm, output held at 1.15 V: the current the limiter must sink there (lim_sink holds the limiter to 500 uA at 1.15 V) | 367.6 | 377.4 | 377.4 | uA | >= 0 and <= 500 | extracted | fukar, bench rect5 |
+| gap_strong_vout | lowest VOUT over a 2 us RF gap at 4 uA, from the rail clamped at +5 dBm | 0.8204 | 0.8387 | 0.9596 | V | >= 0.69 | schematic | fukar, bench gap_strong |
+| gap_strong_pg | lowest PG/VOUT over that gap | 0.9957 | 0.9992 | 0.9994 |  | >= 0.8 | schematic | fukar, bench gap_strong |
+| gap_strong_clamp | highest VOUT in the 1 us after the +5 dBm field returns | 1.022 | 1.081 | 1.191 | V | >= 0 and <= 1.2 | schematic | fukar, bench gap_strong |
+| iso_junction | lowest VH - VL and VH - GND of every rectifier stage over both ovp runs (+5 dBm, from -15 dBm and from empty); negative is forward bias | -0.1314 | -0.1065 | -0.05511 | V | >= -0.3 | schematic | fukar, bench ovp |
+| iso_junction_stress | highest VH - VL and VH - GND of every rectifier stage over both ovp runs | 0.9894 | 1.05 | 1.191 | V | >= 0 and <= 1.32 | schematic | fukar, bench ovp |
+| lim_leak_typ_mc | limiter alone: rail current at 0.75 V, 30 mismatch samples | 67.57 | 67.57 .. 85.14 | 85.14 | nA | >= 0 and <= 80 | extracted | fukar, bench lim |
+| lim_trip_mc | limiter alone: rail at which it sinks 0.5 mA, 30 mismatch samples | 1.051 | - | 1.059 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim |
+| lim_arrival_mc | limiter alone: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V, 30 mismatch samples (a bound) | 1.236 | - | 1.285 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim |
+| clamp_arrival_mc | whole harvester: highest VOUT on the +5 dBm arrival from -15 dBm, 8 mismatch samples | 1.178 | - | 1.213 | V | >= 0 and <= 1.2 | schematic | fukar, bench ovp_arr |
+| clamp_settled | whole harvester: VOUT averaged 1.2-1.5 us after the +5 dBm arrival has ended (review L4: a settled clamp, not one held up by the fast path's coupling) | 0.9595 | 1.009 | 1.14 | V | >= 0 and <= 1.1 | schematic | fukar, bench ovp |
+| lim_tap_agnd_step | limiter alone, TAPA to GND: clamp level at 0.5 mA minus the default's | 0 | 0 | 0 | mV | >= -5 and <= 5 | extracted | fukar, bench lim_taps |
+| lim_tap_agnd_clamp | limiter alone, TAPA to GND: rail where it sinks 0.5 mA | 1.006 | 1.006 | 1.006 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
+| lim_tap_agnd_leak | limiter alone, TAPA to GND: rail current at 0.75 V | 73.94 | 73.94 | 73.94 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
+| lim_tap_agnd_arrival | limiter alone, TAPA to GND: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.117 | 1.117 | 1.117 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
+| lim_tap_avout_step | limiter alone, TAPA to VOUT: clamp level at 0.5 mA minus the default's | -35.14 | -35.14 | -35.14 | mV | >= -45 and <= -25 | extracted | fukar, bench lim_taps |
+| lim_tap_avout_clamp | limiter alone, TAPA to VOUT: rail where it sinks 0.5 mA | 0.9705 | 0.9705 | 0.9705 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
+| lim_tap_avout_leak | limiter alone, TAPA to VOUT: rail current at 0.75 V | 78.08 | 78.08 | 78.08 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
+| lim_tap_avout_arrival | limiter alone, TAPA to VOUT: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.118 | 1.118 | 1.118 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
+| lim_tap_bgnd_step | limiter alone, TAPB to GND: clamp level at 0.5 mA minus the default's | 0 | 0 | 0 | mV | >= -5 and <= 5 | extracted | fukar, bench lim_taps |
+| lim_tap_bgnd_clamp | limiter alone, TAPB to GND: rail where it sinks 0.5 mA | 1.006 | 1.006 | 1.006 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
+| lim_tap_bgnd_leak | limiter alone, TAPB to GND: rail current at 0.75 V | 73.94 | 73.94 | 73.94 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
+| lim_tap_bgnd_arrival | limiter alone, TAPB to GND: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.119 | 1.119 | 1.119 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
+| lim_tap_bvout_step | limiter alone, TAPB to VOUT: clamp level at 0.5 mA minus the default's | 19.79 | 19.79 | 19.79 | mV | >= 10 and <= 30 | extracted | fukar, bench lim_taps |
+| lim_tap_bvout_clamp | limiter alone, TAPB to VOUT: rail where it sinks 0.5 mA | 1.025 | 1.025 | 1.025 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
+| lim_tap_bvout_leak | limiter alone, TAPB to VOUT: rail current at 0.75 V | 73.83 | 73.83 | 73.83 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
+| lim_tap_bvout_arrival | limiter alone, TAPB to VOUT: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.12 | 1.12 | 1.12 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
+| lim_tap_ab_step | limiter alone, TAPA to TAPB: clamp level at 0.5 mA minus the default's | 0 | 0 | 0 | mV | >= -5 and <= 5 | extracted | fukar, bench lim_taps |
+| lim_tap_ab_clamp | limiter alone, TAPA to TAPB: rail where it sinks 0.5 mA | 1.006 | 1.006 | 1.006 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
+| lim_tap_ab_leak | limiter alone, TAPA to TAPB: rail current at 0.75 V | 73.94 | 73.94 | 73.94 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
+| lim_tap_ab_arrival | limiter alone, TAPA to TAPB: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.118 | 1.118 | 1.118 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
+| pg_rate | power-good thresholds at 1 and 0.1 mV/us: larger difference of the rises or of the falls (review R7) | 1.078 | 1.078 | 3.764 | mV | >= 0 and <= 5 | schematic | fukar, bench pg |
+| pg_ref_settle | rail from which the threshold's elements have settled on a 0.1 mV/us ramp from 0 V: tap within 2 mV referred to the input, comparator holding X at the rail (review R2) | 0.0008038 | 0.01526 | 0.09018 | V | >= 0 and <= 0.45 | schematic | fukar, bench pgref |
+| model_vout | VOUT of the real-number model at 4 uA with -15 dBm available, its tables from this corner's cells | 0.8997 | 0.8997 | 0.9592 | V | >= 0.75 | model | fukar, bench model |
+| stage_current | stage alone, 0.65 V differential peak at 915 MHz through 50 ohm, VH held 0.375 V above VL: current into VH | 8.818 | 25.57 | 48.15 | uA | >= 4.3 | layout | fk_rect_stage, bench stage |
+| lim_cell_trip | limiter alone: rail at which it sinks 0.5 mA, TAPA and TAPB open | 1.006 | 1.006 | 1.071 | V | >= 0.9 and <= 1.1 | layout | fk_limiter, bench limcell |
 <!-- characteristics: end -->
 
 ## 5. Typical curves
@@ -116,7 +182,8 @@ The tables (G, Rout, the pins' admittance, the other blocks' current, the rail's
 are written by scripts/model.tcl from block runs at one corner. The sign-off's bench `model` characterises them
 at each corner, runs the model in Icarus and compares it with the transistors at -15 dBm and 4 uA (row
 model_agree, at most 40 mV). A chip includes model/fk_harvester.sv, points its parameter TABLES at a table file
-and sets STEP_NS (default 10 ns); tb_fk_harvester.sv shows the use. The model's errors against the transistors
+and sets STEP_NS (default 10 ns); tb_fk_harvester.sv shows the use. The model takes the pins as one balanced load, as the drawn
+stage is; it does not follow a stage whose halves differ (section 9). The model's errors against the transistors
 over power, frequency, a gap and a cold start are to be recorded by `make sweeps` (pending model_sweeps).
 
 ## 9. Open items
@@ -130,5 +197,8 @@ The pending list (signoff/pending) holds what is not met yet. In words:
 - At ss with bcs passives and 0 C, outside the sign-off's corners, the clamp peaks above 1.2 V
   (doc/crossings.md).
 - The sign-off's LVS cannot hold the stage's isolation device (isolbox). The ovp bench's junction figures stand in.
-- The power-good rows with 30 mismatch samples are judged by the sign-off at typ. At slow_cold a few samples
-  stop in the simulator at the PG edge; the ones that finish meet the rows.
+- The power-good rows with 30 mismatch samples are judged by the sign-off at typ. At slow_cold two of 30 samples
+  stop in the simulator at the PG edge; the others meet the rows, and the two meet them with a shorter step.
+- The model does not see an unbalanced rectifier stage: the planted fault that uncrosses one of the stage's PMOS
+  fails the transistors' sensitivity but not the model's VOUT, because the model's tables are taken with a
+  balanced drive at the pins (doc/notes/model-fault-balance.md).

@@ -15,7 +15,7 @@ After a +5 dBm field arrives, the rail settles well above the limiter's DC clamp
 | gap_strong, average over 1.7-2 us (vclamp_v) | 1.139 V | ~1.03 V |
 
 The cell as it was (before RS, limiter-loop.md) showed the same effect: 1.12 V at 2 us and 1.08 V at 5.4 us in
-the ovp arrival run. The row clamp_settled (ovp_arr.vend_v, at most 1.10 V) records it.
+the ovp arrival run. The row clamp_settled (ovp.vend_v, at most 1.10 V; ovp_arr.vend_v before the ovp bench printed it) records it.
 
 ## 2. Cause
 

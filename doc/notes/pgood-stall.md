@@ -37,8 +37,8 @@ signoff/fukar.toml pg --corner C --samples N`), re-run with one solver setting c
   transient Jacobian is near singular: at the hysteresis fold the DC Jacobian is singular, and the capacitive
   companions (C/dt) of a long step are too small to lift it. Built-in SPICE devices limit their junction and
   gate steps against this; the compiled PSP model does not, and returns NaN. ngspice then starts every
-  shorter retry from the NaN iterate, down to 6e-19 s. `itl4` = 4 or 6 and the Sparse solver leave the stop at
-  the same instant, since the first solve already diverges.
+  shorter retry from the NaN iterate, down to 6e-19 s. `itl4` = 4 or 6 leave the stop at the same instant,
+  since the first solve already diverges.
 - The regenerative loop is needed: the same cell with its feedback inverted (the planted fault) never stopped
   in 90 samples, and the first cut without its hysteresis never stopped in 300.
 - A shorter step helps but does not remove it: a 10x shorter step let all eight stopped samples through, yet
@@ -49,7 +49,8 @@ signoff/fukar.toml pg --corner C --samples N`), re-run with one solver setting c
 Seeds 1-300 at typ and 1-30 at slow_cold and fast_hot are the same samples in every row; each setting was
 added to the pg bench's own deck, one at a time, and run on the cell as built. Stopped samples are listed by
 seed; the shift is the largest change of any of the four thresholds (rise and fall at both rates) over the
-samples that completed with and without the setting.
+samples that completed with and without the setting. Every run of this section used ngspice's default solver as installed,
+Sparse 1.3; the benches have named KLU since (doc/notes/solver-ci-time.md).
 
 | setting or variant | typ | slow_cold | fast_hot | largest shift |
 |---|---|---|---|---|
@@ -62,7 +63,7 @@ samples that completed with and without the setting.
 | `cshunt=1e-15` | 4 of the first 91 (36, 72, 75, 90) | - | - | 0.9 mV |
 | `rshunt=1e12` | the 8 stopped samples pass | - | - | slow_cold rise 16-19 mV lower (1 pS a node against tens of pA in the divider) |
 | `rshunt=1e16` (60 aA a node at 0.6 V) | not run | 1 of 30 (30) | 4 of 30 (4 and three more) | - |
-| `option sparse` (Sparse 1.3 in place of KLU) | stops at the same instants as the reference | - | - | - |
+| `option sparse` (Sparse 1.3, the solver that the reference already used: no change) | stops at the same instants as the reference | - | - | - |
 | `itl4=4`, `itl4=6` | stops at the same instants as the reference | - | - | - |
 | circuit: MSW on the source side of MP2C..E | 6 of the first 150 | - | - | - |
 | circuit: no slope boost (CB, MBD, MB removed) | 8 of the first 150 | - | - | - |
@@ -90,5 +91,10 @@ iterate (section 2); no circuit without a hysteresis fold would be a power-good 
 one costs accuracy or time. With it, the 30 samples that the rows take at each corner stop at slow_cold seeds 8
 and 26, so pg_rise and pg_hyst are measured on 88 of the 90 samples. The stopped samples complete with a 10x shorter step (all eight
 of the reference), and their thresholds lie inside the others' spread; that re-run is the own check that stands
-in. A next step is a Newton step limit for the compiled models in the simulator (the kit's models as
+in.
+
+Since the benches name the KLU solver (doc/notes/solver-ci-time.md), `signoff sim signoff/fukar.toml pg --corner C
+--samples 30` stops 2 of the 30 slow_cold samples (seeds 9 and 21) and none at typ or fast_hot. The two complete
+with a 10x shorter step (copies of their run folders, steps 0.05 us and 0.5 us): rise 0.600 and 0.607 V, hysteresis
+44.8 and 57.1 mV, inside the other 28 samples' 0.597-0.634 V and 43.3-58.5 mV. A next step is a Newton step limit for the compiled models in the simulator (the kit's models as
 they are, the limit in ngspice's OSDI loader), tried on typ seed 49 (1 mV/us, 0.42 ms, about 1 s of simulation).
