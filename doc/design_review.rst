@@ -155,8 +155,9 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
    * - L9
      - The clamp loop's stability is not shown (36.4 degrees at typ once measured).
      - high
-     - A source resistor in the shunt lowers its transconductance at high current. Phase margin 48.9 / 46.1 /
-       59.4 degrees at typ / slow_cold / fast_hot, 52.0 and 56.7 at the crossings; not run with mismatch.
+     - A source resistor in the shunt lowers its transconductance at high current. Phase margin 46.7 / 46.7 /
+       62.3 degrees at typ / slow_cold / fast_hot with the limiter extracted (CI), 50.1 and 52.7 at the
+       crossings (make crossings on the final cells); not run with mismatch.
      - row stability (sim lim_loop); tests/test_lim_loop.tcl
    * - L10
      - The sensitivity is not stated in dBm.
@@ -179,9 +180,11 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
        stage's VH - VL and VH - GND as the stand-in.
      - rows iso_junction, iso_junction_stress; pending fk_rect_stage_isolbox (tool)
    * - D3
-     - At ss with bcs passives the clamp peaks at 1.263 V: the trip rests on rhigh's sheet resistance.
+     - At ss with bcs passives the clamp peaks at 1.262 V (final cells, limiter extracted): the trip rests on
+       rhigh's sheet resistance.
      - high
-     - Open: 75 mV between the wcs and bcs sheets at the slow corners.
+     - Open: the limiter alone trips at 1.131 V there against 1.056 V at slow_cold, 75 mV between the wcs and
+       bcs sheets at the slow corners.
      - make crossings (doc/crossings.md); pending crossing_ss_bcs_clamp
    * - D4
      - The first drawn limiter's long Metal3 channel put about 60 fF on TH and 50 fF on Y against estimates of 3

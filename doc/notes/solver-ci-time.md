@@ -26,3 +26,6 @@ limits being counts of a run's own minutes and not a target.
 
 The power-good bench's mismatch stops (doc/notes/pgood-stall.md) were all found with Sparse 1.3, the solver
 then in use; its row "option sparse" named the same solver as its reference.
+
+With KLU the bank bench's DC leakage at typ reads -0.0 nA (bank_leak), where Sparse 1.3 read 6.4e-6 nA: both
+are below what the solver resolves, as doc/notes/bank-choice.md says of the bank's leakage.
