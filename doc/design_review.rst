@@ -82,6 +82,9 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - No CI time budget.
      - medium
      - Time table of every bench (doc/ci-time.md), rewritten from each CI run; long records are make targets.
+       With the stage and the limiter extracted, .ci/run took 5352 s alone on 8 cores (commit 5c11483), against
+       an aim of 30 minutes and CI's limit of 7,200 s; an ovp run at typ took 1407 s there, against 635 s with the
+       limiter's schematic (ci-time.md of the earlier runs).
      - scripts/citime.tcl
    * - C1
      - The limiter stays on after a strong field and drains the bank.
@@ -92,16 +95,19 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - The model has no storage.
      - medium
      - The net current is integrated onto the rail's capacitance, measured at the corner, by a backward-Euler
-       step; PG has two thresholds, measured on the detector at 1 mV/us, and a stored state. The comparison of
-       a 2 us gap and a cold start with transistor runs is scripted in make sweeps and not yet recorded.
-     - tests/test_model.tcl (closed form); pending model_sweeps
+       step; PG has two thresholds, measured on the detector at 1 mV/us, and a stored state. Against
+       transistors at typ (make sweeps, doc/sweeps.md): the lowest rail of a 2 us gap within 1.1 mV; in a
+       -15 dBm cold start the model's PG rises 1.06 us late and its rail is 83 mV low at 8 us
+       (doc/notes/model-sweeps.md).
+     - tests/test_model.tcl (closed form); make sweeps (doc/sweeps.md)
    * - C3
      - The model's tables omit the input capacitance.
      - medium
      - The tables hold the pins' conductance and capacitance against amplitude and rail, used in the match step.
-       The checks at -10 dBm, at 868 MHz and at the 960 MHz band edge are scripted in make sweeps and not yet
-       recorded.
-     - stretch row cin_var; pending model_sweeps
+       Against transistors at typ and 4 uA (make sweeps): -2.3 mV at -10 dBm, -4.2 mV at 868 MHz, +0.8 mV at
+       960 MHz; -97.6 mV at -20 dBm, where the transistors' net current changes by only 7.5 uA per volt about
+       its zero (doc/notes/model-sweeps.md).
+     - stretch row cin_var; make sweeps (doc/sweeps.md)
    * - L1
      - At slow_cold the clamp crosses 1.2 V near 1.4 sigma of the fast path's mismatch (MF copies one D3 at
        12:1).

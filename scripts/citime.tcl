@@ -5,6 +5,8 @@ source [file join [file dirname [file normalize [info script]]] postlib.tcl]
 
 set run [expr {[llength $argv] > 0 ? [lindex $argv 0] : "$fk::root/build/signoff/fukar"}]
 set wall [expr {[llength $argv] > 1 ? [lindex $argv 1] : "-"}]
+# NOTE: what else ran on the machine during the run, printed after the wall time
+set note [expr {[llength $argv] > 2 ? " [lindex $argv 2]" : ""}]
 if {![file isdirectory $run/spec]} { error "no signoff run in $run (run `signoff run signoff/fukar.toml` first)" }
 
 # RF cycles a run simulates, at 915 MHz (0: no RF; the bench's time is then its own)
@@ -12,7 +14,7 @@ set cycles {
     sens {450 a held rail (150 to settle, 300 averaged)} eff 450 cin 900 gap 2288 gap_strong 4575 ovp 5033
     start 3660 start_weak 10980 rect5 900 iq 0 lim 0 bank 0 pg 0 pgstart 0 bank_choice 0
     psens {450 a power (150 to settle, 300 averaged)} ovp_arr 2745 lim_loop 0 lim_taps 0 outage 34770 pgref 0
-    model {12 held runs of 220 and 6 to 8 of 450, two at a time}
+    model {12 held runs of 220 and 6 to 8 of 450, three at a time}
 }
 proc seconds {dir} {
     # a command bench leaves its command line and its log
@@ -71,7 +73,7 @@ RF cycles are at 915 MHz with the time step at most T/50.
 [join $rows \n]
 
 Sum of all runs' seconds: $total s. Wall time of the whole `.ci/run` (build, own tests, sign-off with faults) on
-8 cores: $wall s.
+8 cores: $wall s.$note
 
 MOS devices in the whole-harvester netlist, as the ovp bench's terminal-pair scan flattened it (the sensor's
 sg13g2_inv_1 of the bench included): $devices."

@@ -14,7 +14,7 @@ if {![file exists $data/vout_power.dat]} { error "no sweeps in $data: run make s
 # plot NAME TITLE BODY: doc/NAME.png from the gnuplot lines BODY, the run that made the data in the title
 proc plot {name title body} {
     global data doc
-    set script "set terminal png size 640,400 font ',10'
+    set script "set terminal png size 760,440 font ',10'
 set output '$doc/$name.png'
 set title \"$title\\n(make sweeps, build/sweeps)\"
 set grid
@@ -28,7 +28,7 @@ $body
     puts "wrote doc/$name.png"
 }
 
-plot vout_power "VOUT against available power, 915 MHz, model, typ" {
+plot vout_power "VOUT against available power, 915 MHz, typ: model; points: transistors, stage and limiter extracted" {
 set xlabel 'available power (dBm)'
 set ylabel 'VOUT (V)'
 plot 'vout_power.dat' using 1:2 with lines title '0 uA', \
@@ -44,7 +44,7 @@ set key top left
 plot 'eff_power.dat' using 1:2 with lines title 'model'
 }
 
-plot vout_freq "VOUT against frequency, -15 dBm, 4 uA, model, typ" {
+plot vout_freq "VOUT against frequency, -15 dBm, 4 uA, typ: model; points: transistors, stage and limiter extracted" {
 set xlabel 'frequency (MHz)'
 set ylabel 'VOUT (V)'
 set arrow from 868, graph 0 to 868, graph 1 nohead dt 2
@@ -53,7 +53,7 @@ plot 'vout_freq.dat' using 1:2 with lines title 'model', \
      'checks_freq.dat' using 1:2 with points pt 7 title 'transistors'
 }
 
-plot coldstart "Cold start at -15 dBm, 4 uA switched on by PG, typ" {
+plot coldstart "Cold start at -15 dBm, 4 uA switched on by PG, typ: transistors (stage and limiter extracted) and model" {
 set xlabel 'time (us)'
 set ylabel 'V'
 plot 'coldstart_tr.dat' using 1:2 with lines title 'VOUT, transistors', \
@@ -61,7 +61,7 @@ plot 'coldstart_tr.dat' using 1:2 with lines title 'VOUT, transistors', \
      'coldstart_model.dat' using 1:2 with lines dt 2 title 'VOUT, model'
 }
 
-plot pg_corners "Power-good on a 1 mV/us ramp up and down, detector alone" {
+plot pg_corners "Power-good on a 1 mV/us ramp up and down, detector alone, schematic" {
 set xlabel 'VOUT (V)'
 set ylabel 'PG (V)'
 set key top left
@@ -71,7 +71,7 @@ plot 'pg_typ.dat' using 2:3 with lines title 'typ', \
      'pg_fast_hot.dat' using 2:3 with lines title 'fast_hot'
 }
 
-plot limiter_taps "Limiter current against rail at each strap, typ" {
+plot limiter_taps "Limiter current against rail at each strap, typ, limiter extracted" {
 set xlabel 'VOUT (V)'
 set ylabel 'limiter current (A)'
 set logscale y

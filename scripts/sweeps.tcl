@@ -25,8 +25,9 @@ proc timed {script} {
 }
 
 # ------------------------------------------------------------- transistor runs
-# Each deck runs in a folder of its own: the cold start and the gap beside the tables' three held-rail decks, then
-# the rest four at a time; the seconds of a run are its own wall time, with the others running beside it.
+# Each run has a folder of its own: the cold start and the gap beside the tables' three held-rail decks, then the
+# model's points and the transistor runs in one pool, eight at a time; the seconds of a run are its own wall
+# time, with the others running beside it.
 set jobs {}
 proc deck_of {bench map} {
     global header netlist
@@ -60,22 +61,20 @@ set rails {0.50 0.70 0.85}
 set tcharacterise [timed { set tables [model::characterise $work $header $netlist $amps $rails 1] }]
 puts "tables: $tables ([format %.0f $tcharacterise] s)"
 
-proc model_vout {dbm iload {freq 915e6}} {
-    global work tables
-    set out [model::icarus $work $tables +dbm=$dbm +iload=$iload +freq=$freq +run_us=300 +trace_ns=1000]
+# model_job TAG DBM ILOAD FREQ: one steady point of the model (300 us of model time) in build/sweeps/m/TAG, for the
+# pool; model_read TAG: its VOUT, or an error where the model failed
+proc model_job {tag dbm iload freq} {
+    global work jobs
+    lappend jobs $work/m/$tag [list vvp -n $work/tb.vvp +dbm=$dbm +iload=$iload +freq=$freq +run_us=300 +trace_ns=1000]
+}
+proc model_read {tag} {
+    global work
+    set f [open $work/m/$tag/run.log]; set out [read $f]; close $f
+    if {[regexp -line {^(FATAL|ERROR)} $out]} { error "the model failed in $work/m/$tag" }
     return [fk::need [fk::values $out] vout_v]
 }
 
-# ------------------------------------------------------------- the model's sweeps
-set powers {}
-for {set p -200} {$p <= 50} {incr p 5} { lappend powers [expr {$p / 10.0}] }
-set f [open $work/vout_power.dat w]
-puts $f "# dBm vout_0uA vout_4uA vout_15uA (model, $corner)"
-foreach p $powers {
-    puts $f [format "%.1f %.4f %.4f %.4f" $p [model_vout $p 0] [model_vout $p 4e-6] [model_vout $p 15e-6]]
-}
-close $f
-
+# ------------------------------------------------------------- the model's efficiency (held rail: no time steps)
 set out [model::icarus $work $tables +held_v=0.8 +held_from_dbm=-20 +held_to_dbm=5 +held_step_db=0.5 +iload=0]
 set f [open $work/eff_power.dat w]
 puts $f "# dBm efficiency_pct at 0.8 V (model, $corner)"
@@ -84,18 +83,15 @@ foreach line [split $out \n] {
 }
 close $f
 
-set f [open $work/vout_freq.dat w]
-puts $f "# MHz vout_4uA at -15 dBm (model, $corner)"
-for {set mhz 860} {$mhz <= 960} {incr mhz 5} {
-    puts $f [format "%d %.4f" $mhz [model_vout -15 4e-6 [expr {$mhz * 1e6}]]]
-}
-close $f
-
 # ------------------------------------------------------------- transistor points
-# The searches start at the model's VOUT, rounded to 10 mV.
-proc start_of {dbm freq} { format %.2f [model_vout $dbm 4e-6 $freq] }
-foreach p {-20 -15 -10 -5 5} { sens_job sens_p$p $p 915e6 [start_of $p 915e6] }
-foreach mhz {868 960} { sens_job sens_f$mhz -15 ${mhz}e6 [start_of -15 ${mhz}e6] }
+# The searches start at the model's VOUT, rounded to 10 mV; those seven model points run first, side by side.
+set checkpoints {p-20 -20 915e6 p-15 -15 915e6 p-10 -10 915e6 p-5 -5 915e6 p5 5 915e6 f868 -15 868e6 f960 -15 960e6}
+foreach {tag dbm freq} $checkpoints { model_job check_$tag $dbm 4e-6 $freq }
+set mseconds [fk::pool $jobs 8]
+set jobs {}
+foreach {tag dbm freq} $checkpoints { set check_vm($tag) [model_read check_$tag] }
+foreach p {-20 -15 -10 -5 5} { sens_job sens_p$p $p 915e6 [format %.2f $check_vm(p$p)] }
+foreach mhz {868 960} { sens_job sens_f$mhz -15 ${mhz}e6 [format %.2f $check_vm(f$mhz)] }
 
 # the detector alone on a 1 mV/us ramp up and down, at each corner
 foreach c {typ slow_cold fast_hot} {
@@ -128,8 +124,27 @@ wrdata lim.dat ilim
 .endc
 .end"
 }
-set seconds [fk::pool $jobs 4]
-foreach {dir command} $jobs { fk::ngspice_check [fk::wait $dir] $dir/run.log }
+# the model's sweeps, after the transistor runs in the same pool
+set powers {}
+for {set p -200} {$p <= 50} {incr p 5} { lappend powers [expr {$p / 10.0}] }
+foreach p $powers {
+    foreach {name iload} {0 0 4 4e-6 15 15e-6} { model_job vp_${p}_$name $p $iload 915e6 }
+}
+for {set mhz 860} {$mhz <= 960} {incr mhz 5} { model_job vf_$mhz -15 4e-6 [expr {$mhz * 1e6}] }
+set seconds [fk::pool $jobs 8]
+foreach {dir command} $jobs {
+    if {[lindex $command 0] ne "vvp"} { fk::ngspice_check [fk::wait $dir] $dir/run.log } else { fk::wait $dir }
+}
+set f [open $work/vout_power.dat w]
+puts $f "# dBm vout_0uA vout_4uA vout_15uA (model, $corner)"
+foreach p $powers {
+    puts $f [format "%.1f %.4f %.4f %.4f" $p [model_read vp_${p}_0] [model_read vp_${p}_4] [model_read vp_${p}_15]]
+}
+close $f
+set f [open $work/vout_freq.dat w]
+puts $f "# MHz vout_4uA at -15 dBm (model, $corner)"
+for {set mhz 860} {$mhz <= 960} {incr mhz 5} { puts $f [format "%d %.4f" $mhz [model_read vf_$mhz]] }
+close $f
 foreach name {coldstart gap} { fk::ngspice_wait $work/$name }
 set load_end [lindex [exec cat /proc/loadavg] 0]
 
@@ -145,7 +160,7 @@ set tmodel 0.0
 set tspice 0.0
 foreach p {-20 -15 -10 -5 5} {
     lassign [sens_vout sens_p$p] vt note
-    set tm [timed { set vm [model_vout $p 4e-6] }]
+    set vm $check_vm(p$p); set tm [dict get $mseconds $work/m/check_p$p]
     set tspice [expr {$tspice + [dict get $seconds $work/sens_p$p]}]; set tmodel [expr {$tmodel + $tm}]
     lappend checks [list "$p dBm, 915 MHz" $vm $vt $note $tm [dict get $seconds $work/sens_p$p]]
 }
@@ -159,7 +174,7 @@ foreach c [lrange $checks 1 1] { puts $f "915 [lindex $c 2]" }
 foreach mhz {868 960} {
     lassign [sens_vout sens_f$mhz] vt note
     if {$vt ne ""} { puts $f "$mhz $vt" }
-    set tm [timed { set vm [model_vout -15 4e-6 ${mhz}e6] }]
+    set vm $check_vm(f$mhz); set tm [dict get $mseconds $work/m/check_f$mhz]
     lappend checks [list "-15 dBm, $mhz MHz" $vm $vt $note $tm [dict get $seconds $work/sens_f$mhz]]
 }
 close $f
@@ -285,9 +300,11 @@ for the power points, the wall seconds of each side.
 ## 5. Speed
 
 On the five power points of section 4 the model took [format %.1f $tm] s and ngspice [format %.0f $ts] s, a
-ratio of [format %.0f $ratio]. The ngspice searches ran four runs at a time, the cold start and the gap beside
-them; the five searches made [llength [glob $work/sens_p*/held_*.log]] held-rail runs of 450 RF cycles between them;
-the model's time includes Icarus starting once a point. The machine's load average (1 minute) was $load_start
+ratio of [format %.0f $ratio]. Each side's seconds are the wall time of its own runs: the model's seven check
+points ran side by side, then the searches ran in a pool of eight runs at a time with the detector, the limiter
+and the model's sweep points, the cold start and the gap beside them. The five searches made
+[llength [glob $work/sens_p*/held_*.log]] held-rail runs of 450 RF cycles between them; a model point is one Icarus
+run of 300 us of model time, its start included. The machine's load average (1 minute) was $load_start
 when the sweeps started and $load_end when the transistor runs ended, other work included. Characterising the
 tables is not counted on either side."
 close $f

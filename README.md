@@ -52,7 +52,7 @@ measured on the limiter alone at typ (`signoff sim signoff/fukar.toml lim_taps -
 
 ## 3. Results
 
-<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-23 23:32 UTC; not edited by hand -->
+<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-24 01:47 UTC; not edited by hand -->
 Every figure is from that run. Whole-harvester benches simulate the drawn rectifier stage and limiter from their
 extraction (capacitance only) with the bank and the detector on their schematics, which the sign-off labels
 "schematic"; the column "from" says "extracted" where every cell of the bench was drawn (the limiter

@@ -56,7 +56,7 @@ whole-harvester benches the stage and the limiter are extracted and the bank and
 cin_var are the specification's; the rest are the project's own design targets.
 
 <!-- characteristics: begin -->
-Written by `tclsh scripts/results.tcl` from the sign-off runs of .ci/run of 2026-12-23 23:32 UTC (signoff run on
+Written by `tclsh scripts/results.tcl` from the sign-off runs of .ci/run of 2026-12-24 01:47 UTC (signoff run on
 signoff/fukar.toml and on each drawn cell's configuration); not edited by hand.
 
 | row | condition | min | typ | max | unit | limit | source | run |
@@ -128,10 +128,27 @@ signoff/fukar.toml and on each drawn cell's configuration); not edited by hand.
 
 ## 5. Typical curves
 
-The typical curves (VOUT and efficiency against power, VOUT against frequency, the cold start, PG over the
-corners and the limiter's I-V at each strap) are written by `make sweeps` (scripts/sweeps.tcl, the model at typ
-with transistor points) and drawn by `make plots` (scripts/plots.tcl, gnuplot). Neither has yet been run to
-its end on the final cells, so no curve is given here. The item is on the pending list (model_sweeps).
+The curves below were written by `make sweeps` (scripts/sweeps.tcl, record doc/sweeps.md, run of 2026-12-24
+02:02 UTC) and drawn by `make plots` (scripts/plots.tcl, gnuplot), all at typ with nominal devices. Each plot's
+title names its source: the model (its tables characterised in the same run on the extracted stage and
+limiter), transistor runs of the whole harvester with the stage and the limiter extracted, or a block alone.
+The model is within 4.5 mV of the transistor points from -15 to +5 dBm and at 868 and 960 MHz, and reads 98 mV
+low at -20 dBm (doc/notes/model-sweeps.md).
+
+![VOUT against available power](vout_power.png)
+
+![efficiency against available power](eff_power.png)
+
+![VOUT against frequency](vout_freq.png)
+
+The cold start compares the transistors with the model: the model's rail charges more slowly after the first
+microsecond, and its PG rises 1.06 us after the transistors' (doc/notes/model-sweeps.md).
+
+![cold start at -15 dBm](coldstart.png)
+
+![power-good over the corners](pg_corners.png)
+
+![limiter current at each strap](limiter_taps.png)
 
 ## 6. Limiter tap modes
 
@@ -184,7 +201,10 @@ at each corner, runs the model in Icarus and compares it with the transistors at
 model_agree, at most 40 mV). A chip includes model/fk_harvester.sv, points its parameter TABLES at a table file
 and sets STEP_NS (default 10 ns); tb_fk_harvester.sv shows the use. The model takes the pins as one balanced load, as the drawn
 stage is; it does not follow a stage whose halves differ (section 9). The model's errors against the transistors
-over power, frequency, a gap and a cold start are to be recorded by `make sweeps` (pending model_sweeps).
+over power, frequency, a gap and a cold start are recorded in doc/sweeps.md (section 4), from `make sweeps` at
+typ: -1.2 mV at -15 dBm, -2.3 mV at -10 dBm, -4.2 mV at 868 MHz, +0.8 mV at 960 MHz, +1.1 mV over a 2 us gap,
+-97.6 mV at -20 dBm, and in a -15 dBm cold start PG 1.06 us late. On the five power points the model ran 22
+times faster than ngspice, both measured side by side in that run.
 
 ## 9. Open items
 
@@ -202,3 +222,5 @@ The pending list (signoff/pending) holds what is not met yet. In words:
 - The model does not see an unbalanced rectifier stage: the planted fault that uncrosses one of the stage's PMOS
   fails the transistors' sensitivity but not the model's VOUT, because the model's tables are taken with a
   balanced drive at the pins (doc/notes/model-fault-balance.md).
+- The model reads 98 mV low at -20 dBm and 4 uA, and in a -15 dBm cold start its PG rises 1.06 us late; neither is
+  a row, and neither is mended (doc/notes/model-sweeps.md).

@@ -29,3 +29,9 @@ then in use; its row "option sparse" named the same solver as its reference.
 
 With KLU the bank bench's DC leakage at typ reads -0.0 nA (bank_leak), where Sparse 1.3 read 6.4e-6 nA: both
 are below what the solver resolves, as doc/notes/bank-choice.md says of the bank's leakage.
+
+## Result
+
+With KLU the clean-clone `.ci/run` of 5c11483 took 5352 s, alone on the machine's 8 cores; each whole-harvester
+run took about two thirds of its time under Sparse (ovp at typ 1407 s against 36-38 minutes). The figures are
+in doc/ci-time.md.
