@@ -133,7 +133,9 @@ The curves below were written by `make sweeps` (scripts/sweeps.tcl, record doc/s
 title names its source: the model (its tables characterised in the same run on the extracted stage and
 limiter), transistor runs of the whole harvester with the stage and the limiter extracted, or a block alone.
 The model is within 4.5 mV of the transistor points from -15 to +5 dBm and at 868 and 960 MHz, and reads 98 mV
-low at -20 dBm (doc/notes/model-sweeps.md).
+low at -20 dBm (doc/notes/model-sweeps.md). That run shared the machine with a run of .ci/run, at low priority
+for its first 45 minutes, so its seconds (the tables' 3800 s among them) are longer than the runs alone would
+take. The model's and ngspice's seconds of its speed ratio were both taken while the CI run was going.
 
 ![VOUT against available power](vout_power.png)
 
