@@ -212,6 +212,8 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - The planted fault rect_uncrossed (MP1 uncrossed) fails the row sensitivity at fast_hot (0.697 V) but
        leaves the model's VOUT above 0.75 V at every corner (0.848 V at fast_hot), so model_vout does not fail.
      - medium
-     - Open: the model's tables are taken with an ideal balanced drive at the pins, and the faulted stage
-       unbalances them (doc/notes/model-fault-balance.md). Nominal, the model is within 5 mV of the transistors.
-     - CI: fault rect_uncrossed_model, listed on signoff/pending
+     - The tables were taken with an ideal balanced drive at the pins, which the faulted stage unbalances. They
+       are now taken through the bench's own source and L-match at eight powers and three rails, and the match
+       step solves by secant steps (doc/notes/model-fault-balance.md): by hand on the CI run's netlists the
+       fault reads 0.684 V at fast_hot against the transistors' 0.696 V.
+     - CI: fault rect_uncrossed_model (row model_vout)

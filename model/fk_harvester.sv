@@ -164,26 +164,37 @@ module fk_harvester #(
     endfunction
 
     // Vin where the match's output, loaded by the pins at Vin, equals Vin: the iteration of the power-extraction
-    // model, started from the last solution, damped by half; bisection where it does not settle
+    // model on h(Vin) = Vin |1 + Zs Yp(Vin)| - Vs = 0, by secant steps started from the last solution; bisection
+    // where they do not settle
     real vin_last = 0.0;
 
+    function automatic real mismatch(input real a, input real vs, input real v, input real f);
+        return a * match_loss(a, v, f) - vs;
+    endfunction
+
     function automatic real pin_amplitude(input real vs, input real v, input real f);
-        real a, next, lo, hi;
+        real a0, a1, h0, h1, a, lo, hi;
         if (vs <= 0.0) return 0.0;
-        a = (vin_last > 0.0) ? vin_last : vs / match_loss(0.0, v, f);
-        for (int n = 0; n < 60; n++) begin
-            next = 0.5 * (a + vs / match_loss(a, v, f));
-            if (next - a < 1e-7 && a - next < 1e-7) begin
-                vin_last = next;
-                return next;
+        a0 = (vin_last > 0.0) ? vin_last : vs / match_loss(0.0, v, f);
+        a1 = 1.001 * a0;
+        h0 = mismatch(a0, vs, v, f);
+        h1 = mismatch(a1, vs, v, f);
+        for (int n = 0; n < 30; n++) begin
+            if (h1 == h0) break;
+            a  = a1 - h1 * (a1 - a0) / (h1 - h0);
+            if (a <= 0.0 || a > 100.0 * vs) break;
+            a0 = a1; h0 = h1;
+            a1 = a;  h1 = mismatch(a1, vs, v, f);
+            if (a1 - a0 < 1e-7 && a0 - a1 < 1e-7) begin
+                vin_last = a1;
+                return a1;
             end
-            a = next;
         end
         lo = 0.0;
         hi = 100.0 * vs;
         repeat (48) begin
             a = 0.5 * (lo + hi);
-            if (a * match_loss(a, v, f) > vs) hi = a;
+            if (mismatch(a, vs, v, f) > 0.0) hi = a;
             else lo = a;
         end
         vin_last = a;

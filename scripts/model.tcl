@@ -32,61 +32,82 @@ proc model::probe {} {
 }
 
 # ------------------------------------------------------------- held-rail runs
-# the whole harvester, its rail held, no load, driven at the pins by an ideal balanced sine of amplitude A. With
-# APART 1 each rail runs in a deck of its own, the decks side by side (one ngspice thread each).
-proc model::held_runs {work incl amps rails {apart 0}} {
+# the whole harvester, its rail held, no load, driven through the benches' balanced 50 ohm source and L-match
+# (benches/rfsource.sp) at each available power of POWERS (dBm). Each run gives the rectifier's DC current and
+# the cosine and sine averages of the pins' differential voltage and current, (iP - iN)/2: from them the pins'
+# amplitude A (the fundamental's peak) and their fundamental admittance G + jB (fk::admittance). A stage whose
+# halves differ draws a common-mode current, which the source's legs turn into a common-mode voltage at the
+# pins; driving the pins through the source keeps that in the tables. With APART 1 each rail runs in a deck of
+# its own, the decks side by side (one ngspice thread each).
+proc model::held_runs {work incl powers rails {apart 0}} {
     if {$apart} {
         foreach v $rails {
             set dir $work/held_$v
-            fk::ngspice_spawn $dir [model::held_deck $incl $amps [list $v]]
+            fk::ngspice_spawn $dir [model::held_deck $incl $powers [list $v]]
         }
         set out ""
         foreach v $rails { append out [fk::ngspice_wait $work/held_$v] \n }
     } else {
-        set out [fk::ngspice $work held [model::held_deck $incl $amps $rails]]
+        set out [fk::ngspice $work held [model::held_deck $incl $powers $rails]]
     }
-    set runs {}
-    foreach line [split $out \n] {
-        if {[regexp {^held\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a v irect g b]} {
-            lappend runs [list $a $v $irect $g $b]
-        }
-    }
-    if {[llength $runs] != [llength $amps] * [llength $rails]} {
-        error "the held-rail decks printed [llength $runs] of [expr {[llength $amps] * [llength $rails]}] runs ($work)"
+    set runs [model::held_parse $out]
+    if {[llength $runs] != [llength $powers] * [llength $rails]} {
+        error "the held-rail decks printed [llength $runs] of [expr {[llength $powers] * [llength $rails]}] runs ($work)"
     }
     return $runs
 }
 
-# model::held_deck INCL AMPS RAILS: the deck of the held-rail runs, every drive at every rail
-proc model::held_deck {incl amps rails} {
+# model::held_parse OUT: the runs {P V A IRECT G B} of the held-rail decks' output
+proc model::held_parse {out} {
+    variable freq
+    set runs {}
+    foreach line [split $out \n] {
+        if {[regexp {^held\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> p v irect vc vs ic is]} {
+            set y [fk::admittance $vc $vs $ic $is $freq]
+            set a [expr {2 * hypot([fk::num "pins' cosine average" $vc], [fk::num "pins' sine average" $vs])}]
+            lappend runs [list $p $v $a $irect [dict get $y g] [expr {2 * acos(-1) * $freq * [dict get $y c]}]]
+        }
+    }
+    return $runs
+}
+
+# model::held_deck INCL POWERS RAILS: the deck of the held-rail runs, every power at every rail
+proc model::held_deck {incl powers rails} {
     variable freq
     set per [expr {1.0 / $freq}]
     set settle [expr {120 * $per}]
     set stop [expr {$settle + 100 * $per}]
     set dt [expr {$per / 50}]
-    return "model tables: held rails, ideal balanced drive
-$incl[model::probe].param amp=0.5 vhold=0.8
-VP    RFP  0 sin(0 {amp/2} $freq)
-VN    RFN  0 sin(0 {-amp/2} $freq)
+    set pavs {}
+    foreach p $powers { lappend pavs [format %.6g [expr {1e-3 * 10 ** ($p / 10.0)}]] }
+    return "model tables: held rails, driven through the bench's 50 ohm source and L-match
+$incl[model::probe].param pav=31.6e-6 vhold=0.8
+XS    RFP RFN ENV fk_rfsource pav={pav} freq=$freq
+VENV  ENV 0 1
 XH    RFP RFN VOUT PG TAPA TAPB 0 fk_probe
 VHOLD VOUT 0 {vhold}
 .control
-save i(v.xh.vm) i(vp) v(pg)
+save i(v.xh.vm) v(rfp) v(rfn) i(v.xs.vip) i(v.xs.vin) v(pg)
 foreach v [join $rails { }]
-  foreach a [join $amps { }]
+  foreach p [join $pavs { }]
     alterparam vhold = \$v
-    alterparam amp = \$a
+    alterparam pav = \$p
     reset
     tran $dt $stop 0 $dt
     let w = 2*pi*$freq
-    let isin = -i(vp)*sin(w*time)
-    let icos = -i(vp)*cos(w*time)
+    let vd = v(rfp) - v(rfn)
+    let id = (i(v.xs.vip) - i(v.xs.vin))/2
+    let vds = vd*sin(w*time)
+    let vdc = vd*cos(w*time)
+    let ids = id*sin(w*time)
+    let idc = id*cos(w*time)
     meas tran irect avg i(v.xh.vm) from=$settle to=$stop
-    meas tran is avg isin from=$settle to=$stop
-    meas tran ic avg icos from=$settle to=$stop
-    let g = 2*is/\$a
-    let b = 2*ic/\$a
-    echo \"held \$a \$v \$&irect \$&g \$&b\"
+    meas tran vc avg vdc from=$settle to=$stop
+    meas tran vs avg vds from=$settle to=$stop
+    meas tran ic avg idc from=$settle to=$stop
+    meas tran is avg ids from=$settle to=$stop
+    let dbm = 10*log10(\$p/1e-3)
+    echo \"held \$&dbm \$v \$&irect \$&vc \$&vs \$&ic \$&is\"
   end
 end
 .endc
@@ -233,12 +254,13 @@ proc model::icarus {work tables args} {
     return $out
 }
 
-# model::characterise WORK HEADER NETLIST AMPS RAILS ?APART?: the table file in WORK, from block runs at the corner
-# (APART: the held rails side by side, as model::held_runs)
-proc model::characterise {work header netlist amps rails {apart 0}} {
+# model::characterise WORK HEADER NETLIST POWERS RAILS ?APART?: the table file in WORK, from block runs at the
+# corner, the held rails driven through the source at each of POWERS (dBm) (APART: the held rails side by side,
+# as model::held_runs)
+proc model::characterise {work header netlist powers rails {apart 0}} {
     variable freq
     set incl [model::includes $header $netlist]
-    set runs [model::held_runs $work $incl $amps $rails $apart]
+    set runs [fk::source_cells [model::held_runs $work $incl $powers $rails $apart]]
     lassign [model::dc_runs $work $incl] ip cbank ccm
     lassign [model::pg_runs $work [model::includes $header $netlist 0]] rise fall
     set f [open $fk::root/benches/match.inc]; set match [read $f]; close $f
@@ -271,10 +293,10 @@ proc model::bench {} {
         if {![info exists env($name)]} { error "$name is not set: the model bench runs under signoff" }
     }
     set work $env(SIGNOFF_DIR)
-    # the transistors beside the block runs, whose two held rails run side by side: three ngspice runs at a time
+    # the transistors beside the block runs, whose three held rails run side by side: four ngspice runs at a time
     fk::spawn $work/sens tclsh $::here/model.tcl sens $work/sens $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) -15 915e6
     set tables [model::characterise $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-                    {0.45 0.55 0.65 0.75 0.90 1.05} {0.80 0.95} 1]
+                    {-22 -20 -18 -16 -14 -12 -10 -8} {0.65 0.80 0.95} 1]
     lassign [model::figures $work $tables] vout eff
     set vtr [fk::need [fk::values [fk::wait $work/sens]] vout_v]
     puts "vout_v = $vout"

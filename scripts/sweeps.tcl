@@ -56,9 +56,9 @@ fk::ngspice_spawn $work/coldstart [deck_of coldstart {}]
 fk::ngspice_spawn $work/gap [deck_of gap {}]
 
 # ------------------------------------------------------------- tables over the whole power range
-set amps {0.30 0.40 0.50 0.55 0.60 0.65 0.70 0.80 0.90 1.00 1.20 1.50 2.00 2.50}
+set tpowers {-26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -5 -2 1 4 7}
 set rails {0.50 0.70 0.85}
-set tcharacterise [timed { set tables [model::characterise $work $header $netlist $amps $rails 1] }]
+set tcharacterise [timed { set tables [model::characterise $work $header $netlist $tpowers $rails 1] }]
 puts "tables: $tables ([format %.0f $tcharacterise] s)"
 
 # model_job TAG DBM ILOAD FREQ: one steady point of the model (300 us of model time) in build/sweeps/m/TAG, for the
@@ -257,8 +257,9 @@ puts $f "# Long sweeps on the model, checked by transistors
 Written by `make sweeps` (scripts/sweeps.tcl) on $stamp; not edited by hand. Corner $corner, nominal devices.
 The model is model/fk_harvester.sv in Icarus, its tables characterised in the same run on the netlist that the
 sign-off simulates: the drawn cells ([join $fk::drawn {, }]) extracted with capacitance only, the other cells on
-their schematics. The tables hold [llength $amps] drives from [lindex $amps 0] to [lindex $amps end] V and the
-rails [join $rails {, }] V; characterising them took [format %.0f $tcharacterise] s. Each model point settles
+their schematics. The tables come from held-rail runs driven through the sens bench's source and L-match at
+[llength $tpowers] available powers from [lindex $tpowers 0] to [lindex $tpowers end] dBm, at the rails [join $rails {, }] V;
+characterising them took [format %.0f $tcharacterise] s. Each model point settles
 for 300 us of model time. The transistor points search the zero of the surplus current with the rail held
 (scripts/model.tcl sens, the sens bench's netlist), to 6 mV.
 

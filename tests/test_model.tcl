@@ -56,6 +56,64 @@ set model_fixed {bank_f 200e-12 pg_rise_v 0.6 pg_fall_v 0.55 match_l_h 155e-9 ma
 set model_ip {{0.0 0.0} {1.5 1e-6}}
 set model_w [expr {2 * acos(-1) * 915e6}]
 
+case line_known {
+    set p {{0.0 1.0} {1.0 3.0} {2.0 4.0}}
+    expect {[near [fk::line $p 0.5] 2.0 1e-12] && [near [fk::line $p 1.5] 3.5 1e-12]} "line inside"
+    expect {[near [fk::line $p 3.0] 5.0 1e-12]} "last segment carried on: [fk::line $p 3.0], not 5"
+    expect {[near [fk::line $p -1.0] -1.0 1e-12]} "first segment carried back: [fk::line $p -1.0], not -1"
+    fails {fk::line {{1.0 1} {0.5 2}} 0.7} "*must rise*"
+    fails {fk::line {{1.0 1}} 0.7} "*at least two points*"
+}
+
+# held-rail runs through the source, {P V A IRECT G B}, whose current is (2 A - V) / 50 kohm and whose
+# conductance is 1e-4 A: each rail 0.2 V higher reaches amplitudes 0.05 V higher (0.6 V: 0.40, 0.50, 0.60;
+# 0.8 V: 0.50, 0.60, 0.70; 1.0 V: 0.55, 0.65, 0.75), and the 0.6 V rail carries 1 uA more than the line
+proc source_runs {} {
+    set runs {}
+    foreach v {0.6 0.8 1.0} as {{0.40 0.50 0.60} {0.50 0.60 0.70} {0.55 0.65 0.75}} {
+        foreach p {-18 -15 -12} a $as {
+            set i [expr {(2 * $a - $v) / 50e3 + ($v == 0.6 ? 1e-6 : 0.0)}]
+            lappend runs [list $p $v $a $i [expr {1e-4 * $a}] 7e-4]
+        }
+    }
+    return $runs
+}
+
+case source_cells_known_in_both_orders {
+    foreach runs [list [source_runs] [lreverse [source_runs]]] {
+        set cells [fk::source_cells $runs]
+        foreach c $cells { set cell([lindex $c 0],[lindex $c 1]) [lrange $c 2 end] }
+        # the grid: the runs' amplitudes from 0.50 V (the second lowest of 0.40, 0.50, 0.55) to 0.70 V (the second
+        # highest of 0.60, 0.70, 0.75)
+        set grid [lsort -real -unique [lmap c $cells {lindex $c 0}]]
+        expect {$grid eq {0.50 0.55 0.60 0.65 0.70} && [llength $cells] == 15} "grid $grid from [llength $cells] cells"
+        # 0.65 and 0.70 V are beyond the 0.6 V rail's runs: it takes the line of the 0.8 and 1.0 V rails, not its
+        # own 1 uA higher line carried on
+        expect {[near [lindex $cell(0.70,0.6) 0] [expr {(1.4 - 0.6) / 50e3}] 1e-12]} "filled current $cell(0.70,0.6)"
+        # 0.50 V is below the 1.0 V rail's runs: the line of the 0.6 and 0.8 V rails, 1 uA over the plane at 0.6 V
+        # and none at 0.8 V, carried on to 1.0 V gives 1 uA under the plane
+        expect {[near [lindex $cell(0.50,1.0) 0] [expr {(1.0 - 1.0) / 50e3 - 1e-6}] 1e-12]} "filled current $cell(0.50,1.0)"
+        expect {[near [lindex $cell(0.60,0.8) 0] [expr {(1.2 - 0.8) / 50e3}] 1e-12]} "run's current $cell(0.60,0.8)"
+        # G is held flat beyond a rail's runs
+        expect {[near [lindex $cell(0.70,0.6) 1] 0.6e-4 1e-12] && [near [lindex $cell(0.65,1.0) 1] 0.65e-4 1e-12]} \
+            "conductances $cell(0.70,0.6) $cell(0.65,1.0)"
+        set text [fk::model_tables $cells $model_ip $model_fixed $model_w]
+        expect {[regexp -line {^gain (\S+ ){4}(\S+)$} $text -> - g5] && [near $g5 2.0 1e-6]} "gain line: $text"
+        expect {[regexp -line {^rout (\S+ ){4}(\S+)$} $text -> - r5] && [near $r5 50e3 0.1]} "rout line: $text"
+    }
+}
+
+case source_cells_refuse_bad_runs {
+    set runs [source_runs]
+    fails {fk::source_cells [lrange $runs 0 2]} "*two rails at least*"
+    fails {fk::source_cells [lreplace $runs 1 1 {-15 0.6 0.40 1e-6 1e-5 7e-4}]} "*reach the same amplitude*"
+    fails {fk::source_cells [lreplace $runs 1 1 {-15 0.6 0.50 1e-6 x 7e-4}]} "*not a number*"
+    fails {fk::source_cells [lreplace $runs 1 1 {-15 0.6 0.50 1e-6}]} "*must be {P V A IRECT G B}*"
+    # ranges that meet nowhere
+    fails {fk::source_cells {{-18 0.6 0.1 0 0 0} {-15 0.6 0.2 0 0 0} {-18 0.8 0.3 0 0 0} {-15 0.8 0.4 0 0 0}}} "*do not overlap*"
+}
+
+
 case model_tables_known {
     # rectifier current (1 - V) / 50 kohm at A = 0.5 and (2 - V) / 40 kohm at A = 1.0
     set runs {}

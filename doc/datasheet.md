@@ -189,8 +189,8 @@ iterative power-extraction scheme of Low-Power CMOS Rectifier Design for RFID Ap
 
 - the source's open-circuit amplitude is sqrt(8 Rs P);
 - the pins' amplitude Vin solves Vin |1 + Zs Yp(Vin, VOUT)| = Vs, where Zs is the source with the series
-  inductor and its loss, and Yp the shunt cmim with the pins' conductance and capacitance at (Vin, VOUT), by a
-  damped fixed-point iteration from the last solution;
+  inductor and its loss, and Yp the shunt cmim with the pins' conductance and capacitance at (Vin, VOUT), by
+  secant steps from the last solution;
 - the rectifier delivers (G(Vin) Vin - VOUT) / Rout(Vin), never negative;
 - the other blocks' own current against VOUT is added to the load;
 - the net current is integrated onto the rail's capacitance by a backward-Euler step, so gaps and cold starts
@@ -198,11 +198,14 @@ iterative power-extraction scheme of Low-Power CMOS Rectifier Design for RFID Ap
 - PG rises at its upper threshold and falls at its lower one, with a stored state.
 
 The tables (G, Rout, the pins' admittance, the other blocks' current, the rail's capacitance and PG's thresholds)
-are written by scripts/model.tcl from block runs at one corner. The sign-off's bench `model` characterises them
+are written by scripts/model.tcl from block runs at one corner. G, Rout and the pins' admittance come from
+runs with the rail held at 0.65, 0.80 and 0.95 V and the pins driven through the benches' own 50 ohm source and
+L-match at eight powers from -22 to -8 dBm, so that a common-mode current that the stage may draw acts on them as
+on the transistors. The sign-off's bench `model` characterises them
 at each corner, runs the model in Icarus and compares it with the transistors at -15 dBm and 4 uA (row
 model_agree, at most 40 mV). A chip includes model/fk_harvester.sv, points its parameter TABLES at a table file
-and sets STEP_NS (default 10 ns); tb_fk_harvester.sv shows the use. The model takes the pins as one balanced load, as the drawn
-stage is; it does not follow a stage whose halves differ (section 9). The model's errors against the transistors
+and sets STEP_NS (default 10 ns); tb_fk_harvester.sv shows the use. The planted fault that uncrosses one of the stage's PMOS moves
+the model's VOUT as it moves the transistors' (doc/notes/model-fault-balance.md). The model's errors against the transistors
 over power, frequency, a gap and a cold start are recorded in doc/sweeps.md (section 4), from `make sweeps` at
 typ: -1.2 mV at -15 dBm, -2.3 mV at -10 dBm, -4.2 mV at 868 MHz, +0.8 mV at 960 MHz, +1.1 mV over a 2 us gap,
 -97.6 mV at -20 dBm, and in a -15 dBm cold start PG 1.06 us late. On the five power points the model ran 22
@@ -221,8 +224,5 @@ The pending list (signoff/pending) holds what is not met yet. In words:
 - The sign-off's LVS cannot hold the stage's isolation device (isolbox). The ovp bench's junction figures stand in.
 - The power-good rows with 30 mismatch samples are judged by the sign-off at typ. At slow_cold two of 30 samples
   stop in the simulator at the PG edge; the others meet the rows, and the two meet them with a shorter step.
-- The model does not see an unbalanced rectifier stage: the planted fault that uncrosses one of the stage's PMOS
-  fails the transistors' sensitivity but not the model's VOUT, because the model's tables are taken with a
-  balanced drive at the pins (doc/notes/model-fault-balance.md).
 - The model reads 98 mV low at -20 dBm and 4 uA, and in a -15 dBm cold start its PG rises 1.06 us late; neither is
   a row, and neither is mended (doc/notes/model-sweeps.md).

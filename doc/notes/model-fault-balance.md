@@ -1,4 +1,4 @@
-# Model: the planted fault rect_uncrossed does not move the model's VOUT
+# Model: the planted fault rect_uncrossed did not move the model's VOUT
 
 The fault rect_uncrossed_model applies tests/faults/rect_uncrossed.patch (MP1's gate tied to its own drain P in
 the drawn stage) and expects the row model_vout (model.vout_v >= 0.75 V) to fail. It did not. Runs: the faults
@@ -22,8 +22,8 @@ every corner, so model_vout does not fail. Nominal, the model is within 1.1-4.7 
 
 ## 2. Cause
 
-The model's tables come from held-rail runs whose pins are driven by an ideal balanced sine (scripts/model.tcl,
-model::held_deck), and the model's match step assumes the pins load the source as one differential
+The model's tables came from held-rail runs whose pins were driven by an ideal balanced sine (scripts/model.tcl,
+model::held_deck), and the model's match step assumed the pins load the source as one differential
 admittance. The fault makes the stage's two halves unequal. Two copies of the model bench's held-rail decks
 at typ (the sens bench's source and match, -15 dBm, 4 uA, 450 RF cycles, `.save v(rfp) v(rfn)` added),
 measured over the last 38 RF cycles, show what the balanced drive hides:
@@ -38,9 +38,34 @@ zero. The faulted tables give a lower pins' conductance (at 0.90 V drive and 0.8
 713 uS nominal), so the model's match step finds a higher pin amplitude than the transistors reach, and the
 higher amplitude makes up for the faulted stage's lower gain and higher output resistance.
 
-## 3. Status
+## 3. Fix
 
-Not mended. The test stays in and is listed on signoff/pending (fukar:faults:rect_uncrossed_model). A model
-whose tables are taken with the real source and match at the pins, or with each pin's current read apart,
-would see an unbalanced stage; neither has been built or run. The model's scheme is good for the balanced
-stage it is drawn for, as the nominal agreement shows.
+The held-rail runs that give the model's tables now drive the pins through the sens bench's own source and
+L-match (benches/rfsource.sp: 25 ohm, half the inductor and half its loss in each leg, the cmim across the pins),
+at eight available powers from -22 to -8 dBm and at the rails 0.65, 0.80 and 0.95 V (scripts/model.tcl,
+model::held_deck). Each run gives the pins' differential amplitude and the admittance of the differential
+current, (iP - iN)/2, against the differential voltage. The source's legs are equal, so its differential mode
+is the model's match step exactly, and whatever common mode the stage draws acts on the tables as it acts on
+the transistors.
+
+Driven through the source, a rail reaches its own range of amplitudes (the lower rail loads the pins more), so
+fk::source_cells (scripts/modellib.tcl) puts the runs on one grid of amplitudes: G and Rout at each node come
+from the rails whose runs reach it. The 0.65 V rail was added because with the fault at fast_hot the
+transistors settle at 0.70 V, below the old rails, where the model had no forward current at all. The match
+step now solves its equation by secant steps; the damped fixed-point iteration did not settle on the new tables'
+steeper conductance and fell back to bisection at every step (300 us of model time took about 300 s in Icarus
+against 18 s now).
+
+Hand runs of the new bench's procedures on the header and netlists that the clean-clone CI run of 9b88f1c
+simulated (its run folders build/signoff/fukar/spec/model and .../faults/rect_uncrossed_model/run/spec/model;
+the transistors' figures are those of that run):
+
+| corner | model, fault (V) | transistors, fault (V) | model, nominal (V) | transistors, nominal (V) |
+|---|---|---|---|---|
+| typ | 0.8424 | 0.8610 | 0.9010 | 0.9008 |
+| slow_cold | 0.9553 | 0.9541 | 0.9647 | 0.9639 |
+| fast_hot | 0.6841 | 0.6957 | 0.9406 | 0.9398 |
+
+With the fault the model reads 0.684 V at fast_hot, below model_vout's 0.75 V, within 19 mV of the transistors
+at every corner; nominal, within 0.8 mV. `signoff sim signoff/fukar.toml model --corner typ` on the new bench gave
+0.90101 V against 0.90079 V (0.22 mV) in 440 s.
