@@ -14,24 +14,24 @@ module fk_harvester #(
     output logic pg
 );
 
-    localparam int  MAXA = 64;
+    localparam int  MAXA = 128;
     localparam int  MAXV = 16;
     localparam int  MAXQ = 512;
     localparam real PI   = 3.14159265358979;
 
     // ------------------------------------------------------------- tables
-    real c_bank;                         // F, all the capacitance on VOUT
     real v_rise, v_fall;                 // PG thresholds
     real l_match, q_match, c_match;      // series L and its Q, shunt cmim
     real r_source;                       // differential source resistance
-    int  n_amp, n_rail, n_ip;
-    localparam int AMP = 0, RAIL = MAXQ, IP = 2 * MAXQ;
-    real grids    [3 * MAXQ];            // Vin (differential peak) at AMP, VOUT at RAIL, the ip rails at IP
+    int  n_amp, n_rail, n_ip, n_bank;
+    localparam int AMP = 0, RAIL = MAXQ, IP = 2 * MAXQ, BANK = 3 * MAXQ;
+    real grids    [4 * MAXQ];            // Vin (differential peak) at AMP, VOUT at RAIL, the ip and bank rails
     real gain     [MAXA];                // G(Vin): no-load VOUT = G Vin
     real rout     [MAXA];                // Rout(Vin)
     real g_in     [MAXA * MAXV];         // pins' conductance at (Vin, VOUT)
     real c_in     [MAXA * MAXV];         // pins' capacitance at (Vin, VOUT)
     real ip_amp   [MAXQ];                // the IP's own rail current against VOUT (grids at IP)
+    real bank_c   [MAXQ];                // F, all the capacitance on VOUT against VOUT (grids at BANK)
 
     function automatic void fail(input string what);
         $fatal(1, "fk_harvester: table %s: %s", TABLES, what);
@@ -62,15 +62,14 @@ module fk_harvester #(
         fd = $fopen(TABLES, "r");
         if (fd == 0) fail("cannot be opened");
         expect_key(fd, "fukar_model_tables");
-        expect_key(fd, "bank_f");    c_bank   = read_real(fd, "bank_f");
         expect_key(fd, "pg_rise_v"); v_rise   = read_real(fd, "pg_rise_v");
         expect_key(fd, "pg_fall_v"); v_fall   = read_real(fd, "pg_fall_v");
         expect_key(fd, "match_l_h"); l_match  = read_real(fd, "match_l_h");
         expect_key(fd, "match_q");   q_match  = read_real(fd, "match_q");
         expect_key(fd, "match_c_f"); c_match  = read_real(fd, "match_c_f");
         expect_key(fd, "source_ohm"); r_source = read_real(fd, "source_ohm");
-        if (c_bank <= 0 || l_match <= 0 || q_match <= 0 || c_match < 0 || r_source <= 0)
-            fail("bank, match and source must be positive");
+        if (l_match <= 0 || q_match <= 0 || c_match < 0 || r_source <= 0)
+            fail("match and source must be positive");
         if (!(v_fall < v_rise)) fail("PG must fall below its rise");
 
         n_amp = read_count(fd, "amp", MAXA);
@@ -90,12 +89,19 @@ module fk_harvester #(
             grids[IP + k] = read_real(fd, "ip rail");
             ip_amp[k]  = read_real(fd, "ip current");
         end
+        n_bank = read_count(fd, "bank", MAXQ);
+        for (int k = 0; k < n_bank; k++) begin
+            grids[BANK + k] = read_real(fd, "bank rail");
+            bank_c[k]    = read_real(fd, "bank capacitance");
+        end
         expect_key(fd, "end");
         $fclose(fd);
 
         for (int i = 1; i < n_amp; i++)  if (grids[AMP + i] <= grids[AMP + i - 1])   fail("amp must rise");
         for (int j = 1; j < n_rail; j++) if (grids[RAIL + j] <= grids[RAIL + j - 1]) fail("rail must rise");
         for (int k = 1; k < n_ip; k++)   if (grids[IP + k] <= grids[IP + k - 1])     fail("ip rails must rise");
+        for (int k = 1; k < n_bank; k++) if (grids[BANK + k] <= grids[BANK + k - 1]) fail("bank rails must rise");
+        for (int k = 0; k < n_bank; k++) if (bank_c[k] <= 0) fail("the bank's capacitance must be positive");
         for (int i = 0; i < n_amp; i++)  if (rout[i] <= 0) fail("rout must be positive");
     end
 
@@ -143,6 +149,12 @@ module fk_harvester #(
         real p;
         p = locate(v, IP, n_ip);
         return lerp(ip_amp[$rtoi(p)], ip_amp[$rtoi(p) + 1], p - $floor(p));
+    endfunction
+
+    function automatic real bank_capacitance(input real v);
+        real p;
+        p = locate(v, BANK, n_bank);
+        return lerp(bank_c[$rtoi(p)], bank_c[$rtoi(p) + 1], p - $floor(p));
     endfunction
 
     // ------------------------------------------------------------- source and match
@@ -219,7 +231,7 @@ module fk_harvester #(
     endfunction
 
     // ------------------------------------------------------------- storage and power-good
-    // backward Euler on C dV/dt = I(V), I linearised at V
+    // backward Euler on C(V) dV/dt = I(V), I linearised at V, C taken at V
     real v_rail;
     initial begin
         v_rail = 0.0;
@@ -233,7 +245,7 @@ module fk_harvester #(
         i0 = net_current(v_rail, p_avail_dbm, freq_hz, i_load);
         g  = (net_current(v_rail + 1e-4, p_avail_dbm, freq_hz, i_load) - i0) / 1e-4;
         if (g > 0.0) g = 0.0;
-        v_rail = v_rail + dt * i0 / (c_bank - dt * g);
+        v_rail = v_rail + dt * i0 / (bank_capacitance(v_rail) - dt * g);
         if (v_rail < 0.0) v_rail = 0.0;
         vout = v_rail;
         if (!pg && v_rail >= v_rise) pg = 1'b1;

@@ -115,7 +115,12 @@ end
 }
 
 # ------------------------------------------------------------- no RF: the IP's own current, the bank, the cmim
+# The rail's capacitance at 100 kHz against the rail from 0 to 0.80 V: the bank's MOS capacitors deplete below
+# their threshold (about 125 pF at 0.3 V against 235 pF at 0.75 V at typ). Above 0.80 V the limiter's loop adds
+# its own reactance to the AC current, so the model holds the capacitance at 0.80 V flat beyond it.
 proc model::dc_runs {work incl} {
+    set bankrails {}
+    for {set k 0} {$k <= 16} {incr k} { lappend bankrails [format %.2f [expr {0.05 * $k}]] }
     set deck "model tables: the other blocks' rail current with no RF, the rail's capacitance, the match's cmim
 $incl[model::probe].param vhold=0.75
 VP    RFP  0 0
@@ -137,10 +142,15 @@ end
 let ileak = i(v.xh.vm)\[150\]
 echo \"rect_leak_075 = \$&ileak\"
 ac lin 1 100k 100k
-let cbank = abs(imag(i(vhold)))/(2*pi*100e3)
 let ccm = abs(imag(i(vcm)))/(2*pi*100e3)
-echo \"cbank = \$&cbank\"
 echo \"ccm = \$&ccm\"
+foreach v [join $bankrails { }]
+  alterparam vhold = \$v
+  reset
+  ac lin 1 100k 100k
+  let cbank = abs(imag(i(vhold)))/(2*pi*100e3)
+  echo \"bank \$v \$&cbank\"
+end
 .endc
 .end"
     set out [fk::ngspice $work dc $deck]
@@ -149,8 +159,15 @@ echo \"ccm = \$&ccm\"
         if {[regexp {^ip\s+(\S+)\s+(\S+)\s*$} $line -> v i]} { lappend ip [list $v $i] }
     }
     if {[llength $ip] < 260} { error "the DC sweep printed [llength $ip] rails ($work/dc.log)" }
+    set bank {}
+    foreach line [split $out \n] {
+        if {[regexp {^bank\s+(\S+)\s+(\S+)\s*$} $line -> v c]} { lappend bank [list $v $c] }
+    }
+    if {[llength $bank] != [llength $bankrails]} {
+        error "the AC runs printed the bank's capacitance at [llength $bank] of [llength $bankrails] rails ($work/dc.log)"
+    }
     set values [fk::values $out]
-    return [list $ip [fk::need $values cbank] [fk::need $values ccm]]
+    return [list $ip $bank [fk::need $values ccm]]
 }
 
 # ------------------------------------------------------------- power-good thresholds
@@ -261,13 +278,12 @@ proc model::characterise {work header netlist powers rails {apart 0}} {
     variable freq
     set incl [model::includes $header $netlist]
     set runs [fk::source_cells [model::held_runs $work $incl $powers $rails $apart]]
-    lassign [model::dc_runs $work $incl] ip cbank ccm
+    lassign [model::dc_runs $work $incl] ip bank ccm
     lassign [model::pg_runs $work [model::includes $header $netlist 0]] rise fall
     set f [open $fk::root/benches/match.inc]; set match [read $f]; close $f
     if {![regexp -line {^\.param .*\mlm=(\S+)} $match -> lm]} { error "benches/match.inc gives no lm" }
-    set fixed [dict create bank_f $cbank pg_rise_v $rise pg_fall_v $fall match_l_h $lm match_q 30 \
-                   match_c_f $ccm source_ohm 50]
-    set text [fk::model_tables $runs $ip $fixed [expr {2 * acos(-1) * $freq}]]
+    set fixed [dict create pg_rise_v $rise pg_fall_v $fall match_l_h $lm match_q 30 match_c_f $ccm source_ohm 50]
+    set text [fk::model_tables $runs $ip $bank $fixed [expr {2 * acos(-1) * $freq}]]
     set path $work/tables.txt
     set f [open $path w]; puts -nonewline $f $text; close $f
     return $path

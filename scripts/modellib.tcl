@@ -128,11 +128,11 @@ proc fk::rect_fit {rails currents a} {
     return [list gain [expr {$icpt * $rout / $a}] rout $rout]
 }
 
-# fk::model_tables RUNS IP FIXED W: the text of the model's table file. RUNS is a list of {A V IRECT G B}, the
+# fk::model_tables RUNS IP BANK FIXED W: the text of the model's table file. RUNS is a list of {A V IRECT G B}, the
 # held-rail runs (IRECT the rectifier's DC output current, G and B the pins' fundamental admittance at W). IP is a
-# list of {V I}, the other blocks' rail current. FIXED is a dict of bank_f pg_rise_v pg_fall_v match_l_h match_q
-# match_c_f source_ohm.
-proc fk::model_tables {runs ip fixed w} {
+# list of {V I}, the other blocks' rail current; BANK a list of {V C}, the capacitance on the rail against it.
+# FIXED is a dict of pg_rise_v pg_fall_v match_l_h match_q match_c_f source_ohm.
+proc fk::model_tables {runs ip bank fixed w} {
     set amps {}; set rails {}
     foreach r $runs {
         if {[llength $r] != 5} { error "a held-rail run must be {A V IRECT G B}, not '$r'" }
@@ -148,7 +148,7 @@ proc fk::model_tables {runs ip fixed w} {
         if {![info exists cell($a,$v)]} { error "no held-rail run at A = $a V and $v V" }
     } }
     set text "fukar_model_tables\n"
-    foreach key {bank_f pg_rise_v pg_fall_v match_l_h match_q match_c_f source_ohm} {
+    foreach key {pg_rise_v pg_fall_v match_l_h match_q match_c_f source_ohm} {
         if {![dict exists $fixed $key]} { error "no $key for the tables" }
         append text "$key [fk::num $key [dict get $fixed $key]]\n"
     }
@@ -168,6 +168,16 @@ proc fk::model_tables {runs ip fixed w} {
     append text "gain $gains\nrout $routs\ng_in $gins\nc_in $cins\n"
     append text "ip [llength $ip]"
     foreach p $ip { append text " [lindex $p 0] [lindex $p 1]" }
+    if {[llength $bank] < 2} { error "the bank's capacitance needs two rails at least, not [llength $bank]" }
+    append text "\nbank [llength $bank]"
+    foreach p $bank {
+        if {[llength $p] != 2} { error "a bank point must be {V C}, not '$p'" }
+        lassign $p v c
+        if {[fk::num "bank rail" $v] < 0 || [fk::num "bank capacitance" $c] <= 0} {
+            error "the bank's capacitance must be positive on a rail at or above 0 V, not $c F at $v V"
+        }
+        append text " $v $c"
+    }
     append text "\nend\n"
     return $text
 }

@@ -7,7 +7,8 @@ set doc $root/doc
 
 # gnuplot from Debian's packages where it is missing
 if {[auto_execok gnuplot] eq ""} {
-    exec apt-get install -y -qq gnuplot-nox >@ stdout 2>@ stderr
+    exec apt-get update -qq >@ stdout 2>@ stderr
+    exec env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >@ stdout 2>@ stderr
 }
 if {![file exists $data/vout_power.dat]} { error "no sweeps in $data: run make sweeps first" }
 

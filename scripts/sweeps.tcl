@@ -57,7 +57,7 @@ fk::ngspice_spawn $work/gap [deck_of gap {}]
 
 # ------------------------------------------------------------- tables over the whole power range
 set tpowers {-26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -5 -2 1 4 7}
-set rails {0.50 0.70 0.85}
+set rails {0.20 0.40 0.55 0.70 0.85}
 set tcharacterise [timed { set tables [model::characterise $work $header $netlist $tpowers $rails 1] }]
 puts "tables: $tables ([format %.0f $tcharacterise] s)"
 

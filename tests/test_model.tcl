@@ -52,8 +52,9 @@ case rect_fit_refuses_bad_input {
     fails {fk::rect_fit {0.8 0.8} {1e-6 0} 0.5} "*all the same*"
 }
 
-set model_fixed {bank_f 200e-12 pg_rise_v 0.6 pg_fall_v 0.55 match_l_h 155e-9 match_q 30 match_c_f 65e-15 source_ohm 50}
+set model_fixed {pg_rise_v 0.6 pg_fall_v 0.55 match_l_h 155e-9 match_q 30 match_c_f 65e-15 source_ohm 50}
 set model_ip {{0.0 0.0} {1.5 1e-6}}
+set model_bank {{0.0 100e-12} {0.8 200e-12}}
 set model_w [expr {2 * acos(-1) * 915e6}]
 
 case line_known {
@@ -97,7 +98,7 @@ case source_cells_known_in_both_orders {
         # G is held flat beyond a rail's runs
         expect {[near [lindex $cell(0.70,0.6) 1] 0.6e-4 1e-12] && [near [lindex $cell(0.65,1.0) 1] 0.65e-4 1e-12]} \
             "conductances $cell(0.70,0.6) $cell(0.65,1.0)"
-        set text [fk::model_tables $cells $model_ip $model_fixed $model_w]
+        set text [fk::model_tables $cells $model_ip $model_bank $model_fixed $model_w]
         expect {[regexp -line {^gain (\S+ ){4}(\S+)$} $text -> - g5] && [near $g5 2.0 1e-6]} "gain line: $text"
         expect {[regexp -line {^rout (\S+ ){4}(\S+)$} $text -> - r5] && [near $r5 50e3 0.1]} "rout line: $text"
     }
@@ -123,20 +124,25 @@ case model_tables_known {
             lappend runs [list $a $v $inet 2e-5 [expr {$model_w * 1.3e-13}]]
         }
     }
-    set text [fk::model_tables $runs $model_ip $model_fixed $model_w]
+    set text [fk::model_tables $runs $model_ip $model_bank $model_fixed $model_w]
     expect {[regexp -line {^gain (\S+) (\S+)$} $text -> g1 g2] && [near $g1 2.0 1e-6] && [near $g2 2.0 1e-6]} "gain line: $text"
     expect {[regexp -line {^rout (\S+) (\S+)$} $text -> r1 r2] && [near $r1 50e3 0.1] && [near $r2 40e3 0.1]} "rout line: $text"
     expect {[regexp -line {^c_in (\S+)} $text -> c] && [near $c 1.3e-13 1e-18]} "c_in line: $text"
+    expect {[regexp -line {^bank 2 0.0 100e-12 0.8 200e-12$} $text]} "bank line: $text"
 }
 
 case model_tables_refuse_missing_or_garbled_runs {
     set runs {{0.5 0.8 1e-6 2e-5 1e-3} {0.5 1.0 0 2e-5 1e-3} {1.0 0.8 3e-6 2e-5 1e-3}}
-    fails {fk::model_tables $runs $model_ip $model_fixed $model_w} "*no held-rail run at A = 1.0*"
+    fails {fk::model_tables $runs $model_ip $model_bank $model_fixed $model_w} "*no held-rail run at A = 1.0*"
     lappend runs {1.0 1.0 x 2e-5 1e-3}
-    fails {fk::model_tables $runs $model_ip $model_fixed $model_w} "*not a number*"
-    fails {fk::model_tables {{0.5 0.8 1e-6}} $model_ip $model_fixed $model_w} "*must be {A V IRECT G B}*"
+    fails {fk::model_tables $runs $model_ip $model_bank $model_fixed $model_w} "*not a number*"
+    fails {fk::model_tables {{0.5 0.8 1e-6}} $model_ip $model_bank $model_fixed $model_w} "*must be {A V IRECT G B}*"
     fails {fk::model_tables {{0.5 0.8 1e-6 2e-5 1e-3} {0.5 1.0 0 2e-5 1e-3} {1.0 0.8 3e-6 2e-5 1e-3} {1.0 1.0 1e-6 2e-5 1e-3}} \
-               $model_ip [dict remove $model_fixed bank_f] $model_w} "*no bank_f*"
+               $model_ip $model_bank [dict remove $model_fixed pg_rise_v] $model_w} "*no pg_rise_v*"
+    set good {{0.5 0.8 1e-6 2e-5 1e-3} {0.5 1.0 0 2e-5 1e-3} {1.0 0.8 3e-6 2e-5 1e-3} {1.0 1.0 1e-6 2e-5 1e-3}}
+    fails {fk::model_tables $good $model_ip {{0.0 100e-12}} $model_fixed $model_w} "*two rails at least*"
+    fails {fk::model_tables $good $model_ip {{0.0 100e-12} {0.8 -2e-12}} $model_fixed $model_w} "*must be positive*"
+    fails {fk::model_tables $good $model_ip {{0.0 100e-12} {0.8 pF}} $model_fixed $model_w} "*not a number*"
 }
 
 case model_closed_form_vout {
@@ -147,6 +153,25 @@ case model_closed_form_vout {
     # tau = 200 pF x 50 kohm = 10 us: 12 tau settle to well under 1 mV
     expect {[near $got $want 0.001]} "model VOUT $got V, closed form $want V"
     expect {[fk::need [fk::values $out] pg] == 1} "pg is not high at $got V"
+}
+
+case model_closed_form_charge_on_a_rising_capacitance {
+    # C(V) = 100 pF (1 + V / 1.5 V) charged from 0 V by the closed form's Thevenin source (VNL, 50 kohm), no
+    # load: t(V) = R C0 ((1 + VNL / 1.5) ln(VNL / (VNL - V)) - V / 1.5); the rail at 5 us
+    set f [open $root/tests/cases/model_closed.txt]; set text [read $f]; close $f
+    set tables [tmpfile model_rising_bank.txt [string map {"bank 2 0.0 200e-12 1.5 200e-12" "bank 2 0.0 100e-12 1.5 200e-12"} $text]]
+    set vnl [model_closed_vout -15 0]
+    set lo 0.0; set hi $vnl
+    for {set n 0} {$n < 60} {incr n} {
+        set v [expr {($lo + $hi) / 2}]
+        set t [expr {50e3 * 100e-12 * ((1 + $vnl / 1.5) * log($vnl / ($vnl - $v)) - $v / 1.5)}]
+        if {$t > 5e-6} { set hi $v } else { set lo $v }
+    }
+    lassign [model_run $tables +dbm=-15 +iload=0 +run_us=5] code out
+    expect {!$code} "the model failed: $out"
+    set got [fk::need [fk::values $out] vout_v]
+    # a constant 100 pF would give 23 % more (1.273 V), a constant 200 pF 23 % less (0.793 V)
+    expect {[near $got $v [expr {0.005 * $v}]]} "model VOUT $got V at 5 us, closed form $v V"
 }
 
 case model_closed_form_held_current {
@@ -167,6 +192,12 @@ case model_refuses_missing_or_garbled_tables {
     set bad [tmpfile model_cut.txt [string range $text 0 [string first "c_in" $text]]]
     lassign [model_run $bad +run_us=1] code out
     expect {$code} "a cut table: $out"
+    set bad [tmpfile model_no_bank.txt [string map {"bank 2 0.0 200e-12 1.5 200e-12\n" ""} $text]]
+    lassign [model_run $bad +run_us=1] code out
+    expect {$code && [string match "*expected bank*" $out]} "a table without the bank: $out"
+    set bad [tmpfile model_bad_bank.txt [string map {"bank 2 0.0 200e-12 1.5 200e-12" "bank 2 0.0 200e-12 1.5 -2e-12"} $text]]
+    lassign [model_run $bad +run_us=1] code out
+    expect {$code && [string match "*capacitance must be positive*" $out]} "a negative bank: $out"
 }
 
 case model_testbench_refuses_x {

@@ -193,11 +193,13 @@ iterative power-extraction scheme of Low-Power CMOS Rectifier Design for RFID Ap
   secant steps from the last solution;
 - the rectifier delivers (G(Vin) Vin - VOUT) / Rout(Vin), never negative;
 - the other blocks' own current against VOUT is added to the load;
-- the net current is integrated onto the rail's capacitance by a backward-Euler step, so gaps and cold starts
-  behave as a transistor run does;
+- the net current is integrated onto the rail's capacitance, tabulated against the rail (the bank's MOS
+  capacitors deplete below their threshold), by a backward-Euler step, so gaps and cold starts behave as a
+  transistor run does;
 - PG rises at its upper threshold and falls at its lower one, with a stored state.
 
-The tables (G, Rout, the pins' admittance, the other blocks' current, the rail's capacitance and PG's thresholds)
+The tables (G, Rout, the pins' admittance, the other blocks' current, the rail's capacitance against the rail
+and PG's thresholds)
 are written by scripts/model.tcl from block runs at one corner. G, Rout and the pins' admittance come from
 runs with the rail held at 0.65, 0.80 and 0.95 V and the pins driven through the benches' own 50 ohm source and
 L-match at eight powers from -22 to -8 dBm, so that a common-mode current that the stage may draw acts on them as

@@ -44,3 +44,6 @@ The table gives the bench's figures before the limiter was drawn, nominal device
 
 The typ run was made with the final drive grid (six drives); slow_cold and fast_hot with eight drives. The
 figures on the extracted limiter are in the README's results table.
+
+The tables are now taken through the benches' source and L-match at the rails 0.65, 0.80 and 0.95 V
+(doc/notes/model-fault-balance.md, section 3).
