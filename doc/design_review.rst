@@ -94,19 +94,19 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
    * - C2
      - The model has no storage.
      - medium
-     - The net current is integrated onto the rail's capacitance, measured at the corner, by a backward-Euler
-       step; PG has two thresholds, measured on the detector at 1 mV/us, and a stored state. Against
-       transistors at typ (make sweeps, doc/sweeps.md): the lowest rail of a 2 us gap within 1.1 mV; in a
-       -15 dBm cold start the model's PG rises 1.06 us late and its rail is 83 mV low at 8 us
-       (doc/notes/model-sweeps.md).
+     - The net current is integrated onto the rail's capacitance, measured at the corner against the rail, by
+       a backward-Euler step; PG has two thresholds, measured on the detector at 1 mV/us, and a stored state.
+       Against transistors at typ (make sweeps, doc/sweeps.md): the lowest rail of a 2 us gap within 0.7 mV;
+       in a -15 dBm cold start the model's PG rises 0.32 us early and its rail is 19 mV high at 8 us (1.06 us
+       late and 83 mV low with one capacitance, doc/notes/model-sweeps.md).
      - tests/test_model.tcl (closed form); make sweeps (doc/sweeps.md)
    * - C3
      - The model's tables omit the input capacitance.
      - medium
      - The tables hold the pins' conductance and capacitance against amplitude and rail, used in the match step.
-       Against transistors at typ and 4 uA (make sweeps): -2.3 mV at -10 dBm, -4.2 mV at 868 MHz, +0.8 mV at
-       960 MHz; -97.6 mV at -20 dBm, where the transistors' net current changes by only 7.5 uA per volt about
-       its zero (doc/notes/model-sweeps.md).
+       Against transistors at typ and 4 uA (make sweeps): -0.1 mV at -10 dBm, +0.5 mV at 868 MHz, +5.2 mV at
+       960 MHz; -85.7 mV at -20 dBm, where the transistors' net current changes by only 7.5 uA per volt about
+       its zero and the tables' Thevenin line misses the rectifier's current by 0.8 uA (doc/notes/model-sweeps.md).
      - stretch row cin_var; make sweeps (doc/sweeps.md)
    * - L1
      - At slow_cold the clamp crosses 1.2 V near 1.4 sigma of the fast path's mismatch (MF copies one D3 at
@@ -214,6 +214,6 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - medium
      - The tables were taken with an ideal balanced drive at the pins, which the faulted stage unbalances. They
        are now taken through the bench's own source and L-match at eight powers and three rails, and the match
-       step solves by secant steps (doc/notes/model-fault-balance.md): by hand on the CI run's netlists the
-       fault reads 0.684 V at fast_hot against the transistors' 0.696 V.
+       step solves by secant steps (doc/notes/model-fault-balance.md). In CI the fault reads 0.684 V at fast_hot
+       against the transistors' 0.696 V, and model_vout fails; nominal, model_agree is 0.2-0.8 mV.
      - CI: fault rect_uncrossed_model (row model_vout)

@@ -14,7 +14,7 @@ set cycles {
     sens {450 a held rail (150 to settle, 300 averaged)} eff 450 cin 900 gap 2288 gap_strong 4575 ovp 5033
     start 3660 start_weak 10980 rect5 900 iq 0 lim 0 bank 0 pg 0 pgstart 0 bank_choice 0
     psens {450 a power (150 to settle, 300 averaged)} ovp_arr 2745 lim_loop 0 lim_taps 0 outage 34770 pgref 0
-    model {12 held runs of 220 and 6 to 8 of 450, three at a time}
+    model {24 held runs of 220 in three decks and 6 to 8 of 450, four at a time}
 }
 proc seconds {dir} {
     # a command bench leaves its command line and its log

@@ -129,13 +129,13 @@ signoff/fukar.toml and on each drawn cell's configuration); not edited by hand.
 ## 5. Typical curves
 
 The curves below were written by `make sweeps` (scripts/sweeps.tcl, record doc/sweeps.md, run of 2026-12-24
-02:02 UTC) and drawn by `make plots` (scripts/plots.tcl, gnuplot), all at typ with nominal devices. Each plot's
+06:51 UTC) and drawn by `make plots` (scripts/plots.tcl, gnuplot), all at typ with nominal devices. Each plot's
 title names its source: the model (its tables characterised in the same run on the extracted stage and
-limiter), transistor runs of the whole harvester with the stage and the limiter extracted, or a block alone.
-The model is within 4.5 mV of the transistor points from -15 to +5 dBm and at 868 and 960 MHz, and reads 98 mV
-low at -20 dBm (doc/notes/model-sweeps.md). That run shared the machine with a run of .ci/run, at low priority
-for its first 45 minutes, so its seconds (the tables' 3800 s among them) are longer than the runs alone would
-take. The model's and ngspice's seconds of its speed ratio were both taken while the CI run was going.
+limiter, at five rails from 0.20 V), transistor runs of the whole harvester with the stage and the limiter
+extracted, or a block alone. The model is within 5.2 mV of the transistor points from -15 to +5 dBm and at 868
+and 960 MHz, and reads 86 mV low at -20 dBm (doc/notes/model-sweeps.md). That run shared the machine with two
+runs of .ci/run (load averages 8.6 to 16.6), so its seconds (the tables' 2611 s among them) are longer than the
+runs alone would take, and the model's and ngspice's seconds of its speed ratio were both taken under that load.
 
 ![VOUT against available power](vout_power.png)
 
@@ -143,8 +143,8 @@ take. The model's and ngspice's seconds of its speed ratio were both taken while
 
 ![VOUT against frequency](vout_freq.png)
 
-The cold start compares the transistors with the model: the model's rail charges more slowly after the first
-microsecond, and its PG rises 1.06 us after the transistors' (doc/notes/model-sweeps.md).
+The cold start compares the transistors with the model: the model's PG rises 0.32 us before the transistors',
+and its rail is 19 mV higher at 8 us (doc/notes/model-sweeps.md).
 
 ![cold start at -15 dBm](coldstart.png)
 
@@ -209,9 +209,11 @@ model_agree, at most 40 mV). A chip includes model/fk_harvester.sv, points its p
 and sets STEP_NS (default 10 ns); tb_fk_harvester.sv shows the use. The planted fault that uncrosses one of the stage's PMOS moves
 the model's VOUT as it moves the transistors' (doc/notes/model-fault-balance.md). The model's errors against the transistors
 over power, frequency, a gap and a cold start are recorded in doc/sweeps.md (section 4), from `make sweeps` at
-typ: -1.2 mV at -15 dBm, -2.3 mV at -10 dBm, -4.2 mV at 868 MHz, +0.8 mV at 960 MHz, +1.1 mV over a 2 us gap,
--97.6 mV at -20 dBm, and in a -15 dBm cold start PG 1.06 us late. On the five power points the model ran 22
-times faster than ngspice, both measured side by side in that run.
+typ: +0.8 mV at -15 dBm, -0.1 mV at -10 dBm, +0.5 mV at 868 MHz, +5.2 mV at 960 MHz, +0.7 mV over a 2 us gap,
+-85.7 mV at -20 dBm, and in a -15 dBm cold start PG 0.32 us early. On the five power points the model ran 7
+times faster than ngspice, both measured side by side in that run. A chip's own runs that start from an empty
+rail should take tables with rails down to 0.20 V, as `make sweeps` characterises them; the sign-off's tables
+(0.65 to 0.95 V) are made for the steady rail.
 
 ## 9. Open items
 
@@ -226,5 +228,6 @@ The pending list (signoff/pending) holds what is not met yet. In words:
 - The sign-off's LVS cannot hold the stage's isolation device (isolbox). The ovp bench's junction figures stand in.
 - The power-good rows with 30 mismatch samples are judged by the sign-off at typ. At slow_cold two of 30 samples
   stop in the simulator at the PG edge; the others meet the rows, and the two meet them with a shorter step.
-- The model reads 98 mV low at -20 dBm and 4 uA, and in a -15 dBm cold start its PG rises 1.06 us late; neither is
-  a row, and neither is mended (doc/notes/model-sweeps.md).
+- The model reads 86 mV low at -20 dBm and 4 uA, where the net rail current changes by only 7.5 uA per volt and
+  the tables' one Thevenin line an amplitude misses the rectifier's curved current by 0.8 uA; it is not a row,
+  and it is not mended (doc/notes/model-sweeps.md).

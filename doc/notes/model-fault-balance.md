@@ -69,3 +69,7 @@ the transistors' figures are those of that run):
 With the fault the model reads 0.684 V at fast_hot, below model_vout's 0.75 V, within 19 mV of the transistors
 at every corner; nominal, within 0.8 mV. `signoff sim signoff/fukar.toml model --corner typ` on the new bench gave
 0.90101 V against 0.90079 V (0.22 mV) in 440 s.
+
+In the clean-clone CI run of b23b7cc the faults check passed 3 of 3: with the fault the model bench gave
+0.6841 V at fast_hot (transistors 0.6957 V), 0.8424 V at typ (0.8610 V) and 0.9553 V at slow_cold (0.9541 V),
+so model_vout fails at fast_hot; nominal, model_agree gave 0.22, 0.81 and 0.82 mV (typ, slow_cold, fast_hot).
