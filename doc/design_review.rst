@@ -82,8 +82,9 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - No CI time budget.
      - medium
      - Time table of every bench (doc/ci-time.md), rewritten from each CI run; long records are make targets.
-       With the stage and the limiter extracted, .ci/run took 5352 s alone on 8 cores (commit 5c11483), against
-       an aim of 30 minutes and CI's limit of 7,200 s; an ovp run at typ took 1407 s there, against 635 s with the
+       With the stage and the limiter extracted, .ci/run took 5352 s alone on 8 cores (commit 5c11483), and
+       5846 s for commit 5d66ae4 (its first 34 minutes beside make sweeps), against an aim of 30 minutes and
+       CI's limit of 7,200 s; an ovp run at typ took 1407 s there, against 635 s with the
        limiter's schematic (ci-time.md of the earlier runs).
      - scripts/citime.tcl
    * - C1

@@ -52,7 +52,7 @@ measured on the limiter alone at typ (`signoff sim signoff/fukar.toml lim_taps -
 
 ## 3. Results
 
-<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-24 01:47 UTC; not edited by hand -->
+<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-24 07:31 UTC; not edited by hand -->
 Every figure is from that run. Whole-harvester benches simulate the drawn rectifier stage and limiter from their
 extraction (capacitance only) with the bank and the detector on their schematics, which the sign-off labels
 "schematic"; the column "from" says "extracted" where every cell of the bench was drawn (the limiter
@@ -76,8 +76,8 @@ A row the run did not measure, or measured only in part, is on the pending list 
 | main | start.held_v | >= 0.75 V | 0.9692 | 1.104 | 0.8974 | schematic | met |
 | pg_start | pgstart.rise_v | >= 0.52 and <= 0.70 V | 0.6666 | 0.6516 | 0.6643 | schematic | met |
 | stability | lim_loop.pm_deg | >= 45 deg | 46.71 | 46.65 | 62.32 | schematic | met |
-| model_agree | model.vout_err_mv | >= 0 and <= 40 mV | 1.094 | 4.723 | 1.229 | model | met |
-| eff_model | model.eff_min_pct | >= 20 % | 31.32 | 21.52 | 23.34 | model | met (stretch) |
+| model_agree | model.vout_err_mv | >= 0 and <= 40 mV | 0.2191 | 0.8063 | 0.8153 | model | met |
+| eff_model | model.eff_min_pct | >= 20 % | 33.66 | 27.5 | 27.52 | model | met (stretch) |
 | cin_var | cin.cp_var_pct | <= 25 % | 5.995 | 4.618 | 8.004 | schematic | met (stretch) |
 | bank_leak | bank.leak_na | >= 0 and <= 20 nA | -0 | - | - | schematic | met |
 | bank_ceff | bank.ceff_pf | >= 200 pF | 228.4 | 220.2 | 233.7 | schematic | met |
@@ -123,7 +123,7 @@ A row the run did not measure, or measured only in part, is on the pending list 
 | lim_tap_ab_arrival | lim_taps.varr_ab_v | >= 0 and <= 1.2 V | 1.118 | - | - | extracted | met |
 | pg_rate | pg.rate_mv | >= 0 and <= 5 mV | 1.078 | 3.764 | 3.484 | schematic | met |
 | pg_ref_settle | pgref.ref_settle_v | >= 0 and <= 0.45 V | 0.01526 | 0.09018 | 0.0008038 | schematic | met |
-| model_vout | model.vout_v | >= 0.75 V | 0.8997 | 0.9592 | 0.9385 | model | met |
+| model_vout | model.vout_v | >= 0.75 V | 0.901 | 0.9647 | 0.9406 | model | met |
 <!-- results: end -->
 
 ## 4. Use

@@ -7,29 +7,29 @@ RF cycles are at 915 MHz with the time step at most T/50.
 
 | bench | RF cycles a run | s at typ | s per RF cycle at typ | other corners (s) |
 |---|---|---|---|---|
-| bank | no RF | 0 | - | fast_hot 0; slow_cold 1 |
-| cin | 900 | 289 | 0.321 | fast_hot 282; slow_cold 306 |
-| eff | 450 | 103 | 0.229 | fast_hot 101; slow_cold 101 |
-| gap | 2288 | 356 | 0.156 | fast_hot 340; slow_cold 361 |
-| gap_strong | 4575 | 1261 | 0.276 | fast_hot 1299; slow_cold 1252 |
+| bank | no RF | 0 | - | fast_hot 1; slow_cold 0 |
+| cin | 900 | 336 | 0.373 | fast_hot 322; slow_cold 306 |
+| eff | 450 | 116 | 0.258 | fast_hot 118; slow_cold 119 |
+| gap | 2288 | 367 | 0.16 | fast_hot 419; slow_cold 361 |
+| gap_strong | 4575 | 888 | 0.194 | fast_hot 921; slow_cold 906 |
 | iq | no RF | 2 | - |  |
-| lim | no RF | 43 | - | fast_hot 49; slow_cold 44; 60 mismatch samples, 3826 in all |
-| lim_loop | no RF | 53 | - | fast_hot 39; slow_cold 45 |
-| lim_taps | no RF | 196 | - |  |
-| model | 12 held runs of 220 and 6 to 8 of 450, three at a time | 722 | - | fast_hot 730; slow_cold 738 |
-| ovp | 5033 | 1425 | 0.283 | fast_hot 1524; slow_cold 1457 |
-| ovp_arr | 2745 | - | - | 8 mismatch samples, 8471 in all |
-| pg | no RF | 5 | - | fast_hot 5; slow_cold 5; 30 mismatch samples, 89 in all |
-| pgref | no RF | 2 | - | fast_hot 2; slow_cold 2 |
-| pgstart | no RF | 4 | - | fast_hot 4; slow_cold 4 |
-| psens | 2250 | 503 | 0.224 | fast_hot 402; slow_cold 430 |
-| rect5 | 900 | 101 | 0.112 | fast_hot 110; slow_cold 101 |
-| sens | 1800 | 422 | 0.234 | fast_hot 439; slow_cold 425; 8 mismatch samples, 2505 in all |
-| start | 3660 | 803 | 0.219 | fast_hot 899; slow_cold 766 |
-| start_weak | 10980 | 2248 | 0.205 |  |
+| lim | no RF | 48 | - | fast_hot 44; slow_cold 46; 60 mismatch samples, 2919 in all |
+| lim_loop | no RF | 72 | - | fast_hot 69; slow_cold 71 |
+| lim_taps | no RF | 124 | - |  |
+| model | 24 held runs of 220 in three decks and 6 to 8 of 450, four at a time | 954 | - | fast_hot 773; slow_cold 849 |
+| ovp | 5033 | 1958 | 0.389 | fast_hot 2001; slow_cold 1963 |
+| ovp_arr | 2745 | - | - | 8 mismatch samples, 5521 in all |
+| pg | no RF | 4 | - | fast_hot 2; slow_cold 3; 30 mismatch samples, 87 in all |
+| pgref | no RF | 1 | - | fast_hot 2; slow_cold 1 |
+| pgstart | no RF | 8 | - | fast_hot 6; slow_cold 7 |
+| psens | 2250 | 539 | 0.24 | fast_hot 444; slow_cold 466 |
+| rect5 | 900 | 88 | 0.098 | fast_hot 98; slow_cold 88 |
+| sens | 1800 | 453 | 0.252 | fast_hot 459; slow_cold 443; 8 mismatch samples, 2368 in all |
+| start | 3660 | 1197 | 0.327 | fast_hot 1301; slow_cold 1264 |
+| start_weak | 10980 | 2735 | 0.249 |  |
 
-Sum of all runs' seconds: 35692 s. Wall time of the whole `.ci/run` (build, own tests, sign-off with faults) on
-8 cores: 6209 s. That run of .ci/run (commit 9b88f1c) shared the machine with make sweeps, at nice 19 for its first 45 minutes and at normal priority after, with load averages of 12 to 17, so its times are high. The clean-clone run of 5c11483 alone on the machine took 5352 s; it still ran the nominal ovp_arr corners (now taken from the ovp bench) and the model bench's held rails one after the other (now side by side).
+Sum of all runs' seconds: 34658 s. Wall time of the whole `.ci/run` (build, own tests, sign-off with faults) on
+8 cores: 5846 s. That run of .ci/run (commit 5d66ae4) shared the machine for its first 34 minutes with make sweeps (nice 5, load averages up to 16); alone afterwards. The clean-clone run of b23b7cc (the same benches but for the model's rail capacitance) took 5804 s, sharing the machine throughout with make sweeps and hand runs. The model bench now runs three held-rail decks of eight powers beside its transistor search.
 
 MOS devices in the whole-harvester netlist, as the ovp bench's terminal-pair scan flattened it (the sensor's
 sg13g2_inv_1 of the bench included): 101 sg13_lv_pmos, 62 sg13_lv_nmos, 2 sg13_hv_nmos, 15 sg13_hv_pmos.

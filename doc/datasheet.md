@@ -56,7 +56,7 @@ whole-harvester benches the stage and the limiter are extracted and the bank and
 cin_var are the specification's; the rest are the project's own design targets.
 
 <!-- characteristics: begin -->
-Written by `tclsh scripts/results.tcl` from the sign-off runs of .ci/run of 2026-12-24 01:47 UTC (signoff run on
+Written by `tclsh scripts/results.tcl` from the sign-off runs of .ci/run of 2026-12-24 07:31 UTC (signoff run on
 signoff/fukar.toml and on each drawn cell's configuration); not edited by hand.
 
 | row | condition | min | typ | max | unit | limit | source | run |
@@ -74,8 +74,8 @@ signoff/fukar.toml and on each drawn cell's configuration); not edited by hand.
 | main | cold start at 0 dBm: rail held under 4 uA with power-good high | 0.8974 | 0.9692 | 1.104 | V | >= 0.75 | schematic | fukar, bench start |
 | pg_start | power-good rise on a rail ramped from 0 V, over 10 us and over 1 ms (both judged) | 0.6516 | 0.6666 | 0.6666 | V | >= 0.52 and <= 0.70 | schematic | fukar, bench pgstart |
 | stability | phase margin of the limiter's clamp loop on the rail, with the bank and the rectifier's output, lowest over shunt currents from 10 uA to 1 mA | 46.65 | 46.71 | 62.32 | deg | >= 45 | schematic | fukar, bench lim_loop |
-| model_agree | |VOUT of the model - VOUT of the transistors| at -15 dBm and 4 uA | 1.094 | 1.094 | 4.723 | mV | >= 0 and <= 40 | model | fukar, bench model |
-| eff_model | lowest efficiency from -18 to -8 dBm, VOUT held at 0.8 V, on the model | 21.52 | 31.32 | 31.32 | % | >= 20 | model | fukar, bench model |
+| model_agree | |VOUT of the model - VOUT of the transistors| at -15 dBm and 4 uA | 0.2191 | 0.2191 | 0.8153 | mV | >= 0 and <= 40 | model | fukar, bench model |
+| eff_model | lowest efficiency from -18 to -8 dBm, VOUT held at 0.8 V, on the model | 27.5 | 33.66 | 33.66 | % | >= 20 | model | fukar, bench model |
 | cin_var | variation of the rectifier's input capacitance between -20 and -10 dBm | 4.618 | 5.995 | 8.004 | % | <= 25 | schematic | fukar, bench cin |
 | bank_leak | storage bank alone: leakage at 0.75 V | -0 | 0 | -0 | nA | >= 0 and <= 20 | schematic | fukar, bench bank |
 | bank_ceff | storage bank alone: charge per volt between 0.69 and 0.75 V (C = I t / dV for 4.5 uA, 2 us, 45 mV) | 220.2 | 228.4 | 233.7 | pF | >= 200 | schematic | fukar, bench bank |
@@ -121,7 +121,7 @@ signoff/fukar.toml and on each drawn cell's configuration); not edited by hand.
 | lim_tap_ab_arrival | limiter alone, TAPA to TAPB: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.118 | 1.118 | 1.118 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
 | pg_rate | power-good thresholds at 1 and 0.1 mV/us: larger difference of the rises or of the falls (review R7) | 1.078 | 1.078 | 3.764 | mV | >= 0 and <= 5 | schematic | fukar, bench pg |
 | pg_ref_settle | rail from which the threshold's elements have settled on a 0.1 mV/us ramp from 0 V: tap within 2 mV referred to the input, comparator holding X at the rail (review R2) | 0.0008038 | 0.01526 | 0.09018 | V | >= 0 and <= 0.45 | schematic | fukar, bench pgref |
-| model_vout | VOUT of the real-number model at 4 uA with -15 dBm available, its tables from this corner's cells | 0.8997 | 0.8997 | 0.9592 | V | >= 0.75 | model | fukar, bench model |
+| model_vout | VOUT of the real-number model at 4 uA with -15 dBm available, its tables from this corner's cells | 0.901 | 0.901 | 0.9647 | V | >= 0.75 | model | fukar, bench model |
 | stage_current | stage alone, 0.65 V differential peak at 915 MHz through 50 ohm, VH held 0.375 V above VL: current into VH | 8.818 | 25.57 | 48.15 | uA | >= 4.3 | layout | fk_rect_stage, bench stage |
 | lim_cell_trip | limiter alone: rail at which it sinks 0.5 mA, TAPA and TAPB open | 1.006 | 1.006 | 1.071 | V | >= 0.9 and <= 1.1 | layout | fk_limiter, bench limcell |
 <!-- characteristics: end -->

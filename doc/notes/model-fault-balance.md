@@ -70,6 +70,7 @@ With the fault the model reads 0.684 V at fast_hot, below model_vout's 0.75 V, w
 at every corner; nominal, within 0.8 mV. `signoff sim signoff/fukar.toml model --corner typ` on the new bench gave
 0.90101 V against 0.90079 V (0.22 mV) in 440 s.
 
-In the clean-clone CI run of b23b7cc the faults check passed 3 of 3: with the fault the model bench gave
+In the clean-clone CI runs of b23b7cc and of 5d66ae4 (the rail's capacitance against the rail added) the faults
+check passed 3 of 3, with the same figures: with the fault the model bench gave
 0.6841 V at fast_hot (transistors 0.6957 V), 0.8424 V at typ (0.8610 V) and 0.9553 V at slow_cold (0.9541 V),
 so model_vout fails at fast_hot; nominal, model_agree gave 0.22, 0.81 and 0.82 mV (typ, slow_cold, fast_hot).
