@@ -80,6 +80,23 @@ proc source_runs {} {
     return $runs
 }
 
+case held_parse_known {
+    # v = A cos(wt + phi) across the pins and i = G v + C dv/dt into them, as their cosine and sine averages
+    source $root/scripts/model.tcl
+    set gk 2e-4; set ck 140e-15; set a 0.6; set phi 0.9; set w [expr {2 * acos(-1) * 915e6}]
+    set vc [expr {$a * cos($phi) / 2}]; set vs [expr {-$a * sin($phi) / 2}]
+    set ic [expr {$gk * $a * cos($phi) / 2 - $ck * $a * $w * sin($phi) / 2}]
+    set is [expr {-$gk * $a * sin($phi) / 2 - $ck * $a * $w * cos($phi) / 2}]
+    set runs [model::held_parse "noise\nheld -15 0.80 5e-6 $vc $vs $ic $is\n"]
+    expect {[llength $runs] == 1} "runs: $runs"
+    lassign [lindex $runs 0] p v ga irect g b
+    expect {$p == -15 && $v == 0.80 && $irect == 5e-6} "labels: $runs"
+    expect {[near $ga $a 1e-12]} "amplitude $ga, not $a"
+    expect {[near $g $gk 1e-12] && [near $b [expr {$w * $ck}] 1e-12]} "admittance $g $b, not $gk [expr {$w * $ck}]"
+    fails {model::held_parse "held -15 0.80 5e-6 $vc x $ic $is\n"} "*not a number*"
+    fails {model::held_parse "held -15 0.80 5e-6 0 0 $ic $is\n"} "*no fundamental*"
+}
+
 case source_cells_known_in_both_orders {
     foreach runs [list [source_runs] [lreverse [source_runs]]] {
         set cells [fk::source_cells $runs]

@@ -51,13 +51,20 @@ the transistors.
 Driven through the source, a rail reaches its own range of amplitudes (the lower rail loads the pins more), so
 fk::source_cells (scripts/modellib.tcl) puts the runs on one grid of amplitudes: G and Rout at each node come
 from the rails whose runs reach it. The 0.65 V rail was added because with the fault at fast_hot the
-transistors settle at 0.70 V, below the old rails, where the model had no forward current at all. The match
+transistors settle at 0.70 V, below the old rails, where the model had no forward current at all.
+
+A first grid rule failed and was replaced. It took the highest rail's amplitudes as the grid and carried
+the other rails' straight end segments to them. At fast_hot the 0.65 V rail reaches only 0.46-0.67 V of
+amplitude, against 0.65-0.78 V at 0.95 V, so its currents were carried 0.11 V past its last run, and the
+nominal model read 0.457 V against the transistors' 0.940 V (hand run on the same netlists as below).
+Fitting each node only on the rails whose runs reach it (fk::source_cells, tested in tests/test_model.tcl)
+gives 0.9406 V. The match
 step now solves its equation by secant steps; the damped fixed-point iteration did not settle on the new tables'
 steeper conductance and fell back to bisection at every step (300 us of model time took about 300 s in Icarus
 against 18 s now).
 
 Hand runs of the new bench's procedures on the header and netlists that the clean-clone CI run of 9b88f1c
-simulated (its run folders build/signoff/fukar/spec/model and .../faults/rect_uncrossed_model/run/spec/model;
+simulated (the stage and the limiter extracted, the other cells schematic) (its run folders build/signoff/fukar/spec/model and .../faults/rect_uncrossed_model/run/spec/model;
 the transistors' figures are those of that run):
 
 | corner | model, fault (V) | transistors, fault (V) | model, nominal (V) | transistors, nominal (V) |

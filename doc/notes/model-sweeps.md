@@ -15,7 +15,7 @@ PG rose at 5.36 us against the transistors' 4.30 us, and VOUT at 8 us was 0.778 
 
 ### Cause (each part checked by a run)
 
-- The model integrated onto one capacitance, 235 pF, read at 0.75 V. An AC run by hand on the typ netlist of the clean-clone CI run of 9b88f1c, the rail
+- The model integrated onto one capacitance, 235 pF, read at 0.75 V. An AC run by hand on the typ netlist of the clean-clone CI run of 9b88f1c (stage and limiter extracted), the rail
   held at 0.1 to 1.0 V (100 kHz, RF off) gives the rail's capacitance as 127 pF at 0.1 V, 123 pF at 0.3 V,
   148 pF at 0.5 V, 201 pF at 0.6 V and 239 pF at 0.8 V: the bank's thick-oxide NMOS gates deplete below their
   threshold. Above 0.85 V the limiter's loop adds its own reactance to the AC current (31 pF at 0.9 V,
