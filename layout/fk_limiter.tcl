@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 
 # um throughout. Three bands, bottom to top: the device row inside a substrate tap ring (GND), a channel of
-# ten Metal3 tracks, and the rhigh array beside the four cmims. Metal2 runs vertically from each terminal to
+# ten Metal3 tracks, and the rhigh array beside the six cmims. Metal2 runs vertically from each terminal to
 # its track, Metal4 from each capacitor plate.
 units microns
 snap internal
@@ -131,27 +131,31 @@ place sg13g2::sg13_lv_nmos mt $mt_x $tap_y w 1 l 0.5 nf 1 topc 1 botc 0 {*}$nv
 place sg13g2::sg13_lv_nmos pt $pt_x $tap_y w 0.3 l 1 nf 1 topc 1 botc 0 {*}$nv
 place sg13g2::sg13_lv_nmos pa $pa_x $tap_y w 0.3 l 1 nf 1 topc 1 botc 0 {*}$nv
 
-# rhigh array: 93 units of 0.5 um x 50 um at a 0.98 um pitch. Unit 0, 81 and 92 are dummies; 1-80 are the
-# string (R2 1-20, RT 21-30, R1 31-78, R1A 79-80), 82-87 RY, 88-91 RK. The generator's snake geometry
-# extracts with both ends on one node, and a 2400 um straight device does not fit, so each resistor is drawn
-# as equal 50 um units in series, joined by Metal1 at alternate ends (the sign-off merges series resistors).
+# rhigh array: 48 units of 0.5 um x 100 um (the lengths' common divisor) at a 0.98 um pitch. Unit 0, 41 and
+# 47 are dummies; 1-40 are the string (R2 1-10, RT 11-15, R1 16-39, R1A 40), 42-44 RY, 45-46 RK. The
+# generator's snake geometry extracts with both ends on one node, and a 2400 um straight device does not fit,
+# so each resistor is drawn as equal units in series, joined by Metal1 at alternate ends (the sign-off merges
+# series resistors). Every extracted unit is a device at every RF time step: the units are as long as the
+# lengths allow.
 set res_x 0.0
 set res_y 36.5
-set res_n 93
+set res_l 100.0
+set res_n 48
 set res_p 0.98
-place sg13g2::rhigh rh $res_x $res_y w 0.5 l 50 nx $res_n bar 0 vias 0 guard 0 doports 0
+place sg13g2::rhigh rh $res_x $res_y w 0.5 l $res_l nx $res_n bar 0 vias 0 guard 0 doports 0
+set res_x2 [expr {$res_x + $res_p * ($res_n - 1) + 2.04}]
 
-# capacitors: CK as four 22.35 um units (the generator draws at most 30 um), CY, CT
-set ck_x 96.0
+# capacitors: CK as four 22.35 um units (the generator draws at most 30 um), CY, CT, right of the array
+set ck_x [expr {$res_x2 + 3.8}]
 set ck_y 36.5
 set ck_p 23.55
 foreach {cx cy} {0 0 1 0 0 1 1 1} {
     place sg13g2::cap_cmim ck$cx$cy [expr {$ck_x + $ck_p * $cx}] [expr {$ck_y + $ck_p * $cy}] w 22.35 l 22.35 doports 0
 }
-set cy_x 149.0
+set cy_x [expr {$ck_x + 53.0}]
 set cy_y 36.5
 place sg13g2::cap_cmim cy $cy_x $cy_y w 15 l 15 doports 0
-set ct_x 149.0
+set ct_x $cy_x
 set ct_y 58.0
 place sg13g2::cap_cmim ct $ct_x $ct_y w 9 l 9 doports 0
 
@@ -162,7 +166,7 @@ load fk_limiter
 # substrate tap rings (GND) around the device row and around the rhigh array
 box values -5.0 -1.0 124.0 18.5
 sg13g2::subconn_guard_draw
-box values -1.5 [expr {$res_y - 2.4}] 92.2 [expr {$res_y + 52.4}]
+box values -1.5 [expr {$res_y - 2.4}] $res_x2 [expr {$res_y + $res_l + 2.4}]
 sg13g2::subconn_guard_draw
 
 # n-wells with their tap rings: the mirror array (VOUT), D2 (M), the hv units (VOUT), D4 (TH), PB (VOUT)
@@ -376,10 +380,11 @@ via1 -4.0 18.5
 drop GND -4.0 18.5
 
 # ----------------------------------------------------------------- rhigh array wiring
-# unit u: x = 0.98 u .. + 0.5; Metal1 heads y 0.07-0.23 (bottom) and 50.63-50.79 (top) in the array's frame.
+# unit u: x = 0.98 u .. + 0.5; Metal1 heads y 0.07-0.23 (bottom) and l + 0.63 to l + 0.79 (top) in the
+# array's frame.
 proc ux {u} { global res_x res_p; return [expr {$res_x + $res_p * $u}] }
 set rb [expr {$res_y}]
-set rt [expr {$res_y + 50.86}]
+set rt [expr {$res_y + $res_l + 0.86}]
 # join units s..e in series, alternately at the top and the bottom, starting at the top
 proc series {s e} {
     global rb rt
@@ -393,9 +398,9 @@ proc series {s e} {
         }
     }
 }
-series 1 80
-series 82 87
-series 88 91
+series 1 40
+series 42 44
+series 45 46
 # heads to the ring (GND): Metal1 down (bottom) or up (top)
 proc to_ring_bottom {u} {
     global rb
@@ -405,13 +410,14 @@ proc to_ring_top {u} {
     global rt
     rect m1 [expr {[ux $u] + 0.02}] [expr {$rt - 0.23}] [expr {[ux $u] + 0.48}] [expr {$rt + 1.54}]
 }
-foreach u {0 81 92} {
+foreach u {0 41 47} {
     to_ring_bottom $u
     to_ring_top $u
 }
-foreach u {1 87 91} {
+foreach u {1 46} {
     to_ring_bottom $u
 }
+to_ring_top 44
 # taps: Metal1 down from the head, via1 at rb - 0.9, Metal2 drop to the track
 proc tap {u net} {
     global rb
@@ -421,11 +427,23 @@ proc tap {u net} {
     cut via1 $xc [expr {$rb - 0.9}]
     drop $net $xc [expr {$rb - 0.9}]
 }
-tap 20 ST
-tap 30 SB
-tap 80 NG
-tap 82 Y
-tap 88 SK
+# RT has an odd number of units, so SB is on the top joint of units 15 and 16: Metal1 up from that joint to a
+# via1, Metal2 leftwards above the heads and across the ring, then down outside the ring to the SB track. It
+# passes over no resistor body.
+proc tap_top {u net x} {
+    global rt
+    set xc [expr {[ux $u] + 0.25}]
+    rect m1 [expr {[ux $u] + 0.02}] [expr {$rt - 0.23}] [expr {[ux $u] + 0.48}] [expr {$rt + 1.1}]
+    rect m2 [expr {$xc - 0.2}] [expr {$rt + 0.7}] [expr {$xc + 0.2}] [expr {$rt + 1.1}]
+    cut via1 $xc [expr {$rt + 0.9}]
+    rect m2 [expr {$x - 0.15}] [expr {$rt + 0.75}] $xc [expr {$rt + 1.05}]
+    drop $net $x [expr {$rt + 1.05}]
+}
+tap 10 ST
+tap_top 15 SB -3.0
+tap 40 NG
+tap 42 Y
+tap 45 SK
 # ring to the GND track
 via1 2.5 [expr {$rb - 2.4}]
 drop GND 2.5 [expr {$rb - 2.4}]
@@ -481,7 +499,7 @@ foreach net {VOUT GND TAPA TAPB} {
 # ----------------------------------------------------------------- resistor regions
 # Magic writes no EXTBlock and no nSD for these; scripts/res_marks.py adds them from this list
 set f [open fk_limiter.res w]
-puts $f "rhigh [expr {$res_x - 0.3}] [expr {$res_y - 0.3}] [expr {[ux [expr {$res_n - 1}]] + 0.8}] [expr {$res_y + 51.2}]"
+puts $f "rhigh [expr {$res_x - 0.3}] [expr {$res_y - 0.3}] [expr {[ux [expr {$res_n - 1}]] + 0.8}] [expr {$res_y + $res_l + 1.2}]"
 puts $f "rppd [expr {$rs_x - 0.3}] [expr {$rs_y - 0.3}] [expr {$rs_x + 3.3}] [expr {$rs_y + 5.2}]"
 close $f
 
