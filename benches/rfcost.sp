@@ -2,8 +2,8 @@ rfcost: the whole harvester for 60 RF cycles at -15 dBm, 4 uA: the cost of one R
 * ---------------------------------------------------------------------------
 * rfcost.sp  cost of 60 RF cycles of the harvester
 * ---------------------------------------------------------------------------
-* A recorded run with no row: its wall time, divided by 60, is the s per RF cycle of doc/ci-time.md. The rail
-* is held at 0.75 V, as in the sens bench, so that every run does the same work.
+* A recorded run with no row: its transient time, divided by 60, is the s per RF cycle of doc/ci-time.md
+* (scripts/rfcost.tcl). The rail is held at 0.75 V, as in the sens bench, so that every run does the same work.
 .include benches/harness.sp
 
 * ---------------------------------------------------------------- source, harvester, load
@@ -22,5 +22,7 @@ tran $&dt $&tend 0 $&dt
 meas tran inet avg i(vhold) from=$&per to=$&tend
 let inet_ua = inet*1e6
 echo "inet_ua = $&inet_ua"
+* the solver's own CPU seconds for the transient, for doc/ci-time.md
+rusage trantime
 .endc
 .end
