@@ -36,8 +36,9 @@ The IP's pins are listed below.
 
 ## 3. Operating conditions
 
-The IP is specified over the conditions below. The sign-off's corners are typ (tt, 27 C), slow_cold (ss,
-0 C) and fast_hot (ff, 70 C), with the kit's typical passives; mismatch runs use fixed seeds.
+The IP is specified over the conditions below. The sign-off's corners are typ (tt, 27 C, typical passives),
+slow_cold (ss, 0 C, the resistor, capacitor and HBT models at their wcs corners) and fast_hot (ff, 70 C, the
+passives at their bcs corners), as signoff/corners.toml sets them. Mismatch runs use fixed seeds.
 
 | parameter | range |
 |---|---|
