@@ -303,18 +303,21 @@ proc model::figures {work tables} {
 }
 
 # ------------------------------------------------------------- the command bench
+# One ngspice run at a time: the block runs, the model in Icarus, then the transistors' search, started at the
+# model's figure with 0.05 V steps and two halvings (a 12.5 mV bracket, read on its straight line), as the
+# sweeps start theirs. The bracket is checked by the sign of the surplus, so the start sets only the cost.
 proc model::bench {} {
     global env
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($name)]} { error "$name is not set: the model bench runs under signoff" }
     }
     set work $env(SIGNOFF_DIR)
-    # the transistors beside the block runs, whose three held rails run side by side: four ngspice runs at a time
-    fk::spawn $work/sens tclsh $::here/model.tcl sens $work/sens $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) -15 915e6
     set tables [model::characterise $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-                    {-22 -20 -18 -16 -14 -12 -10 -8} {0.65 0.80 0.95} 1]
+                    {-22 -20 -18 -16 -14 -12 -10 -8} {0.65 0.80 0.95}]
     lassign [model::figures $work $tables] vout eff
-    set vtr [fk::need [fk::values [fk::wait $work/sens]] vout_v]
+    set start [format %.3f [expr {min(max($vout, 0.30), 1.30)}]]
+    set incl [model::includes $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) 0]
+    set vtr [model::sens_search $work/sens $incl -15 915e6 $start 0.05 2]
     puts "vout_v = $vout"
     puts "vout_tr_v = $vtr"
     puts "vout_err_mv = [expr {1000 * abs($vout - $vtr)}]"
