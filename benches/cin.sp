@@ -17,8 +17,12 @@ VHOLD VOUT 0 0.75
 .control
 let per = 1/915e6
 let w = 2*pi*915e6
+* The pins' envelope settles with the L-match's time constant, at most 2q/w = 14.8 ns (13.5 RF cycles, q = 42.6
+* in match.inc), and the rail is held, so 150 cycles (11 time constants) settle it. The quadrature averages of a
+* settled periodic waveform do not depend on how many whole cycles they span: 100 are averaged (300 until the
+* CI time was cut; doc/notes/ci-time.md gives the shift).
 let tset = 150*per
-let tend = 450*per
+let tend = 250*per
 let dt = per/50
 save v(rfp) v(rfn) i(v.xs.vip) v(vout) v(pg)
 foreach dbm 20 10

@@ -5,7 +5,9 @@ ovp_arr: the +5 dBm arrival from -15 dBm alone, for mismatch runs: highest rail
 * Run a of the ovp bench alone (ovp takes both runs and scans every terminal pair; its largest pair is the
 * rail, VOUT to GND, at every corner): the rail held at 0.75 V by the bench's switch until 50 ns (detector
 * state by .nodeset), -15 dBm until 0.5 us, then the amplitude ramps linearly to +5 dBm over 1 us and stays
-* to 3 us. No load.
+* to 2 us. No load. The rail peaks during the ramp and only falls once the ramp has ended (slow_cold, extracted
+* limiter: 1.191 V at 1.27 us, 1.161 V at 1.6 us, 1.150 V at 2 us), so the run ends 0.5 us after the ramp (the ovp
+* bench's run a goes on to 3 us for the settled clamp).
 * Printed: vout_max_v (the highest rail over the run). The settled clamp level of the same run is the ovp
 * bench's vend_v.
 .include benches/harness.sp
@@ -21,7 +23,7 @@ VSC SC 0 PWL(0 1 50n 1 51n 0)
 .control
 let per = 1/915e6
 let dt = per/50
-tran $&dt 3u 0 $&dt
+tran $&dt 2u 0 $&dt
 meas tran vout_max_v max v(vout)
 .endc
 .end

@@ -21,11 +21,18 @@ let tend = 450*per
 let dt = per/50
 save v(vout) v(pg) i(vhold) v(rfp) v(rfn) i(v.xs.vip) i(v.xs.vin)
 
-* from -15 dBm down by 1.5 dB while the surplus lasts (NNN: tenths of a dB below 0 dBm)
-let more = 1
-foreach nnn 150 165 180 195 210 225 240
-  if more > 0
-    let pw = 1e-3*10^(-$nnn/100)
+* from -18 dBm down by 1.5 dB while the surplus lasts, or up by 1.5 dB until there is one (NNN: tenths of a dB
+* below 0 dBm), so that its zero is bracketed
+let down = 1
+let up = 0
+foreach nnn 180 165 150 195 210 225 240
+  let k = $nnn
+  let want = down
+  if k < 175
+    let want = up
+  end
+  if want > 0
+    let pw = 1e-3*10^(-k/100)
     alterparam pav = $&pw
     reset
     tran $&dt $&tend 0 $&dt
@@ -41,8 +48,23 @@ foreach nnn 150 165 180 195 210 225 240
     echo "pgr0_$nnn = $&pgr0"
     echo "p_pins_uw$nnn = $&p_pins_uw"
 
-    if inet < 0
-      let more = 0
+    if k > 185
+      if inet < 0
+        let down = 0
+      end
+    end
+    if k < 175
+      if inet >= 0
+        let up = 0
+      end
+    end
+    if k > 175
+      if k < 185
+        if inet < 0
+          let down = 0
+          let up = 1
+        end
+      end
     end
   end
 end

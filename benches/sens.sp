@@ -22,11 +22,17 @@ let tend = 450*per
 let dt = per/50
 save v(vout) v(pg) i(vhold) v(rfp) v(rfn) i(v.xs.vip) i(v.xs.vin) v(xs.ap) v(xs.an) i(l.xs.lmp) i(l.xs.lmn)
 
-* rails 0.70 and 0.80 V always, then 0.10 V more while the surplus lasts, so that its zero is bracketed
-let more = 1
-foreach vh 70 80 90 100 110 120
-  if more > 0
-    let vv = $vh/100
+* rails from 0.80 V up by 0.10 V while the surplus lasts, so that its zero is bracketed; 0.70 V only when 0.80 V
+* carries no surplus
+let up = 1
+let down = 0
+foreach vh 80 70 90 100 110 120
+  let vv = $vh/100
+  let want = up
+  if vv < 0.75
+    let want = down
+  end
+  if want > 0
     alterparam vhold = $&vv
     reset
     tran $&dt $&tend 0 $&dt
@@ -46,9 +52,12 @@ foreach vh 70 80 90 100 110 120
     echo "p_pins_uw$vh = $&p_pins_uw"
     echo "refl_pct$vh = $&refl_pct"
 
-    if vv > 0.75
-      if inet < 0
-        let more = 0
+    if inet < 0
+      let up = 0
+      if vv > 0.75
+        if vv < 0.85
+          let down = 1
+        end
       end
     end
   end

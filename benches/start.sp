@@ -13,6 +13,9 @@ XL    VOUT PG 0                 fk_sensor iload=4e-6 sw=1
 
 .control
 let per = 1/915e6
+* Length: PG rises 0.44 us after the 10 ns edge and the rail reaches the clamp by 1 us; then it falls about
+* 10 mV/us as the limiter's gate lets go behind its string (typ, extracted stage and limiter: 1.007 V at 1 us,
+* 0.984 V at 2.5 us, 0.969 V at 4 us). The run goes on to 4 us, since a shorter one would read higher.
 let tend = 4e-6
 let tfrom = tend - 50*per
 let dt = per/50

@@ -7,10 +7,13 @@ proc post {bench log} {
     set v [fk::read_log $log]
     switch -- $bench {
         sens {
-            # held rails 0.70, 0.80, ... V as the bench ran them (it stops once the net current is negative)
+            # held rails as the bench ran them: from 0.80 V up until the net current is negative, 0.70 V only
+            # where 0.80 V had none; the rails run must be neighbours in this list
             set points {}
+            set ran [lmap vh {70 80 90 100 110 120} {dict exists $v inet_ua$vh}]
+            if {![regexp {^0*1+0*$} [join $ran ""]]} { error "the held rails run are not neighbours: [join $ran {}]" }
             foreach vh {70 80 90 100 110 120} {
-                if {![dict exists $v inet_ua$vh]} break
+                if {![dict exists $v inet_ua$vh]} continue
                 if {![fk::pg_high [fk::need $v pgr0_$vh]]} {
                     error "PG was not high at the start of the run held at [expr {$vh/100.0}] V: no figure (review R3)"
                 }
@@ -21,10 +24,13 @@ proc post {bench log} {
             puts "extrapolated = [dict get $z extrapolated]"
         }
         psens {
-            # powers -15.0, -16.5, ... dBm as the bench ran them (it stops once the net current is negative)
+            # powers as the bench ran them: from -18.0 dBm down until the net current is negative, or up until
+            # it is not; the powers run must be neighbours in this list
             set points {}
+            set ran [lmap nnn {150 165 180 195 210 225 240} {dict exists $v inet_ua$nnn}]
+            if {![regexp {^0*1+0*$} [join $ran ""]]} { error "the powers run are not neighbours: [join $ran {}]" }
             foreach nnn {150 165 180 195 210 225 240} {
-                if {![dict exists $v inet_ua$nnn]} break
+                if {![dict exists $v inet_ua$nnn]} continue
                 if {![fk::pg_high [fk::need $v pgr0_$nnn]]} {
                     error "PG was not high at the start of the run at -[expr {$nnn/10.0}] dBm: no figure (review R3)"
                 }

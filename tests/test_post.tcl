@@ -102,6 +102,15 @@ case post_sens_prints_the_zero {
     set v [fk::values $out]
     expect {[near [dict get $v vout_v] 0.78 1e-9]} "vout_v: $out"
 }
+case post_sens_from_080_up {
+    lassign [run_post sens "inet_ua80 = 5.0\npgr0_80 = 0.99\ninet_ua90 = 1.0\npgr0_90 = 0.99\ninet_ua100 = -3.0\npgr0_100 = 0.99\n"] code out
+    expect {$code == 0} "post failed: $out"
+    expect {[near [dict get [fk::values $out] vout_v] 0.925 1e-9]} "vout_v: $out"
+}
+case post_sens_refuses_a_missing_rail_between {
+    lassign [run_post sens "inet_ua80 = 5.0\npgr0_80 = 0.99\ninet_ua100 = -3.0\npgr0_100 = 0.99\n"] code out
+    expect {$code != 0 && [string match "*not neighbours*" $out]} "a rail missing between two was not caught: $out"
+}
 case post_sens_gives_no_figure_without_pg {
     lassign [run_post sens "inet_ua70 = 8.0\npgr0_70 = 0.30\ninet_ua80 = -2.0\npgr0_80 = 0.99\n"] code out
     expect {$code != 0 && [string match "*PG was not high*" $out]} "no error: $out"
@@ -121,6 +130,14 @@ case post_psens_prints_the_zero {
     expect {[near [dict get $v p_dbm] -17.25 1e-9] && [dict get $v bound] == 0} "got $out"
     lassign [run_post psens "inet_ua150 = 8.0\npgr0_150 = 0.30\ninet_ua165 = -4.0\npgr0_165 = 0.99\n"] code out
     expect {$code != 0 && [string match "*PG was not high*" $out]} "no refusal with PG low: $out"
+}
+case post_psens_from_180_either_way {
+    lassign [run_post psens "inet_ua180 = 2.0\npgr0_180 = 0.99\ninet_ua195 = -2.0\npgr0_195 = 0.99\n"] code out
+    expect {$code == 0 && [near [dict get [fk::values $out] p_dbm] -18.75 1e-9]} "got $out"
+    lassign [run_post psens "inet_ua150 = 3.0\npgr0_150 = 0.99\ninet_ua165 = -1.0\npgr0_165 = 0.99\ninet_ua180 = -4.0\npgr0_180 = 0.99\n"] code out
+    expect {$code == 0 && [near [dict get [fk::values $out] p_dbm] -16.125 1e-9]} "got $out"
+    lassign [run_post psens "inet_ua165 = 3.0\npgr0_165 = 0.99\ninet_ua195 = -4.0\npgr0_195 = 0.99\n"] code out
+    expect {$code != 0 && [string match "*not neighbours*" $out]} "a power missing between two was not caught: $out"
 }
 case post_fails_on_missing_or_garbled_input {
     lassign [run_post start "vend_v = 0.9\npgend_ratio = 0.99\n"] code out
