@@ -28,27 +28,27 @@ C {lab_pin.sym} 340 -150 0 1 {name=l2 lab=RFP}
 C {sg13g2_pr/cap_cmim.sym} 540 -180 0 0 {name=C2 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 540 -210 0 1 {name=l3 lab=PB}
 C {lab_pin.sym} 540 -150 0 1 {name=l4 lab=RFN}
-T {MN1, MN2: 16 um / 0.13 um, 8 fingers of 2 um: minimum L for the least gate charge at 915 MHz. The threshold
-V_to barely moves with W (0.538 / 0.528 / 0.554 V at 1x / 3x / 6x of 4 um, tune runs at typ), since the devices
+T {MN1, MN2: 16 um / 0.13 um, 2 fingers of 8 um as drawn: minimum L for the least gate charge at 915 MHz. The threshold
+V_to barely moves with W (0.538 / 0.528 / 0.554 V at 1x / 3x / 6x of 4 um in 2 um fingers, tune runs at typ), since the devices
 work near threshold; W is set so that the stage's own capacitance is most of the match's tuning capacitance (R4).} 0 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=MN1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=MN1 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l5 lab=P}
 C {lab_pin.sym} 80 40 0 0 {name=l6 lab=PB}
 C {lab_pin.sym} 120 70 0 1 {name=l7 lab=VL}
 C {lab_pin.sym} 120 40 0 1 {name=l8 lab=VL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 0 {name=MN2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 0 {name=MN2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 10 0 1 {name=l9 lab=PB}
 C {lab_pin.sym} 280 40 0 0 {name=l10 lab=P}
 C {lab_pin.sym} 320 70 0 1 {name=l11 lab=VL}
 C {lab_pin.sym} 320 40 0 1 {name=l12 lab=VL}
-T {MP1, MP2: 32 um / 0.13 um, 16 fingers of 2 um: twice the NMOS width for the lower hole mobility, so both
+T {MP1, MP2: 32 um / 0.13 um, 4 fingers of 8 um as drawn: twice the NMOS width for the lower hole mobility, so both
 halves of the cycle pass about equal charge.} 0 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 240 0 0 {name=MP1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 240 0 0 {name=MP1 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 270 0 1 {name=l13 lab=P}
 C {lab_pin.sym} 80 240 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 120 210 0 1 {name=l15 lab=VH}
 C {lab_pin.sym} 120 240 0 1 {name=l16 lab=VH}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 240 0 0 {name=MP2 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 240 0 0 {name=MP2 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l17 lab=PB}
 C {lab_pin.sym} 280 240 0 0 {name=l18 lab=P}
 C {lab_pin.sym} 320 210 0 1 {name=l19 lab=VH}
