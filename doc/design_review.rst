@@ -45,7 +45,8 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - The match tuned once at typ drifts at the corners and after extraction.
      - high
      - Series L with the rectifier's own capacitance as most of the tuning C; retuned at typ on the extracted
-       stage and limiter by ``make tune`` (V_to 0.554 V, Rp 37.5 kohm, Cp 130.4 fF). Benches print the power at
+       stage and limiter by ``make tune`` (V_to 0.531 V, Rp 36.5 kohm, Cp 119.7 fF, since the stage is drawn in 8 um
+       fingers). Benches print the power at
        the pins and the reflected share.
      - make tune; rows sensitivity and efficiency at three corners (CI)
    * - R5

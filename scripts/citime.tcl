@@ -116,7 +116,7 @@ if {[info exists argv0] && [file tail $argv0] eq "citime.tcl"} {
         ovp {5033 (arrival 2745, from empty 2288)} start 3660 start_weak 10980 rect5 900 iq 0 lim 0 bank 0 pg 0
         pgstart 0 bank_choice 0 psens {250 a power (150 to settle, 100 averaged)} ovp_arr 1830 lim_loop 0
         lim_taps 0 pgref 0
-        model {24 held runs of 220 in one deck, then 4 or 5 runs of 450, one at a time}
+        model {24 held runs of 150 in one deck, then 4 or 5 runs of 450, one at a time}
     }
     proc seconds {dir} {
         # a command bench leaves its command line and its log

@@ -75,8 +75,11 @@ proc model::held_parse {out} {
 proc model::held_deck {incl powers rails} {
     variable freq
     set per [expr {1.0 / $freq}]
-    set settle [expr {120 * $per}]
-    set stop [expr {$settle + 100 * $per}]
+    # the pins' envelope settles with the L-match's time constant, at most 2q/w (13.5 RF cycles at q = 42): 100
+    # cycles are 7 of them, and the averages of the settled waveform need only whole cycles, here 50 (120 and
+    # 100 until the CI time was cut: at typ the model's VOUT moved 0.002 mV and its lowest efficiency +0.04%)
+    set settle [expr {100 * $per}]
+    set stop [expr {$settle + 50 * $per}]
     set dt [expr {$per / 50}]
     set pavs {}
     foreach p $powers { lappend pavs [format %.6g [expr {1e-3 * 10 ** ($p / 10.0)}]] }

@@ -33,10 +33,10 @@ The cells of the IP are listed below with their views and ports.
 
 | cell | view | ports | description |
 |---|---|---|---|
-| fk_rect_stage | xschem, drawn | RFP RFN VL VH GND | NMOS pair (16 um) and PMOS pair (32 um), cross-coupled, gates driven by two 22 um cmim pumps whose bottom plates are the pins. The NMOS sit in an isolated p-well at VL over nBuLay, with the n-ring at VH; the PMOS wells are at VH. Drawn as 72.4 um x 23.2 um, fingers interdigitated and mirrored about the P/PB axis (doc/fk_rect_stage.png). |
+| fk_rect_stage | xschem, drawn | RFP RFN VL VH GND | NMOS pair (16 um) and PMOS pair (32 um), cross-coupled, gates driven by two 22 um cmim pumps whose bottom plates are the pins. The NMOS sit in an isolated p-well at VL over nBuLay, with the n-ring at VH; the PMOS wells are at VH. Drawn as 62.4 um x 26.16 um in 8 um fingers (NMOS 2 + 2, PMOS 4 + 4: 12 extracted MOS), interdigitated and mirrored about the P/PB axis (doc/fk_rect_stage.png). |
 | fk_rectifier | SPICE | RFP RFN VOUT GND | two stages in series |
 | fk_bank | xschem | VOUT GND | 44,000 um2 of thick-oxide NMOS gate with cmim stacked above it |
-| fk_limiter | xschem, drawn | VOUT GND TAPA TAPB | two diode-connected lv PMOS whose current is mirrored by unit arrays into an rhigh string on the gate of a wide NMOS shunt with a source resistor; an off-state pull-down tracks the corners, a kick turns the shunt off when the rail falls, an AC-coupled fast path lifts the gate on an arrival. Drawn as 170.4 um x 90.3 um: mirror arrays with dummies (MM1 and MM2 about D1, the MF units about D3) and the string as one array of rhigh units (doc/fk_limiter.png). |
+| fk_limiter | xschem, drawn | VOUT GND TAPA TAPB | two diode-connected lv PMOS whose current is mirrored by unit arrays into an rhigh string on the gate of a wide NMOS shunt with a source resistor; an off-state pull-down tracks the corners, a kick turns the shunt off when the rail falls, an AC-coupled fast path lifts the gate on an arrival. Drawn as 129.4 um x 140.3 um: mirror arrays with dummies (MM1 and MM2 about D1, the MF units about D3) and the string as one array of 45 rhigh units of 100 um with three dummies (doc/fk_limiter.png). |
 | fk_pgood | xschem | VOUT GND PG | compensated six-diode rail divider against the gate-source difference of an hv and an lv NMOS, a slope boost into the comparator's tail, hysteresis by a mirror ratio switched from PG, an output inverter |
 | fk_harvester | SPICE | RFP RFN VOUT PG TAPA TAPB GND | the IP's top level |
 

@@ -175,8 +175,8 @@ detector are not drawn.
 
 | cell | size | notes |
 |---|---|---|
-| fk_rect_stage | 72.4 um x 23.2 um | NMOS in an isolated p-well over nBuLay; fingers interdigitated and mirrored about the P/PB axis (doc/notes/stage-layout.md) |
-| fk_limiter | 170.4 um x 90.3 um | mirror arrays with dummies (MM1 and MM2 about D1, the MF units about D3), the rhigh string as one array of 50 um units, CK as four cmim units (doc/notes/limiter-layout.md) |
+| fk_rect_stage | 62.4 um x 26.16 um | 8 um fingers (NMOS 2 a device, PMOS 4 a device: 12 extracted MOS); NMOS in an isolated p-well over nBuLay; fingers interdigitated and mirrored about the P/PB axis (doc/notes/stage-layout.md) |
+| fk_limiter | 129.4 um x 140.3 um | mirror arrays with dummies (MM1 and MM2 about D1, the MF units about D3), the rhigh string as one array of 100 um units (45 and three dummies), CK as four cmim units (doc/notes/limiter-layout.md) |
 
 ![rectifier stage](fk_rect_stage.png)
 
