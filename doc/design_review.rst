@@ -2,7 +2,8 @@ Fukar design review
 ===================
 
 The review of the plan (R1 to R10), the second review's cases (C1 to C3), the review of the first working
-harvester (L1 to L10) and the findings of later building work (D1 to D6) are kept in the table below. Each row
+harvester (L1 to L10), the findings of later building work (D1 to D7) and the review of the drawn core, the
+model and the datasheet (V1 to V8) are kept in the table below. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Severity is *high* where a row of the specification fails or cannot be judged, *medium* where a design target or
 margin is missed, and *low* where a bench or a measurement could mislead. "sim B" means
@@ -144,12 +145,12 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
    * - L6
      - One mismatch sample stalls the solver at the PG edge.
      - high
-     - The sign-off takes the pg rows with 30 samples at typ, and all complete in the CI run (rise 0.588-0.625 V,
-       hysteresis 47.4-62.4 mV); the planted fault pg_no_hyst is caught. With 30 samples at each corner (sim pg),
-       2 slow_cold samples still stop: the kit's compiled PSP model returns NaN on a diverged Newton iterate at
-       the hysteresis fold, and no setting tried removes it without moving other thresholds
-       (doc/notes/pgood-stall.md). 88 of those 90 give 0.581-0.629 V and 44.7-75.5 mV.
-     - rows pg_rise, pg_hyst; fault pg_no_hyst; pending pg_mismatch_corners (tool)
+     - The pg bench's 1 mV/us ramp has a corner every 0.5 us in the windows where a threshold can fall, so the
+       solver's steps there stay below about 0.27 us; all 30 samples complete at typ, slow_cold and fast_hot, and
+       no completed sample moved by more than 0.83 mV. Over 300 samples at typ 9 still stop: the kit's compiled
+       PSP model returns NaN on a diverged Newton iterate at the hysteresis fold (doc/notes/pgood-stall.md,
+       section 5).
+     - rows pg_rise, pg_hyst (30 samples at each corner); fault pg_no_hyst
    * - L7
      - The gap figures do not refuse a low PG at the start.
      - medium
@@ -219,3 +220,72 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
        step solves by secant steps (doc/notes/model-fault-balance.md). In CI the fault reads 0.684 V at fast_hot
        against the transistors' 0.696 V, and model_vout fails; nominal, model_agree is 0.2-0.8 mV.
      - CI: fault rect_uncrossed_model (row model_vout)
+   * - D7
+     - Drawn in 8 um fingers, the stage's NMOS pass far more current than the schematic's 2 um fingers described:
+       at typ, 16 um at VGS 0.4 V and VDS 0.375 V pass 11.3 uA as 8 x 2 um and 20.5 uA as 2 x 8 um in the kit's
+       model (the PMOS 18.1 uA either way). LVS compares total widths only, so it does not see this.
+     - medium
+     - The schematic gives the finger counts as drawn (ng 2 and 4). stage_current rose 45% at typ, the match was
+       retuned (V_to 0.531 V), sens.vout_v moved at most 1.2 mV (doc/notes/stage-layout.md).
+     - signoff run signoff/fk_rect_stage.toml (row stage_current); make tune
+   * - V1
+     - The limiter holds the clamp by 9 mV at slow_cold and misses it under mismatch and at the ss, bcs-passives
+       crossing; the rail settles 40 mV above the clamp_settled target; 5 of 30 typ samples leak over 80 nA; the
+       loop's phase margin is 46.7 deg against a 50 deg design target.
+     - high
+     - Open: the limiter is to be rebuilt on a threshold-difference wake-up, without the coupling capacitor's
+       memory (architecture, limiter plan). With the redrawn string and stage the clamp reads 1.1915 V at
+       slow_cold (sim ovp), 1.191 V before.
+     - pending lim_arrival, lim_arrival_mc, lim_leak_typ_mc, clamp_arrival_mc, clamp_settled,
+       crossing_ss_bcs_clamp
+   * - V2
+     - The lock sampled power-good's mismatch at typ alone; at every corner 2 of the 30 slow_cold samples (seeds 9
+       and 21) stop at PG's edge with "timestep too small".
+     - high
+     - The lock now samples pg_rise and pg_hyst at the three corners. Of three remedies (the 10x shorter step over
+       the whole bench, capacitance at the loop's nodes, short steps only where a threshold can fall) the third
+       completes all 90 samples with no completed sample moved over 0.83 mV, at 1.6 times the bench's time; the
+       first moved one fast_hot rise by 2.1 mV (the old 5 us step's error) at 7.5 times, the second moved the stop
+       to other seeds or pushed pg_rate over 5 mV (doc/notes/pgood-stall.md, section 5).
+     - rows pg_rise, pg_hyst, pg_rate; fault pg_no_hyst
+   * - V3
+     - CI took 5,846 s on a clean clone; the extracted stage held 48 PSP instances a stage and the limiter 93 rhigh
+       units (each with its thermal node) and 695 wire capacitors, so 60 RF cycles of the harvester cost 3.8 times
+       the all-schematic run; ovp wrote every net at T/50 for its pair scan; the model bench ran four ngspice at
+       once.
+     - high
+     - Stage in 8 um fingers (12 MOS a stage; gate RC 5 ps against the 1.09 ns period), the string in 45 units of
+       100 um (395 wire capacitors), ovp saving only the 29 nets of MOS terminals, each long run's length argued
+       in its deck (ovp's run from empty, ovp_arr, start_weak, cin and the model's held runs shortened; start,
+       gap and gap_strong kept), sens and psens bracketing their zero in fewer runs, the model bench one ngspice
+       at a time, the drawn cells' configurations beside the harvester's (doc/notes/ci-time.md).
+     - CI wall time and every row's shift (doc/ci-time.md); tclsh scripts/rfcost.tcl
+   * - V4
+     - The datasheet said that the corners use typical passives; slow_cold takes the wcs and fast_hot the bcs
+       corners of the resistors, capacitors and HBTs.
+     - low
+     - Section 3 of the datasheet says so.
+     - signoff/corners.toml
+   * - V5
+     - The detector draws 169.5 nA of the IP's 244 nA at 0.75 V typ, against its 150 nA budget.
+     - medium
+     - Open: the detector is to be brought within 150 nA at typ, with the iq bench printing each block's share.
+     - row quiescent (CI); pending with the detector's rework
+   * - V6
+     - Three of the five tap straps move the clamp by less than 0.1 mV at typ; at slow_cold TAPA to TAPB moves it
+       +12.0 mV.
+     - medium
+     - Open: the taps become a trim of the rebuilt limiter's trip, four levels 20-40 mV apart.
+     - rows lim_tap_* (typ)
+   * - V7
+     - A 300 us point of the model takes 27 s in Icarus, 7 times faster than ngspice; at -20 dBm its VOUT is 86 mV
+       off the transistors.
+     - medium
+     - Open: event-driven operating points with the rail integrated in closed form between them; rows at -20 and
+       -10 dBm.
+     - make sweeps (doc/sweeps.md)
+   * - V8
+     - scripts/ outweigh the cells, benches and layout scripts together, with duplicated helpers.
+     - low
+     - Open: one ngspice launcher, one held-rail deck writer, one power-good reader.
+     - make test

@@ -1,0 +1,60 @@
+# CI time: fewer extracted devices, argued run lengths
+
+CI is `.ci/run` on a clean clone: the build, the project's tests and the sign-off of signoff/fukar.toml with its
+faults, and of the two drawn cells' own configurations. Its clean-clone run took 5,846 s before this work
+(commit 5d66ae4), against an aim of 30 minutes and a budget of 45. The time table of each run is doc/ci-time.md
+(written by scripts/citime.tcl); this note gives the causes and the changes.
+
+## 1. What a run costs
+
+Every extracted device is evaluated at every RF time step (T/50, 21.9 ps), so the cost of a whole-harvester run
+grows with the devices of the drawn cells, not with their function. The table gives the solver's transient time
+for 60 RF cycles at typ (benches/rfcost.sp, `tclsh scripts/rfcost.tcl`, one run at a time) on the cells as they
+were.
+
+| netlist | s |
+|---|---|
+| stage and limiter extracted (as the sign-off runs) | 7.26 |
+| stage extracted, limiter schematic | 5.04 |
+| limiter extracted, stage schematic | 4.06 |
+| every cell schematic | 1.91 |
+
+The two extracted stages held 96 of the harvester's 180 MOS (48 PSP instances a stage in 2 um fingers). The
+extracted limiter held 93 rhigh units, each a compact model with a thermal node of its own, so the string alone
+added about 180 nets to a matrix of about 350, and 695 wire capacitors (doc/notes/limiter-layout.md splits its
+cost).
+
+## 2. Changes
+
+- The stage is drawn in 8 um fingers: 12 MOS a stage. One finger's gate RC is about 5 ps (431 ohm of poly,
+  at most 11.8 fF), under 0.5% of the RF period (doc/notes/stage-layout.md).
+- The limiter's string is drawn in 45 units of 100 um with three dummies, from 93 of 50 um: 48 rhigh units and
+  395 wire capacitors (doc/notes/limiter-layout.md).
+- The ovp bench saves only the 29 nets of MOS terminals that its pair scan reads (of about 350). The scan stops
+  with an error on any device net that the raw files lack, so a cell that gains a net can't pass unscanned. Its
+  raw files now hold 30 vectors in place of about 350 (69 MB at slow_cold), and its figures did not move
+  (slow_cold, same cells: 1.191 V in the CI run that saved every net, 1.1911 V with the 30).
+- Each long run's length is argued from its time constants in its deck. Shortened: ovp's run from an empty rail
+  (2.5 to 1.5 us: the rail peaks by 0.7 us and then only falls), ovp_arr (3 to 2 us: the peak comes during the
+  ramp, which ends at 1.5 us), start_weak (12 to 10 us: settled within 1 mV from 9 us), cin's averages (300 to
+  100 whole cycles after 150 of settling, 11 envelope time constants) and the model's held-rail runs (220 to
+  150 cycles). Kept, with their reasons in the deck: ovp's arrival run (3 us, for the settled clamp), start
+  (4 us: the rail still falls 10 mV/us, so a shorter run would read higher), gap (the specification's 2 us gap)
+  and gap_strong (2 us of clamp before the gap, so that the gap starts from a settled clamp).
+- sens starts at 0.80 V and psens at -18 dBm, going up or down until the zero is bracketed. The two runs that
+  bracket the zero are the same as before, so the figures are the same; the runs that never bracketed it are
+  left out (at typ 3 rails of 4 and 3 powers of 5).
+- The model bench runs one ngspice at a time (four at once before), its transistor search started at the
+  model's own figure with 0.05 V steps and two halvings.
+- .ci/run runs the drawn cells' short configurations beside the harvester's, and signoff/fukar.toml lists its
+  longest own rows (8 arrival samples, 8 sensitivity samples) first, since the sign-off starts the runs in
+  the order of the rows.
+
+## 3. Failures met
+
+- Finger counts. With the stage in 8 um fingers, the schematic's 2 um fingers no longer described the drawn
+  devices: the kit's NMOS model passes 11.3 uA through 16 um as 8 x 2 um and 20.5 uA as 2 x 8 um (typ, VGS
+  0.4 V, VDS 0.375 V). LVS compares total widths only. Fix: the schematic gives the finger counts as drawn;
+  stage_current rose 45% at typ, and the match was retuned (review D7).
+- The start bench could not be shortened: 1.5 us after PG the rail still falls about 10 mV/us as the limiter's
+  gate lets go behind its string, and a run ended at 2.5 us read 15 mV higher than at 4 us.
