@@ -250,7 +250,7 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - rows pg_rise, pg_hyst, pg_rate; fault pg_no_hyst
    * - V3
      - CI took 5,846 s on a clean clone; the extracted stage held 48 PSP instances a stage and the limiter 93 rhigh
-       units (each with its thermal node) and 695 wire capacitors, so 60 RF cycles of the harvester cost 3.8 times
+       units (each with its thermal node) and 695 wire capacitors, so 60 RF cycles of the harvester cost 2.7 times
        the all-schematic run; ovp wrote every net at T/50 for its pair scan; the model bench ran four ngspice at
        once.
      - high

@@ -1,10 +1,11 @@
 # -----------------------------------------------------------------------------
 # rfcost.tcl  cost of 60 RF cycles, drawn cells extracted or not
 # -----------------------------------------------------------------------------
-# Runs benches/rfcost.sp at typ four times, one run at a time: both drawn cells extracted (as the sign-off
-# simulates them), each one alone extracted, and every cell on its schematic. Writes OUT (default
-# build/rfcost/rfcost.txt): a line "VARIANT SECONDS" each, the solver's transient time, then a line
-# "devices CELL KIND COUNT" for each kind of device in each drawn cell's extraction (make extract).
+# Runs benches/rfcost.sp at typ, one run at a time, on four netlists: both drawn cells extracted (as the sign-off
+# simulates them), each one alone extracted, and every cell on its schematic; three rounds over the four, since
+# one run's time varies by about 20% on a shared machine. Writes OUT (default build/rfcost/rfcost.txt): a line
+# "VARIANT SECONDS" each, the median of its three transient times, then a line "devices CELL KIND COUNT" for
+# each kind of device in each drawn cell's extraction (make extract).
 source [file join [file dirname [file normalize [info script]]] fklib.tcl]
 
 set out [expr {[llength $argv] ? [file normalize [lindex $argv 0]] : "$fk::root/build/rfcost/rfcost.txt"}]
@@ -37,11 +38,13 @@ proc cost {variant config args} {
     return $s
 }
 
+set variants [list both signoff/fukar.toml {} stage [without fk_limiter] {} limiter [without fk_rect_stage] {} \
+                  schematic signoff/fukar.toml --schematic]
+for {set round 0} {$round < 3} {incr round} {
+    foreach {variant config extra} $variants { lappend times($variant) [cost $variant $config {*}$extra] }
+}
 set lines {}
-lappend lines "both [cost both signoff/fukar.toml]"
-lappend lines "stage [cost stage [without fk_limiter]]"
-lappend lines "limiter [cost limiter [without fk_rect_stage]]"
-lappend lines "schematic [cost schematic signoff/fukar.toml --schematic]"
+foreach {variant config extra} $variants { lappend lines "$variant [lindex [lsort -real $times($variant)] 1]" }
 
 # device counts of each drawn cell's extraction, by kind
 foreach cell $fk::drawn {

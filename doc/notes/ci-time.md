@@ -9,15 +9,15 @@ faults, and of the two drawn cells' own configurations. Its clean-clone run took
 
 Every extracted device is evaluated at every RF time step (T/50, 21.9 ps), so the cost of a whole-harvester run
 grows with the devices of the drawn cells, not with their function. The table gives the solver's transient time
-for 60 RF cycles at typ (benches/rfcost.sp, `tclsh scripts/rfcost.tcl`, one run at a time) on the cells as they
-were.
+for 60 RF cycles at typ (benches/rfcost.sp, `tclsh scripts/rfcost.tcl`, one run at a time, the median of three)
+on the cells as they were, at commit 584aaa5; doc/ci-time.md, section 3, sets them beside the redrawn cells'.
 
 | netlist | s |
 |---|---|
-| stage and limiter extracted (as the sign-off runs) | 7.26 |
-| stage extracted, limiter schematic | 5.04 |
+| stage and limiter extracted (as the sign-off runs) | 5.93 |
+| stage extracted, limiter schematic | 4.49 |
 | limiter extracted, stage schematic | 4.06 |
-| every cell schematic | 1.91 |
+| every cell schematic | 2.20 |
 
 The two extracted stages held 96 of the harvester's 180 MOS (48 PSP instances a stage in 2 um fingers). The
 extracted limiter held 93 rhigh units, each a compact model with a thermal node of its own, so the string alone
