@@ -84,7 +84,7 @@ proc citime::notable {unit move reference} {
     }
 }
 
-# citime::rfcost PATH: scripts/rfcost.tcl's output, a dict VARIANT -> seconds and devices -> {CELL KIND N ...}
+# citime::rfcost PATH: scripts/rfcost.tcl's output, a dict VARIANT -> seconds and devices -> CELL -> KIND -> N
 proc citime::rfcost {path} {
     if {![file readable $path]} { error "no rfcost figures at $path (tclsh scripts/rfcost.tcl)" }
     set f [open $path]; set text [read $f]; close $f
@@ -93,7 +93,7 @@ proc citime::rfcost {path} {
         if {[regexp {^(both|stage|limiter|schematic) (\S+)$} $line -> variant s]} {
             dict set out $variant [fk::num "$variant seconds" $s]
         } elseif {[regexp {^devices (\S+) (\S+) (\d+)$} $line -> cell kind n]} {
-            dict lappend out devices $cell $kind $n
+            dict set out devices $cell $kind $n
         } else {
             error "$path: can't read the line '$line'"
         }
@@ -112,9 +112,9 @@ if {[info exists argv0] && [file tail $argv0] eq "citime.tcl"} {
     # ---------------------------------------------------------- seconds of each bench's runs
     # RF cycles a run simulates, at 915 MHz (0: no RF)
     set cycles {
-        sens {250 a held rail (150 to settle, 100 averaged)} eff 450 cin 500 gap 2288 gap_strong 4575
+        sens {450 a held rail (150 to settle, 300 averaged)} eff 450 cin 500 gap 2288 gap_strong 4575
         ovp {5033 (arrival 2745, from empty 2288)} start 3660 start_weak 10980 rect5 900 iq 0 lim 0 bank 0 pg 0
-        pgstart 0 bank_choice 0 psens {250 a power (150 to settle, 100 averaged)} ovp_arr 1830 lim_loop 0
+        pgstart 0 bank_choice 0 psens {450 a power (150 to settle, 300 averaged)} ovp_arr 1830 lim_loop 0
         lim_taps 0 pgref 0
         model {24 held runs of 150 in one deck, then 4 or 5 runs of 450, one at a time}
     }
@@ -148,7 +148,7 @@ if {[info exists argv0] && [file tail $argv0] eq "citime.tcl"} {
         if {$bench in {sens psens}} {
             if {![dict exists $corners typ]} { error "$bench has no typ run" }
             set runs [llength [dict keys [fk::read_log $bdir/typ/run.log] inet_ua*]]
-            set n [expr {250 * $runs}]
+            set n [expr {450 * $runs}]
         }
         set typ [expr {[dict exists $corners typ] ? [dict get $corners typ] : "-"}]
         set per [expr {[string is integer -strict $n] && $n > 0 && $typ ne "-" ? [format %.3f [expr {double($typ) / $n}]] : "-"}]
@@ -200,7 +200,8 @@ if {[info exists argv0] && [file tail $argv0] eq "citime.tcl"} {
             } else {
                 set shown "not in both runs"
             }
-            lappend figrows "| $row | $corner | $show0 | $show1 | $shown [dict get $entry unit] |"
+            if {$has0 && $has1} { append shown " [dict get $entry unit]" }
+            lappend figrows "| $row | $corner | $show0 | $show1 | [string trim $shown] |"
         }
     }
 

@@ -55,7 +55,7 @@ case citime_rfcost_read {
     set path [tmpfile rfcost.txt "both 7.5\nstage 5.1\nlimiter 4.9\nschematic 2.6\ndevices fk_rect_stage sg13_lv_pmos 32\n"]
     set c [citime::rfcost $path]
     expect {[dict get $c stage] == 5.1} "stage [dict get $c stage]"
-    expect {[dict get $c devices] eq {fk_rect_stage sg13_lv_pmos 32}} "devices [dict get $c devices]"
+    expect {[dict get $c devices fk_rect_stage sg13_lv_pmos] == 32} "devices [dict get $c devices]"
     fails {citime::rfcost [tmpfile rfcost2.txt "both 7.5\nstage 5.1\nlimiter 4.9\n"]} "*no time for schematic*"
     fails {citime::rfcost [tmpfile rfcost3.txt "both 7.5\nstage five\n"]} "*not a number*"
     fails {citime::rfcost [tmpfile rfcost4.txt "both 7.5\nfaster 2\n"]} "*can't read the line*"
