@@ -71,10 +71,36 @@ alter @VS[pwl] = pwl
 tran 0.5u 1260u 0 0.5u
 wrdata pg_1.dat v(vout) v(pg)
 
-* ---------------------------------------------------------------- 0.1 mV/us
-* No corners here: in the windows they moved this run's stops to other samples and one rise at fast_hot by
-* 2 mV (doc/notes/pgood-stall.md).
-alter @VS[pwl] = [ 0 0.2 200u 0.2 6.2m 0.8 6.4m 0.8 12.4m 0.2 12.6m 0.2 ]
+* ---------------------------------------------------------------- 0.1 mV/us, short steps at the fall
+* Corners every 5 us in the falling window alone: without them the planted fault pg_no_hyst stopped at fast_hot
+* sample 24 on its way down. The rising window keeps none, since there they moved one fast_hot rise by 2 mV
+* (toward the figure of shorter steps) and other samples' stops (doc/notes/pgood-stall.md).
+let slope = 100
+let hold = 200u
+let gap = 5u
+let top = hold + 0.6 / slope
+let down = top + hold + (0.8 - 0.68) / slope + gap * vector(floor((0.68 - 0.41) / slope / gap) + 1)
+let pwl = 0 * vector(2 * length(down) + 12)
+let pwl[1] = 0.2
+let pwl[2] = hold
+let pwl[3] = 0.2
+let pwl[4] = top
+let pwl[5] = 0.8
+let pwl[6] = top + hold
+let pwl[7] = 0.8
+let k = 8
+let i = 0
+while i lt length(down)
+  let pwl[k] = down[i]
+  let pwl[k + 1] = 0.8 - slope * (down[i] - top - hold)
+  let k = k + 2
+  let i = i + 1
+end
+let pwl[k] = 2 * top
+let pwl[k + 1] = 0.2
+let pwl[k + 2] = 2 * top + hold
+let pwl[k + 3] = 0.2
+alter @VS[pwl] = pwl
 tran 5u 12.6m 0 5u
 wrdata pg_01.dat v(vout) v(pg)
 .endc

@@ -244,7 +244,8 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - high
      - The lock now samples pg_rise and pg_hyst at the three corners. Of three remedies (the 10x shorter step over
        the whole bench, capacitance at the loop's nodes, short steps only where a threshold can fall) the third
-       completes all 90 samples with no completed sample moved over 0.83 mV, at 1.6 times the bench's time; the
+       completes all 90 samples with no completed sample moved over 0.83 mV; with short steps in the slow run's
+       falling window too, the planted fault pg_no_hyst completes its 90 as well (1.7 times the bench's time); the
        first moved one fast_hot rise by 2.1 mV (the old 5 us step's error) at 7.5 times, the second moved the stop
        to other seeds or pushed pg_rate over 5 mV (doc/notes/pgood-stall.md, section 5).
      - rows pg_rise, pg_hyst, pg_rate; fault pg_no_hyst

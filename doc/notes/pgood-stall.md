@@ -235,8 +235,30 @@ This completes the locked samples; it does not remove the stop. Over 300 samples
 other seeds than before. Any change of the locked seeds, the corners or the cell must therefore be rerun over
 all its samples.
 
+### 5.6 The planted fault under the adopted bench
+
+The CI run of commit 9d7f268 judged the fault pg_no_hyst (the hysteresis feedback taken from the wrong
+inverter) with the adopted bench at the three corners for the first time. Its fast_hot sample 24 stopped at
+8.016 ms, in the 0.1 mV/us run on the way down (rail about 0.638 V, "trouble with node xdut.n1"), so pg_hyst had
+no value there and the fault counted as not caught. Until the rows were sampled at every corner it had been
+judged at typ alone.
+
+Remedy: the 0.1 mV/us run gets corners every 5 us (its maximum step) in its falling window alone, 0.68-0.41 V
+of the source; its rising window keeps none, for the reasons of section 5.4. Every run below is `signoff sim
+... pg --corner C --samples 30 -j 8` on the schematic; shifts are against the reference of section 5.1, over the
+four thresholds of every sample that completed in both.
+
+| cell | stopped | rise (V) typ / slow_cold / fast_hot | hysteresis (mV) typ / slow_cold / fast_hot | largest shift |
+|---|---|---|---|---|
+| as built | none of 90 | 0.6055-0.6417 / 0.5974-0.6342 / 0.6136-0.6489 | 47.79-62.11 / 43.73-58.86 / 49.98-67.59 | 0.83 mV (typ sample 9, fall at 1 mV/us) |
+| with the fault pg_no_hyst | none of 90 | - | 0.05-0.13 / 0.81-2.99 / 0.16-0.36 (every sample misses the row) | - |
+
+The nominal runs give pg_rate 1.22, 3.31 and 2.85 mV at typ, slow_cold and fast_hot. The 93 runs of the three
+corners took 246 s of run time against the reference's 143 s (1.7 times, eight at a time).
+
 ## 6. Status
 
-With the adopted bench, `signoff sim signoff/fukar.toml pg --corner C --samples 30 -j 2` completes all 30
-samples at typ, slow_cold and fast_hot, and the rows pg_rise, pg_hyst and pg_rate are met at each. The stop of
+With the adopted bench and the falling window of section 5.6, `signoff sim signoff/fukar.toml pg --corner C
+--samples 30` completes all 30 samples at typ, slow_cold and fast_hot, with and without the planted fault, and
+the rows pg_rise, pg_hyst and pg_rate are met at each. The stop of
 the kit's compiled PSP model at the hysteresis fold (section 2) remains a limit of the tool on other seeds.
