@@ -87,8 +87,9 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
        With the stage and the limiter extracted, .ci/run took 5352 s alone on 8 cores (commit 5c11483), and
        5846 s for commit 5d66ae4 (its first 34 minutes beside make sweeps), against an aim of 30 minutes and
        CI's limit of 7,200 s; an ovp run at typ took 1407 s there, against 635 s with the
-       limiter's schematic (ci-time.md of the earlier runs).
-     - scripts/citime.tcl
+       limiter's schematic (ci-time.md of the earlier runs). After the changes of V3 the clean-clone run of
+       afe9404 took 1925 s, alone on the machine.
+     - scripts/citime.tcl, scripts/rfcost.tcl
    * - C1
      - The limiter stays on after a strong field and drains the bank.
      - high
@@ -260,7 +261,8 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
        in its deck (ovp's run from empty, ovp_arr, start_weak, cin and the model's held runs shortened; start,
        gap and gap_strong kept), sens and psens bracketing their zero in fewer runs, the model bench one ngspice
        at a time, the drawn cells' configurations beside the harvester's (doc/notes/ci-time.md).
-     - CI wall time and every row's shift (doc/ci-time.md); tclsh scripts/rfcost.tcl
+     - CI wall time, 1925 s on a clean clone of afe9404 (aim 1800 s, budget 2700 s), and every row's shift
+       (doc/ci-time.md, doc/notes/ci-time.md); tclsh scripts/rfcost.tcl
    * - V4
      - The datasheet said that the corners use typical passives; slow_cold takes the wcs and fast_hot the bcs
        corners of the resistors, capacitors and HBTs.

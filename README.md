@@ -52,7 +52,7 @@ measured on the limiter alone at typ (`signoff sim signoff/fukar.toml lim_taps -
 
 ## 3. Results
 
-<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-24 07:31 UTC; not edited by hand -->
+<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-24 18:37 UTC; not edited by hand -->
 Every figure is from that run. Whole-harvester benches simulate the drawn rectifier stage and limiter from their
 extraction (capacitance only) with the bank and the detector on their schematics, which the sign-off labels
 "schematic"; the column "from" says "extracted" where every cell of the bench was drawn (the limiter
@@ -63,67 +63,67 @@ A row the run did not measure, or measured only in part, is on the pending list 
 
 | row | figure | limit | typ | slow_cold | fast_hot | from | status |
 |---|---|---|---|---|---|---|---|
-| sensitivity | sens.vout_v | >= 0.75 V | 0.9002 | 0.9088 | 0.9058 | schematic | met |
-| efficiency | eff.eff_pct | >= 12 % | 37.77 | 34.2 | 38.04 | schematic | met |
-| clamp | ovp.vout_max_v | >= 0 and <= 1.2 V | 1.05 | 1.191 | 0.9894 | schematic | met |
-| stress | ovp.vpair_max_v | >= 0 and <= 1.32 V | 1.05 | 1.191 | 0.9894 | schematic | met |
-| pg_rise | pg.rise_v | >= 0.52 and <= 0.70 V | 0.6055 .. 0.6417 (30 samples) | - | - | schematic | met |
-| pg_hyst | pg.hyst_mv | >= 30 and <= 100 mV | 47.24 .. 62.23 (30 samples) | - | - | schematic | met |
-| gap_vout | gap.vout_min_v | >= 0.69 V | 0.7131 | 0.7138 | 0.707 | schematic | met |
-| gap_pg | gap.pg_min_ratio | >= 0.8 | 0.9999 | 1 | 0.9971 | schematic | met |
-| quiescent | iq.iq_na | >= 0 and <= 300 nA | 251.5 | - | - | schematic | met |
-| main_typ | start_weak.held_v | >= 0.75 V | 0.9128 | - | - | schematic | met |
-| main | start.held_v | >= 0.75 V | 0.9692 | 1.104 | 0.8974 | schematic | met |
+| sensitivity | sens.vout_v | >= 0.75 V | 0.9002 | 0.9089 | 0.9047 | schematic | met |
+| efficiency | eff.eff_pct | >= 12 % | 37.99 | 34.25 | 37.67 | schematic | met |
+| clamp | ovp.vout_max_v | >= 0 and <= 1.2 V | 1.055 | 1.192 | 0.9892 | schematic | met |
+| stress | ovp.vpair_max_v | >= 0 and <= 1.32 V | 1.055 | 1.192 | 0.9892 | schematic | met |
+| pg_rise | pg.rise_v | >= 0.52 and <= 0.70 V | 0.6055 .. 0.6417 (30 samples) | 0.5974 .. 0.6342 (30 samples) | 0.6136 .. 0.6489 (30 samples) | schematic | met |
+| pg_hyst | pg.hyst_mv | >= 30 and <= 100 mV | 47.79 .. 62.11 (30 samples) | 43.73 .. 58.86 (30 samples) | 49.98 .. 67.59 (30 samples) | schematic | met |
+| gap_vout | gap.vout_min_v | >= 0.69 V | 0.713 | 0.7138 | 0.707 | schematic | met |
+| gap_pg | gap.pg_min_ratio | >= 0.8 | 0.9999 | 0.9999 | 0.997 | schematic | met |
+| quiescent | iq.iq_na | >= 0 and <= 300 nA | 251.6 | - | - | schematic | met |
+| main_typ | start_weak.held_v | >= 0.75 V | 0.9112 | - | - | schematic | met |
+| main | start.held_v | >= 0.75 V | 0.9681 | 1.102 | 0.8964 | schematic | met |
 | pg_start | pgstart.rise_v | >= 0.52 and <= 0.70 V | 0.6666 | 0.6516 | 0.6643 | schematic | met |
-| stability | lim_loop.pm_deg | >= 45 deg | 46.71 | 46.65 | 62.32 | schematic | met |
-| model_agree | model.vout_err_mv | >= 0 and <= 40 mV | 0.2191 | 0.8063 | 0.8153 | model | met |
-| eff_model | model.eff_min_pct | >= 20 % | 33.66 | 27.5 | 27.52 | model | met (stretch) |
-| cin_var | cin.cp_var_pct | <= 25 % | 5.995 | 4.618 | 8.004 | schematic | met (stretch) |
+| stability | lim_loop.pm_deg | >= 45 deg | 46.7 | 46.79 | 62.24 | schematic | met |
+| model_agree | model.vout_err_mv | >= 0 and <= 40 mV | 0.056 | 1.213 | 0.9876 | model | met |
+| eff_model | model.eff_min_pct | >= 20 % | 33.92 | 28.35 | 25.63 | model | met (stretch) |
+| cin_var | cin.cp_var_pct | <= 25 % | 7.127 | 5.548 | 9.547 | schematic | met (stretch) |
+| clamp_arrival_mc | ovp_arr.vout_max_v | >= 0 and <= 1.2 V | - | 1.166 .. 1.219 (8 samples) | - | schematic | missed |
+| sens_mismatch | sens.vout_v | >= 0.75 V | 0.8808 .. 0.9004 (8 samples) | - | - | schematic | met |
 | bank_leak | bank.leak_na | >= 0 and <= 20 nA | -0 | - | - | schematic | met |
 | bank_ceff | bank.ceff_pf | >= 200 pF | 228.4 | 220.2 | 233.7 | schematic | met |
-| psens_dbm | psens.p_dbm | <= -18 dBm | -20.03 | -18.64 | -19.29 | schematic | met |
-| sens_mismatch | sens.vout_v | >= 0.75 V | 0.8902 .. 0.9006 (8 samples) | - | - | schematic | met |
+| psens_dbm | psens.p_dbm | <= -18 dBm | -20.24 | -18.75 | -19.23 | schematic | met |
 | lim_leak_typ | lim.leak075_na | >= 0 and <= 80 nA | 73.94 | - | - | extracted | met |
 | lim_leak075 | lim.leak075_na | >= 0 and <= 1000 nA | 73.94 | 6.415 | 544.8 | extracted | met |
-| lim_leak080 | lim.leak080_na | >= 0 and <= 2000 nA | 153.2 | 13.82 | 911 | extracted | met |
-| lim_sink | lim.i115_ua | >= 500 uA | 1095 | 928.8 | 1039 | extracted | met |
-| lim_toff | lim.toff_ns | >= 0 and <= 100 ns | 16.08 | 24.95 | 10.31 | extracted | met |
-| lim_start | lim.istart_pct | >= 0 and <= 5 % | 0.8525 | 0.5439 | 2.319 | extracted | met |
-| lim_arrival | lim.varr_max_v | >= 0 and <= 1.2 V | 1.119 | 1.255 | 1.035 | extracted | missed |
-| lim_vs_rect5 | rect5.irect_ua115 | >= 0 and <= 500 uA | 377.4 | 367.6 | 376.9 | extracted | met |
-| gap_strong_vout | gap_strong.vout_min_v | >= 0.69 V | 0.8387 | 0.9596 | 0.8204 | schematic | met |
+| lim_leak080 | lim.leak080_na | >= 0 and <= 2000 nA | 153.2 | 13.82 | 910.9 | extracted | met |
+| lim_sink | lim.i115_ua | >= 500 uA | 1095 | 928.6 | 1038 | extracted | met |
+| lim_toff | lim.toff_ns | >= 0 and <= 100 ns | 15.88 | 24.84 | 10.28 | extracted | met |
+| lim_start | lim.istart_pct | >= 0 and <= 5 % | 0.8278 | 0.5396 | 2.314 | extracted | met |
+| lim_arrival | lim.varr_max_v | >= 0 and <= 1.2 V | 1.12 | 1.257 | 1.035 | extracted | missed |
+| lim_vs_rect5 | rect5.irect_ua115 | >= 0 and <= 500 uA | 372.8 | 364.4 | 369 | extracted | met |
+| gap_strong_vout | gap_strong.vout_min_v | >= 0.69 V | 0.8389 | 0.9601 | 0.7961 | schematic | met |
 | gap_strong_pg | gap_strong.pg_min_ratio | >= 0.8 | 0.9992 | 0.9994 | 0.9957 | schematic | met |
-| gap_strong_clamp | gap_strong.vret_max_v | >= 0 and <= 1.2 V | 1.081 | 1.191 | 1.022 | schematic | met |
-| iso_junction | ovp.vj_lo_v | >= -0.3 V | -0.1065 | -0.05511 | -0.1314 | schematic | met |
-| iso_junction_stress | ovp.vj_hi_v | >= 0 and <= 1.32 V | 1.05 | 1.191 | 0.9894 | schematic | met |
-| lim_leak_typ_mc | lim.leak075_na | >= 0 and <= 80 nA | 67.57 .. 85.14 (30 samples) | - | - | extracted | missed |
-| lim_trip_mc | lim.vclamp500u_v | >= 0.9 and <= 1.1 V | - | 1.051 .. 1.059 (30 samples) | - | extracted | met |
-| lim_arrival_mc | lim.varr_max_v | >= 0 and <= 1.2 V | - | 1.236 .. 1.285 (30 samples) | - | extracted | missed |
-| clamp_arrival_mc | ovp_arr.vout_max_v | >= 0 and <= 1.2 V | - | 1.178 .. 1.213 (8 samples) | - | schematic | missed |
-| clamp_settled | ovp.vend_v | >= 0 and <= 1.1 V | 1.009 | 1.14 | 0.9595 | schematic | missed |
+| gap_strong_clamp | gap_strong.vret_max_v | >= 0 and <= 1.2 V | 1.08 | 1.19 | 1.014 | schematic | met |
+| iso_junction | ovp.vj_lo_v | >= -0.3 V | -0.0191 | -0.05413 | -0.05911 | schematic | met |
+| iso_junction_stress | ovp.vj_hi_v | >= 0 and <= 1.32 V | 1.055 | 1.192 | 0.9892 | schematic | met |
+| lim_leak_typ_mc | lim.leak075_na | >= 0 and <= 80 nA | 66.47 .. 86.27 (30 samples) | - | - | extracted | missed |
+| lim_trip_mc | lim.vclamp500u_v | >= 0.9 and <= 1.1 V | - | 1.052 .. 1.06 (30 samples) | - | extracted | met |
+| lim_arrival_mc | lim.varr_max_v | >= 0 and <= 1.2 V | - | 1.236 .. 1.287 (30 samples) | - | extracted | missed |
+| clamp_settled | ovp.vend_v | >= 0 and <= 1.1 V | 1.008 | 1.138 | 0.9582 | schematic | missed |
 | lim_tap_agnd_step | lim_taps.step_agnd_mv | >= -5 and <= 5 mV | 0 | - | - | extracted | met |
 | lim_tap_agnd_clamp | lim_taps.vclamp_agnd_v | >= 0.9 and <= 1.05 V | 1.006 | - | - | extracted | met |
 | lim_tap_agnd_leak | lim_taps.leak075_agnd_na | >= 0 and <= 80 nA | 73.94 | - | - | extracted | met |
-| lim_tap_agnd_arrival | lim_taps.varr_agnd_v | >= 0 and <= 1.2 V | 1.117 | - | - | extracted | met |
-| lim_tap_avout_step | lim_taps.step_avout_mv | >= -45 and <= -25 mV | -35.14 | - | - | extracted | met |
-| lim_tap_avout_clamp | lim_taps.vclamp_avout_v | >= 0.9 and <= 1.05 V | 0.9705 | - | - | extracted | met |
-| lim_tap_avout_leak | lim_taps.leak075_avout_na | >= 0 and <= 80 nA | 78.08 | - | - | extracted | met |
+| lim_tap_agnd_arrival | lim_taps.varr_agnd_v | >= 0 and <= 1.2 V | 1.118 | - | - | extracted | met |
+| lim_tap_avout_step | lim_taps.step_avout_mv | >= -45 and <= -25 mV | -35.16 | - | - | extracted | met |
+| lim_tap_avout_clamp | lim_taps.vclamp_avout_v | >= 0.9 and <= 1.05 V | 0.9707 | - | - | extracted | met |
+| lim_tap_avout_leak | lim_taps.leak075_avout_na | >= 0 and <= 80 nA | 78.07 | - | - | extracted | met |
 | lim_tap_avout_arrival | lim_taps.varr_avout_v | >= 0 and <= 1.2 V | 1.118 | - | - | extracted | met |
 | lim_tap_bgnd_step | lim_taps.step_bgnd_mv | >= -5 and <= 5 mV | 0 | - | - | extracted | met |
 | lim_tap_bgnd_clamp | lim_taps.vclamp_bgnd_v | >= 0.9 and <= 1.05 V | 1.006 | - | - | extracted | met |
 | lim_tap_bgnd_leak | lim_taps.leak075_bgnd_na | >= 0 and <= 80 nA | 73.94 | - | - | extracted | met |
-| lim_tap_bgnd_arrival | lim_taps.varr_bgnd_v | >= 0 and <= 1.2 V | 1.119 | - | - | extracted | met |
-| lim_tap_bvout_step | lim_taps.step_bvout_mv | >= 10 and <= 30 mV | 19.79 | - | - | extracted | met |
-| lim_tap_bvout_clamp | lim_taps.vclamp_bvout_v | >= 0.9 and <= 1.05 V | 1.025 | - | - | extracted | met |
+| lim_tap_bgnd_arrival | lim_taps.varr_bgnd_v | >= 0 and <= 1.2 V | 1.12 | - | - | extracted | met |
+| lim_tap_bvout_step | lim_taps.step_bvout_mv | >= 10 and <= 30 mV | 19.8 | - | - | extracted | met |
+| lim_tap_bvout_clamp | lim_taps.vclamp_bvout_v | >= 0.9 and <= 1.05 V | 1.026 | - | - | extracted | met |
 | lim_tap_bvout_leak | lim_taps.leak075_bvout_na | >= 0 and <= 80 nA | 73.83 | - | - | extracted | met |
 | lim_tap_bvout_arrival | lim_taps.varr_bvout_v | >= 0 and <= 1.2 V | 1.12 | - | - | extracted | met |
 | lim_tap_ab_step | lim_taps.step_ab_mv | >= -5 and <= 5 mV | 0 | - | - | extracted | met |
 | lim_tap_ab_clamp | lim_taps.vclamp_ab_v | >= 0.9 and <= 1.05 V | 1.006 | - | - | extracted | met |
 | lim_tap_ab_leak | lim_taps.leak075_ab_na | >= 0 and <= 80 nA | 73.94 | - | - | extracted | met |
-| lim_tap_ab_arrival | lim_taps.varr_ab_v | >= 0 and <= 1.2 V | 1.118 | - | - | extracted | met |
-| pg_rate | pg.rate_mv | >= 0 and <= 5 mV | 1.078 | 3.764 | 3.484 | schematic | met |
+| lim_tap_ab_arrival | lim_taps.varr_ab_v | >= 0 and <= 1.2 V | 1.119 | - | - | extracted | met |
+| pg_rate | pg.rate_mv | >= 0 and <= 5 mV | 1.222 | 3.307 | 2.85 | schematic | met |
 | pg_ref_settle | pgref.ref_settle_v | >= 0 and <= 0.45 V | 0.01526 | 0.09018 | 0.0008038 | schematic | met |
-| model_vout | model.vout_v | >= 0.75 V | 0.901 | 0.9647 | 0.9406 | model | met |
+| model_vout | model.vout_v | >= 0.75 V | 0.9011 | 0.965 | 0.9347 | model | met |
 <!-- results: end -->
 
 ## 4. Use
@@ -139,7 +139,8 @@ make, patch, Icarus Verilog, Verilator, KLayout's Python module (as `$PYTHON_EXE
 
 - Test command (CI): `.ci/run`. It builds the netlists and the drawn cells, runs the project's own tests
   (`make test`, which ends with `N passed, N failed`), runs `signoff run` on each configuration in `signoff/`, and
-  prints `signoff/pending`.
+  prints `signoff/pending`. The drawn cells' configurations run beside the harvester's; the whole run takes about
+  35 minutes on 8 cores (`doc/ci-time.md`).
 - `make tune` retunes the benches' L-match at typ for -15 dBm on the extracted cells and writes
   `benches/match.inc`.
 - `make om` runs the rectifier's sizing sweep (`doc/om.md`).
@@ -149,6 +150,8 @@ make, patch, Icarus Verilog, Verilator, KLayout's Python module (as `$PYTHON_EXE
 - `make coldstart` runs a -15 dBm cold start of the whole harvester at typ and records PG's rise
   (`doc/coldstart.md`).
 - `make layout-png` draws `doc/fk_rect_stage.png` and `doc/fk_limiter.png` from the cells' GDS.
+- `tclsh scripts/rfcost.tcl` times 60 RF cycles of the harvester at typ with the drawn cells extracted or not,
+  and `tclsh scripts/citime.tcl` writes `doc/ci-time.md` from a CI run's folders.
 - `make sweeps` runs the model's long sweeps at typ with their transistor checks (`doc/sweeps.md`), and
   `make plots` draws the datasheet's curves from them with gnuplot.
 

@@ -57,73 +57,73 @@ whole-harvester benches the stage and the limiter are extracted and the bank and
 cin_var are the specification's; the rest are the project's own design targets.
 
 <!-- characteristics: begin -->
-Written by `tclsh scripts/results.tcl` from the sign-off runs of .ci/run of 2026-12-24 07:31 UTC (signoff run on
+Written by `tclsh scripts/results.tcl` from the sign-off runs of .ci/run of 2026-12-24 18:37 UTC (signoff run on
 signoff/fukar.toml and on each drawn cell's configuration); not edited by hand.
 
 | row | condition | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| sensitivity | VOUT at 4 uA load with -15 dBm available | 0.9002 | 0.9002 | 0.9088 | V | >= 0.75 | schematic | fukar, bench sens |
-| efficiency | DC output over available power at -10 dBm, VOUT held at 0.8 V | 34.2 | 37.77 | 38.04 | % | >= 12 | schematic | fukar, bench eff |
-| clamp | highest VOUT at +5 dBm, no load | 0.9894 | 1.05 | 1.191 | V | >= 0 and <= 1.2 | schematic | fukar, bench ovp |
-| stress | largest voltage between any two terminals of any MOS device, +5 dBm, no load | 0.9894 | 1.05 | 1.191 | V | >= 0 and <= 1.32 | schematic | fukar, bench ovp |
-| pg_rise | rail at which power-good rises, untrimmed, schematic, mismatch | 0.6055 | 0.6055 .. 0.6417 | 0.6417 | V | >= 0.52 and <= 0.70 | schematic | fukar, bench pg |
-| pg_hyst | power-good hysteresis, untrimmed, schematic, mismatch | 47.24 | 47.24 .. 62.23 | 62.23 | mV | >= 30 and <= 100 | schematic | fukar, bench pg |
-| gap_vout | lowest VOUT over a 2 us RF gap at 4 uA, from 0.75 V | 0.707 | 0.7131 | 0.7138 | V | >= 0.69 | schematic | fukar, bench gap |
-| gap_pg | lowest power-good level over the gap, as a share of VOUT (high means at least 0.8) | 0.9971 | 0.9999 | 1 |  | >= 0.8 | schematic | fukar, bench gap |
-| quiescent | rail current with no RF and no load, rail at 0.75 V | 251.5 | 251.5 | 251.5 | nA | >= 0 and <= 300 | schematic | fukar, bench iq |
-| main_typ | cold start at -10 dBm: rail held under 4 uA with power-good high | 0.9128 | 0.9128 | 0.9128 | V | >= 0.75 | schematic | fukar, bench start_weak |
-| main | cold start at 0 dBm: rail held under 4 uA with power-good high | 0.8974 | 0.9692 | 1.104 | V | >= 0.75 | schematic | fukar, bench start |
+| sensitivity | VOUT at 4 uA load with -15 dBm available | 0.9002 | 0.9002 | 0.9089 | V | >= 0.75 | schematic | fukar, bench sens |
+| efficiency | DC output over available power at -10 dBm, VOUT held at 0.8 V | 34.25 | 37.99 | 37.99 | % | >= 12 | schematic | fukar, bench eff |
+| clamp | highest VOUT at +5 dBm, no load | 0.9892 | 1.055 | 1.192 | V | >= 0 and <= 1.2 | schematic | fukar, bench ovp |
+| stress | largest voltage between any two terminals of any MOS device, +5 dBm, no load | 0.9892 | 1.055 | 1.192 | V | >= 0 and <= 1.32 | schematic | fukar, bench ovp |
+| pg_rise | rail at which power-good rises, untrimmed, schematic, mismatch at every corner | 0.5974 | 0.6055 .. 0.6417 | 0.6489 | V | >= 0.52 and <= 0.70 | schematic | fukar, bench pg |
+| pg_hyst | power-good hysteresis, untrimmed, schematic, mismatch at every corner | 43.73 | 47.79 .. 62.11 | 67.59 | mV | >= 30 and <= 100 | schematic | fukar, bench pg |
+| gap_vout | lowest VOUT over a 2 us RF gap at 4 uA, from 0.75 V | 0.707 | 0.713 | 0.7138 | V | >= 0.69 | schematic | fukar, bench gap |
+| gap_pg | lowest power-good level over the gap, as a share of VOUT (high means at least 0.8) | 0.997 | 0.9999 | 0.9999 |  | >= 0.8 | schematic | fukar, bench gap |
+| quiescent | rail current with no RF and no load, rail at 0.75 V | 251.6 | 251.6 | 251.6 | nA | >= 0 and <= 300 | schematic | fukar, bench iq |
+| main_typ | cold start at -10 dBm: rail held under 4 uA with power-good high | 0.9112 | 0.9112 | 0.9112 | V | >= 0.75 | schematic | fukar, bench start_weak |
+| main | cold start at 0 dBm: rail held under 4 uA with power-good high | 0.8964 | 0.9681 | 1.102 | V | >= 0.75 | schematic | fukar, bench start |
 | pg_start | power-good rise on a rail ramped from 0 V, over 10 us and over 1 ms (both judged) | 0.6516 | 0.6666 | 0.6666 | V | >= 0.52 and <= 0.70 | schematic | fukar, bench pgstart |
-| stability | phase margin of the limiter's clamp loop on the rail, with the bank and the rectifier's output, lowest over shunt currents from 10 uA to 1 mA | 46.65 | 46.71 | 62.32 | deg | >= 45 | schematic | fukar, bench lim_loop |
-| model_agree | |VOUT of the model - VOUT of the transistors| at -15 dBm and 4 uA | 0.2191 | 0.2191 | 0.8153 | mV | >= 0 and <= 40 | model | fukar, bench model |
-| eff_model | lowest efficiency from -18 to -8 dBm, VOUT held at 0.8 V, on the model | 27.5 | 33.66 | 33.66 | % | >= 20 | model | fukar, bench model |
-| cin_var | variation of the rectifier's input capacitance between -20 and -10 dBm | 4.618 | 5.995 | 8.004 | % | <= 25 | schematic | fukar, bench cin |
+| stability | phase margin of the limiter's clamp loop on the rail, with the bank and the rectifier's output, lowest over shunt currents from 10 uA to 1 mA | 46.7 | 46.7 | 62.24 | deg | >= 45 | schematic | fukar, bench lim_loop |
+| model_agree | |VOUT of the model - VOUT of the transistors| at -15 dBm and 4 uA | 0.056 | 0.056 | 1.213 | mV | >= 0 and <= 40 | model | fukar, bench model |
+| eff_model | lowest efficiency from -18 to -8 dBm, VOUT held at 0.8 V, on the model | 25.63 | 33.92 | 33.92 | % | >= 20 | model | fukar, bench model |
+| cin_var | variation of the rectifier's input capacitance between -20 and -10 dBm | 5.548 | 7.127 | 9.547 | % | <= 25 | schematic | fukar, bench cin |
+| clamp_arrival_mc | whole harvester: highest VOUT on the +5 dBm arrival from -15 dBm, 8 mismatch samples | 1.166 | - | 1.219 | V | >= 0 and <= 1.2 | schematic | fukar, bench ovp_arr |
+| sens_mismatch | VOUT at 4 uA with -15 dBm available, 8 mismatch samples | 0.8808 | 0.8808 .. 0.9004 | 0.9004 | V | >= 0.75 | schematic | fukar, bench sens |
 | bank_leak | storage bank alone: leakage at 0.75 V | -0 | 0 | -0 | nA | >= 0 and <= 20 | schematic | fukar, bench bank |
 | bank_ceff | storage bank alone: charge per volt between 0.69 and 0.75 V (C = I t / dV for 4.5 uA, 2 us, 45 mV) | 220.2 | 228.4 | 233.7 | pF | >= 200 | schematic | fukar, bench bank |
-| psens_dbm | lowest available power with zero net rail current, rail held at 0.75 V under 4 uA | -20.03 | -20.03 | -18.64 | dBm | <= -18 | schematic | fukar, bench psens |
-| sens_mismatch | VOUT at 4 uA with -15 dBm available, 8 mismatch samples | 0.8902 | 0.8902 .. 0.9006 | 0.9006 | V | >= 0.75 | schematic | fukar, bench sens |
+| psens_dbm | lowest available power with zero net rail current, rail held at 0.75 V under 4 uA | -20.24 | -20.24 | -18.75 | dBm | <= -18 | schematic | fukar, bench psens |
 | lim_leak_typ | limiter alone: rail current at 0.75 V | 73.94 | 73.94 | 73.94 | nA | >= 0 and <= 80 | extracted | fukar, bench lim |
 | lim_leak075 | limiter alone: rail current at 0.75 V, every corner (review R1) | 6.415 | 73.94 | 544.8 | nA | >= 0 and <= 1000 | extracted | fukar, bench lim |
-| lim_leak080 | limiter alone: rail current at 0.80 V, every corner (review R1) | 13.82 | 153.2 | 911 | nA | >= 0 and <= 2000 | extracted | fukar, bench lim |
-| lim_sink | limiter alone: rail current at 1.15 V, at least the +5 dBm rail current | 928.8 | 1095 | 1095 | uA | >= 500 | extracted | fukar, bench lim |
-| lim_toff | limiter alone: rail stepped from its 0.5 mA level to 0.75 V in 10 ns; last instant the rail current is 5 uA or more | 10.31 | 16.08 | 24.95 | ns | >= 0 and <= 100 | extracted | fukar, bench lim |
-| lim_start | limiter alone: cold start, 220 pF from 0 V fed 200 uA: most the limiter takes (own caps included) while the rail is below 0.85 V | 0.5439 | 0.8525 | 2.319 | % | >= 0 and <= 5 | extracted | fukar, bench lim |
-| lim_arrival | limiter alone: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V (a bound; the ovp bench is the judge) | 1.035 | 1.119 | 1.255 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim |
-| lim_vs_rect5 | rectifier alone at +5 dBm, output held at 1.15 V: the current the limiter must sink there (lim_sink holds the limiter to 500 uA at 1.15 V) | 367.6 | 377.4 | 377.4 | uA | >= 0 and <= 500 | extracted | fukar, bench rect5 |
-| gap_strong_vout | lowest VOUT over a 2 us RF gap at 4 uA, from the rail clamped at +5 dBm | 0.8204 | 0.8387 | 0.9596 | V | >= 0.69 | schematic | fukar, bench gap_strong |
+| lim_leak080 | limiter alone: rail current at 0.80 V, every corner (review R1) | 13.82 | 153.2 | 910.9 | nA | >= 0 and <= 2000 | extracted | fukar, bench lim |
+| lim_sink | limiter alone: rail current at 1.15 V, at least the +5 dBm rail current | 928.6 | 1095 | 1095 | uA | >= 500 | extracted | fukar, bench lim |
+| lim_toff | limiter alone: rail stepped from its 0.5 mA level to 0.75 V in 10 ns; last instant the rail current is 5 uA or more | 10.28 | 15.88 | 24.84 | ns | >= 0 and <= 100 | extracted | fukar, bench lim |
+| lim_start | limiter alone: cold start, 220 pF from 0 V fed 200 uA: most the limiter takes (own caps included) while the rail is below 0.85 V | 0.5396 | 0.8278 | 2.314 | % | >= 0 and <= 5 | extracted | fukar, bench lim |
+| lim_arrival | limiter alone: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V (a bound; the ovp bench is the judge) | 1.035 | 1.12 | 1.257 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim |
+| lim_vs_rect5 | rectifier alone at +5 dBm, output held at 1.15 V: the current the limiter must sink there (lim_sink holds the limiter to 500 uA at 1.15 V) | 364.4 | 372.8 | 372.8 | uA | >= 0 and <= 500 | extracted | fukar, bench rect5 |
+| gap_strong_vout | lowest VOUT over a 2 us RF gap at 4 uA, from the rail clamped at +5 dBm | 0.7961 | 0.8389 | 0.9601 | V | >= 0.69 | schematic | fukar, bench gap_strong |
 | gap_strong_pg | lowest PG/VOUT over that gap | 0.9957 | 0.9992 | 0.9994 |  | >= 0.8 | schematic | fukar, bench gap_strong |
-| gap_strong_clamp | highest VOUT in the 1 us after the +5 dBm field returns | 1.022 | 1.081 | 1.191 | V | >= 0 and <= 1.2 | schematic | fukar, bench gap_strong |
-| iso_junction | lowest VH - VL and VH - GND of every rectifier stage over both ovp runs (+5 dBm, from -15 dBm and from empty); negative is forward bias | -0.1314 | -0.1065 | -0.05511 | V | >= -0.3 | schematic | fukar, bench ovp |
-| iso_junction_stress | highest VH - VL and VH - GND of every rectifier stage over both ovp runs | 0.9894 | 1.05 | 1.191 | V | >= 0 and <= 1.32 | schematic | fukar, bench ovp |
-| lim_leak_typ_mc | limiter alone: rail current at 0.75 V, 30 mismatch samples | 67.57 | 67.57 .. 85.14 | 85.14 | nA | >= 0 and <= 80 | extracted | fukar, bench lim |
-| lim_trip_mc | limiter alone: rail at which it sinks 0.5 mA, 30 mismatch samples | 1.051 | - | 1.059 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim |
-| lim_arrival_mc | limiter alone: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V, 30 mismatch samples (a bound) | 1.236 | - | 1.285 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim |
-| clamp_arrival_mc | whole harvester: highest VOUT on the +5 dBm arrival from -15 dBm, 8 mismatch samples | 1.178 | - | 1.213 | V | >= 0 and <= 1.2 | schematic | fukar, bench ovp_arr |
-| clamp_settled | whole harvester: VOUT averaged 1.2-1.5 us after the +5 dBm arrival has ended (review L4: a settled clamp, not one held up by the fast path's coupling) | 0.9595 | 1.009 | 1.14 | V | >= 0 and <= 1.1 | schematic | fukar, bench ovp |
+| gap_strong_clamp | highest VOUT in the 1 us after the +5 dBm field returns | 1.014 | 1.08 | 1.19 | V | >= 0 and <= 1.2 | schematic | fukar, bench gap_strong |
+| iso_junction | lowest VH - VL and VH - GND of every rectifier stage over both ovp runs (+5 dBm, from -15 dBm and from empty); negative is forward bias | -0.05911 | -0.0191 | -0.0191 | V | >= -0.3 | schematic | fukar, bench ovp |
+| iso_junction_stress | highest VH - VL and VH - GND of every rectifier stage over both ovp runs | 0.9892 | 1.055 | 1.192 | V | >= 0 and <= 1.32 | schematic | fukar, bench ovp |
+| lim_leak_typ_mc | limiter alone: rail current at 0.75 V, 30 mismatch samples | 66.47 | 66.47 .. 86.27 | 86.27 | nA | >= 0 and <= 80 | extracted | fukar, bench lim |
+| lim_trip_mc | limiter alone: rail at which it sinks 0.5 mA, 30 mismatch samples | 1.052 | - | 1.06 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim |
+| lim_arrival_mc | limiter alone: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V, 30 mismatch samples (a bound) | 1.236 | - | 1.287 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim |
+| clamp_settled | whole harvester: VOUT averaged 1.2-1.5 us after the +5 dBm arrival has ended (review L4: a settled clamp, not one held up by the fast path's coupling) | 0.9582 | 1.008 | 1.138 | V | >= 0 and <= 1.1 | schematic | fukar, bench ovp |
 | lim_tap_agnd_step | limiter alone, TAPA to GND: clamp level at 0.5 mA minus the default's | 0 | 0 | 0 | mV | >= -5 and <= 5 | extracted | fukar, bench lim_taps |
 | lim_tap_agnd_clamp | limiter alone, TAPA to GND: rail where it sinks 0.5 mA | 1.006 | 1.006 | 1.006 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
 | lim_tap_agnd_leak | limiter alone, TAPA to GND: rail current at 0.75 V | 73.94 | 73.94 | 73.94 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
-| lim_tap_agnd_arrival | limiter alone, TAPA to GND: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.117 | 1.117 | 1.117 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
-| lim_tap_avout_step | limiter alone, TAPA to VOUT: clamp level at 0.5 mA minus the default's | -35.14 | -35.14 | -35.14 | mV | >= -45 and <= -25 | extracted | fukar, bench lim_taps |
-| lim_tap_avout_clamp | limiter alone, TAPA to VOUT: rail where it sinks 0.5 mA | 0.9705 | 0.9705 | 0.9705 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
-| lim_tap_avout_leak | limiter alone, TAPA to VOUT: rail current at 0.75 V | 78.08 | 78.08 | 78.08 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
+| lim_tap_agnd_arrival | limiter alone, TAPA to GND: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.118 | 1.118 | 1.118 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
+| lim_tap_avout_step | limiter alone, TAPA to VOUT: clamp level at 0.5 mA minus the default's | -35.16 | -35.16 | -35.16 | mV | >= -45 and <= -25 | extracted | fukar, bench lim_taps |
+| lim_tap_avout_clamp | limiter alone, TAPA to VOUT: rail where it sinks 0.5 mA | 0.9707 | 0.9707 | 0.9707 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
+| lim_tap_avout_leak | limiter alone, TAPA to VOUT: rail current at 0.75 V | 78.07 | 78.07 | 78.07 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
 | lim_tap_avout_arrival | limiter alone, TAPA to VOUT: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.118 | 1.118 | 1.118 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
 | lim_tap_bgnd_step | limiter alone, TAPB to GND: clamp level at 0.5 mA minus the default's | 0 | 0 | 0 | mV | >= -5 and <= 5 | extracted | fukar, bench lim_taps |
 | lim_tap_bgnd_clamp | limiter alone, TAPB to GND: rail where it sinks 0.5 mA | 1.006 | 1.006 | 1.006 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
 | lim_tap_bgnd_leak | limiter alone, TAPB to GND: rail current at 0.75 V | 73.94 | 73.94 | 73.94 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
-| lim_tap_bgnd_arrival | limiter alone, TAPB to GND: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.119 | 1.119 | 1.119 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
-| lim_tap_bvout_step | limiter alone, TAPB to VOUT: clamp level at 0.5 mA minus the default's | 19.79 | 19.79 | 19.79 | mV | >= 10 and <= 30 | extracted | fukar, bench lim_taps |
-| lim_tap_bvout_clamp | limiter alone, TAPB to VOUT: rail where it sinks 0.5 mA | 1.025 | 1.025 | 1.025 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
+| lim_tap_bgnd_arrival | limiter alone, TAPB to GND: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.12 | 1.12 | 1.12 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
+| lim_tap_bvout_step | limiter alone, TAPB to VOUT: clamp level at 0.5 mA minus the default's | 19.8 | 19.8 | 19.8 | mV | >= 10 and <= 30 | extracted | fukar, bench lim_taps |
+| lim_tap_bvout_clamp | limiter alone, TAPB to VOUT: rail where it sinks 0.5 mA | 1.026 | 1.026 | 1.026 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
 | lim_tap_bvout_leak | limiter alone, TAPB to VOUT: rail current at 0.75 V | 73.83 | 73.83 | 73.83 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
 | lim_tap_bvout_arrival | limiter alone, TAPB to VOUT: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.12 | 1.12 | 1.12 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
 | lim_tap_ab_step | limiter alone, TAPA to TAPB: clamp level at 0.5 mA minus the default's | 0 | 0 | 0 | mV | >= -5 and <= 5 | extracted | fukar, bench lim_taps |
 | lim_tap_ab_clamp | limiter alone, TAPA to TAPB: rail where it sinks 0.5 mA | 1.006 | 1.006 | 1.006 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
 | lim_tap_ab_leak | limiter alone, TAPA to TAPB: rail current at 0.75 V | 73.94 | 73.94 | 73.94 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
-| lim_tap_ab_arrival | limiter alone, TAPA to TAPB: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.118 | 1.118 | 1.118 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
-| pg_rate | power-good thresholds at 1 and 0.1 mV/us: larger difference of the rises or of the falls (review R7) | 1.078 | 1.078 | 3.764 | mV | >= 0 and <= 5 | schematic | fukar, bench pg |
+| lim_tap_ab_arrival | limiter alone, TAPA to TAPB: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.119 | 1.119 | 1.119 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
+| pg_rate | power-good thresholds at 1 and 0.1 mV/us: larger difference of the rises or of the falls (review R7) | 1.222 | 1.222 | 3.307 | mV | >= 0 and <= 5 | schematic | fukar, bench pg |
 | pg_ref_settle | rail from which the threshold's elements have settled on a 0.1 mV/us ramp from 0 V: tap within 2 mV referred to the input, comparator holding X at the rail (review R2) | 0.0008038 | 0.01526 | 0.09018 | V | >= 0 and <= 0.45 | schematic | fukar, bench pgref |
-| model_vout | VOUT of the real-number model at 4 uA with -15 dBm available, its tables from this corner's cells | 0.901 | 0.901 | 0.9647 | V | >= 0.75 | model | fukar, bench model |
-| stage_current | stage alone, 0.65 V differential peak at 915 MHz through 50 ohm, VH held 0.375 V above VL: current into VH | 8.818 | 25.57 | 48.15 | uA | >= 4.3 | layout | fk_rect_stage, bench stage |
+| model_vout | VOUT of the real-number model at 4 uA with -15 dBm available, its tables from this corner's cells | 0.9011 | 0.9011 | 0.965 | V | >= 0.75 | model | fukar, bench model |
+| stage_current | stage alone, 0.65 V differential peak at 915 MHz through 50 ohm, VH held 0.375 V above VL: current into VH | 14.29 | 37.09 | 62.37 | uA | >= 4.3 | layout | fk_rect_stage, bench stage |
 | lim_cell_trip | limiter alone: rail at which it sinks 0.5 mA, TAPA and TAPB open | 1.006 | 1.006 | 1.071 | V | >= 0.9 and <= 1.1 | layout | fk_limiter, bench limcell |
 <!-- characteristics: end -->
 
@@ -137,6 +137,9 @@ extracted, or a block alone. The model is within 5.2 mV of the transistor points
 and 960 MHz, and reads 86 mV low at -20 dBm (doc/notes/model-sweeps.md). That run shared the machine with two
 runs of .ci/run (load averages 8.6 to 16.6), so its seconds (the tables' 2611 s among them) are longer than the
 runs alone would take, and the model's and ngspice's seconds of its speed ratio were both taken under that load.
+That run simulated the stage in 2 um fingers and the limiter's string in 50 um units, as drawn before the CI time
+was cut; the curves were not drawn again on the redrawn cells (8 um fingers, 100 um units), whose rows at the
+sign-off's corners are in section 4.
 
 ![VOUT against available power](vout_power.png)
 
@@ -227,8 +230,6 @@ The pending list (signoff/pending) holds what is not met yet. In words:
 - At ss with bcs passives and 0 C, outside the sign-off's corners, the clamp peaks above 1.2 V
   (doc/crossings.md).
 - The sign-off's LVS cannot hold the stage's isolation device (isolbox). The ovp bench's junction figures stand in.
-- The power-good rows with 30 mismatch samples are judged by the sign-off at typ. At slow_cold two of 30 samples
-  stop in the simulator at the PG edge; the others meet the rows, and the two meet them with a shorter step.
 - The model reads 86 mV low at -20 dBm and 4 uA, where the net rail current changes by only 7.5 uA per volt and
   the tables' one Thevenin line an amplitude misses the rectifier's curved current by 0.8 uA; it is not a row,
   and it is not mended (doc/notes/model-sweeps.md).

@@ -2,7 +2,8 @@
 
 CI is `.ci/run` on a clean clone: the build, the project's tests and the sign-off of signoff/fukar.toml with its
 faults, and of the two drawn cells' own configurations. Its clean-clone run took 5,846 s before this work
-(commit 5d66ae4), against an aim of 30 minutes and a budget of 45. The time table of each run is doc/ci-time.md
+(commit 5d66ae4), against an aim of 30 minutes and a budget of 45, and 1,925 s after it (commit afe9404, alone
+on the machine). The time table of each run is doc/ci-time.md
 (written by scripts/citime.tcl); this note gives the causes and the changes.
 
 ## 1. What a run costs
@@ -58,3 +59,31 @@ cost).
   stage_current rose 45% at typ, and the match was retuned (review D7).
 - The start bench could not be shortened: 1.5 us after PG the rail still falls about 10 mV/us as the limiter's
   gate lets go behind its string, and a run ended at 2.5 us read 15 mV higher than at 4 us.
+
+## 4. The rows' moves
+
+doc/ci-time.md, section 4, compares every row with the README's results of the clean-clone run of 5d66ae4. The
+moves it marks (over 5 mV, 0.5 dB, 1 deg or 1% of the figure) have the causes below. Runs named "old cells" were
+made on commit 584aaa5 (stage in 2 um fingers, string in 50 um units) and "new cells" on the CI's commit.
+
+| row | move | cause |
+|---|---|---|
+| cin_var | +1.1, +0.9, +1.5 points (typ, slow_cold, fast_hot) | the stage's redraw: its input capacitance changes less with the drive in 8 um fingers. At typ, cin averaged over 300 cycles on the new cells reads 7.118%, against 7.127% over 100, so the shorter average moved it 0.01 points. |
+| eff_model | +0.85 points at slow_cold, -1.89 points at fast_hot | the model's tables come from the redrawn stage; its held runs shortened to 150 cycles moved its typ figure by +0.04 points (same cells, both lengths run). The transistors' efficiency row moved -0.37 points at fast_hot. |
+| model_vout | -5.9 mV at fast_hot | the same tables; the transistors' sensitivity at fast_hot moved -1.1 mV. |
+| sens_mismatch | lowest of 8 samples -9.4 mV (0.8808 V) | the stage's 12 extracted devices draw their mismatch as 12 instances in place of 48, so the 8 seeds give other samples; the nominal figure moved 0.02 mV. |
+| clamp_arrival_mc | lowest -11.9 mV, highest +5.5 mV | the same: other mismatch draws of the stage, with the string's 48 units in place of 93. |
+| lim_leak_typ_mc | highest +1.1 nA (1.3%) | the string's mismatch drawn over 48 units in place of 93; the nominal leak moved 0.005 nA. |
+| lim_toff, lim_start | -0.20 ns (1.3%) and -2.9% at typ | the limiter's redraw: its tracks TH and NG are shorter, since the capacitors moved with the string; 3.6 fF of TH's load to GND, put back on a copy of the extraction, returned lim_start to within 0.5% (doc/notes/limiter-layout.md). |
+| lim_vs_rect5 | -4.6 uA (typ), -7.9 uA (fast_hot) | the rectifier alone at +5 dBm: the redrawn stage. |
+| gap_strong_clamp | -8.1 mV at fast_hot | the return's peak after the gap, which starts 24 mV lower (next row). |
+| gap_strong_vout | -24.3 mV at fast_hot (0.7961 V against 0.69 V) | the clamp before the gap is 0.9573 V on the new cells and 0.9587 V on the old (sim gap_strong, fast_hot), so the rail falls 161 mV in the gap in place of 138 mV. With the new limiter on the old stage the gap reads 0.8202 V (0.8204 V on the old cells), so the larger droop comes with the redrawn stage. Its NMOS are stronger in 8 um fingers (review D7); more reverse conduction from a 0.96 V rail at fast_hot once the field stops is the likely path, not separated by a run. The row keeps 106 mV of margin. |
+| iso_junction | +87 mV (typ), +72 mV (fast_hot): less forward bias | the lowest VH - VL of a stage comes in the first nanoseconds of the run from an empty rail, set by the stage's junction and wiring capacitances, which the redraw changed. On the old cells the run gives -0.1065 V at typ again (sim ovp typ on commit 584aaa5); on both the lowest comes 3 ns into the run from empty (stage 2's VH - VL), and from 50 ns on every junction is reverse-biased. |
+
+## 5. Where the time goes now
+
+In the run of afe9404 the sign-off's rows took 1,178 s and its faults 739 s. The runs summed to 9,150 s over
+8 cores. The fault phase is the tail: in that run each fault's corners ran two at a time (the run folders' times
+show the model bench of rect_uncrossed_model at typ and slow_cold side by side, and at fast_hot only once typ had
+ended), so the model bench, about 380 s a corner, ran twice in a row there, and the 30-minute aim is missed by
+about two minutes. The longest single run is start_weak (578 s).
