@@ -37,6 +37,10 @@ XD vdl 0 tapad tapbd fk_limiter
 VDM vd vdl 0
 CD vd 0 220p
 ID 0 vd dc 0 pwl(0 0 1n 200u 10u 200u)
+* rshunt: the comparator's nodes are high-impedance; without it the DC sweep at ss with bcs passives settled on a
+* false solution of the floating copies' nodes (B, C, D have no DC path in the sweep) and read 0.1 mA at 0.79 V;
+* 1e12 ohm a node adds pA
+.option rshunt=1e12
 .ic v(vc)=0.75 v(vd)=0 v(vdl)=0
 .save v(vout) i(VS) v(vb) v(vc) v(vd) i(VDM)
 .control

@@ -30,6 +30,10 @@ IR 0 vr dc 0 ac 1
 * rshunt: without it the operating point solved from a fresh start settled, in some runs, on a false
 * solution of the limiter's high-impedance nodes (detected by the current check below); 1e12 ohm a node adds pA
 .option rshunt=1e12
+* No .nodeset for the detector: with one (PG high, X low) the operating point at the 1 mA point of typ settled with
+* the limiter sinking 1.19 mA, not 1 mA (a second solution of the comparator's high-impedance nodes, which the
+* current check below catches); from a fresh start every point is within 3 %. The detector's state changes its
+* small-signal load on the rail by its bias current alone (tens of nA against the bank's 200 pF).
 .param vpt=1.0 rrect=4k
 .control
 set pmmin = 1000

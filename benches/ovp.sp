@@ -36,7 +36,8 @@ BSC SC 0 V = {mode} > 0.5 ? pwl(time, 0, 1, 50n, 1, 51n, 0, 10, 0) : 0
 * that the raw files lack, so a net added to a cell must be added here.
 .save v(vout) v(pg) v(tapa) v(tapb) v(xl.pgb)
 .save v(xh.xr.m1) v(xh.xr.x1.p) v(xh.xr.x1.pb) v(xh.xr.x2.p) v(xh.xr.x2.pb)
-.save v(xh.xl.m) v(xh.xl.ng) v(xh.xl.sb) v(xh.xl.sk) v(xh.xl.ss) v(xh.xl.st) v(xh.xl.th) v(xh.xl.y)
+.save v(xh.xl.m) v(xh.xl.ng) v(xh.xl.sb) v(xh.xl.sk) v(xh.xl.ss) v(xh.xl.st) v(xh.xl.b) v(xh.xl.qa) v(xh.xl.qb)
+.save v(xh.xl.s) v(xh.xl.tq) v(xh.xl.v1) v(xh.xl.v2) v(xh.xl.v4) v(xh.xl.w) v(xh.xl.x) v(xh.xl.xt) v(xh.xl.y) v(xh.xl.yt)
 .save v(xh.xp.b) v(xh.xp.m) v(xh.xp.n1) v(xh.xp.n3) v(xh.xp.n4) v(xh.xp.n5) v(xh.xp.s) v(xh.xp.tap)
 .save v(xh.xp.x) v(xh.xp.y) v(xh.xp.z)
 
