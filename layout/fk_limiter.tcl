@@ -3,8 +3,8 @@
 # -----------------------------------------------------------------------------
 
 # um throughout. Three bands, bottom to top: the device row inside a substrate tap ring (GND), a channel of
-# ten Metal3 tracks, and the rhigh array beside the six cmims. Metal2 runs vertically from each terminal to
-# its track, Metal4 from each capacitor plate.
+# sixteen Metal3 lanes, and the rhigh array beside the cmims. Metal2 runs vertically from each terminal to
+# its lane, Metal4 from each capacitor plate.
 units microns
 snap internal
 drc off
@@ -34,32 +34,53 @@ proc place {gencell name x y args} {
 }
 
 # ----------------------------------------------------------------- channel
-# track i is Metal3 from y(i) to y(i) + 0.6. TH and Y, the fast path's nodes, lie between quiet nets (TH
-# between TAPA and GND, Y between GND and NG), because their coupling to VOUT and to each other slows the
-# limiter's arrival. Each track spans only its drops.
-set tracks {VOUT SK TAPA TH GND Y NG SB ST TAPB}
+# lane i is Metal3 from y(i) to y(i) + 0.6. Nets that stay inside one group share the lanes L1 and L2, each
+# over its own span (the spans are checked below). The nets of the upper band (NG, SB, ST, SK) lie on top.
+set lanes {VOUT GND TAPA TAPB X S Y W B TQ L1 L2 NG SB ST SK}
+array set lane_of {QA L1 V1 L1 V4 L1 XT L1 QB L2 V2 L2 YT L2}
 proc ty {net} {
-    global tracks
-    return [expr {20.0 + 1.4 * [lsearch $tracks $net]}]
+    global lanes lane_of
+    set lane [expr {[info exists lane_of($net)] ? $lane_of($net) : $net}]
+    set i [lsearch $lanes $lane]
+    if {$i < 0} { error "no lane for $net" }
+    return [expr {20.0 + 1.4 * $i}]
 }
-# span NET X: widen the track of NET to reach x
+# span NET X: widen the lane of NET to reach x
 proc span {net x} {
     global span_lo span_hi
     if {![info exists span_lo($net)] || $x < $span_lo($net)} { set span_lo($net) $x }
     if {![info exists span_hi($net)] || $x > $span_hi($net)} { set span_hi($net) $x }
 }
 
-# Metal2 drop at x (0.3 um wide) from y to the track of NET, with via2 on the track
+# Metal2 drop at x (0.3 um wide) from y to the lane of NET, with via2 on the lane. Every drop is listed, so
+# that two nets' drops that would touch stop the script.
+set drops {}
 proc drop {net x y} {
+    global drops
     set t [ty $net]
     span $net [expr {$x - 0.3}]
     span $net [expr {$x + 0.3}]
-    rect m2 [expr {$x - 0.15}] [expr {min($y, $t)}] [expr {$x + 0.15}] [expr {max($y, $t + 0.6)}]
+    set y1 [expr {min($y, $t)}]
+    set y2 [expr {max($y, $t + 0.6)}]
+    rect m2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
     rect m2 [expr {$x - 0.2}] [expr {$t + 0.1}] [expr {$x + 0.2}] [expr {$t + 0.5}]
     cut via2 $x [expr {$t + 0.3}]
+    lappend drops [list $net $x $y1 $y2]
+}
+# a via1 cut on a 0.26 um Metal1 strip at x y, and the drop from it (Metal2 covers the cut by 0.15 below)
+proc drop_from {net x y} {
+    cut via1 $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] $y
+    drop $net $x $y
+}
+# a via1 cut on a strip at x y, a Metal2 jog (0.3 um) to xd and the drop there
+proc jog {net x y xd} {
+    cut via1 $x $y
+    rect m2 [expr {min($x, $xd) - 0.2}] [expr {$y - 0.15}] [expr {max($x, $xd) + 0.2}] [expr {$y + 0.15}]
+    drop $net $xd $y
 }
 
-# Metal4 drop (1 um wide) from y to the track of NET, with via3 on the track
+# Metal4 drop (1 um wide) from y to the lane of NET, with via3 on the lane
 proc drop4 {net x1 y} {
     set t [ty $net]
     span $net $x1
@@ -68,244 +89,352 @@ proc drop4 {net x1 y} {
     rect via3 [expr {$x1 + 0.3}] [expr {$t + 0.1}] [expr {$x1 + 0.7}] [expr {$t + 0.5}]
 }
 
-# ----------------------------------------------------------------- devices
+# ----------------------------------------------------------------- device placement
 load fk_limiter_parts
 set nv {viasrc 0 viadrn 0 viagate 0 guard 0 doports 0}
 
-# mirror array, rows of 0.5 um x 20 um lv PMOS (MA 0.2 um) at y = 6.3 + 1.6 r, common centroid about D1:
+# mirror column: rows of 0.15 um x 6 um lv PMOS (MA 7 um) at y = 6.3 + 1.3 r, common centroid about D1:
 # MM1 and MM2 on either side of D1, MA beside MM2, a dummy at each end
 set mir_y0 6.3
+set mir_p 1.3
 set mir_rows {DUM MA MM2 D1 MM1 DUM}
 set r 0
 foreach dev $mir_rows {
-    set y [expr {$mir_y0 + 1.6 * $r}]
-    if {$dev eq "MA"} {
-        place sg13g2::sg13_lv_pmos mir$r 0 $y w 0.2 l 20 nf 1 topc 1 botc 0 {*}$nv
-    } else {
-        place sg13g2::sg13_lv_pmos mir$r 0 $y w 0.5 l 20 nf 1 topc 1 botc 0 {*}$nv
-    }
+    set l [expr {$dev eq "MA" ? 7 : 6}]
+    place sg13g2::sg13_lv_pmos mir$r 0 [expr {$mir_y0 + $mir_p * $r}] w 0.15 l $l nf 1 topc 1 botc 0 {*}$nv
     incr r
 }
-# D2 in its own n-well at M, below the array
+# D2 in its own n-well at M, below the column
 set d2_y 1.2
-place sg13g2::sg13_lv_pmos d2 0 $d2_y w 0.5 l 20 nf 1 topc 1 botc 0 {*}$nv
+place sg13g2::sg13_lv_pmos d2 0 $d2_y w 0.15 l 6 nf 1 topc 1 botc 0 {*}$nv
 
-# D3 and MF1-MF12: hv PMOS 1 um x 0.45 um units at a 1.8 um pitch, D3 in the middle, a dummy at each end
-set hv_x0 30.0
-set hv_y0 8.0
-set hv_units {DUM MF MF MF MF MF MF D3 MF MF MF MF MF MF DUM}
-set i 0
-foreach dev $hv_units {
-    place sg13g2::sg13_hv_pmos hv$i [expr {$hv_x0 + 1.8 * $i}] $hv_y0 w 1 l 0.45 nf 1 topc 1 botc 0 {*}$nv
-    incr i
+# pre-bias QA, QB, QC (0.15 um x 20 um), stacked, each in an n-well at its own source
+set qx 15.0
+set q_rows {QA 1.2 QB 5.3 QC 9.4}
+foreach {dev y} $q_rows {
+    place sg13g2::sg13_lv_pmos q$dev $qx $y w 0.15 l 20 nf 1 topc 1 botc 0 {*}$nv
 }
 
-# D4 in its own n-well at TH
-set d4_x 62.5
-set d4_y 8.0
-place sg13g2::sg13_lv_pmos d4 $d4_x $d4_y w 0.3 l 2 nf 1 topc 1 botc 0 {*}$nv
+# loads in one n-well at VOUT: PX beside its mirror PN, PY beside PYC
+set lx 40.0
+set ld_y 1.5
+place sg13g2::sg13_lv_pmos px $lx $ld_y w 2 l 0.5 nf 1 topc 1 botc 0 {*}$nv
+place sg13g2::sg13_lv_pmos pn [expr {$lx + 2.5}] $ld_y w 2 l 0.5 nf 4 topc 1 botc 0 conn_gates 1 {*}$nv
+place sg13g2::sg13_lv_pmos py [expr {$lx + 7.5}] $ld_y w 2 l 0.5 nf 1 topc 1 botc 0 {*}$nv
+place sg13g2::sg13_lv_pmos pyc [expr {$lx + 10.0}] $ld_y w 2 l 0.5 nf 1 topc 1 botc 0 {*}$nv
 
-# wide devices: fingers share diffusions (even ones are sources), gates joined by the generator
-set pb_x 71.0
-set pb_y 2.0
-place sg13g2::sg13_lv_pmos pb $pb_x $pb_y w 10 l 0.13 nf 10 topc 1 botc 1 conn_gates 1 {*}$nv
-set ms_x 81.0
+# divider V1-V5 (4 um x 0.3 um), one row, each in an n-well at its own source
+set vx0 55.0
+set v_p 4.3
+set v_y 1.5
+for {set k 0} {$k < 5} {incr k} {
+    place sg13g2::sg13_lv_pmos v$k [expr {$vx0 + $v_p * $k}] $v_y w 4 l 0.3 nf 1 topc 1 botc 0 {*}$nv
+}
+
+# threshold pairs: one hv row (dummy, MH1, MHT, MH2, dummy) and one lv row (dummy, ML1, MLT, ML2, dummy) of
+# single-finger units 1.8 um apart; the tap unit sits between the two halves, so each pair's centroid is
+# the tap unit's. MHT (3.5 um) is raised 0.5 um so that its gate bar lines up with the others'.
+set mh_x0 78.0
+set mh_y 1.0
+set mh_units {DUM MH1 MHT MH2 DUM}
+set ml_x0 91.0
+set ml_y 1.0
+set ml_units {DUM ML1 MLT ML2 DUM}
+set pair_p 1.8
+set i 0
+foreach dev $mh_units {
+    set w [expr {$dev eq "MHT" ? 3.5 : 4}]
+    set dy [expr {$dev eq "MHT" ? 0.5 : 0.0}]
+    place sg13g2::sg13_hv_nmos mh$i [expr {$mh_x0 + $pair_p * $i}] [expr {$mh_y + $dy}] w $w l 0.5 nf 1 topc 1 botc 0 {*}$nv
+    incr i
+}
+set i 0
+foreach dev $ml_units {
+    place sg13g2::sg13_lv_nmos ml$i [expr {$ml_x0 + $pair_p * $i}] $ml_y w 2 l 0.5 nf 1 topc 1 botc 0 {*}$nv
+    incr i
+}
+# tap switches beside their rows
+set sa_x [expr {$mh_x0 + $pair_p * 5 + 0.6}]
+set sb_x [expr {$ml_x0 + $pair_p * 5 + 0.6}]
+set sw_y 1.0
+place sg13g2::sg13_lv_nmos sa $sa_x $sw_y w 1 l 0.13 nf 1 topc 1 botc 0 {*}$nv
+place sg13g2::sg13_lv_nmos sb $sb_x $sw_y w 1 l 0.13 nf 1 topc 1 botc 0 {*}$nv
+
+# tail MB (4 fingers of 2 um) with MBD beside it; NWC (4 fingers of 1 um) with NW beside it
+set mb_x 104.0
+set mbd_x [expr {$mb_x + 4.6}]
+set nwc_x 111.5
+set nw_x [expr {$nwc_x + 4.6}]
+set nb_y 1.0
+place sg13g2::sg13_lv_nmos mb $mb_x $nb_y w 2 l 0.5 nf 4 topc 1 botc 0 conn_gates 1 {*}$nv
+place sg13g2::sg13_lv_nmos mbd $mbd_x $nb_y w 0.5 l 0.5 nf 1 topc 1 botc 0 {*}$nv
+place sg13g2::sg13_lv_nmos nwc $nwc_x $nb_y w 1 l 0.5 nf 4 topc 1 botc 0 conn_gates 1 {*}$nv
+place sg13g2::sg13_lv_nmos nw $nw_x $nb_y w 1 l 0.5 nf 1 topc 1 botc 0 {*}$nv
+
+# shunt MS (10 fingers of 4 um, the schematic's) with RS; PK (2 fingers of 16 um)
+set ms_x 120.5
 set ms_y 1.0
 place sg13g2::sg13_lv_nmos ms $ms_x $ms_y w 4 l 0.13 nf 10 topc 1 botc 1 conn_gates 1 {*}$nv
-set rs_x 88.0
+set rs_x 127.5
 set rs_y 1.0
-place sg13g2::rppd rs $rs_x $rs_y w 3 l 4 bar 0 vias 0 guard 0 doports 0
-set py_x 94.0
-set py_y 1.0
-place sg13g2::sg13_lv_nmos py $py_x $py_y w 10 l 0.5 nf 9 topc 1 botc 1 conn_gates 1 {*}$nv
-set pk_x 105.0
+place sg13g2::rppd rs $rs_x $rs_y w 3 l 2 bar 0 vias 0 guard 0 doports 0
+set pk_x 133.0
 set pk_y 1.0
 place sg13g2::sg13_lv_nmos pk $pk_x $pk_y w 16 l 1 nf 2 topc 1 botc 1 conn_gates 1 {*}$nv
 
 # tap devices
-set mt_x 112.0
-set pt_x 115.5
-set pa_x 119.5
+set mt_x 139.0
+set pt_x 142.5
+set pa_x 146.5
 set tap_y 1.0
 place sg13g2::sg13_lv_nmos mt $mt_x $tap_y w 1 l 0.5 nf 1 topc 1 botc 0 {*}$nv
 place sg13g2::sg13_lv_nmos pt $pt_x $tap_y w 0.3 l 1 nf 1 topc 1 botc 0 {*}$nv
 place sg13g2::sg13_lv_nmos pa $pa_x $tap_y w 0.3 l 1 nf 1 topc 1 botc 0 {*}$nv
 
-# rhigh array: 48 units of 0.5 um x 100 um (the lengths' common divisor) at a 0.98 um pitch. Unit 0, 41 and
-# 47 are dummies; 1-40 are the string (R2 1-10, RT 11-15, R1 16-39, R1A 40), 42-44 RY, 45-46 RK. The
-# generator's snake geometry extracts with both ends on one node, and a 2400 um straight device does not fit,
-# so each resistor is drawn as equal units in series, joined by Metal1 at alternate ends (the sign-off merges
-# series resistors). Every extracted unit is a device at every RF time step: the units are as long as the
-# lengths allow.
+# rhigh array: 44 units of 0.5 um x 100 um at a 0.98 um pitch. Units 0 and 43 are dummies; 1-40 are the
+# string (R2 1-10, RT 11-15, R1 16-39, R1A 40), 41-42 RK. The generator's snake geometry extracts with both
+# ends on one node, so each resistor is drawn as equal units in series, joined by Metal1 at alternate ends
+# (the sign-off merges series resistors). Every extracted unit is a device at every RF time step: 100 um is
+# the longest length that divides every resistor.
 set res_x 0.0
-set res_y 36.5
+set res_y 46.0
 set res_l 100.0
-set res_n 48
+set res_n 44
 set res_p 0.98
 place sg13g2::rhigh rh $res_x $res_y w 0.5 l $res_l nx $res_n bar 0 vias 0 guard 0 doports 0
 set res_x2 [expr {$res_x + $res_p * ($res_n - 1) + 2.04}]
 
-# capacitors: CK as four 22.35 um units (the generator draws at most 30 um), CY, CT, right of the array
+# capacitors right of the array, one row: CK1-CK2 (22.35 um), CF (17 um), CT1-CT3 and CB1-CB2 (8.2 um
+# units in two abutted strips), CB (8 um). Each cell is its cap plus 1.2 um of bottom plate.
+set cap_y 46.5
 set ck_x [expr {$res_x2 + 3.8}]
-set ck_y 36.5
 set ck_p 23.55
-foreach {cx cy} {0 0 1 0 0 1 1 1} {
-    place sg13g2::cap_cmim ck$cx$cy [expr {$ck_x + $ck_p * $cx}] [expr {$ck_y + $ck_p * $cy}] w 22.35 l 22.35 doports 0
+for {set c 0} {$c < 2} {incr c} {
+    place sg13g2::cap_cmim ck$c [expr {$ck_x + $ck_p * $c}] $cap_y w 22.35 l 22.35 doports 0
 }
-set cy_x [expr {$ck_x + 53.0}]
-set cy_y 36.5
-place sg13g2::cap_cmim cy $cy_x $cy_y w 15 l 15 doports 0
-set ct_x $cy_x
-set ct_y 58.0
-place sg13g2::cap_cmim ct $ct_x $ct_y w 9 l 9 doports 0
+set cf_x [expr {$ck_x + 2 * $ck_p + 3.8}]
+place sg13g2::cap_cmim cf $cf_x $cap_y w 17 l 17 doports 0
+set ct_x [expr {$cf_x + 18.2 + 3.8}]
+set u_p 9.4
+for {set c 0} {$c < 3} {incr c} {
+    place sg13g2::cap_cmim ct$c [expr {$ct_x + $u_p * $c}] $cap_y w 8.2 l 8.2 doports 0
+}
+set cbs_x [expr {$ct_x + 3 * $u_p + 3.8}]
+for {set c 0} {$c < 2} {incr c} {
+    place sg13g2::cap_cmim cbs$c [expr {$cbs_x + $u_p * $c}] $cap_y w 8.2 l 8.2 doports 0
+}
+set cb_x [expr {$cbs_x + 2 * $u_p + 3.8}]
+place sg13g2::cap_cmim cb $cb_x $cap_y w 8 l 8 doports 0
 
 flatten fk_limiter
 load fk_limiter
 
 # ----------------------------------------------------------------- wells and taps
 # substrate tap rings (GND) around the device row and around the rhigh array
-box values -5.0 -1.0 124.0 18.5
+set ring_x2 151.0
+box values -5.0 -1.0 $ring_x2 18.5
 sg13g2::subconn_guard_draw
 box values -1.5 [expr {$res_y - 2.4}] $res_x2 [expr {$res_y + $res_l + 2.4}]
 sg13g2::subconn_guard_draw
 
-# n-wells with their tap rings: the mirror array (VOUT), D2 (M), the hv units (VOUT), D4 (TH), PB (VOUT)
-box values -3.0 5.5 25.0 16.2
+# n-wells with their tap rings: the mirror column (VOUT), D2 (M), QA (VOUT), QB (QA), QC (QB), the loads
+# (VOUT), V1-V5 (each at its source)
+box values -3.0 5.3 12.0 15.0
 sg13g2::nwell_draw
-rect nwell 0 $mir_y0 21.3 [expr {$mir_y0 + 1.6 * 5 + 1.12}]
-box values -1.0 0.5 22.3 2.7
+rect nwell 0 $mir_y0 8.36 [expr {$mir_y0 + $mir_p * 5 + 0.92}]
+box values -1.0 [expr {$d2_y - 0.9}] 9.6 [expr {$d2_y + 1.3}]
 sg13g2::nwell_draw
-box values [expr {$hv_x0 - 0.7}] [expr {$hv_y0 - 0.8}] [expr {$hv_x0 + 1.8 * 14 + 3.07}] [expr {$hv_y0 + 3.0}]
-sg13g2::hvnwell_draw
-box values [expr {$d4_x - 0.8}] [expr {$d4_y - 0.7}] [expr {$d4_x + 4.1}] [expr {$d4_y + 1.7}]
+foreach {dev y} $q_rows {
+    box values [expr {$qx - 1.0}] [expr {$y - 0.9}] [expr {$qx + 22.4}] [expr {$y + 1.6}]
+    sg13g2::nwell_draw
+}
+box values [expr {$lx - 0.7}] [expr {$ld_y - 0.7}] [expr {$lx + 12.2}] [expr {$ld_y + 3.5}]
 sg13g2::nwell_draw
-box values [expr {$pb_x - 0.7}] [expr {$pb_y - 0.6}] [expr {$pb_x + 6.7}] [expr {$pb_y + 11.4}]
-sg13g2::nwell_draw
+for {set k 0} {$k < 5} {incr k} {
+    set x [expr {$vx0 + $v_p * $k}]
+    box values [expr {$x - 0.6}] [expr {$v_y - 0.7}] [expr {$x + 2.2}] [expr {$v_y + 5.4}]
+    sg13g2::nwell_draw
+}
 
-# ----------------------------------------------------------------- mirror array wiring
-# Per row (unit frame): left pad x 0.33-0.59, gate bar from x 0.67 (0.70 for MA), right pad from x 20.71
-# (20.77 for MA). Left straps (Metal2): VOUT at x -0.8, TAPA at -1.8. Right straps: M at 21.8, NG at 22.8,
-# VOUT at 23.8. The gate leaves by a Metal1 riser at x 19.9-20.3 and a band at y 1.11-1.45.
+# ----------------------------------------------------------------- mirror column
+# Per row (unit frame): left pad x 0.33-0.59, gate bar x 0.70 to l + 0.66 (y 0.685-0.845), right pad from
+# x l + 0.77 (y 0.38-0.54). Left straps (Metal2): VOUT at x -0.8, TAPA at -1.8. Right straps: M at 9.0, NG
+# at 10.0, VOUT at 11.0. The gate leaves by a Metal1 riser at x 5.9-6.3 and a band at y 0.845-1.245.
 set strap_vout -0.8
 set strap_tapa -1.8
-set strap_m 21.8
-set strap_ng 22.8
-set strap_v2 23.8
+set strap_m 9.0
+set strap_ng 10.0
+set strap_v2 11.0
 set r 0
 foreach dev $mir_rows {
-    set y [expr {$mir_y0 + 1.6 * $r}]
-    if {$dev eq "MA"} {
-        set pad_lo 0.20; set pad_hi 0.54; set bar_lo 0.70; set rpad 20.77
-    } else {
-        set pad_lo 0.38; set pad_hi 0.74; set bar_lo 0.95; set rpad 20.71
-    }
-    set vy [expr {$y + ($pad_lo + $pad_hi) / 2.0}]
+    set y [expr {$mir_y0 + $mir_p * $r}]
+    set rpad [expr {$dev eq "MA" ? 7.77 : 6.77}]
     # source (left)
     set sx [expr {$dev eq "MA" ? $strap_tapa : $strap_vout}]
-    rect m1 [expr {$sx - 0.2}] [expr {$y + $pad_lo}] 0.59 [expr {$y + $pad_hi}]
-    via1 $sx $vy
+    rect m1 [expr {$sx - 0.2}] [expr {$y + 0.38}] 0.59 [expr {$y + 0.54}]
+    via1 $sx [expr {$y + 0.46}]
     # drain (right)
     switch $dev {
         D1      { set dx $strap_m }
         DUM     { set dx $strap_v2 }
         default { set dx $strap_ng }
     }
-    rect m1 $rpad [expr {$y + $pad_lo}] [expr {$dx + 0.2}] [expr {$y + $pad_hi}]
-    via1 $dx $vy
+    rect m1 $rpad [expr {$y + 0.38}] [expr {$dx + 0.2}] [expr {$y + 0.54}]
+    via1 $dx [expr {$y + 0.46}]
     # gate
     set gx [expr {$dev eq "DUM" ? $strap_v2 : $strap_m}]
-    rect m1 19.9 [expr {$y + $bar_lo}] 20.3 [expr {$y + 1.45}]
-    rect m1 19.9 [expr {$y + 1.11}] [expr {$gx + 0.2}] [expr {$y + 1.45}]
-    via1 $gx [expr {$y + 1.3}]
+    rect m1 5.9 [expr {$y + 0.685}] 6.3 [expr {$y + 1.245}]
+    rect m1 5.9 [expr {$y + 0.845}] [expr {$gx + 0.2}] [expr {$y + 1.245}]
+    via1 $gx [expr {$y + 1.045}]
     incr r
 }
-set mir_top [expr {$mir_y0 + 1.6 * 5 + 1.45}]
-rect m2 [expr {$strap_v2 - 0.2}] [expr {$mir_y0 + 0.4}] [expr {$strap_v2 + 0.2}] 16.2
-via1 $strap_v2 16.2
-rect m2 [expr {$strap_m - 0.15}] 2.7 [expr {$strap_m + 0.15}] $mir_top
-via1 $strap_m 2.7
-drop VOUT $strap_vout [expr {$mir_y0 + 0.4}]
-via1 $strap_vout 16.2
-drop TAPA $strap_tapa [expr {$mir_y0 + 1.6 + 0.37}]
-drop NG $strap_ng [expr {$mir_y0 + 1.6 + 0.37}]
+set mir_top [expr {$mir_y0 + $mir_p * 5 + 1.245}]
+rect m2 [expr {$strap_v2 - 0.2}] [expr {$mir_y0 + 0.26}] [expr {$strap_v2 + 0.2}] 15.0
+via1 $strap_v2 15.0
+rect m2 [expr {$strap_m - 0.2}] [expr {$d2_y + 1.3}] [expr {$strap_m + 0.2}] $mir_top
+via1 $strap_m [expr {$d2_y + 1.3}]
+rect m2 [expr {$strap_ng - 0.2}] [expr {$mir_y0 + $mir_p}] [expr {$strap_ng + 0.2}] [expr {$mir_y0 + $mir_p * 4 + 0.66}]
+rect m2 [expr {$strap_tapa - 0.15}] [expr {$mir_y0 + $mir_p}] [expr {$strap_tapa + 0.15}] [expr {$mir_y0 + $mir_p + 0.66}]
+drop VOUT $strap_vout [expr {$mir_y0 + 0.26}]
+via1 $strap_vout 15.0
+drop TAPA $strap_tapa [expr {$mir_y0 + $mir_p + 0.26}]
+drop NG $strap_ng [expr {$mir_y0 + $mir_p + 0.26}]
 
 # D2: source (left) to its ring (M); drain and gate to the substrate ring (GND) below
-rect m1 -1.0 [expr {$d2_y + 0.38}] 0.59 [expr {$d2_y + 0.74}]
-rect m1 20.71 [expr {$d2_y + 0.38}] 20.97 [expr {$d2_y + 1.11}]
-rect m1 20.63 [expr {$d2_y + 0.95}] 20.97 [expr {$d2_y + 1.11}]
-via1 20.84 [expr {$d2_y + 0.56}]
-rect m2 20.69 -1.0 20.99 [expr {$d2_y + 0.56}]
-via1 20.84 -1.0
+rect m1 -1.0 [expr {$d2_y + 0.38}] 0.59 [expr {$d2_y + 0.54}]
+rect m1 6.70 [expr {$d2_y + 0.26}] 7.10 [expr {$d2_y + 0.845}]
+rect m1 6.50 [expr {$d2_y + 0.685}] 7.03 [expr {$d2_y + 0.845}]
+via1 6.90 [expr {$d2_y + 0.46}]
+rect m2 6.75 -1.0 7.05 [expr {$d2_y + 0.46}]
+via1 6.90 -1.0
 
-# ----------------------------------------------------------------- hv array wiring
-# Per unit (frame): source strip x 0.64-0.90, drain strip 1.47-1.73 (y 0.69-1.55), gate bar 0.98-1.39
-# (y 1.76-1.92). Metal2 lines: VOUT y 0.69-0.99, Y 1.25-1.55, TH 1.80-2.10.
-set hv_n [llength $hv_units]
-set hv_x1 [expr {$hv_x0 - 1.4}]
-set hv_x2 [expr {$hv_x0 + 1.8 * ($hv_n - 1) + 2.9}]
-rect m2 $hv_x1 [expr {$hv_y0 + 0.69}] [expr {$hv_x0 + 1.8 * ($hv_n - 1) + 1.73}] [expr {$hv_y0 + 0.99}]
-rect m2 [expr {$hv_x0 + 1.8 + 1.47}] [expr {$hv_y0 + 1.25}] $hv_x2 [expr {$hv_y0 + 1.55}]
-rect m2 [expr {$hv_x0 + 1.8 + 1.0}] [expr {$hv_y0 + 1.80}] [expr {$hv_x0 + 1.8 * ($hv_n - 2) + 1.37}] [expr {$hv_y0 + 2.10}]
-set i 0
-foreach dev $hv_units {
-    set x [expr {$hv_x0 + 1.8 * $i}]
-    cut via1 [expr {$x + 0.77}] [expr {$hv_y0 + 0.84}]
-    switch $dev {
-        DUM {
-            cut via1 [expr {$x + 1.60}] [expr {$hv_y0 + 0.84}]
-            rect m1 [expr {$x + 0.64}] [expr {$hv_y0 + 1.55}] [expr {$x + 0.90}] [expr {$hv_y0 + 1.92}]
-            rect m1 [expr {$x + 0.64}] [expr {$hv_y0 + 1.76}] [expr {$x + 0.98}] [expr {$hv_y0 + 1.92}]
-        }
-        MF {
-            cut via1 [expr {$x + 1.60}] [expr {$hv_y0 + 1.40}]
-            rect m1 [expr {$x + 1.0}] [expr {$hv_y0 + 1.76}] [expr {$x + 1.37}] [expr {$hv_y0 + 2.15}]
-            cut via1 [expr {$x + 1.185}] [expr {$hv_y0 + 1.95}]
-        }
-        D3 {
-            rect m1 [expr {$x + 1.47}] [expr {$hv_y0 + 1.55}] [expr {$x + 1.73}] [expr {$hv_y0 + 1.92}]
-            rect m1 [expr {$x + 1.39}] [expr {$hv_y0 + 1.76}] [expr {$x + 1.73}] [expr {$hv_y0 + 1.92}]
-            rect m1 [expr {$x + 1.0}] [expr {$hv_y0 + 1.76}] [expr {$x + 1.37}] [expr {$hv_y0 + 2.15}]
-            cut via1 [expr {$x + 1.185}] [expr {$hv_y0 + 1.95}]
-        }
-    }
-    incr i
+# ----------------------------------------------------------------- QA, QB, QC
+# Per row (frame): left pad x 0.33-0.59 (source) to the ring's left side; gate bar 0.70-20.66 joined to the
+# right pad (drain). Each row's diode node leaves from a via1 on its gate bar and its ring from a via1 on the
+# ring's top side, every drop at its own x.
+foreach {dev y} $q_rows dg {QA QB B} ring {VOUT QA QB} xg {20.0 18.5 17.0} xr {1.0 2.5 4.0} {
+    rect m1 [expr {$qx - 1.0}] [expr {$y + 0.38}] [expr {$qx + 0.59}] [expr {$y + 0.54}]
+    rect m1 [expr {$qx + 20.50}] [expr {$y + 0.38}] [expr {$qx + 21.03}] [expr {$y + 0.845}]
+    via1 [expr {$qx + $xg}] [expr {$y + 0.765}]
+    drop $dg [expr {$qx + $xg}] [expr {$y + 0.765}]
+    via1 [expr {$qx + $xr}] [expr {$y + 1.6}]
+    drop $ring [expr {$qx + $xr}] [expr {$y + 1.6}]
 }
-# VOUT line ties the ring (left side) and drops on the left; Y drops on the right; TH from D3
-set hv_ring_x [expr {$hv_x0 - 0.7}]
-rect m1 [expr {$hv_ring_x - 0.15}] [expr {$hv_y0 + 0.64}] [expr {$hv_ring_x + 0.15}] [expr {$hv_y0 + 1.04}]
-cut via1 $hv_ring_x [expr {$hv_y0 + 0.84}]
-drop VOUT [expr {$hv_x1 + 0.15}] [expr {$hv_y0 + 0.69}]
-drop Y [expr {$hv_x2 - 0.15}] [expr {$hv_y0 + 1.25}]
-drop TH [expr {$hv_x0 + 1.8 * 7 + 1.185}] [expr {$hv_y0 + 1.95}]
 
-# D4: source (left) to its ring (TH); gate and drain to the substrate ring (GND); ring to the TH track
-rect m1 [expr {$d4_x - 0.8}] [expr {$d4_y + 0.38}] [expr {$d4_x + 0.59}] [expr {$d4_y + 0.54}]
-rect m1 [expr {$d4_x + 2.71}] [expr {$d4_y - 0.05}] [expr {$d4_x + 2.97}] [expr {$d4_y + 0.91}]
-rect m1 [expr {$d4_x + 2.63}] [expr {$d4_y + 0.75}] [expr {$d4_x + 2.97}] [expr {$d4_y + 0.91}]
-rect m1 [expr {$d4_x + 2.64}] [expr {$d4_y - 0.05}] [expr {$d4_x + 3.04}] [expr {$d4_y + 0.35}]
-cut via1 [expr {$d4_x + 2.84}] [expr {$d4_y + 0.15}]
-rect m2 [expr {$d4_x + 2.69}] -1.2 [expr {$d4_x + 2.99}] [expr {$d4_y + 0.35}]
-via1 [expr {$d4_x + 2.84}] -1.0
-via1 [expr {$d4_x + 1.0}] [expr {$d4_y + 1.7}]
-drop TH [expr {$d4_x + 1.0}] [expr {$d4_y + 1.7}]
-
-# ----------------------------------------------------------------- PB
-# strips at x 0.33 + 0.51 k (0.26 wide, y 0.44-10.30), gate bars y 0.07-0.23 and 10.51-10.67.
-# Sources and gates are VOUT: even strips join the lower gate bar, which joins the ring. Drains (TH) on a
-# Metal2 line at y 8.0-8.4.
-for {set k 0} {$k <= 10} {incr k} {
-    set x [expr {$pb_x + 0.33 + 0.51 * $k}]
-    if {$k % 2 == 0} {
-        rect m1 $x [expr {$pb_y + 0.07}] [expr {$x + 0.26}] [expr {$pb_y + 0.44}]
-    } else {
-        cut via1 [expr {$x + 0.13}] [expr {$pb_y + 8.2}]
+# ----------------------------------------------------------------- PX, PN, PY, PYC
+# strips at x 0.33 + 0.88 k (y 0.38-2.24), gate bar y 2.45-2.61 (frame). Sources (even strips) run down to
+# the ring (VOUT). Each diode's drain joins its gate bar, which joins its mirror's bar.
+set yb [expr {$ld_y - 0.7}]
+foreach {x n} [list $lx 1 [expr {$lx + 2.5}] 4 [expr {$lx + 7.5}] 1 [expr {$lx + 10.0}] 1] {
+    for {set k 0} {$k <= $n} {incr k 2} {
+        set xs [expr {$x + 0.33 + 0.88 * $k}]
+        rect m1 $xs $yb [expr {$xs + 0.26}] [expr {$ld_y + 0.38}]
     }
 }
-rect m2 [expr {$pb_x + 0.84}] [expr {$pb_y + 8.0}] [expr {$pb_x + 5.18}] [expr {$pb_y + 8.4}]
-rect m1 [expr {$pb_x + 2.0}] [expr {$pb_y - 0.6}] [expr {$pb_x + 3.0}] [expr {$pb_y + 0.23}]
-drop TH [expr {$pb_x + 3.0}] [expr {$pb_y + 8.0}]
-via1 [expr {$pb_x - 0.7}] [expr {$pb_y + 11.4}]
-drop VOUT [expr {$pb_x - 0.7}] [expr {$pb_y + 11.4}]
+foreach {x reach} [list $lx 2.96 [expr {$lx + 7.5}] 3.17] {
+    rect m1 [expr {$x + 1.13}] [expr {$ld_y + 2.24}] [expr {$x + 1.47}] [expr {$ld_y + 2.61}]
+    rect m1 [expr {$x + 1.13}] [expr {$ld_y + 2.45}] [expr {$x + $reach}] [expr {$ld_y + 2.61}]
+}
+via1 [expr {$lx + 0.9}] [expr {$ld_y + 2.75}]
+drop X [expr {$lx + 0.9}] [expr {$ld_y + 2.75}]
+via1 [expr {$lx + 8.4}] [expr {$ld_y + 2.75}]
+drop Y [expr {$lx + 8.4}] [expr {$ld_y + 2.75}]
+# PN drains (strips 1, 3) to NG, PYC's drain to W
+foreach k {1 3} {
+    cut via1 [expr {$lx + 2.5 + 0.46 + 0.88 * $k}] [expr {$ld_y + 1.0}]
+}
+rect m2 [expr {$lx + 2.5 + 1.14}] [expr {$ld_y + 0.8}] [expr {$lx + 2.5 + 3.30}] [expr {$ld_y + 1.2}]
+drop NG [expr {$lx + 2.5 + 2.22}] [expr {$ld_y + 1.0}]
+drop_from W [expr {$lx + 10.0 + 1.34}] [expr {$ld_y + 1.0}]
+via1 [expr {$lx + 6.3}] [expr {$ld_y + 3.5}]
+drop VOUT [expr {$lx + 6.3}] [expr {$ld_y + 3.5}]
+
+# ----------------------------------------------------------------- V1-V5
+# frame: source strip x 0.33-0.59, drain strip 1.01-1.27 (y 0.38-4.24), gate bar 0.67-0.93 (y 4.45-4.61).
+# Each source runs left to its ring; each drain joins its gate bar. Drains leave from the strip, sources from
+# the Metal1 to the ring.
+set v_src {V1 V2 TQ V4 VOUT}
+set v_drn {GND V1 V2 TQ V4}
+for {set k 0} {$k < 5} {incr k} {
+    set x [expr {$vx0 + $v_p * $k}]
+    rect m1 [expr {$x - 0.6}] [expr {$v_y + 2.0}] [expr {$x + 0.59}] [expr {$v_y + 2.4}]
+    rect m1 [expr {$x + 0.93}] [expr {$v_y + 4.24}] [expr {$x + 1.27}] [expr {$v_y + 4.61}]
+    drop_from [lindex $v_drn $k] [expr {$x + 1.14}] [expr {$v_y + 3.0}]
+    via1 [expr {$x - 0.15}] [expr {$v_y + 2.2}]
+    drop [lindex $v_src $k] [expr {$x - 0.15}] [expr {$v_y + 2.2}]
+}
+
+# ----------------------------------------------------------------- pair rows
+# Unit frame (nf 1, l 0.5): source strip x 0.02-0.28, drain strip 0.90-1.16 (y 0.25 to w + 0.11), gate
+# bar 0.36-0.82 (y w + 0.32 to w + 0.48). Sources on a Metal2 line at ys, drains leave from yd, gates join
+# in a Metal1 band with a via1 over the middle unit's source strip. Dummies tie every terminal to the
+# substrate ring (GND).
+proc pair_row {x0 y0 w units drains gnet ys yd} {
+    global pair_p
+    set i 0
+    foreach dev $units {
+        set x [expr {$x0 + $pair_p * $i}]
+        if {$dev eq "DUM"} {
+            rect m1 [expr {$x + 0.02}] -1.0 [expr {$x + 0.28}] [expr {$y0 + $w + 0.48}]
+            rect m1 [expr {$x + 0.02}] [expr {$y0 + $w + 0.32}] [expr {$x + 0.36}] [expr {$y0 + $w + 0.48}]
+            rect m1 [expr {$x + 0.90}] -1.0 [expr {$x + 1.16}] [expr {$y0 + 0.25}]
+        } else {
+            cut via1 [expr {$x + 0.15}] [expr {$y0 + $ys}]
+            drop_from [lindex $drains $i] [expr {$x + 1.03}] [expr {$y0 + $yd}]
+        }
+        incr i
+    }
+    set n [llength $units]
+    set xa [expr {$x0 + $pair_p + 0.36}]
+    set xb [expr {$x0 + $pair_p * ($n - 2) + 0.82}]
+    rect m1 $xa [expr {$y0 + $w + 0.32}] $xb [expr {$y0 + $w + 0.48}]
+    set xg [expr {$x0 + $pair_p * 2 + 0.13}]
+    via1 $xg [expr {$y0 + $w + 0.55}]
+    drop $gnet $xg [expr {$y0 + $w + 0.55}]
+    # source line, out on the left of the first active unit
+    set xs [expr {$x0 + $pair_p - 0.45}]
+    rect m2 [expr {$xs - 0.2}] [expr {$y0 + $ys - 0.2}] [expr {$x0 + $pair_p * ($n - 2) + 0.35}] [expr {$y0 + $ys + 0.2}]
+    drop S $xs [expr {$y0 + $ys}]
+}
+pair_row $mh_x0 $mh_y 4 $mh_units {- X XT X -} VOUT 2.0 3.0
+pair_row $ml_x0 $ml_y 2 $ml_units {- Y YT Y -} TQ 0.7 1.6
+
+# switches: source strip x 0.02-0.28, drain strip 0.53-0.79 (y 0.25-1.11), gate bar 0.275-0.535 (y 1.32-1.48)
+foreach {x d g s} [list $sa_x X TAPA XT $sb_x Y TAPB YT] {
+    jog $s [expr {$x + 0.15}] [expr {$sw_y + 0.42}] [expr {$x - 0.45}]
+    jog $d [expr {$x + 0.66}] [expr {$sw_y + 0.96}] [expr {$x + 1.26}]
+    via1 [expr {$x + 0.405}] [expr {$sw_y + 1.55}]
+    drop $g [expr {$x + 0.405}] [expr {$sw_y + 1.55}]
+}
+
+# ----------------------------------------------------------------- MB, MBD, NWC, NW
+# nf 4 frame: strips at x 0.02 + 0.88 k (y 0.25 to w + 0.11), gate bar y w + 0.32 to w + 0.48. Sources
+# (even strips) run down to the substrate ring; drains (odd) on a Metal2 line. The diodes (nf 1) join drain
+# and gate bar, with a via1 over the bar.
+proc four {x y w dnet gnet} {
+    for {set k 0} {$k <= 4} {incr k 2} {
+        set xs [expr {$x + 0.02 + 0.88 * $k}]
+        rect m1 $xs -1.0 [expr {$xs + 0.26}] [expr {$y + 0.25}]
+    }
+    set yd [expr {$y + 0.25 + $w / 2.0}]
+    foreach k {1 3} {
+        cut via1 [expr {$x + 0.15 + 0.88 * $k}] $yd
+    }
+    rect m2 [expr {$x + 0.83}] [expr {$yd - 0.2}] [expr {$x + 2.99}] [expr {$yd + 0.2}]
+    drop $dnet [expr {$x + 1.91}] $yd
+    via1 [expr {$x + 0.6}] [expr {$y + $w + 0.55}]
+    drop $gnet [expr {$x + 0.6}] [expr {$y + $w + 0.55}]
+}
+proc diode {x y w net} {
+    rect m1 [expr {$x + 0.02}] -1.0 [expr {$x + 0.28}] [expr {$y + 0.25}]
+    rect m1 [expr {$x + 0.82}] [expr {$y + $w + 0.11}] [expr {$x + 1.16}] [expr {$y + $w + 0.48}]
+    via1 [expr {$x + 0.59}] [expr {$y + $w + 0.65}]
+    drop $net [expr {$x + 0.59}] [expr {$y + $w + 0.65}]
+}
+four $mb_x $nb_y 2 S B
+diode $mbd_x $nb_y 0.5 B
+four $nwc_x $nb_y 1 NG W
+diode $nw_x $nb_y 1 W
 
 # ----------------------------------------------------------------- MS and RS
 # MS strips at x 0.02 + 0.51 k (y 0.44-4.30), gate bars y 0.07-0.23 and 4.51-4.67: sources (even) on the SS
@@ -325,24 +454,10 @@ rect m1 [expr {$ms_x + 2.5}] [expr {$ms_y + 4.51}] [expr {$ms_x + 2.9}] [expr {$
 cut via1 [expr {$ms_x + 2.7}] [expr {$ms_y + 4.75}]
 drop NG [expr {$ms_x + 2.7}] [expr {$ms_y + 4.6}]
 # RS: top head SS (Metal2 down to the SS line), bottom head GND (Metal1 to the ring)
-rect m1 [expr {$rs_x + 0.1}] [expr {$rs_y + 4.63}] [expr {$rs_x + 0.5}] [expr {$rs_y + 5.3}]
-via1 [expr {$rs_x + 0.3}] [expr {$rs_y + 5.1}]
-rect m2 [expr {$rs_x + 0.15}] [expr {$rs_y + 0.9}] [expr {$rs_x + 0.45}] [expr {$rs_y + 5.1}]
+rect m1 [expr {$rs_x + 0.1}] [expr {$rs_y + 2.63}] [expr {$rs_x + 0.5}] [expr {$rs_y + 3.3}]
+via1 [expr {$rs_x + 0.3}] [expr {$rs_y + 3.1}]
+rect m2 [expr {$rs_x + 0.15}] [expr {$rs_y + 0.9}] [expr {$rs_x + 0.45}] [expr {$rs_y + 3.1}]
 rect m1 [expr {$rs_x + 0.5}] -1.0 [expr {$rs_x + 2.5}] [expr {$rs_y + 0.23}]
-
-# ----------------------------------------------------------------- PY
-# strips at x 0.02 + 0.88 k (y 0.44-10.30): sources (even) and gates GND, drains (odd) on the Y line
-for {set k 0} {$k <= 9} {incr k} {
-    set x [expr {$py_x + 0.02 + 0.88 * $k}]
-    if {$k % 2 == 0} {
-        rect m1 $x [expr {$py_y + 0.07}] [expr {$x + 0.26}] [expr {$py_y + 0.44}]
-    } else {
-        cut via1 [expr {$x + 0.13}] [expr {$py_y + 9.2}]
-    }
-}
-rect m2 [expr {$py_x + 0.85}] [expr {$py_y + 9.0}] [expr {$py_x + 8.25}] [expr {$py_y + 9.4}]
-rect m1 [expr {$py_x + 2.0}] -1.0 [expr {$py_x + 6.0}] [expr {$py_y + 0.23}]
-drop Y [expr {$py_x + 4.5}] [expr {$py_y + 9.0}]
 
 # ----------------------------------------------------------------- PK
 # strips at x 0.02, 1.40, 2.78 (y 0.44-16.30): sources SK on a line at y 3.0-3.4, drain NG from its top
@@ -366,7 +481,7 @@ rect m1 [expr {$mt_x + 0.39}] [expr {$tap_y + 1.32}] [expr {$mt_x + 0.79}] [expr
 via1 [expr {$mt_x + 0.59}] [expr {$tap_y + 1.7}]
 drop TAPB [expr {$mt_x + 0.59}] [expr {$tap_y + 1.7}]
 
-# PT and PA: source pad and gate bar to the ring (GND), drain pad out right to its pin's track
+# PT and PA: source pad and gate bar to the ring (GND), drain pad out right to its pin's lane
 foreach {x net} [list $pt_x TAPB $pa_x TAPA] {
     rect m1 [expr {$x + 0.02}] -1.0 [expr {$x + 0.28}] [expr {$tap_y + 0.78}]
     rect m1 [expr {$x + 0.02}] [expr {$tap_y + 0.62}] [expr {$x + 0.50}] [expr {$tap_y + 0.78}]
@@ -375,7 +490,7 @@ foreach {x net} [list $pt_x TAPB $pa_x TAPA] {
     drop $net [expr {$x + 2.1}] [expr {$tap_y + 0.33}]
 }
 
-# substrate ring to the GND track
+# substrate ring to the GND lane
 via1 -4.0 18.5
 drop GND -4.0 18.5
 
@@ -399,8 +514,7 @@ proc series {s e} {
     }
 }
 series 1 40
-series 42 44
-series 45 46
+series 41 42
 # heads to the ring (GND): Metal1 down (bottom) or up (top)
 proc to_ring_bottom {u} {
     global rb
@@ -410,15 +524,14 @@ proc to_ring_top {u} {
     global rt
     rect m1 [expr {[ux $u] + 0.02}] [expr {$rt - 0.23}] [expr {[ux $u] + 0.48}] [expr {$rt + 1.54}]
 }
-foreach u {0 41 47} {
+foreach u {0 43} {
     to_ring_bottom $u
     to_ring_top $u
 }
-foreach u {1 46} {
+foreach u {1 42} {
     to_ring_bottom $u
 }
-to_ring_top 44
-# taps: Metal1 down from the head, via1 at rb - 0.9, Metal2 drop to the track
+# taps: Metal1 down from the head, via1 at rb - 0.9, Metal2 drop to the lane
 proc tap {u net} {
     global rb
     set xc [expr {[ux $u] + 0.25}]
@@ -428,7 +541,7 @@ proc tap {u net} {
     drop $net $xc [expr {$rb - 0.9}]
 }
 # RT has an odd number of units, so SB is on the top joint of units 15 and 16: Metal1 up from that joint to a
-# via1, Metal2 leftwards above the heads and across the ring, then down outside the ring to the SB track. It
+# via1, Metal2 leftwards above the heads and across the ring, then down outside the ring to the SB lane. It
 # passes over no resistor body.
 proc tap_top {u net x} {
     global rt
@@ -442,16 +555,15 @@ proc tap_top {u net x} {
 tap 10 ST
 tap_top 15 SB -3.0
 tap 40 NG
-tap 42 Y
-tap 45 SK
-# ring to the GND track
+tap 41 SK
+# ring to the GND lane
 via1 2.5 [expr {$rb - 2.4}]
 drop GND 2.5 [expr {$rb - 2.4}]
 
 # ----------------------------------------------------------------- capacitor plates
 # Top plate out on the left (as in the rectifier stage): a TopMetal1 tab, TopVia1 onto a Metal5 island 0.4 um
-# clear of the bottom plate, Via4 2.2 um from the MIM, and Metal4 down to the track. Bottom plate: a Metal5
-# tab below the plate with Via4 2.2 um from the MIM, Metal4 down to the track.
+# clear of the bottom plate, Via4 2.2 um from the MIM, and Metal4 down to the lane. Bottom plate: a Metal5
+# tab below the plate with Via4 2.2 um from the MIM, Metal4 down to the lane.
 proc top_plate {x0 yb net x4} {
     rect m4   [expr {$x0 - 2.4}] $yb [expr {$x0 - 1.4}] [expr {$yb + 2.0}]
     rect m4   $x4 $yb [expr {$x0 - 1.4}] [expr {$yb + 1.0}]
@@ -467,25 +579,46 @@ proc bottom_plate {xb y0 net} {
     rect m4   $xb [expr {$y0 - 2.6}] [expr {$xb + 2.0}] [expr {$y0 - 1.4}]
     drop4 $net [expr {$xb + 0.5}] [expr {$y0 - 2.6}]
 }
-# CK: the four top plates joined in TopMetal1 over the gaps, bottom plates abut
-rect m6 [expr {$ck_x + 0.8}] [expr {$ck_y + 0.8}] [expr {$ck_x + 2 * $ck_p - 0.8}] [expr {$ck_y + 2 * $ck_p - 0.8}]
-top_plate $ck_x [expr {$ck_y + 2.0}] SK [expr {$ck_x - 2.4}]
-bottom_plate [expr {$ck_x + 5.0}] $ck_y VOUT
-# CY: top plate NG, bottom plate Y
-top_plate $cy_x [expr {$cy_y + 2.0}] NG [expr {$cy_x - 2.4}]
-bottom_plate [expr {$cy_x + 5.0}] $cy_y Y
-# CT: top plate TH (Metal4 down left of CY's); bottom plate GND by a Metal5 tab on the left above it, with
-# Via4 2.2 um from the MIM and Metal4 down at x - 5.5, so no wire of CT runs under CY
-top_plate $ct_x [expr {$ct_y + 2.0}] TH [expr {$ct_x - 4.0}]
-set ctb [expr {$ct_y + 6.0}]
-rect m5   [expr {$ct_x - 2.6}] $ctb [expr {$ct_x + 0.3}] [expr {$ctb + 2.0}]
-rect via4 [expr {$ct_x - 2.4}] [expr {$ctb + 0.4}] [expr {$ct_x - 1.6}] [expr {$ctb + 1.6}]
-rect m4   [expr {$ct_x - 5.5}] $ctb [expr {$ct_x - 1.4}] [expr {$ctb + 2.0}]
-drop4 GND [expr {$ct_x - 5.5}] $ctb
+# CK1-CK2: top plates joined in TopMetal1 over the gap, bottom plates abut
+rect m6 [expr {$ck_x + 0.8}] [expr {$cap_y + 0.8}] [expr {$ck_x + 2 * $ck_p - 0.8}] [expr {$cap_y + $ck_p - 0.8}]
+top_plate $ck_x [expr {$cap_y + 2.0}] SK [expr {$ck_x - 2.4}]
+bottom_plate [expr {$ck_x + 5.0}] $cap_y VOUT
+# CF: top plate VOUT, bottom plate NG
+top_plate $cf_x [expr {$cap_y + 2.0}] VOUT [expr {$cf_x - 2.4}]
+bottom_plate [expr {$cf_x + 5.0}] $cap_y NG
+# CT1-CT3: top plates VOUT, bottom plates TQ; CB1-CB2: top plates TQ, bottom plates GND
+rect m6 [expr {$ct_x + 0.8}] [expr {$cap_y + 0.8}] [expr {$ct_x + 3 * $u_p - 0.8}] [expr {$cap_y + $u_p - 0.8}]
+top_plate $ct_x [expr {$cap_y + 2.0}] VOUT [expr {$ct_x - 2.4}]
+bottom_plate [expr {$ct_x + 3.0}] $cap_y TQ
+rect m6 [expr {$cbs_x + 0.8}] [expr {$cap_y + 0.8}] [expr {$cbs_x + 2 * $u_p - 0.8}] [expr {$cap_y + $u_p - 0.8}]
+top_plate $cbs_x [expr {$cap_y + 2.0}] TQ [expr {$cbs_x - 2.4}]
+bottom_plate [expr {$cbs_x + 3.0}] $cap_y GND
+# CB: top plate VOUT, bottom plate B
+top_plate $cb_x [expr {$cap_y + 2.0}] VOUT [expr {$cb_x - 2.4}]
+bottom_plate [expr {$cb_x + 3.0}] $cap_y B
 
-# ----------------------------------------------------------------- channel tracks and ports
-# the ports are labelled at the left end of their tracks
-foreach net $tracks {
+# ----------------------------------------------------------------- checks of the drawing
+# no two nets' drops within 0.65 um of each other over a common height, no two nets' spans on one lane
+foreach a $drops {
+    foreach b $drops {
+        lassign $a na xa ya1 ya2
+        lassign $b nb xb yb1 yb2
+        if {$na ne $nb && abs($xa - $xb) < 0.65 && $ya1 < $yb2 && $yb1 < $ya2} {
+            error "drops of $na and $nb touch at x $xa, $xb"
+        }
+    }
+}
+foreach a [array names span_lo] {
+    foreach b [array names span_lo] {
+        if {$a ne $b && [ty $a] == [ty $b] && $span_lo($a) < $span_hi($b) + 0.4 && $span_lo($b) < $span_hi($a) + 0.4} {
+            error "spans of $a and $b overlap on one lane"
+        }
+    }
+}
+
+# ----------------------------------------------------------------- channel lanes and ports
+# the ports are labelled at the left end of their lanes
+foreach net [array names span_lo] {
     rect m3 $span_lo($net) [ty $net] $span_hi($net) [expr {[ty $net] + 0.6}]
 }
 proc pin {name layer x y} {
@@ -500,7 +633,7 @@ foreach net {VOUT GND TAPA TAPB} {
 # Magic writes no EXTBlock and no nSD for these; scripts/res_marks.py adds them from this list
 set f [open fk_limiter.res w]
 puts $f "rhigh [expr {$res_x - 0.3}] [expr {$res_y - 0.3}] [expr {[ux [expr {$res_n - 1}]] + 0.8}] [expr {$res_y + $res_l + 1.2}]"
-puts $f "rppd [expr {$rs_x - 0.3}] [expr {$rs_y - 0.3}] [expr {$rs_x + 3.3}] [expr {$rs_y + 5.2}]"
+puts $f "rppd [expr {$rs_x - 0.3}] [expr {$rs_y - 0.3}] [expr {$rs_x + 3.3}] [expr {$rs_y + 3.2}]"
 close $f
 
 # ----------------------------------------------------------------- output (make layout runs this in build/layout)
