@@ -93,30 +93,39 @@ proc drop4 {net x1 y} {
 load fk_limiter_parts
 set nv {viasrc 0 viadrn 0 viagate 0 guard 0 doports 0}
 
-# mirror column: rows of 0.15 um x 6 um lv PMOS (MA 7 um) at y = 6.3 + 1.3 r, common centroid about D1:
+# The long PMOS (the DC mirror and the pre-bias diodes) sit above the channel, right of the cmims, in a
+# substrate tap ring of their own (bx0 .. bx0 + 26.4, y 43.6 .. 73.8): QA, QB, QC at the bottom, D2 above
+# them and the mirror column on top. Their drops run down to the channel.
+set bx0 92.8
+set by0 43.6
+set bx1 [expr {$bx0 + 26.4}]
+set by1 73.8
+
+# mirror column: rows of 0.15 um x 6 um lv PMOS (MA 7 um) at y = my + 1.3 r, common centroid about D1:
 # MM1 and MM2 on either side of D1, MA beside MM2, a dummy at each end
-set mir_y0 6.3
+set mx [expr {$bx0 + 4.5}]
+set mir_y0 63.6
 set mir_p 1.3
 set mir_rows {DUM MA MM2 D1 MM1 DUM}
 set r 0
 foreach dev $mir_rows {
     set l [expr {$dev eq "MA" ? 7 : 6}]
-    place sg13g2::sg13_lv_pmos mir$r 0 [expr {$mir_y0 + $mir_p * $r}] w 0.15 l $l nf 1 topc 1 botc 0 {*}$nv
+    place sg13g2::sg13_lv_pmos mir$r $mx [expr {$mir_y0 + $mir_p * $r}] w 0.15 l $l nf 1 topc 1 botc 0 {*}$nv
     incr r
 }
 # D2 in its own n-well at M, below the column
-set d2_y 1.2
-place sg13g2::sg13_lv_pmos d2 0 $d2_y w 0.15 l 6 nf 1 topc 1 botc 0 {*}$nv
+set d2_y 58.5
+place sg13g2::sg13_lv_pmos d2 $mx $d2_y w 0.15 l 6 nf 1 topc 1 botc 0 {*}$nv
 
 # pre-bias QA, QB, QC (0.15 um x 20 um), stacked, each in an n-well at its own source
-set qx 15.0
-set q_rows {QA 1.2 QB 5.3 QC 9.4}
+set qx [expr {$bx0 + 2.5}]
+set q_rows {QA 46.0 QB 50.1 QC 54.2}
 foreach {dev y} $q_rows {
     place sg13g2::sg13_lv_pmos q$dev $qx $y w 0.15 l 20 nf 1 topc 1 botc 0 {*}$nv
 }
 
 # loads in one n-well at VOUT: PX beside its mirror PN, PY beside PYC
-set lx 40.0
+set lx 0.0
 set ld_y 1.5
 place sg13g2::sg13_lv_pmos px $lx $ld_y w 2 l 0.5 nf 1 topc 1 botc 0 {*}$nv
 place sg13g2::sg13_lv_pmos pn [expr {$lx + 2.5}] $ld_y w 2 l 0.5 nf 4 topc 1 botc 0 conn_gates 1 {*}$nv
@@ -124,7 +133,7 @@ place sg13g2::sg13_lv_pmos py [expr {$lx + 7.5}] $ld_y w 2 l 0.5 nf 1 topc 1 bot
 place sg13g2::sg13_lv_pmos pyc [expr {$lx + 10.0}] $ld_y w 2 l 0.5 nf 1 topc 1 botc 0 {*}$nv
 
 # divider V1-V5 (4 um x 0.3 um), one row, each in an n-well at its own source
-set vx0 55.0
+set vx0 15.0
 set v_p 4.3
 set v_y 1.5
 for {set k 0} {$k < 5} {incr k} {
@@ -134,10 +143,10 @@ for {set k 0} {$k < 5} {incr k} {
 # threshold pairs: one hv row (dummy, MH1, MHT, MH2, dummy) and one lv row (dummy, ML1, MLT, ML2, dummy) of
 # single-finger units 1.8 um apart; the tap unit sits between the two halves, so each pair's centroid is
 # the tap unit's. MHT (3.5 um) is raised 0.5 um so that its gate bar lines up with the others'.
-set mh_x0 78.0
+set mh_x0 38.0
 set mh_y 1.0
 set mh_units {DUM MH1 MHT MH2 DUM}
-set ml_x0 91.0
+set ml_x0 51.0
 set ml_y 1.0
 set ml_units {DUM ML1 MLT ML2 DUM}
 set pair_p 1.8
@@ -161,9 +170,9 @@ place sg13g2::sg13_lv_nmos sa $sa_x $sw_y w 1 l 0.13 nf 1 topc 1 botc 0 {*}$nv
 place sg13g2::sg13_lv_nmos sb $sb_x $sw_y w 1 l 0.13 nf 1 topc 1 botc 0 {*}$nv
 
 # tail MB (4 fingers of 2 um) with MBD beside it; NWC (4 fingers of 1 um) with NW beside it
-set mb_x 104.0
+set mb_x 64.0
 set mbd_x [expr {$mb_x + 4.6}]
-set nwc_x 111.5
+set nwc_x 71.5
 set nw_x [expr {$nwc_x + 4.6}]
 set nb_y 1.0
 place sg13g2::sg13_lv_nmos mb $mb_x $nb_y w 2 l 0.5 nf 4 topc 1 botc 0 conn_gates 1 {*}$nv
@@ -172,20 +181,20 @@ place sg13g2::sg13_lv_nmos nwc $nwc_x $nb_y w 1 l 0.5 nf 4 topc 1 botc 0 conn_ga
 place sg13g2::sg13_lv_nmos nw $nw_x $nb_y w 1 l 0.5 nf 1 topc 1 botc 0 {*}$nv
 
 # shunt MS (10 fingers of 4 um, the schematic's) with RS; PK (2 fingers of 16 um)
-set ms_x 120.5
+set ms_x 80.5
 set ms_y 1.0
 place sg13g2::sg13_lv_nmos ms $ms_x $ms_y w 4 l 0.13 nf 10 topc 1 botc 1 conn_gates 1 {*}$nv
-set rs_x 127.5
+set rs_x 87.5
 set rs_y 1.0
 place sg13g2::rppd rs $rs_x $rs_y w 3 l 2 bar 0 vias 0 guard 0 doports 0
-set pk_x 133.0
+set pk_x 93.0
 set pk_y 1.0
 place sg13g2::sg13_lv_nmos pk $pk_x $pk_y w 16 l 1 nf 2 topc 1 botc 1 conn_gates 1 {*}$nv
 
 # tap devices
-set mt_x 139.0
-set pt_x 142.5
-set pa_x 146.5
+set mt_x 100.8
+set pt_x 104.3
+set pa_x 108.3
 set tap_y 1.0
 place sg13g2::sg13_lv_nmos mt $mt_x $tap_y w 1 l 0.5 nf 1 topc 1 botc 0 {*}$nv
 place sg13g2::sg13_lv_nmos pt $pt_x $tap_y w 0.3 l 1 nf 1 topc 1 botc 0 {*}$nv
@@ -204,45 +213,49 @@ set res_p 0.98
 place sg13g2::rhigh rh $res_x $res_y w 0.5 l $res_l nx $res_n bar 0 vias 0 guard 0 doports 0
 set res_x2 [expr {$res_x + $res_p * ($res_n - 1) + 2.04}]
 
-# capacitors right of the array, one row: CK1-CK2 (22.35 um), CF (17 um), CT1-CT3 and CB1-CB2 (8.2 um
-# units in two abutted strips), CB (8 um). Each cell is its cap plus 1.2 um of bottom plate.
-set cap_y 46.5
-set ck_x [expr {$res_x2 + 3.8}]
+# capacitors in one column right of the array, left-aligned at cx0, from the bottom: CK1 under CK2 (22.35 um),
+# CF (17 um), CT1-CT3 and CB1-CB2 (8.2 um units, each group in one abutted strip), CB (8 um). Each cell is
+# its cap plus 1.2 um of bottom plate, 3 um apart.
+set cx0 64.0
 set ck_p 23.55
-for {set c 0} {$c < 2} {incr c} {
-    place sg13g2::cap_cmim ck$c [expr {$ck_x + $ck_p * $c}] $cap_y w 22.35 l 22.35 doports 0
-}
-set cf_x [expr {$ck_x + 2 * $ck_p + 3.8}]
-place sg13g2::cap_cmim cf $cf_x $cap_y w 17 l 17 doports 0
-set ct_x [expr {$cf_x + 18.2 + 3.8}]
 set u_p 9.4
-for {set c 0} {$c < 3} {incr c} {
-    place sg13g2::cap_cmim ct$c [expr {$ct_x + $u_p * $c}] $cap_y w 8.2 l 8.2 doports 0
-}
-set cbs_x [expr {$ct_x + 3 * $u_p + 3.8}]
+set cap_y 46.5
+set cf_y  [expr {$cap_y + 2 * $ck_p + 3.0}]
+set ct_y  [expr {$cf_y + 18.2 + 3.0}]
+set cbs_y [expr {$ct_y + $u_p + 3.0}]
+set cb_y  [expr {$cbs_y + $u_p + 3.0}]
 for {set c 0} {$c < 2} {incr c} {
-    place sg13g2::cap_cmim cbs$c [expr {$cbs_x + $u_p * $c}] $cap_y w 8.2 l 8.2 doports 0
+    place sg13g2::cap_cmim ck$c $cx0 [expr {$cap_y + $ck_p * $c}] w 22.35 l 22.35 doports 0
 }
-set cb_x [expr {$cbs_x + 2 * $u_p + 3.8}]
-place sg13g2::cap_cmim cb $cb_x $cap_y w 8 l 8 doports 0
+place sg13g2::cap_cmim cf $cx0 $cf_y w 17 l 17 doports 0
+for {set c 0} {$c < 3} {incr c} {
+    place sg13g2::cap_cmim ct$c [expr {$cx0 + $u_p * $c}] $ct_y w 8.2 l 8.2 doports 0
+}
+for {set c 0} {$c < 2} {incr c} {
+    place sg13g2::cap_cmim cbs$c [expr {$cx0 + $u_p * $c}] $cbs_y w 8.2 l 8.2 doports 0
+}
+place sg13g2::cap_cmim cb $cx0 $cb_y w 8 l 8 doports 0
 
 flatten fk_limiter
 load fk_limiter
 
 # ----------------------------------------------------------------- wells and taps
-# substrate tap rings (GND) around the device row and around the rhigh array
-set ring_x2 151.0
-box values -5.0 -1.0 $ring_x2 18.5
+# substrate tap rings (GND) around the device row, the long PMOS and the rhigh array
+set ring_x2 112.8
+box values -2.0 -1.0 $ring_x2 18.5
+sg13g2::subconn_guard_draw
+box values $bx0 $by0 $bx1 $by1
 sg13g2::subconn_guard_draw
 box values -1.5 [expr {$res_y - 2.4}] $res_x2 [expr {$res_y + $res_l + 2.4}]
 sg13g2::subconn_guard_draw
 
 # n-wells with their tap rings: the mirror column (VOUT), D2 (M), QA (VOUT), QB (QA), QC (QB), the loads
 # (VOUT), V1-V5 (each at its source)
-box values -3.0 5.3 12.0 15.0
+set mir_box [expr {$mir_y0 + $mir_p * 5 + 2.2}]
+box values [expr {$mx - 3.0}] [expr {$mir_y0 - 1.0}] [expr {$mx + 12.0}] $mir_box
 sg13g2::nwell_draw
-rect nwell 0 $mir_y0 8.36 [expr {$mir_y0 + $mir_p * 5 + 0.92}]
-box values -1.0 [expr {$d2_y - 0.9}] 9.6 [expr {$d2_y + 1.3}]
+rect nwell $mx $mir_y0 [expr {$mx + 8.36}] [expr {$mir_y0 + $mir_p * 5 + 0.92}]
+box values [expr {$mx - 1.0}] [expr {$d2_y - 0.9}] [expr {$mx + 9.6}] [expr {$d2_y + 1.3}]
 sg13g2::nwell_draw
 foreach {dev y} $q_rows {
     box values [expr {$qx - 1.0}] [expr {$y - 0.9}] [expr {$qx + 22.4}] [expr {$y + 1.6}]
@@ -256,22 +269,30 @@ for {set k 0} {$k < 5} {incr k} {
     sg13g2::nwell_draw
 }
 
+# Metal2 wire of NET at x (0.3 um wide) from y1 to y2, listed with the drops
+proc wire2 {net x y1 y2} {
+    global drops
+    rect m2 [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
+    lappend drops [list $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+}
+
 # ----------------------------------------------------------------- mirror column
 # Per row (unit frame): left pad x 0.33-0.59, gate bar x 0.70 to l + 0.66 (y 0.685-0.845), right pad from
-# x l + 0.77 (y 0.38-0.54). Left straps (Metal2): VOUT at x -0.8, TAPA at -1.8. Right straps: M at 9.0, NG
-# at 10.0, VOUT at 11.0. The gate leaves by a Metal1 riser at x 5.9-6.3 and a band at y 0.845-1.245.
-set strap_vout -0.8
-set strap_tapa -1.8
-set strap_m 9.0
-set strap_ng 10.0
-set strap_v2 11.0
+# x l + 0.77 (y 0.38-0.54). Left straps (Metal2, column frame): VOUT at x -0.8, TAPA at -1.8. Right straps:
+# M at 9.0, NG at 10.0, VOUT at 11.0. The gate leaves by a Metal1 riser at x 5.9-6.3 and a band at
+# y 0.845-1.245. VOUT, TAPA and NG drop from their straps down through D2 and the Q rows.
+set strap_vout [expr {$mx - 0.8}]
+set strap_tapa [expr {$mx - 1.8}]
+set strap_m [expr {$mx + 9.0}]
+set strap_ng [expr {$mx + 10.0}]
+set strap_v2 [expr {$mx + 11.0}]
 set r 0
 foreach dev $mir_rows {
     set y [expr {$mir_y0 + $mir_p * $r}]
-    set rpad [expr {$dev eq "MA" ? 7.77 : 6.77}]
+    set rpad [expr {$mx + ($dev eq "MA" ? 7.77 : 6.77)}]
     # source (left)
     set sx [expr {$dev eq "MA" ? $strap_tapa : $strap_vout}]
-    rect m1 [expr {$sx - 0.2}] [expr {$y + 0.38}] 0.59 [expr {$y + 0.54}]
+    rect m1 [expr {$sx - 0.2}] [expr {$y + 0.38}] [expr {$mx + 0.59}] [expr {$y + 0.54}]
     via1 $sx [expr {$y + 0.46}]
     # drain (right)
     switch $dev {
@@ -283,43 +304,47 @@ foreach dev $mir_rows {
     via1 $dx [expr {$y + 0.46}]
     # gate
     set gx [expr {$dev eq "DUM" ? $strap_v2 : $strap_m}]
-    rect m1 5.9 [expr {$y + 0.685}] 6.3 [expr {$y + 1.245}]
-    rect m1 5.9 [expr {$y + 0.845}] [expr {$gx + 0.2}] [expr {$y + 1.245}]
+    rect m1 [expr {$mx + 5.9}] [expr {$y + 0.685}] [expr {$mx + 6.3}] [expr {$y + 1.245}]
+    rect m1 [expr {$mx + 5.9}] [expr {$y + 0.845}] [expr {$gx + 0.2}] [expr {$y + 1.245}]
     via1 $gx [expr {$y + 1.045}]
     incr r
 }
 set mir_top [expr {$mir_y0 + $mir_p * 5 + 1.245}]
-rect m2 [expr {$strap_v2 - 0.2}] [expr {$mir_y0 + 0.26}] [expr {$strap_v2 + 0.2}] 15.0
-via1 $strap_v2 15.0
+rect m2 [expr {$strap_v2 - 0.2}] [expr {$mir_y0 + 0.26}] [expr {$strap_v2 + 0.2}] $mir_box
+via1 $strap_v2 $mir_box
+rect m2 [expr {$strap_vout - 0.2}] [expr {$mir_y0 + 0.26}] [expr {$strap_vout + 0.2}] $mir_box
+via1 $strap_vout $mir_box
 rect m2 [expr {$strap_m - 0.2}] [expr {$d2_y + 1.3}] [expr {$strap_m + 0.2}] $mir_top
 via1 $strap_m [expr {$d2_y + 1.3}]
 rect m2 [expr {$strap_ng - 0.2}] [expr {$mir_y0 + $mir_p}] [expr {$strap_ng + 0.2}] [expr {$mir_y0 + $mir_p * 4 + 0.66}]
 rect m2 [expr {$strap_tapa - 0.15}] [expr {$mir_y0 + $mir_p}] [expr {$strap_tapa + 0.15}] [expr {$mir_y0 + $mir_p + 0.66}]
-drop VOUT $strap_vout [expr {$mir_y0 + 0.26}]
-via1 $strap_vout 15.0
-drop TAPA $strap_tapa [expr {$mir_y0 + $mir_p + 0.26}]
-drop NG $strap_ng [expr {$mir_y0 + $mir_p + 0.26}]
+drop VOUT $strap_vout [expr {$mir_y0 + 0.66}]
+drop TAPA $strap_tapa [expr {$mir_y0 + $mir_p + 0.66}]
+drop NG $strap_ng [expr {$mir_y0 + $mir_p + 0.66}]
 
-# D2: source (left) to its ring (M); drain and gate to the substrate ring (GND) below
-rect m1 -1.0 [expr {$d2_y + 0.38}] 0.59 [expr {$d2_y + 0.54}]
-rect m1 6.70 [expr {$d2_y + 0.26}] 7.10 [expr {$d2_y + 0.845}]
-rect m1 6.50 [expr {$d2_y + 0.685}] 7.03 [expr {$d2_y + 0.845}]
-via1 6.90 [expr {$d2_y + 0.46}]
-rect m2 6.75 -1.0 7.05 [expr {$d2_y + 0.46}]
-via1 6.90 -1.0
+# D2: source (left) to its ring (M); drain and gate down to the block's substrate ring (GND)
+rect m1 [expr {$mx - 1.0}] [expr {$d2_y + 0.38}] [expr {$mx + 0.59}] [expr {$d2_y + 0.54}]
+rect m1 [expr {$mx + 6.70}] [expr {$d2_y + 0.26}] [expr {$mx + 7.10}] [expr {$d2_y + 0.845}]
+rect m1 [expr {$mx + 6.50}] [expr {$d2_y + 0.685}] [expr {$mx + 7.03}] [expr {$d2_y + 0.845}]
+via1 [expr {$mx + 6.90}] [expr {$d2_y + 0.46}]
+wire2 GND [expr {$mx + 6.90}] $by0 [expr {$d2_y + 0.46}]
+via1 [expr {$mx + 6.90}] $by0
 
 # ----------------------------------------------------------------- QA, QB, QC
 # Per row (frame): left pad x 0.33-0.59 (source) to the ring's left side; gate bar 0.70-20.66 joined to the
 # right pad (drain). Each row's diode node leaves from a via1 on its gate bar and its ring from a via1 on the
-# ring's top side, every drop at its own x.
+# ring's lower side, every drop at its own x.
 foreach {dev y} $q_rows dg {QA QB B} ring {VOUT QA QB} xg {20.0 18.5 17.0} xr {1.0 2.5 4.0} {
     rect m1 [expr {$qx - 1.0}] [expr {$y + 0.38}] [expr {$qx + 0.59}] [expr {$y + 0.54}]
     rect m1 [expr {$qx + 20.50}] [expr {$y + 0.38}] [expr {$qx + 21.03}] [expr {$y + 0.845}]
     via1 [expr {$qx + $xg}] [expr {$y + 0.765}]
     drop $dg [expr {$qx + $xg}] [expr {$y + 0.765}]
-    via1 [expr {$qx + $xr}] [expr {$y + 1.6}]
-    drop $ring [expr {$qx + $xr}] [expr {$y + 1.6}]
+    via1 [expr {$qx + $xr}] [expr {$y - 0.9}]
+    drop $ring [expr {$qx + $xr}] [expr {$y - 0.9}]
 }
+# the block's substrate ring to the GND lane
+via1 [expr {$bx1 - 0.5}] $by0
+drop GND [expr {$bx1 - 0.5}] $by0
 
 # ----------------------------------------------------------------- PX, PN, PY, PYC
 # strips at x 0.33 + 0.88 k (y 0.38-2.24), gate bar y 2.45-2.61 (frame). Sources (even strips) run down to
@@ -460,11 +485,12 @@ rect m2 [expr {$rs_x + 0.15}] [expr {$rs_y + 0.9}] [expr {$rs_x + 0.45}] [expr {
 rect m1 [expr {$rs_x + 0.5}] -1.0 [expr {$rs_x + 2.5}] [expr {$rs_y + 0.23}]
 
 # ----------------------------------------------------------------- PK
-# strips at x 0.02, 1.40, 2.78 (y 0.44-16.30): sources SK on a line at y 3.0-3.4, drain NG from its top
+# strips at x 0.02, 1.40, 2.78 (y 0.44-16.30): sources SK on a line at y 3.0-3.4 (out at the left strip),
+# drain NG from its top
 cut via1 [expr {$pk_x + 0.15}] [expr {$pk_y + 3.2}]
 cut via1 [expr {$pk_x + 2.91}] [expr {$pk_y + 3.2}]
-rect m2 [expr {$pk_x - 0.05}] [expr {$pk_y + 3.0}] [expr {$pk_x + 3.9}] [expr {$pk_y + 3.4}]
-drop SK [expr {$pk_x + 3.75}] [expr {$pk_y + 3.0}]
+rect m2 [expr {$pk_x - 0.05}] [expr {$pk_y + 3.0}] [expr {$pk_x + 3.11}] [expr {$pk_y + 3.4}]
+drop SK [expr {$pk_x + 0.15}] [expr {$pk_y + 3.0}]
 cut via1 [expr {$pk_x + 1.53}] [expr {$pk_y + 16.0}]
 drop NG [expr {$pk_x + 1.53}] [expr {$pk_y + 15.8}]
 rect m1 [expr {$pk_x + 0.5}] -1.0 [expr {$pk_x + 2.5}] [expr {$pk_y + 0.23}]
@@ -491,8 +517,8 @@ foreach {x net} [list $pt_x TAPB $pa_x TAPA] {
 }
 
 # substrate ring to the GND lane
-via1 -4.0 18.5
-drop GND -4.0 18.5
+via1 -1.0 18.5
+drop GND -1.0 18.5
 
 # ----------------------------------------------------------------- rhigh array wiring
 # unit u: x = 0.98 u .. + 0.5; Metal1 heads y 0.07-0.23 (bottom) and l + 0.63 to l + 0.79 (top) in the
@@ -561,10 +587,12 @@ via1 2.5 [expr {$rb - 2.4}]
 drop GND 2.5 [expr {$rb - 2.4}]
 
 # ----------------------------------------------------------------- capacitor plates
-# Top plate out on the left (as in the rectifier stage): a TopMetal1 tab, TopVia1 onto a Metal5 island 0.4 um
-# clear of the bottom plate, Via4 2.2 um from the MIM, and Metal4 down to the lane. Bottom plate: a Metal5
-# tab below the plate with Via4 2.2 um from the MIM, Metal4 down to the lane.
-proc top_plate {x0 yb net x4} {
+# Both plates leave on the left side of the column. Top plate: a TopMetal1 tab near the cap's lower left
+# corner, TopVia1 onto a Metal5 island 0.4 um clear of the bottom plate, Via4 2.2 um from the MIM. Bottom
+# plate: a Metal5 tab near its upper left corner, Via4 2.2 um from the MIM. From each Via4 a Metal4 run goes
+# left to a vertical of its own and down to the lane. The verticals stand in order of their runs' height,
+# the highest furthest left, so no run crosses a vertical.
+proc top_plate {x0 yb x4 net} {
     rect m4   [expr {$x0 - 2.4}] $yb [expr {$x0 - 1.4}] [expr {$yb + 2.0}]
     rect m4   $x4 $yb [expr {$x0 - 1.4}] [expr {$yb + 1.0}]
     rect m5   [expr {$x0 - 2.4}] $yb [expr {$x0 - 0.4}] [expr {$yb + 2.0}]
@@ -573,29 +601,35 @@ proc top_plate {x0 yb net x4} {
     rect m6   [expr {$x0 - 1.55}] $yb [expr {$x0 + 0.8}] [expr {$yb + 2.0}]
     drop4 $net $x4 $yb
 }
-proc bottom_plate {xb y0 net} {
-    rect m5   $xb [expr {$y0 - 2.6}] [expr {$xb + 2.0}] [expr {$y0 + 0.3}]
-    rect via4 [expr {$xb + 0.4}] [expr {$y0 - 2.4}] [expr {$xb + 1.6}] [expr {$y0 - 1.6}]
-    rect m4   $xb [expr {$y0 - 2.6}] [expr {$xb + 2.0}] [expr {$y0 - 1.4}]
-    drop4 $net [expr {$xb + 0.5}] [expr {$y0 - 2.6}]
+proc bottom_plate {x0 yt x4 net} {
+    rect m5   [expr {$x0 - 2.4}] $yt [expr {$x0 + 0.3}] [expr {$yt + 2.0}]
+    rect via4 [expr {$x0 - 2.2}] [expr {$yt + 0.4}] [expr {$x0 - 1.6}] [expr {$yt + 1.6}]
+    rect m4   [expr {$x0 - 2.4}] $yt [expr {$x0 - 1.4}] [expr {$yt + 2.0}]
+    rect m4   $x4 $yt [expr {$x0 - 1.4}] [expr {$yt + 1.0}]
+    drop4 $net $x4 $yt
 }
-# CK1-CK2: top plates joined in TopMetal1 over the gap, bottom plates abut
-rect m6 [expr {$ck_x + 0.8}] [expr {$cap_y + 0.8}] [expr {$ck_x + 2 * $ck_p - 0.8}] [expr {$cap_y + $ck_p - 0.8}]
-top_plate $ck_x [expr {$cap_y + 2.0}] SK [expr {$ck_x - 2.4}]
-bottom_plate [expr {$ck_x + 5.0}] $cap_y VOUT
-# CF: top plate VOUT, bottom plate NG
-top_plate $cf_x [expr {$cap_y + 2.0}] VOUT [expr {$cf_x - 2.4}]
-bottom_plate [expr {$cf_x + 5.0}] $cap_y NG
-# CT1-CT3: top plates VOUT, bottom plates TQ; CB1-CB2: top plates TQ, bottom plates GND
-rect m6 [expr {$ct_x + 0.8}] [expr {$cap_y + 0.8}] [expr {$ct_x + 3 * $u_p - 0.8}] [expr {$cap_y + $u_p - 0.8}]
-top_plate $ct_x [expr {$cap_y + 2.0}] VOUT [expr {$ct_x - 2.4}]
-bottom_plate [expr {$ct_x + 3.0}] $cap_y TQ
-rect m6 [expr {$cbs_x + 0.8}] [expr {$cap_y + 0.8}] [expr {$cbs_x + 2 * $u_p - 0.8}] [expr {$cap_y + $u_p - 0.8}]
-top_plate $cbs_x [expr {$cap_y + 2.0}] TQ [expr {$cbs_x - 2.4}]
-bottom_plate [expr {$cbs_x + 3.0}] $cap_y GND
-# CB: top plate VOUT, bottom plate B
-top_plate $cb_x [expr {$cap_y + 2.0}] VOUT [expr {$cb_x - 2.4}]
-bottom_plate [expr {$cb_x + 3.0}] $cap_y B
+# top plates of the groups joined in TopMetal1 over the gaps (the bottom plates abut)
+rect m6 [expr {$cx0 + 0.8}] [expr {$cap_y + 0.8}] [expr {$cx0 + $ck_p - 0.8}] [expr {$cap_y + 2 * $ck_p - 0.8}]
+rect m6 [expr {$cx0 + 0.8}] [expr {$ct_y + 0.8}] [expr {$cx0 + 3 * $u_p - 0.8}] [expr {$ct_y + $u_p - 0.8}]
+rect m6 [expr {$cx0 + 0.8}] [expr {$cbs_y + 0.8}] [expr {$cx0 + 2 * $u_p - 0.8}] [expr {$cbs_y + $u_p - 0.8}]
+# plate, run height, net: CK (SK over VOUT), CF (VOUT over NG), CT (VOUT over TQ), CB1-CB2 (TQ over GND),
+# CB (VOUT over B)
+set plates [list \
+    top    [expr {$cap_y + 2.0}]               SK   \
+    bottom [expr {$cap_y + 2 * $ck_p - 3.0}]   VOUT \
+    top    [expr {$cf_y + 2.0}]                VOUT \
+    bottom [expr {$cf_y + 18.2 - 3.0}]         NG   \
+    top    [expr {$ct_y + 2.0}]                VOUT \
+    bottom [expr {$ct_y + $u_p - 3.0}]         TQ   \
+    top    [expr {$cbs_y + 2.0}]               TQ   \
+    bottom [expr {$cbs_y + $u_p - 3.0}]        GND  \
+    top    [expr {$cb_y + 2.0}]                VOUT \
+    bottom [expr {$cb_y + 9.2 - 3.0}]          B]
+set k 0
+foreach {side y net} $plates {
+    ${side}_plate $cx0 $y [expr {$cx0 - 4.0 - 1.6 * $k}] $net
+    incr k
+}
 
 # ----------------------------------------------------------------- checks of the drawing
 # no two nets' drops within 0.65 um of each other over a common height, no two nets' spans on one lane
