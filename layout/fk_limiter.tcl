@@ -125,7 +125,7 @@ foreach {dev y} $q_rows {
 }
 
 # loads in one n-well at VOUT: PX beside its mirror PN, PY beside PYC
-set lx 0.0
+set lx 23.0
 set ld_y 1.5
 place sg13g2::sg13_lv_pmos px $lx $ld_y w 2 l 0.5 nf 1 topc 1 botc 0 {*}$nv
 place sg13g2::sg13_lv_pmos pn [expr {$lx + 2.5}] $ld_y w 2 l 0.5 nf 4 topc 1 botc 0 conn_gates 1 {*}$nv
@@ -133,7 +133,7 @@ place sg13g2::sg13_lv_pmos py [expr {$lx + 7.5}] $ld_y w 2 l 0.5 nf 1 topc 1 bot
 place sg13g2::sg13_lv_pmos pyc [expr {$lx + 10.0}] $ld_y w 2 l 0.5 nf 1 topc 1 botc 0 {*}$nv
 
 # divider V1-V5 (4 um x 0.3 um), one row, each in an n-well at its own source
-set vx0 15.0
+set vx0 0.6
 set v_p 4.3
 set v_y 1.5
 for {set k 0} {$k < 5} {incr k} {
@@ -213,17 +213,19 @@ set res_p 0.98
 place sg13g2::rhigh rh $res_x $res_y w 0.5 l $res_l nx $res_n bar 0 vias 0 guard 0 doports 0
 set res_x2 [expr {$res_x + $res_p * ($res_n - 1) + 2.04}]
 
-# capacitors in one column right of the array, left-aligned at cx0, from the bottom: CK1 under CK2 (22.35 um),
-# CF (17 um), CT1-CT3 and CB1-CB2 (8.2 um units, each group in one abutted strip), CB (8 um). Each cell is
-# its cap plus 1.2 um of bottom plate, 3 um apart.
+# capacitors in one column right of the array, left-aligned at cx0, from the bottom: CB (8 um), CF (17 um),
+# CT1-CT3 and CB1-CB2 (8.2 um units, each group in one abutted strip), CK1 under CK2 (22.35 um). Each cell is
+# its cap plus 1.2 um of bottom plate, 3 um apart. CB and CF come first because their bottom plates are the
+# tail's bias B and the shunt's gate NG: the load of B's wiring to GND slows the kick through CB, which
+# raised the arrival bound by 29 mV at slow_cold with CB at the top of the column.
 set cx0 64.0
 set ck_p 23.55
 set u_p 9.4
-set cap_y 46.5
-set cf_y  [expr {$cap_y + 2 * $ck_p + 3.0}]
+set cb_y  46.5
+set cf_y  [expr {$cb_y + 9.2 + 3.0}]
 set ct_y  [expr {$cf_y + 18.2 + 3.0}]
 set cbs_y [expr {$ct_y + $u_p + 3.0}]
-set cb_y  [expr {$cbs_y + $u_p + 3.0}]
+set cap_y [expr {$cbs_y + $u_p + 3.0}]
 for {set c 0} {$c < 2} {incr c} {
     place sg13g2::cap_cmim ck$c $cx0 [expr {$cap_y + $ck_p * $c}] w 22.35 l 22.35 doports 0
 }
@@ -334,7 +336,7 @@ via1 [expr {$mx + 6.90}] $by0
 # Per row (frame): left pad x 0.33-0.59 (source) to the ring's left side; gate bar 0.70-20.66 joined to the
 # right pad (drain). Each row's diode node leaves from a via1 on its gate bar and its ring from a via1 on the
 # ring's lower side, every drop at its own x.
-foreach {dev y} $q_rows dg {QA QB B} ring {VOUT QA QB} xg {20.0 18.5 17.0} xr {1.0 2.5 4.0} {
+foreach {dev y} $q_rows dg {QA QB B} ring {VOUT QA QB} xg {20.0 18.5 6.1} xr {1.0 2.5 4.0} {
     rect m1 [expr {$qx - 1.0}] [expr {$y + 0.38}] [expr {$qx + 0.59}] [expr {$y + 0.54}]
     rect m1 [expr {$qx + 20.50}] [expr {$y + 0.38}] [expr {$qx + 21.03}] [expr {$y + 0.845}]
     via1 [expr {$qx + $xg}] [expr {$y + 0.765}]
@@ -612,19 +614,19 @@ proc bottom_plate {x0 yt x4 net} {
 rect m6 [expr {$cx0 + 0.8}] [expr {$cap_y + 0.8}] [expr {$cx0 + $ck_p - 0.8}] [expr {$cap_y + 2 * $ck_p - 0.8}]
 rect m6 [expr {$cx0 + 0.8}] [expr {$ct_y + 0.8}] [expr {$cx0 + 3 * $u_p - 0.8}] [expr {$ct_y + $u_p - 0.8}]
 rect m6 [expr {$cx0 + 0.8}] [expr {$cbs_y + 0.8}] [expr {$cx0 + 2 * $u_p - 0.8}] [expr {$cbs_y + $u_p - 0.8}]
-# plate, run height, net: CK (SK over VOUT), CF (VOUT over NG), CT (VOUT over TQ), CB1-CB2 (TQ over GND),
-# CB (VOUT over B)
+# plate, run height, net: CB (VOUT over B), CF (VOUT over NG), CT (VOUT over TQ), CB1-CB2 (TQ over GND),
+# CK (SK over VOUT)
 set plates [list \
-    top    [expr {$cap_y + 2.0}]               SK   \
-    bottom [expr {$cap_y + 2 * $ck_p - 3.0}]   VOUT \
+    top    [expr {$cb_y + 2.0}]                VOUT \
+    bottom [expr {$cb_y + 9.2 - 3.0}]          B    \
     top    [expr {$cf_y + 2.0}]                VOUT \
     bottom [expr {$cf_y + 18.2 - 3.0}]         NG   \
     top    [expr {$ct_y + 2.0}]                VOUT \
     bottom [expr {$ct_y + $u_p - 3.0}]         TQ   \
     top    [expr {$cbs_y + 2.0}]               TQ   \
     bottom [expr {$cbs_y + $u_p - 3.0}]        GND  \
-    top    [expr {$cb_y + 2.0}]                VOUT \
-    bottom [expr {$cb_y + 9.2 - 3.0}]          B]
+    top    [expr {$cap_y + 2.0}]               SK   \
+    bottom [expr {$cap_y + 2 * $ck_p - 3.0}]   VOUT]
 set k 0
 foreach {side y net} $plates {
     ${side}_plate $cx0 $y [expr {$cx0 - 4.0 - 1.6 * $k}] $net
