@@ -3,8 +3,8 @@
 # -----------------------------------------------------------------------------
 
 # um throughout. Three bands, bottom to top: the device row inside a substrate tap ring (GND), a channel of
-# sixteen Metal3 lanes, and the rhigh array beside the cmims. Metal2 runs vertically from each terminal to
-# its lane, Metal4 from each capacitor plate.
+# sixteen Metal3 lanes, and the rhigh array, the cmim column and the long PMOS. Metal2 runs vertically from
+# each terminal to its lane, Metal4 from each capacitor plate.
 units microns
 snap internal
 drc off
@@ -101,7 +101,7 @@ set by0 43.6
 set bx1 [expr {$bx0 + 26.4}]
 set by1 73.8
 
-# mirror column: rows of 0.15 um x 6 um lv PMOS (MA 7 um) at y = my + 1.3 r, common centroid about D1:
+# mirror column: rows of 0.15 um x 6 um lv PMOS (MA 7 um) at y = mir_y0 + 1.3 r, common centroid about D1:
 # MM1 and MM2 on either side of D1, MA beside MM2, a dummy at each end
 set mx [expr {$bx0 + 4.5}]
 set mir_y0 63.6
@@ -215,9 +215,9 @@ set res_x2 [expr {$res_x + $res_p * ($res_n - 1) + 2.04}]
 
 # capacitors in one column right of the array, left-aligned at cx0, from the bottom: CB (8 um), CF (17 um),
 # CT1-CT3 and CB1-CB2 (8.2 um units, each group in one abutted strip), CK1 under CK2 (22.35 um). Each cell is
-# its cap plus 1.2 um of bottom plate, 3 um apart. CB and CF come first because their bottom plates are the
-# tail's bias B and the shunt's gate NG: the load of B's wiring to GND slows the kick through CB, which
-# raised the arrival bound by 29 mV at slow_cold with CB at the top of the column.
+# its cap plus 1.2 um of bottom plate, 3 um apart. CB and CF come first, because their bottom plates are the
+# tail's bias B and the shunt's gate NG. B's wiring load weakens the kick through CB: with CB at the top of
+# the column it raised the limiter's arrival bound at slow_cold by 29 mV.
 set cx0 64.0
 set ck_p 23.55
 set u_p 9.4
