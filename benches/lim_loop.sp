@@ -30,6 +30,13 @@ IR 0 vr dc 0 ac 1
 * rshunt: without it the operating point solved from a fresh start settled, in some runs, on a false
 * solution of the limiter's high-impedance nodes (detected by the current check below); 1e12 ohm a node adds pA
 .option rshunt=1e12
+* itl1: at slow_cold under mismatch the default 100 Newton iterations of an operating point ran out (sample 26 of
+* 30 at 30 uA, 100 kohm); gmin and source stepping failed, and the transient op that ngspice falls back on ramps the
+* rail, whose slope charges the tail's bias node B through CB: it ended with B at 0.174 V, where the DC sweep gives
+* 0.086 V, and the shunt sinking 13 uA, not 30 uA. B, the divider's nodes and an open TAPB carry pA at slow_cold.
+* With 1000 iterations the direct solve converges at every point of the 30 samples and the five corners, and points
+* that converged before give the same figures to five digits.
+.option itl1=1000
 * No .nodeset for the detector: with one (PG high, X low) the operating point at the 1 mA point of typ settled with
 * the limiter sinking 1.19 mA, not 1 mA (a second solution of the comparator's high-impedance nodes, which the
 * current check below catches); from a fresh start every point is within 3 %. The detector's state changes its

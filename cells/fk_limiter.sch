@@ -19,7 +19,10 @@ T {DC path (the specification's family): D1 over D2, diode-connected lv PMOS (bu
 that rises steeply with VOUT; MM1 and MM2, two units of D1, copy it into the rhigh string R1A+R1+RT+R2 (~11 MOhm typ) on NG.
 D1, D2, MM1, MM2: 0.15 um / 6 um: the mirror gate M carries 4 small gates (~4 fF), so M is no 1 us pole in the clamp loop.
 MA (0.15 um / 7 um, source TAPA): TAPA to VOUT adds it to the copy. MT (1 um / 0.5 um, gate TAPB) shorts RT (500 of 4000 um)
-with TAPB at VOUT. PA, PT (0.3 um / 1 um, gates at GND) hold TAPA and TAPB at GND when open. PK (32 um / 1 um, gate at GND)
+with TAPB at VOUT. PT (0.3 um / 1 um, gate at GND) holds an open TAPB low by its off-state current. PA (0.3 um / 1 um)
+holds an open TAPA low with its gate on NG: with the shunt on, NG rises ~0.25 V above M and MA conducts backwards from
+NG into TAPA, which rose to 0.4-0.9 V at 1 mA typ with PA's gate at GND, switched MHT in through SA and gave the cell a
+second DC state. At 0.75 V NG is near GND, so PA is off and costs nothing with TAPA at VOUT. PK (32 um / 1 um, gate at GND)
 sinks NG with its off-state current; CK1, CK2 (1.5 pF, cmim 22.35 um squares) kick its source SK below GND when the rail
 falls, so the shunt lets go within ~10 ns; RK (rhigh 200 um) returns SK. Two CK units, not four: the kick's coupling
 of the rail into NG lowered the loop's phase margin at fast_hot to 46 deg with four.} 0 0 0 0 0.2 0.2 {}
@@ -72,7 +75,7 @@ C {lab_pin.sym} 280 362 0 1 {name=l35 lab=GND}
 C {lab_pin.sym} 280 332 0 1 {name=l36 lab=GND}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 332 0 0 {name=PA l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 302 0 1 {name=l37 lab=TAPA}
-C {lab_pin.sym} 400 332 0 0 {name=l38 lab=GND}
+C {lab_pin.sym} 400 332 0 0 {name=l38 lab=NG}
 C {lab_pin.sym} 440 362 0 1 {name=l39 lab=GND}
 C {lab_pin.sym} 440 332 0 1 {name=l40 lab=GND}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 332 0 0 {name=PK l=1u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -154,7 +157,7 @@ T {MH1, MH2: hv NMOS 4 um / 0.5 um, gates at VOUT; ML1, ML2: lv NMOS 2 um / 0.5 
 MH twice as wide as ML sets dV for a 0.99 V trip with k = 3/5; 0.5 um: dV flat over the corners.
 Tap units: MHT (hv 3.5 um / 0.5 um) joins MH through SA when TAPA is at VOUT (trip ~20 mV lower); MLT (lv 2 um / 0.5 um)
 joins ML through SB when TAPB is at VOUT (trip ~20 mV higher). SA, SB: lv NMOS 1 um / 0.13 um switches in the drains;
-with the pin open (held at GND by PA, PT) the unit's drain floats and it carries nothing.} 0 1252 0 0 0.2 0.2 {}
+with the pin open (held low by PA, PT) the unit's drain floats and it carries nothing.} 0 1252 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1402 0 0 {name=MH1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1372 0 1 {name=l89 lab=X}
 C {lab_pin.sym} 80 1402 0 0 {name=l90 lab=VOUT}

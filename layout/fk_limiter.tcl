@@ -509,10 +509,19 @@ rect m1 [expr {$mt_x + 0.39}] [expr {$tap_y + 1.32}] [expr {$mt_x + 0.79}] [expr
 via1 [expr {$mt_x + 0.59}] [expr {$tap_y + 1.7}]
 drop TAPB [expr {$mt_x + 0.59}] [expr {$tap_y + 1.7}]
 
-# PT and PA: source pad and gate bar to the ring (GND), drain pad out right to its pin's lane
+# PT and PA: source pad to the ring (GND), drain pad out right to its pin's lane. PT's gate bar joins its
+# source (gate at GND); PA's gate bar (y 0.62-0.78) takes a via1 pad at its right end and drops to NG.
 foreach {x net} [list $pt_x TAPB $pa_x TAPA] {
-    rect m1 [expr {$x + 0.02}] -1.0 [expr {$x + 0.28}] [expr {$tap_y + 0.78}]
-    rect m1 [expr {$x + 0.02}] [expr {$tap_y + 0.62}] [expr {$x + 0.50}] [expr {$tap_y + 0.78}]
+    if {$net eq "TAPB"} {
+        rect m1 [expr {$x + 0.02}] -1.0 [expr {$x + 0.28}] [expr {$tap_y + 0.78}]
+        rect m1 [expr {$x + 0.02}] [expr {$tap_y + 0.62}] [expr {$x + 0.50}] [expr {$tap_y + 0.78}]
+    } else {
+        # the source strip stops at the diffusion's top (y 0.41), 0.21 um below the gate bar
+        rect m1 [expr {$x + 0.02}] -1.0 [expr {$x + 0.28}] [expr {$tap_y + 0.41}]
+        rect m1 [expr {$x + 0.70}] [expr {$tap_y + 0.62}] [expr {$x + 1.10}] [expr {$tap_y + 1.10}]
+        via1 [expr {$x + 0.90}] [expr {$tap_y + 0.90}]
+        drop NG [expr {$x + 0.90}] [expr {$tap_y + 0.90}]
+    }
     rect m1 [expr {$x + 1.40}] [expr {$tap_y + 0.25}] [expr {$x + 2.3}] [expr {$tap_y + 0.41}]
     via1 [expr {$x + 2.1}] [expr {$tap_y + 0.33}]
     drop $net [expr {$x + 2.1}] [expr {$tap_y + 0.33}]

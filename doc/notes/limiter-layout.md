@@ -56,7 +56,7 @@ widths only.
 | PX, PN (8 um, ng 4), PY, PYC (lv PMOS, 0.5 um long) | one n-well at VOUT: PX beside PN, PY beside PYC, each mirror's gate bars joined in Metal1 |
 | MS (40 um, ng 10), RS | ten fingers of 4 um, sources on one Metal2 line to RS's upper head |
 | PK (32 um, ng 2) | two fingers of 16 um, sources on one Metal2 line |
-| MT, PT, PA | one finger each |
+| MT, PT, PA | one finger each; PT's gate bar joined to its source, PA's gate bar dropped to NG (section 7) |
 | R1A, R1, RT, R2, RK (rhigh 0.5 um) | one array of 44 units of 100 um (42 and two dummies), 0.98 um apart, joined in series by Metal1 at alternate ends |
 | CK1, CK2 | two 22.35 um cmim units, one above the other, bottom plates abutted, top plates joined in TopMetal1 |
 | CF | one 17 um cmim |
@@ -192,6 +192,17 @@ With every capacitor removed the bound falls 3.7 mV below the schematic's, so th
 capacitance. B is the most sensitive node, at about 0.8 mV per fF of its load (21 mV for 26.6 fF). Its wiring is
 its lane (43 um from CB's vertical to QC), three Metal2 drops (MB, MBD and QC), CB's vertical and QC's gate bar,
 and the share of each was not separated. Drawing MB, MBD, QC and CB together would shorten it, and was not tried.
+
+### PA's gate on NG
+
+The schematic moved PA's gate from GND to NG after this drawing (doc/notes/limiter-comparator.md, section 3: an
+open TAPA floated up through MA when the shunt was on). PA's gate bar takes a via1 pad at its right end and a
+Metal2 drop to the NG lane. The first cut kept PA's source strip up to the gate bar's height, where PT's joins
+its bar, and the kit's DRC found a 0.08 um Metal1 notch (M1.b) between the strip and the bar; the strip now
+stops at the diffusion's top, 0.21 um below the bar. `signoff run signoff/fk_limiter.toml` then gave SIGNOFF
+PASS (DRC clean, LVS matched, lim_ng_tap caught). The figures of sections 4, 5 and 8 were taken before this
+change; on the schematic it moved the limiter's DC figures by at most 0.5 mV (lim and lim_taps at three
+corners), and the sign-off's runs of the harvester simulate the extraction with it.
 
 ## 8. Figures
 
