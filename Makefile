@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := fk_rect_stage fk_limiter
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout extract layout-png test tune om crossings coldstart sweeps plots clean
+.PHONY: all netlists layout extract layout-png test tune om coldstart sweeps plots clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -32,7 +32,7 @@ build/layout/%.gds: layout/%.tcl scripts/res_marks.py
 	@test -s $@ || { echo "magic wrote no $@ (build/layout/$*.log)"; exit 1; }
 	$(PYTHON_EXE) scripts/res_marks.py $@ build/layout/$*.res
 
-# the extraction that signoff/fukar.toml simulates, for the own scripts that build decks (tune, crossings)
+# the extraction that signoff/fukar.toml simulates, for the own scripts that build decks (tune)
 extract: netlists layout
 	signoff extract signoff/fukar.toml $(DRAWN)
 
@@ -48,9 +48,6 @@ tune: extract
 
 om: netlists
 	tclsh scripts/om.tcl
-
-crossings: extract
-	tclsh scripts/crossings.tcl
 
 coldstart: extract
 	tclsh scripts/coldstart.tcl

@@ -51,8 +51,7 @@ proc fk::header {kit name} {
     return [fk::header_of $kit $name [fk::corner $name]]
 }
 
-# fk::header_of KIT NAME CORNER: the same for a corner given as a dict (process temp vdd res cap hbt), such as
-# the crossings of the specification's ranges, which are not corners of the sign-off.
+# fk::header_of KIT NAME CORNER: the same for a corner given as a dict (process temp vdd res cap hbt).
 proc fk::header_of {kit name c} {
     global env
     if {$kit ne $fk::kit} { error "unknown kit '$kit': this project is on $fk::kit alone" }

@@ -108,6 +108,8 @@ proc corner_values {csvpath} {
 set sheet {}
 set configs [list fukar $fk::root/signoff/fukar.limits.toml $fk::root/signoff/fukar.toml]
 foreach cell $fk::drawn { lappend configs $cell {} $fk::root/signoff/$cell.toml }
+# the crossings of the specification's ranges: no typ corner, so their typ column is "-"
+lappend configs crossings {} $fk::root/signoff/crossings.toml
 foreach {config locked own} $configs {
     set path [file join [file dirname $run] $config spec values.csv]
     if {![file readable $path]} { error "no figures at $path" }
@@ -141,7 +143,7 @@ foreach {config locked own} $configs {
 }
 set block "<!-- characteristics: begin -->
 Written by `tclsh scripts/results.tcl` from the sign-off runs of .ci/run of $stamp (signoff run on
-signoff/fukar.toml and on each drawn cell's configuration); not edited by hand.
+signoff/fukar.toml, on each drawn cell's configuration and on signoff/crossings.toml); not edited by hand.
 
 | row | condition | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|

@@ -67,7 +67,7 @@ A point that is off by more than 3 % is reported, and pm_deg is then not printed
 
 ## 6. Result (RS = 3 um x 4 um)
 
-`signoff sim signoff/fukar.toml lim_loop --corner typ,slow_cold,fast_hot`; the crossings from `make crossings`
+`signoff sim signoff/fukar.toml lim_loop --corner typ,slow_cold,fast_hot`; the crossings from `make crossings`, since replaced by signoff/crossings.toml,
 (doc/crossings.md).
 
 | corner | pm_deg |

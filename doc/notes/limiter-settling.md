@@ -54,7 +54,7 @@ PK's off-state current, which does not depend on the string. At the slow corners
 rests on the string. It moves with rhigh's sheet resistance (1020 ohm/sq bcs against 1700 wcs) by the sense
 stack's voltage per e-fold of current times ln(1.67). The stack is in moderate inversion (0.5 um / 20 um at
 20-60 nA, ~140 mV an e-fold), so the step is ~70 mV. Measured, at 0.5 mA (lim, the drawn cell extracted): 1.056 V at slow_cold (CI)
-against 1.131 V at ss with bcs passives (make crossings on the final cells), a step of 75 mV. There the ovp
+against 1.131 V at ss with bcs passives (make crossings, since replaced by signoff/crossings.toml, on the cells of that time), a step of 75 mV. There the ovp
 bench's rail peaks at 1.262 V (arrival 1.247 V, from empty 1.262 V), against 1.243 V for the cell before RS. The trip therefore still depends on the sheet
 resistance. Weak inversion would halve the step, but two lv PMOS diodes near 0.47 V each are in moderate
 inversion whatever their W/L (section 3, case 5, and the sweeps of limiter-window.md).

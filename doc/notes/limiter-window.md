@@ -50,7 +50,7 @@ New figures (same bench, `signoff sim signoff/fukar.toml lim --corner C`; crossi
 | ff + wcs, 70 C | 557 nA | 948 nA | 13.5 mA | 0.956 V |
 
 With RS in the shunt's source, MM and MF as unit instances and the taps (limiter-loop.md, limiter-taps.md), the
-same bench (`signoff sim signoff/fukar.toml lim --corner C`; the crossings from `make crossings`) gives:
+same bench (`signoff sim signoff/fukar.toml lim --corner C`; the crossings from `make crossings`, since replaced by signoff/crossings.toml,) gives:
 
 | corner | leak 0.75 V | leak 0.80 V | I 1.15 V | V at 0.5 mA | varr_max_v |
 |---|---|---|---|---|---|
