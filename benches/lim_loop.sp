@@ -39,7 +39,7 @@ IR 0 vr dc 0 ac 1
 .option itl1=1000
 * No .nodeset for the detector: with one (PG high, X low) the operating point at the 1 mA point of typ settled with
 * the limiter sinking 1.19 mA, not 1 mA (a second solution of the comparator's high-impedance nodes, which the
-* current check below catches); from a fresh start every point is within 3 %. The detector's state changes its
+* current check below catches). The detector's state changes its
 * small-signal load on the rail by its bias current alone (tens of nA against the bank's 200 pF).
 .param vpt=1.0 rrect=4k
 .control
@@ -49,7 +49,10 @@ set nbad = 0
 foreach rr 4e3 100e3
   foreach it 10e-6 30e-6 100e-6 300e-6 1000e-6
     * each point from a fresh start, reached by a DC sweep: an operating point solved from a distant one
-    * can settle on a false solution of the high-impedance nodes, so the shunt current is checked too
+    * can settle on a false solution of the high-impedance nodes, so the shunt current is checked too. The false
+    * solutions seen were 19-57 % off the point (1.19 mA and 1.46 mA for 1 mA, 13 uA for 30 uA); the check allows
+    * 10 %, since the pA nodes (B, the divider, an open TAPB) leave the extracted cell's op a few % off the sweep
+    * (96.5 uA for 100 uA at slow_cold, sample 10), which moves a point along the range, not off it
     alterparam rrect = $rr
     reset
     dc VA 0.6 1.4 1m
@@ -63,7 +66,7 @@ foreach rr 4e3 100e3
     let ishunt = -i(VA)
     let err = abs(ishunt/$it - 1)
     set ish = "$&ishunt"
-    if err > 0.03
+    if err > 0.1
       echo "lim_loop: the operating point at $vdc V sinks $ish A, not $it A"
       set nbad = 1
     end
