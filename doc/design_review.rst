@@ -27,7 +27,7 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - The stack fell about 100x short (7.8 uA at 0.75 V typ, doc/notes/limiter-window.md). The diodes' current
        is mirrored into the rhigh string, a pull-down tracks the corners, an AC-coupled fast path handles
        arrivals. Limiter alone at typ: 73.9 nA at 0.75 V, 0.5 mA at 1.006 V.
-     - sim lim at three corners; rows lim_leak_typ, lim_leak075, lim_leak080, lim_sink; make crossings
+     - sim lim at three corners; rows lim_leak_typ, lim_leak075, lim_leak080, lim_sink; signoff/crossings.toml
    * - R2
      - A bipolar reference needs a 0.78 V rail at slow_cold, so PG rises late.
      - high
@@ -167,7 +167,9 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - high
      - A source resistor in the shunt lowers its transconductance at high current. Phase margin 46.7 / 46.7 /
        62.3 degrees at typ / slow_cold / fast_hot with the limiter extracted (CI), 50.1 and 52.7 at the
-       crossings (make crossings on the final cells); not run with mismatch.
+       crossings (make crossings on the cells of that time). The comparator limiter (V1) gives 74.6 / 77.1 /
+       50.7 degrees extracted, 69.8 and 52.7 at the crossings (CI run of 5080cf5), and 75.95-78.33 degrees over
+       29 of 30 mismatch samples at slow_cold (doc/notes/limiter-comparator.md, section 6).
      - row stability (sim lim_loop); tests/test_lim_loop.tcl
    * - L10
      - The sensitivity is not stated in dBm.
@@ -193,16 +195,21 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - At ss with bcs passives the clamp peaks at 1.262 V (final cells, limiter extracted): the trip rests on
        rhigh's sheet resistance.
      - high
-     - Open: the limiter alone trips at 1.131 V there against 1.056 V at slow_cold, 75 mV between the wcs and
-       bcs sheets at the slow corners.
-     - make crossings (doc/crossings.md); pending crossing_ss_bcs_clamp
+     - The comparator limiter (V1) holds the clamp there at 1.130 V (crossing_clamp, CI run of 5080cf5, extracted).
+       The limiter alone still sinks 0.5 mA at 1.124 V there, above its own 0.9-1.1 V window: at the slow
+       corners its DC path sets the trip, and a 1:3 copy that brings it to 1.071 V costs 63 mV of sensitivity at
+       typ (doc/notes/limiter-comparator.md, section 5).
+     - signoff/crossings.toml (doc/crossings.md); pending crossing_lim_trip
    * - D4
      - The first drawn limiter's long Metal3 channel put about 60 fF on TH and 50 fF on Y against estimates of 3
        and 13 fF; the ovp arrival at slow_cold reached 1.212 V against the clamp row's 1.2 V.
      - high
      - TH and Y moved between quiet tracks and every track cut to the span of its drops: 1.191 V on the ovp
-       arrival at slow_cold (doc/notes/limiter-layout.md). The limiter alone passes DRC, LVS and its trip row
-       at every corner.
+       arrival at slow_cold (recorded in the layout note of that cell, since rewritten for the comparator cell).
+       The comparator cell (V1) was drawn anew: its most sensitive node is the tail's bias B, at about 0.8 mV of
+       the ideal arrival per fF, and CB and CF were drawn at the foot of the capacitor column to shorten it
+       (doc/notes/limiter-layout.md, section 7). The limiter alone passes DRC, LVS and its trip row at every
+       corner.
      - CI: rows clamp and lim_arrival on the extracted limiter; signoff run signoff/fk_limiter.toml (row
        lim_cell_trip, fault lim_ng_tap)
    * - D5
@@ -234,11 +241,17 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
        crossing; the rail settles 40 mV above the clamp_settled target; 5 of 30 typ samples leak over 80 nA; the
        loop's phase margin is 46.7 deg against a 50 deg design target.
      - high
-     - Open: the limiter is to be rebuilt on a threshold-difference wake-up, without the coupling capacitor's
-       memory (architecture, limiter plan). With the redrawn string and stage the clamp reads 1.1915 V at
-       slow_cold (sim ovp), 1.191 V before.
-     - pending lim_arrival, lim_arrival_mc, lim_leak_typ_mc, clamp_arrival_mc, clamp_settled,
-       crossing_ss_bcs_clamp
+     - The limiter was rebuilt: a comparator of the rail, on a five-diode divider, against the gate-source
+       difference of an hv and an lv NMOS, with a tail fed by the rail's slope and a difference output, drives the
+       shunt's gate beside the DC path, whose mirror is now short; a feed-forward cmim from the rail to the gate
+       replaces the coupling capacitor, so nothing is left to discharge through the string; PA's gate moved to
+       NG, since MA fed an open TAPA from NG (doc/notes/limiter-comparator.md). Extracted, in the CI run of 5080cf5:
+       clamp 1.120 V at slow_cold and 1.130 V at ss with bcs passives; lim_arrival 1.168 V; lim_arrival_mc
+       1.157-1.183 V; lim_leak_typ_mc 23.2-27.8 nA; clamp_arrival_mc 1.110-1.138 V over 30 samples;
+       clamp_settled 1.017 V; phase margin at least 50.7 deg at the corners and 52.7 deg at the crossings. The
+       limiter's own trip at ss with bcs passives, 1.124 V, stays above its 0.9-1.1 V window (D3).
+     - rows lim_arrival, lim_arrival_mc, lim_leak_typ_mc, clamp_arrival_mc (8 samples in CI), clamp_settled,
+       stability; signoff/crossings.toml; recorded run lim_loop with 30 samples at slow_cold
    * - V2
      - The lock sampled power-good's mismatch at typ alone; at every corner 2 of the 30 slow_cold samples (seeds 9
        and 21) stop at PG's edge with "timestep too small".
@@ -262,7 +275,9 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
        gap and gap_strong kept), sens and psens bracketing their zero in fewer runs, the model bench one ngspice
        at a time, the drawn cells' configurations beside the harvester's (doc/notes/ci-time.md).
      - CI wall time, 1925 s on a clean clone of afe9404 (aim 1800 s, budget 2700 s), and every row's shift
-       (doc/ci-time.md, doc/notes/ci-time.md); tclsh scripts/rfcost.tcl
+       (doc/ci-time.md, doc/notes/ci-time.md); tclsh scripts/rfcost.tcl. Open again: with the comparator
+       limiter and the crossings' configuration, a clean clone of f4335b3 took 3,288 s on a machine where the
+       cells of afe9404 run 1.41 times slower (doc/notes/ci-time.md, section 6).
    * - V4
      - The datasheet said that the corners use typical passives; slow_cold takes the wcs and fast_hot the bcs
        corners of the resistors, capacitors and HBTs.
@@ -278,8 +293,11 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - Three of the five tap straps move the clamp by less than 0.1 mV at typ; at slow_cold TAPA to TAPB moves it
        +12.0 mV.
      - medium
-     - Open: the taps become a trim of the rebuilt limiter's trip, four levels 20-40 mV apart.
-     - rows lim_tap_* (typ)
+     - The taps are a two-bit trim of the rebuilt limiter: TAPA adds a unit to the comparator's hv half and to the
+       DC copy, TAPB a unit to its lv half and shorts part of the string. Schematic: four levels 23.5, 34.9 and
+       27.3 mV apart at typ; at slow_cold 16.6, 28.0 and 19.0 mV, two gaps short of 20 mV, since the DC path
+       carries more of the clamp there; every strap keeps its clamp, leak and arrival rows at typ and slow_cold.
+     - rows lim_tap_* at typ and slow_cold; pending lim_tap_gap_lo, lim_tap_gap_hi
    * - V7
      - A 300 us point of the model takes 27 s in Icarus, 7 times faster than ngspice; at -20 dBm its VOUT is 86 mV
        off the transistors.

@@ -215,7 +215,7 @@ given in doc/notes/ci-time.md.
 
 ## 1. Wall time
 
-The whole `.ci/run` (build, own tests, the three sign-off configurations with their faults) took $wall s on
+The whole `.ci/run` (build, own tests, every sign-off configuration with its faults) took $wall s on
 8 cores.$note
 
 ## 2. Seconds of each bench
@@ -233,8 +233,8 @@ Sum of all runs' seconds: $total s.
 ## 3. Cost of an RF cycle
 
 The table gives the solver's transient seconds for 60 RF cycles of the whole harvester at typ (benches/rfcost.sp,
-rail held at 0.75 V), one run at a time on an otherwise idle machine, before and after the drawn cells were
-redrawn with fewer devices.
+rail held at 0.75 V), one run at a time on an otherwise idle machine, on the drawn cells before and after the
+change that doc/notes/ci-time.md names, both measured on the machine of this run.
 
 | netlist | before (s) | after (s) | after / before |
 |---|---|---|---|

@@ -36,23 +36,27 @@ The cells of the IP are listed below with their views and ports.
 | fk_rect_stage | xschem, drawn | RFP RFN VL VH GND | NMOS pair (16 um) and PMOS pair (32 um), cross-coupled, gates driven by two 22 um cmim pumps whose bottom plates are the pins. The NMOS sit in an isolated p-well at VL over nBuLay, with the n-ring at VH; the PMOS wells are at VH. Drawn as 62.4 um x 26.16 um in 8 um fingers (NMOS 2 + 2, PMOS 4 + 4: 12 extracted MOS), interdigitated and mirrored about the P/PB axis (doc/fk_rect_stage.png). |
 | fk_rectifier | SPICE | RFP RFN VOUT GND | two stages in series |
 | fk_bank | xschem | VOUT GND | 44,000 um2 of thick-oxide NMOS gate with cmim stacked above it |
-| fk_limiter | xschem, drawn | VOUT GND TAPA TAPB | two diode-connected lv PMOS whose current is mirrored by unit arrays into an rhigh string on the gate of a wide NMOS shunt with a source resistor; an off-state pull-down tracks the corners, a kick turns the shunt off when the rail falls, an AC-coupled fast path lifts the gate on an arrival. Drawn as 129.4 um x 140.3 um: mirror arrays with dummies (MM1 and MM2 about D1, the MF units about D3) and the string as one array of 45 rhigh units of 100 um with three dummies (doc/fk_limiter.png). |
+| fk_limiter | xschem, drawn | VOUT GND TAPA TAPB | a wide NMOS shunt with a source resistor, its gate NG driven by two paths: two diode-connected lv PMOS whose current is mirrored into an rhigh string (the DC level), and a comparator of the rail against the gate-source difference of an hv and an lv NMOS on a five-diode divider, whose tail is fed by the rail's slope, with a difference output into NG (the arrival); a feed-forward cmim from the rail to NG for the loop's phase margin, an off-state pull-down and a kick that turns the shunt off when the rail falls. TAPA and TAPB add units to the pair: four trip levels. Drawn as 122.7 um x 153.0 um: mirror and pair rows in common-centroid unit arrays with dummies, the shunt in ten 4 um fingers, the string as one array of 44 rhigh units of 100 um with two dummies, the cmims in one column (59 extracted MOS; doc/fk_limiter.png, doc/notes/limiter-layout.md). |
 | fk_pgood | xschem | VOUT GND PG | compensated six-diode rail divider against the gate-source difference of an hv and an lv NMOS, a slope boost into the comparator's tail, hysteresis by a mirror ratio switched from PG, an output inverter |
 | fk_harvester | SPICE | RFP RFN VOUT PG TAPA TAPB GND | the IP's top level |
 
-The tap pins are open by default, and the rows of the specification judge that default. The straps below were
-measured on the limiter alone at typ (`signoff sim signoff/fukar.toml lim_taps --corner typ`, schematic).
+The tap pins are open by default, and the rows of the specification judge that default. A pin at VOUT is a 1;
+open (held low inside), at GND or strapped to the other pin, a 0. The straps below were measured on the limiter
+alone (`signoff sim signoff/fukar.toml lim_taps --corner typ,slow_cold --schematic`).
 
-| strap | clamp level at 0.5 mA | step |
-|---|---|---|
-| none (default) | 1.006 V | 0 |
-| TAPA to VOUT | 0.971 V | -35.2 mV |
-| TAPB to VOUT | 1.026 V | +19.8 mV |
-| TAPA to GND, TAPB to GND, TAPA to TAPB | 1.006 V | within 0.1 mV |
+| strap | clamp level at 0.5 mA, typ | step, typ | clamp level, slow_cold | step, slow_cold |
+|---|---|---|---|---|
+| TAPA to VOUT | 0.950 V | -58.5 mV | 1.018 V | -44.6 mV |
+| TAPA and TAPB to VOUT | 0.974 V | -34.9 mV | 1.034 V | -28.0 mV |
+| none (default); TAPA to GND, TAPB to GND, TAPA to TAPB | 1.009 V | 0 | 1.062 V | 0 |
+| TAPB to VOUT | 1.036 V | +27.3 mV | 1.081 V | +19.0 mV |
+
+The levels are 23.5, 34.9 and 27.3 mV apart at typ and 16.6, 28.0 and 19.0 mV apart at slow_cold, where two gaps
+fall short of the 20 mV aimed at (signoff/pending).
 
 ## 3. Results
 
-<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-24 18:37 UTC; not edited by hand -->
+<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-25 02:14 UTC; not edited by hand -->
 Every figure is from that run. Whole-harvester benches simulate the drawn rectifier stage and limiter from their
 extraction (capacitance only) with the bank and the detector on their schematics, which the sign-off labels
 "schematic"; the column "from" says "extracted" where every cell of the bench was drawn (the limiter
@@ -63,67 +67,80 @@ A row the run did not measure, or measured only in part, is on the pending list 
 
 | row | figure | limit | typ | slow_cold | fast_hot | from | status |
 |---|---|---|---|---|---|---|---|
-| sensitivity | sens.vout_v | >= 0.75 V | 0.9002 | 0.9089 | 0.9047 | schematic | met |
-| efficiency | eff.eff_pct | >= 12 % | 37.99 | 34.25 | 37.67 | schematic | met |
-| clamp | ovp.vout_max_v | >= 0 and <= 1.2 V | 1.055 | 1.192 | 0.9892 | schematic | met |
-| stress | ovp.vpair_max_v | >= 0 and <= 1.32 V | 1.055 | 1.192 | 0.9892 | schematic | met |
+| sensitivity | sens.vout_v | >= 0.75 V | 0.9032 | 0.9804 | 0.9042 | schematic | met |
+| efficiency | eff.eff_pct | >= 12 % | 38.09 | 34.26 | 38.09 | schematic | met |
+| clamp | ovp.vout_max_v | >= 0 and <= 1.2 V | 1.058 | 1.12 | 1.028 | schematic | met |
+| stress | ovp.vpair_max_v | >= 0 and <= 1.32 V | 1.058 | 1.12 | 1.028 | schematic | met |
 | pg_rise | pg.rise_v | >= 0.52 and <= 0.70 V | 0.6055 .. 0.6417 (30 samples) | 0.5974 .. 0.6342 (30 samples) | 0.6136 .. 0.6489 (30 samples) | schematic | met |
 | pg_hyst | pg.hyst_mv | >= 30 and <= 100 mV | 47.79 .. 62.11 (30 samples) | 43.73 .. 58.86 (30 samples) | 49.98 .. 67.59 (30 samples) | schematic | met |
-| gap_vout | gap.vout_min_v | >= 0.69 V | 0.713 | 0.7138 | 0.707 | schematic | met |
-| gap_pg | gap.pg_min_ratio | >= 0.8 | 0.9999 | 0.9999 | 0.997 | schematic | met |
-| quiescent | iq.iq_na | >= 0 and <= 300 nA | 251.6 | - | - | schematic | met |
-| main_typ | start_weak.held_v | >= 0.75 V | 0.9112 | - | - | schematic | met |
-| main | start.held_v | >= 0.75 V | 0.9681 | 1.102 | 0.8964 | schematic | met |
+| gap_vout | gap.vout_min_v | >= 0.69 V | 0.7133 | 0.7139 | 0.7085 | schematic | met |
+| gap_pg | gap.pg_min_ratio | >= 0.8 | 0.9999 | 0.9999 | 0.9971 | schematic | met |
+| quiescent | iq.iq_na | >= 0 and <= 300 nA | 220.2 | - | - | schematic | met |
+| main_typ | start_weak.held_v | >= 0.75 V | 0.9701 | - | - | schematic | met |
+| main | start.held_v | >= 0.75 V | 0.9696 | 0.9519 | 1.003 | schematic | met |
 | pg_start | pgstart.rise_v | >= 0.52 and <= 0.70 V | 0.6666 | 0.6516 | 0.6643 | schematic | met |
-| stability | lim_loop.pm_deg | >= 45 deg | 46.7 | 46.79 | 62.24 | schematic | met |
-| model_agree | model.vout_err_mv | >= 0 and <= 40 mV | 0.056 | 1.213 | 0.9876 | model | met |
-| eff_model | model.eff_min_pct | >= 20 % | 33.92 | 28.35 | 25.63 | model | met (stretch) |
+| stability | lim_loop.pm_deg | >= 45 deg | 74.62 | 77.13 | 50.75 | schematic | met |
+| model_agree | model.vout_err_mv | >= 0 and <= 40 mV | 1.999 | 0.2988 | 0.9161 | model | met |
+| eff_model | model.eff_min_pct | >= 20 % | 33.98 | 28.4 | 28.3 | model | met (stretch) |
 | cin_var | cin.cp_var_pct | <= 25 % | 7.127 | 5.548 | 9.547 | schematic | met (stretch) |
-| clamp_arrival_mc | ovp_arr.vout_max_v | >= 0 and <= 1.2 V | - | 1.166 .. 1.219 (8 samples) | - | schematic | missed |
-| sens_mismatch | sens.vout_v | >= 0.75 V | 0.8808 .. 0.9004 (8 samples) | - | - | schematic | met |
+| clamp_arrival_mc | ovp_arr.vout_max_v | >= 0 and <= 1.2 V | - | 1.112 .. 1.138 (8 samples) | - | schematic | met |
+| sens_mismatch | sens.vout_v | >= 0.75 V | 0.9012 .. 0.9149 (8 samples) | - | - | schematic | met |
 | bank_leak | bank.leak_na | >= 0 and <= 20 nA | -0 | - | - | schematic | met |
 | bank_ceff | bank.ceff_pf | >= 200 pF | 228.4 | 220.2 | 233.7 | schematic | met |
-| psens_dbm | psens.p_dbm | <= -18 dBm | -20.24 | -18.75 | -19.23 | schematic | met |
-| lim_leak_typ | lim.leak075_na | >= 0 and <= 80 nA | 73.94 | - | - | extracted | met |
-| lim_leak075 | lim.leak075_na | >= 0 and <= 1000 nA | 73.94 | 6.415 | 544.8 | extracted | met |
-| lim_leak080 | lim.leak080_na | >= 0 and <= 2000 nA | 153.2 | 13.82 | 910.9 | extracted | met |
-| lim_sink | lim.i115_ua | >= 500 uA | 1095 | 928.6 | 1038 | extracted | met |
-| lim_toff | lim.toff_ns | >= 0 and <= 100 ns | 15.88 | 24.84 | 10.28 | extracted | met |
-| lim_start | lim.istart_pct | >= 0 and <= 5 % | 0.8278 | 0.5396 | 2.314 | extracted | met |
-| lim_arrival | lim.varr_max_v | >= 0 and <= 1.2 V | 1.12 | 1.257 | 1.035 | extracted | missed |
+| psens_dbm | psens.p_dbm | <= -18 dBm | -20.27 | -18.76 | -19.32 | schematic | met |
+| lim_leak_typ | lim.leak075_na | >= 0 and <= 80 nA | 24.87 | - | - | extracted | met |
+| lim_leak075 | lim.leak075_na | >= 0 and <= 1000 nA | 24.87 | 1.805 | 303.2 | extracted | met |
+| lim_leak080 | lim.leak080_na | >= 0 and <= 2000 nA | 39.49 | 3.838 | 383 | extracted | met |
+| lim_sink | lim.i115_ua | >= 500 uA | 1888 | 1493 | 2327 | extracted | met |
+| lim_toff | lim.toff_ns | >= 0 and <= 100 ns | 10.5 | 10.01 | 10.01 | extracted | met |
+| lim_start | lim.istart_pct | >= 0 and <= 5 % | 3.464 | 3.803 | 3.461 | extracted | met |
+| lim_arrival | lim.varr_max_v | >= 0 and <= 1.2 V | 1.098 | 1.168 | 1.05 | extracted | met |
 | lim_vs_rect5 | rect5.irect_ua115 | >= 0 and <= 500 uA | 372.8 | 364.4 | 369 | extracted | met |
-| gap_strong_vout | gap_strong.vout_min_v | >= 0.69 V | 0.8389 | 0.9601 | 0.7961 | schematic | met |
-| gap_strong_pg | gap_strong.pg_min_ratio | >= 0.8 | 0.9992 | 0.9994 | 0.9957 | schematic | met |
-| gap_strong_clamp | gap_strong.vret_max_v | >= 0 and <= 1.2 V | 1.08 | 1.19 | 1.014 | schematic | met |
-| iso_junction | ovp.vj_lo_v | >= -0.3 V | -0.0191 | -0.05413 | -0.05911 | schematic | met |
-| iso_junction_stress | ovp.vj_hi_v | >= 0 and <= 1.32 V | 1.055 | 1.192 | 0.9892 | schematic | met |
-| lim_leak_typ_mc | lim.leak075_na | >= 0 and <= 80 nA | 66.47 .. 86.27 (30 samples) | - | - | extracted | missed |
-| lim_trip_mc | lim.vclamp500u_v | >= 0.9 and <= 1.1 V | - | 1.052 .. 1.06 (30 samples) | - | extracted | met |
-| lim_arrival_mc | lim.varr_max_v | >= 0 and <= 1.2 V | - | 1.236 .. 1.287 (30 samples) | - | extracted | missed |
-| clamp_settled | ovp.vend_v | >= 0 and <= 1.1 V | 1.008 | 1.138 | 0.9582 | schematic | missed |
-| lim_tap_agnd_step | lim_taps.step_agnd_mv | >= -5 and <= 5 mV | 0 | - | - | extracted | met |
-| lim_tap_agnd_clamp | lim_taps.vclamp_agnd_v | >= 0.9 and <= 1.05 V | 1.006 | - | - | extracted | met |
-| lim_tap_agnd_leak | lim_taps.leak075_agnd_na | >= 0 and <= 80 nA | 73.94 | - | - | extracted | met |
-| lim_tap_agnd_arrival | lim_taps.varr_agnd_v | >= 0 and <= 1.2 V | 1.118 | - | - | extracted | met |
-| lim_tap_avout_step | lim_taps.step_avout_mv | >= -45 and <= -25 mV | -35.16 | - | - | extracted | met |
-| lim_tap_avout_clamp | lim_taps.vclamp_avout_v | >= 0.9 and <= 1.05 V | 0.9707 | - | - | extracted | met |
-| lim_tap_avout_leak | lim_taps.leak075_avout_na | >= 0 and <= 80 nA | 78.07 | - | - | extracted | met |
-| lim_tap_avout_arrival | lim_taps.varr_avout_v | >= 0 and <= 1.2 V | 1.118 | - | - | extracted | met |
-| lim_tap_bgnd_step | lim_taps.step_bgnd_mv | >= -5 and <= 5 mV | 0 | - | - | extracted | met |
-| lim_tap_bgnd_clamp | lim_taps.vclamp_bgnd_v | >= 0.9 and <= 1.05 V | 1.006 | - | - | extracted | met |
-| lim_tap_bgnd_leak | lim_taps.leak075_bgnd_na | >= 0 and <= 80 nA | 73.94 | - | - | extracted | met |
-| lim_tap_bgnd_arrival | lim_taps.varr_bgnd_v | >= 0 and <= 1.2 V | 1.12 | - | - | extracted | met |
-| lim_tap_bvout_step | lim_taps.step_bvout_mv | >= 10 and <= 30 mV | 19.8 | - | - | extracted | met |
-| lim_tap_bvout_clamp | lim_taps.vclamp_bvout_v | >= 0.9 and <= 1.05 V | 1.026 | - | - | extracted | met |
-| lim_tap_bvout_leak | lim_taps.leak075_bvout_na | >= 0 and <= 80 nA | 73.83 | - | - | extracted | met |
-| lim_tap_bvout_arrival | lim_taps.varr_bvout_v | >= 0 and <= 1.2 V | 1.12 | - | - | extracted | met |
-| lim_tap_ab_step | lim_taps.step_ab_mv | >= -5 and <= 5 mV | 0 | - | - | extracted | met |
-| lim_tap_ab_clamp | lim_taps.vclamp_ab_v | >= 0.9 and <= 1.05 V | 1.006 | - | - | extracted | met |
-| lim_tap_ab_leak | lim_taps.leak075_ab_na | >= 0 and <= 80 nA | 73.94 | - | - | extracted | met |
-| lim_tap_ab_arrival | lim_taps.varr_ab_v | >= 0 and <= 1.2 V | 1.119 | - | - | extracted | met |
+| gap_strong_vout | gap_strong.vout_min_v | >= 0.69 V | 0.7894 | 0.7473 | 0.8033 | schematic | met |
+| gap_strong_pg | gap_strong.pg_min_ratio | >= 0.8 | 0.9991 | 0.9989 | 0.9951 | schematic | met |
+| gap_strong_clamp | gap_strong.vret_max_v | >= 0 and <= 1.2 V | 1.114 | 1.099 | 1.08 | schematic | met |
+| iso_junction | ovp.vj_lo_v | >= -0.3 V | -0.0191 | -0.05475 | -0.05911 | schematic | met |
+| iso_junction_stress | ovp.vj_hi_v | >= 0 and <= 1.32 V | 1.058 | 1.12 | 1.028 | schematic | met |
+| lim_leak_typ_mc | lim.leak075_na | >= 0 and <= 80 nA | 23.17 .. 27.78 (30 samples) | - | - | extracted | met |
+| lim_trip_mc | lim.vclamp500u_v | >= 0.9 and <= 1.1 V | - | 1.047 .. 1.078 (30 samples) | - | extracted | met |
+| lim_arrival_mc | lim.varr_max_v | >= 0 and <= 1.2 V | - | 1.157 .. 1.183 (30 samples) | - | extracted | met |
+| clamp_settled | ovp.vend_v | >= 0 and <= 1.1 V | 1.005 | 1.017 | 1.016 | schematic | met |
+| lim_tap_agnd_step | lim_taps.step_agnd_mv | >= -5 and <= 5 mV | 0 | 0 | - | extracted | met |
+| lim_tap_agnd_clamp | lim_taps.vclamp_agnd_v | >= 0.9 and <= 1.05 V | 1.009 | - | - | extracted | met |
+| lim_tap_agnd_clamp_sc | lim_taps.vclamp_agnd_v | >= 0.9 and <= 1.1 V | - | 1.062 | - | extracted | met |
+| lim_tap_agnd_leak | lim_taps.leak075_agnd_na | >= 0 and <= 80 nA | 24.87 | 1.804 | - | extracted | met |
+| lim_tap_agnd_arrival | lim_taps.varr_agnd_v | >= 0 and <= 1.2 V | 1.099 | 1.168 | - | extracted | met |
+| lim_tap_avout_step | lim_taps.step_avout_mv | >= -70 and <= -40 mV | -58.48 | -44.57 | - | extracted | met |
+| lim_tap_avout_clamp | lim_taps.vclamp_avout_v | >= 0.9 and <= 1.05 V | 0.9503 | - | - | extracted | met |
+| lim_tap_avout_clamp_sc | lim_taps.vclamp_avout_v | >= 0.9 and <= 1.1 V | - | 1.018 | - | extracted | met |
+| lim_tap_avout_leak | lim_taps.leak075_avout_na | >= 0 and <= 80 nA | 30.92 | 2.254 | - | extracted | met |
+| lim_tap_avout_arrival | lim_taps.varr_avout_v | >= 0 and <= 1.2 V | 1.085 | 1.162 | - | extracted | met |
+| lim_tap_bgnd_step | lim_taps.step_bgnd_mv | >= -5 and <= 5 mV | 0 | 0 | - | extracted | met |
+| lim_tap_bgnd_clamp | lim_taps.vclamp_bgnd_v | >= 0.9 and <= 1.05 V | 1.009 | - | - | extracted | met |
+| lim_tap_bgnd_clamp_sc | lim_taps.vclamp_bgnd_v | >= 0.9 and <= 1.1 V | - | 1.062 | - | extracted | met |
+| lim_tap_bgnd_leak | lim_taps.leak075_bgnd_na | >= 0 and <= 80 nA | 24.87 | 1.804 | - | extracted | met |
+| lim_tap_bgnd_arrival | lim_taps.varr_bgnd_v | >= 0 and <= 1.2 V | 1.099 | 1.168 | - | extracted | met |
+| lim_tap_bvout_step | lim_taps.step_bvout_mv | >= 10 and <= 40 mV | 27.32 | 18.95 | - | extracted | met |
+| lim_tap_bvout_clamp | lim_taps.vclamp_bvout_v | >= 0.9 and <= 1.05 V | 1.036 | - | - | extracted | met |
+| lim_tap_bvout_clamp_sc | lim_taps.vclamp_bvout_v | >= 0.9 and <= 1.1 V | - | 1.081 | - | extracted | met |
+| lim_tap_bvout_leak | lim_taps.leak075_bvout_na | >= 0 and <= 80 nA | 24.75 | 1.807 | - | extracted | met |
+| lim_tap_bvout_arrival | lim_taps.varr_bvout_v | >= 0 and <= 1.2 V | 1.112 | 1.17 | - | extracted | met |
+| lim_tap_ab_step | lim_taps.step_ab_mv | >= -5 and <= 5 mV | 0 | 0 | - | extracted | met |
+| lim_tap_ab_clamp | lim_taps.vclamp_ab_v | >= 0.9 and <= 1.05 V | 1.009 | - | - | extracted | met |
+| lim_tap_ab_clamp_sc | lim_taps.vclamp_ab_v | >= 0.9 and <= 1.1 V | - | 1.062 | - | extracted | met |
+| lim_tap_ab_leak | lim_taps.leak075_ab_na | >= 0 and <= 80 nA | 24.87 | 1.804 | - | extracted | met |
+| lim_tap_ab_arrival | lim_taps.varr_ab_v | >= 0 and <= 1.2 V | 1.099 | 1.168 | - | extracted | met |
+| lim_tap_both_step | lim_taps.step_both_mv | >= -45 and <= -15 mV | -34.95 | -28.01 | - | extracted | met |
+| lim_tap_both_clamp | lim_taps.vclamp_both_v | >= 0.9 and <= 1.05 V | 0.9739 | - | - | extracted | met |
+| lim_tap_both_clamp_sc | lim_taps.vclamp_both_v | >= 0.9 and <= 1.1 V | - | 1.034 | - | extracted | met |
+| lim_tap_both_leak | lim_taps.leak075_both_na | >= 0 and <= 80 nA | 30.54 | 2.255 | - | extracted | met |
+| lim_tap_both_arrival | lim_taps.varr_both_v | >= 0 and <= 1.2 V | 1.094 | 1.163 | - | extracted | met |
+| lim_tap_gap_lo | lim_taps.gap_lo_mv | >= 20 and <= 40 mV | 23.53 | 16.56 | - | extracted | missed |
+| lim_tap_gap_mid | lim_taps.gap_mid_mv | >= 20 and <= 40 mV | 34.95 | 28.01 | - | extracted | met |
+| lim_tap_gap_hi | lim_taps.gap_hi_mv | >= 20 and <= 40 mV | 27.32 | 18.95 | - | extracted | missed |
 | pg_rate | pg.rate_mv | >= 0 and <= 5 mV | 1.222 | 3.307 | 2.85 | schematic | met |
 | pg_ref_settle | pgref.ref_settle_v | >= 0 and <= 0.45 V | 0.01526 | 0.09018 | 0.0008038 | schematic | met |
-| model_vout | model.vout_v | >= 0.75 V | 0.9011 | 0.965 | 0.9347 | model | met |
+| model_vout | model.vout_v | >= 0.75 V | 0.9418 | 0.9972 | 0.9531 | model | met |
 <!-- results: end -->
 
 ## 4. Use
@@ -139,14 +156,15 @@ make, patch, Icarus Verilog, Verilator, KLayout's Python module (as `$PYTHON_EXE
 
 - Test command (CI): `.ci/run`. It builds the netlists and the drawn cells, runs the project's own tests
   (`make test`, which ends with `N passed, N failed`), runs `signoff run` on each configuration in `signoff/`, and
-  prints `signoff/pending`. The drawn cells' configurations run beside the harvester's; the whole run takes about
-  35 minutes on 8 cores (`doc/ci-time.md`).
+  prints `signoff/pending`. The drawn cells' configurations run beside the harvester's, and the crossings' once
+  the harvester's rows have ended. The last clean-clone run took 3,288 s on 8 cores, against a budget of 2,700 s
+  that it misses on this machine (`doc/ci-time.md`, `doc/notes/ci-time.md`, section 6).
 - `make tune` retunes the benches' L-match at typ for -15 dBm on the extracted cells and writes
   `benches/match.inc`.
 - `make om` runs the rectifier's sizing sweep (`doc/om.md`).
-- `make crossings` runs each block's shortest bench, and the overvoltage bench, once at the crossings of the
-  specification's ranges (ss with bcs passives at 0 C, ff with wcs passives at 70 C), outside CI
-  (`doc/crossings.md`).
+- `signoff run signoff/crossings.toml` (in CI) judges the limiter's short benches, the harvester's clamp and
+  stress and each other block's shortest bench at the crossings of the specification's ranges (ss with bcs
+  passives at 0 C, ff with wcs passives at 70 C; `doc/crossings.md`).
 - `make coldstart` runs a -15 dBm cold start of the whole harvester at typ and records PG's rise
   (`doc/coldstart.md`).
 - `make layout-png` draws `doc/fk_rect_stage.png` and `doc/fk_limiter.png` from the cells' GDS.

@@ -7,8 +7,8 @@ given in doc/notes/ci-time.md.
 
 ## 1. Wall time
 
-The whole `.ci/run` (build, own tests, the three sign-off configurations with their faults) took 1925 s on
-8 cores. That run (a clean clone of commit afe9404, with a read-only copy of the shared folder beside it and an empty HOME) had the machine to itself; .ci/run exited 0.
+The whole `.ci/run` (build, own tests, every sign-off configuration with its faults) took 3288 s on
+8 cores. That run (a clean clone of commit f4335b3, with nothing beside it and an empty HOME) had the machine to itself but for edits of documents; .ci/run exited 0.
 
 ## 2. Seconds of each bench
 
@@ -19,187 +19,203 @@ most T/50.
 | bench | RF cycles a run | s at typ | s per RF cycle at typ | other corners (s) |
 |---|---|---|---|---|
 | bank | no RF | 0 | - | fast_hot 0; slow_cold 0 |
-| cin | 500 | 33 | 0.066 | fast_hot 33; slow_cold 32 |
-| eff | 450 | 39 | 0.087 | fast_hot 36; slow_cold 35 |
-| gap | 2288 | 109 | 0.048 | fast_hot 110; slow_cold 108 |
-| gap_strong | 4575 | 325 | 0.071 | fast_hot 351; slow_cold 321 |
+| cin | 500 | 69 | 0.138 | fast_hot 60; slow_cold 69 |
+| eff | 450 | 46 | 0.102 | fast_hot 46; slow_cold 46 |
+| gap | 2288 | 181 | 0.079 | fast_hot 174; slow_cold 193 |
+| gap_strong | 4575 | 517 | 0.113 | fast_hot 545; slow_cold 497 |
 | iq | no RF | 1 | - |  |
-| lim | no RF | 21 | - | fast_hot 21; slow_cold 20; 60 mismatch samples, 1488 in all |
-| lim_loop | no RF | 19 | - | fast_hot 20; slow_cold 19 |
-| lim_taps | no RF | 55 | - |  |
-| model | 24 held runs of 150 in one deck, then 4 or 5 runs of 450, one at a time | 378 | - | fast_hot 387; slow_cold 390 |
-| ovp | 5033 (arrival 2745, from empty 2288) | 338 | - | fast_hot 337; slow_cold 324 |
-| ovp_arr | 1830 | - | - | 8 mismatch samples, 1059 in all |
-| pg | no RF | 2 | - | fast_hot 2; slow_cold 3; 90 mismatch samples, 235 in all |
-| pgref | no RF | 0 | - | fast_hot 1; slow_cold 1 |
-| pgstart | no RF | 3 | - | fast_hot 3; slow_cold 3 |
-| psens | 1350 | 87 | 0.064 | fast_hot 60; slow_cold 58 |
-| rect5 | 900 | 15 | 0.017 | fast_hot 16; slow_cold 15 |
-| sens | 1350 | 106 | 0.079 | fast_hot 105; slow_cold 102; 8 mismatch samples, 582 in all |
-| start | 3660 | 258 | 0.07 | fast_hot 259; slow_cold 247 |
-| start_weak | 10980 | 578 | 0.053 |  |
+| lim | no RF | 33 | - | fast_hot 33; slow_cold 33; 60 mismatch samples, 2168 in all |
+| lim_loop | no RF | 36 | - | fast_hot 37; slow_cold 35 |
+| lim_taps | no RF | 102 | - | slow_cold 101 |
+| model | 24 held runs of 150 in one deck, then 4 or 5 runs of 450, one at a time | 705 | - | fast_hot 722; slow_cold 740 |
+| ovp | 5033 (arrival 2745, from empty 2288) | 518 | - | fast_hot 566; slow_cold 511 |
+| ovp_arr | 1830 | - | - | 8 mismatch samples, 1994 in all |
+| pg | no RF | 4 | - | fast_hot 3; slow_cold 4; 90 mismatch samples, 336 in all |
+| pgref | no RF | 1 | - | fast_hot 1; slow_cold 1 |
+| pgstart | no RF | 4 | - | fast_hot 4; slow_cold 4 |
+| psens | 1350 | 143 | 0.106 | fast_hot 95; slow_cold 95 |
+| rect5 | 900 | 24 | 0.027 | fast_hot 26; slow_cold 25 |
+| sens | 1350 | 134 | 0.099 | fast_hot 136; slow_cold 133; 8 mismatch samples, 1176 in all |
+| start | 3660 | 442 | 0.121 | fast_hot 484; slow_cold 452 |
+| start_weak | 10980 | 1050 | 0.096 |  |
 
-Sum of all runs' seconds: 9150 s.
+Sum of all runs' seconds: 15555 s.
 
 ## 3. Cost of an RF cycle
 
 The table gives the solver's transient seconds for 60 RF cycles of the whole harvester at typ (benches/rfcost.sp,
-rail held at 0.75 V), one run at a time on an otherwise idle machine, before and after the drawn cells were
-redrawn with fewer devices.
+rail held at 0.75 V), one run at a time on an otherwise idle machine, on the drawn cells before and after the
+change that doc/notes/ci-time.md names, both measured on the machine of this run.
 
 | netlist | before (s) | after (s) | after / before |
 |---|---|---|---|
-| stage and limiter extracted (as the sign-off runs) | 5.93 | 3.98 | 0.67 |
-| stage extracted, limiter schematic | 4.49 | 2.26 | 0.50 |
-| limiter extracted, stage schematic | 4.06 | 3.55 | 0.87 |
-| every cell schematic | 2.20 | 2.13 | 0.97 |
+| stage and limiter extracted (as the sign-off runs) | 5.60 | 5.88 | 1.05 |
+| stage extracted, limiter schematic | 3.60 | 4.25 | 1.18 |
+| limiter extracted, stage schematic | 5.07 | 5.26 | 1.04 |
+| every cell schematic | 2.99 | 3.46 | 1.16 |
 
 The drawn cells' extractions hold the devices below (capacitors are the extracted wire and junction loads).
 
 | cell | kind | before | after |
 |---|---|---|---|
 | fk_rect_stage | cap_cmim | 2 | 2 |
-| fk_rect_stage | capacitor | 18 | 19 |
-| fk_rect_stage | sg13_lv_nmos | 16 | 4 |
-| fk_rect_stage | sg13_lv_pmos | 32 | 8 |
-| fk_limiter | cap_cmim | 6 | 6 |
-| fk_limiter | capacitor | 695 | 395 |
-| fk_limiter | rhigh | 93 | 48 |
+| fk_rect_stage | capacitor | 19 | 19 |
+| fk_rect_stage | sg13_lv_nmos | 4 | 4 |
+| fk_rect_stage | sg13_lv_pmos | 8 | 8 |
+| fk_limiter | cap_cmim | 6 | 9 |
+| fk_limiter | capacitor | 395 | 446 |
+| fk_limiter | rhigh | 48 | 44 |
 | fk_limiter | rppd | 1 | 1 |
-| fk_limiter | sg13_hv_pmos | 15 | 15 |
-| fk_limiter | sg13_lv_nmos | 24 | 24 |
-| fk_limiter | sg13_lv_pmos | 18 | 18 |
+| fk_limiter | sg13_hv_nmos | 0 | 5 |
+| fk_limiter | sg13_hv_pmos | 15 | 0 |
+| fk_limiter | sg13_lv_nmos | 24 | 32 |
+| fk_limiter | sg13_lv_pmos | 18 | 22 |
 
 ## 4. Row figures before and after
 
 Each row of signoff/fukar.toml at each corner: the figure of the earlier run (the README's results table, four
 digits) and of this run, and the move (the larger shift of the lowest and the highest value where a row has
-samples). 17 moves exceed 5 mV (or 0.5 dB, 1 deg, 1% of the figure) and are marked.
+samples). 65 moves exceed 5 mV (or 0.5 dB, 1 deg, 1% of the figure) and are marked.
 
 | row | corner | before | after | move |
 |---|---|---|---|---|
-| sensitivity | typ | 0.9002 | 0.9002 | +1.585e-05 V |
-| sensitivity | slow_cold | 0.9088 | 0.9089 | +0.0001144 V |
-| sensitivity | fast_hot | 0.9058 | 0.9047 | -0.001123 V |
-| efficiency | typ | 37.77 | 37.99 | +0.224 % |
-| efficiency | slow_cold | 34.2 | 34.25 | +0.048 % |
-| efficiency | fast_hot | 38.04 | 37.67 | -0.3712 % |
-| clamp | typ | 1.05 | 1.055 | +0.00479 V |
-| clamp | slow_cold | 1.191 | 1.192 | +0.00051 V |
-| clamp | fast_hot | 0.9894 | 0.9892 | -0.000233 V |
-| stress | typ | 1.05 | 1.055 | +0.00479 V |
-| stress | slow_cold | 1.191 | 1.192 | +0.00051 V |
-| stress | fast_hot | 0.9894 | 0.9892 | -0.000233 V |
+| sensitivity | typ | 0.9002 | 0.9032 | +0.003003 V |
+| sensitivity | slow_cold | 0.9089 | 0.9804 | +0.07153 (see the note) V |
+| sensitivity | fast_hot | 0.9047 | 0.9042 | -0.000498 V |
+| efficiency | typ | 37.99 | 38.09 | +0.095 % |
+| efficiency | slow_cold | 34.25 | 34.26 | +0.0059 % |
+| efficiency | fast_hot | 37.67 | 38.09 | +0.4211 (see the note) % |
+| clamp | typ | 1.055 | 1.058 | +0.0029 V |
+| clamp | slow_cold | 1.192 | 1.12 | -0.07186 (see the note) V |
+| clamp | fast_hot | 0.9892 | 1.028 | +0.0391 (see the note) V |
+| stress | typ | 1.055 | 1.058 | +0.0029 V |
+| stress | slow_cold | 1.192 | 1.12 | -0.07186 (see the note) V |
+| stress | fast_hot | 0.9892 | 1.028 | +0.0391 (see the note) V |
 | pg_rise | typ | 0.6055 .. 0.6417 | 0.6055 .. 0.6417 | -2.7e-05 V |
-| pg_rise | slow_cold | - | 0.5974 .. 0.6342 | not in both runs |
-| pg_rise | fast_hot | - | 0.6136 .. 0.6489 | not in both runs |
-| pg_hyst | typ | 47.24 .. 62.23 | 47.79 .. 62.11 | +0.5542 mV |
-| pg_hyst | slow_cold | - | 43.73 .. 58.86 | not in both runs |
-| pg_hyst | fast_hot | - | 49.98 .. 67.59 | not in both runs |
-| gap_vout | typ | 0.7131 | 0.713 | -5.48e-05 V |
-| gap_vout | slow_cold | 0.7138 | 0.7138 | +4.96e-05 V |
-| gap_vout | fast_hot | 0.707 | 0.707 | -1.65e-05 V |
-| gap_pg | typ | 0.9999 | 0.9999 | +1.4e-05 |
-| gap_pg | slow_cold | 1 | 0.9999 | -5.22e-05 |
-| gap_pg | fast_hot | 0.9971 | 0.997 | -5.26e-05 |
-| quiescent | typ | 251.5 | 251.6 | +0.142 nA |
-| main_typ | typ | 0.9128 | 0.9112 | -0.001639 V |
-| main | typ | 0.9692 | 0.9681 | -0.001066 V |
-| main | slow_cold | 1.104 | 1.102 | -0.001658 V |
-| main | fast_hot | 0.8974 | 0.8964 | -0.000962 V |
+| pg_rise | slow_cold | 0.5974 .. 0.6342 | 0.5974 .. 0.6342 | -3.2e-05 V |
+| pg_rise | fast_hot | 0.6136 .. 0.6489 | 0.6136 .. 0.6489 | +4.2e-05 V |
+| pg_hyst | typ | 47.79 .. 62.11 | 47.79 .. 62.11 | +0.0042 mV |
+| pg_hyst | slow_cold | 43.73 .. 58.86 | 43.73 .. 58.86 | +0.0041 mV |
+| pg_hyst | fast_hot | 49.98 .. 67.59 | 49.98 .. 67.59 | +0.0012 mV |
+| gap_vout | typ | 0.713 | 0.7133 | +0.0003481 V |
+| gap_vout | slow_cold | 0.7138 | 0.7139 | +9.21e-05 V |
+| gap_vout | fast_hot | 0.707 | 0.7085 | +0.001493 V |
+| gap_pg | typ | 0.9999 | 0.9999 | +1.43e-05 |
+| gap_pg | slow_cold | 0.9999 | 0.9999 | +4.79e-05 |
+| gap_pg | fast_hot | 0.997 | 0.9971 | +5.5e-05 |
+| quiescent | typ | 251.6 | 220.2 | -31.44 (see the note) nA |
+| main_typ | typ | 0.9112 | 0.9701 | +0.05892 (see the note) V |
+| main | typ | 0.9681 | 0.9696 | +0.001465 V |
+| main | slow_cold | 1.102 | 0.9519 | -0.1501 (see the note) V |
+| main | fast_hot | 0.8964 | 1.003 | +0.1063 (see the note) V |
 | pg_start | typ | 0.6666 | 0.6666 | +3.9e-05 V |
 | pg_start | slow_cold | 0.6516 | 0.6516 | +3.5e-05 V |
 | pg_start | fast_hot | 0.6643 | 0.6643 | +1e-05 V |
-| stability | typ | 46.71 | 46.7 | -0.0087 deg |
-| stability | slow_cold | 46.65 | 46.79 | +0.1448 deg |
-| stability | fast_hot | 62.32 | 62.24 | -0.0817 deg |
-| model_agree | typ | 0.2191 | 0.056 | -0.1631 mV |
-| model_agree | slow_cold | 0.8063 | 1.213 | +0.4067 mV |
-| model_agree | fast_hot | 0.8153 | 0.9876 | +0.1723 mV |
-| eff_model | typ | 33.66 | 33.92 | +0.2627 % |
-| eff_model | slow_cold | 27.5 | 28.35 | +0.8463 (see the note) % |
-| eff_model | fast_hot | 27.52 | 25.63 | -1.886 (see the note) % |
-| cin_var | typ | 5.995 | 7.127 | +1.132 (see the note) % |
-| cin_var | slow_cold | 4.618 | 5.548 | +0.9296 (see the note) % |
-| cin_var | fast_hot | 8.004 | 9.547 | +1.543 (see the note) % |
+| stability | typ | 46.7 | 74.62 | +27.92 (see the note) deg |
+| stability | slow_cold | 46.79 | 77.13 | +30.34 (see the note) deg |
+| stability | fast_hot | 62.24 | 50.75 | -11.49 (see the note) deg |
+| model_agree | typ | 0.056 | 1.999 | +1.943 mV |
+| model_agree | slow_cold | 1.213 | 0.2988 | -0.9142 mV |
+| model_agree | fast_hot | 0.9876 | 0.9161 | -0.07152 mV |
+| eff_model | typ | 33.92 | 33.98 | +0.0601 % |
+| eff_model | slow_cold | 28.35 | 28.4 | +0.0472 % |
+| eff_model | fast_hot | 25.63 | 28.3 | +2.669 (see the note) % |
+| cin_var | typ | 7.127 | 7.127 | +3.872e-05 % |
+| cin_var | slow_cold | 5.548 | 5.548 | -0.000358 % |
+| cin_var | fast_hot | 9.547 | 9.547 | -0.0003442 % |
+| clamp_arrival_mc | slow_cold | 1.166 .. 1.219 | 1.112 .. 1.138 | -0.08107 (see the note) V |
+| sens_mismatch | typ | 0.8808 .. 0.9004 | 0.9012 .. 0.9149 | +0.02036 (see the note) V |
 | bank_leak | typ | 0 | 0 | -0 nA |
 | bank_ceff | typ | 228.4 | 228.4 | +0.02088 pF |
 | bank_ceff | slow_cold | 220.2 | 220.2 | +0.04081 pF |
 | bank_ceff | fast_hot | 233.7 | 233.7 | +0.004885 pF |
-| psens_dbm | typ | -20.03 | -20.24 | -0.2122 dBm |
-| psens_dbm | slow_cold | -18.64 | -18.75 | -0.1139 dBm |
-| psens_dbm | fast_hot | -19.29 | -19.23 | +0.05871 dBm |
-| sens_mismatch | typ | 0.8902 .. 0.9006 | 0.8808 .. 0.9004 | -0.009409 (see the note) V |
-| lim_leak_typ | typ | 73.94 | 73.94 | -0.00482 nA |
-| lim_leak075 | typ | 73.94 | 73.94 | -0.00482 nA |
-| lim_leak075 | slow_cold | 6.415 | 6.415 | -0.000134 nA |
-| lim_leak075 | fast_hot | 544.8 | 544.8 | -0.0476 nA |
-| lim_leak080 | typ | 153.2 | 153.2 | +0.0039 nA |
-| lim_leak080 | slow_cold | 13.82 | 13.82 | +0.00175 nA |
-| lim_leak080 | fast_hot | 911 | 910.9 | -0.1297 nA |
-| lim_sink | typ | 1095 | 1095 | +0.11 uA |
-| lim_sink | slow_cold | 928.8 | 928.6 | -0.1723 uA |
-| lim_sink | fast_hot | 1039 | 1038 | -0.855 uA |
-| lim_toff | typ | 16.08 | 15.88 | -0.2022 (see the note) ns |
-| lim_toff | slow_cold | 24.95 | 24.84 | -0.111 ns |
-| lim_toff | fast_hot | 10.31 | 10.28 | -0.03378 ns |
-| lim_start | typ | 0.8525 | 0.8278 | -0.02471 (see the note) % |
-| lim_start | slow_cold | 0.5439 | 0.5396 | -0.004334 % |
-| lim_start | fast_hot | 2.319 | 2.314 | -0.005306 % |
-| lim_arrival | typ | 1.119 | 1.12 | +0.000634 V |
-| lim_arrival | slow_cold | 1.255 | 1.257 | +0.001716 V |
-| lim_arrival | fast_hot | 1.035 | 1.035 | -0.000215 V |
-| lim_vs_rect5 | typ | 377.4 | 372.8 | -4.601 (see the note) uA |
-| lim_vs_rect5 | slow_cold | 367.6 | 364.4 | -3.239 uA |
-| lim_vs_rect5 | fast_hot | 376.9 | 369 | -7.917 (see the note) uA |
-| gap_strong_vout | typ | 0.8387 | 0.8389 | +0.0002279 V |
-| gap_strong_vout | slow_cold | 0.9596 | 0.9601 | +0.0005061 V |
-| gap_strong_vout | fast_hot | 0.8204 | 0.7961 | -0.02432 (see the note) V |
-| gap_strong_pg | typ | 0.9992 | 0.9992 | -1.5e-06 |
-| gap_strong_pg | slow_cold | 0.9994 | 0.9994 | +1.73e-05 |
-| gap_strong_pg | fast_hot | 0.9957 | 0.9957 | -2.6e-06 |
-| gap_strong_clamp | typ | 1.081 | 1.08 | -0.000525 V |
-| gap_strong_clamp | slow_cold | 1.191 | 1.19 | -0.000708 V |
-| gap_strong_clamp | fast_hot | 1.022 | 1.014 | -0.008074 (see the note) V |
-| iso_junction | typ | -0.1065 | -0.0191 | +0.0874 (see the note) V |
-| iso_junction | slow_cold | -0.05511 | -0.05413 | +0.0009757 V |
-| iso_junction | fast_hot | -0.1314 | -0.05911 | +0.07229 (see the note) V |
-| iso_junction_stress | typ | 1.05 | 1.055 | +0.00479 V |
-| iso_junction_stress | slow_cold | 1.191 | 1.192 | +0.00051 V |
-| iso_junction_stress | fast_hot | 0.9894 | 0.9892 | -0.000233 V |
-| lim_leak_typ_mc | typ | 67.57 .. 85.14 | 66.47 .. 86.27 | +1.134 (see the note) nA |
-| lim_trip_mc | slow_cold | 1.051 .. 1.059 | 1.052 .. 1.06 | +0.000897 V |
-| lim_arrival_mc | slow_cold | 1.236 .. 1.285 | 1.236 .. 1.287 | +0.002209 V |
-| clamp_arrival_mc | slow_cold | 1.178 .. 1.213 | 1.166 .. 1.219 | -0.0119 (see the note) V |
-| clamp_settled | typ | 1.009 | 1.008 | -0.001215 V |
-| clamp_settled | slow_cold | 1.14 | 1.138 | -0.001708 V |
-| clamp_settled | fast_hot | 0.9595 | 0.9582 | -0.001301 V |
+| psens_dbm | typ | -20.24 | -20.27 | -0.02748 dBm |
+| psens_dbm | slow_cold | -18.75 | -18.76 | -0.006002 dBm |
+| psens_dbm | fast_hot | -19.23 | -19.32 | -0.08781 dBm |
+| lim_leak_typ | typ | 73.94 | 24.87 | -49.07 (see the note) nA |
+| lim_leak075 | typ | 73.94 | 24.87 | -49.07 (see the note) nA |
+| lim_leak075 | slow_cold | 6.415 | 1.805 | -4.61 (see the note) nA |
+| lim_leak075 | fast_hot | 544.8 | 303.2 | -241.6 (see the note) nA |
+| lim_leak080 | typ | 153.2 | 39.49 | -113.7 (see the note) nA |
+| lim_leak080 | slow_cold | 13.82 | 3.838 | -9.982 (see the note) nA |
+| lim_leak080 | fast_hot | 910.9 | 383 | -527.9 (see the note) nA |
+| lim_sink | typ | 1095 | 1888 | +792.6 (see the note) uA |
+| lim_sink | slow_cold | 928.6 | 1493 | +564 (see the note) uA |
+| lim_sink | fast_hot | 1038 | 2327 | +1289 (see the note) uA |
+| lim_toff | typ | 15.88 | 10.5 | -5.382 (see the note) ns |
+| lim_toff | slow_cold | 24.84 | 10.01 | -14.83 (see the note) ns |
+| lim_toff | fast_hot | 10.28 | 10.01 | -0.2676 (see the note) ns |
+| lim_start | typ | 0.8278 | 3.464 | +2.637 (see the note) % |
+| lim_start | slow_cold | 0.5396 | 3.803 | +3.263 (see the note) % |
+| lim_start | fast_hot | 2.314 | 3.461 | +1.147 (see the note) % |
+| lim_arrival | typ | 1.12 | 1.098 | -0.02153 (see the note) V |
+| lim_arrival | slow_cold | 1.257 | 1.168 | -0.08943 (see the note) V |
+| lim_arrival | fast_hot | 1.035 | 1.05 | +0.01498 (see the note) V |
+| lim_vs_rect5 | typ | 372.8 | 372.8 | -0.001 uA |
+| lim_vs_rect5 | slow_cold | 364.4 | 364.4 | -0.039 uA |
+| lim_vs_rect5 | fast_hot | 369 | 369 | -0.017 uA |
+| gap_strong_vout | typ | 0.8389 | 0.7894 | -0.04949 (see the note) V |
+| gap_strong_vout | slow_cold | 0.9601 | 0.7473 | -0.2128 (see the note) V |
+| gap_strong_vout | fast_hot | 0.7961 | 0.8033 | +0.007246 (see the note) V |
+| gap_strong_pg | typ | 0.9992 | 0.9991 | -0.0001249 |
+| gap_strong_pg | slow_cold | 0.9994 | 0.9989 | -0.0004944 |
+| gap_strong_pg | fast_hot | 0.9957 | 0.9951 | -0.0005684 |
+| gap_strong_clamp | typ | 1.08 | 1.114 | +0.03437 (see the note) V |
+| gap_strong_clamp | slow_cold | 1.19 | 1.099 | -0.09065 (see the note) V |
+| gap_strong_clamp | fast_hot | 1.014 | 1.08 | +0.06647 (see the note) V |
+| iso_junction | typ | -0.0191 | -0.0191 | -3.2e-06 V |
+| iso_junction | slow_cold | -0.05413 | -0.05475 | -0.0006185 V |
+| iso_junction | fast_hot | -0.05911 | -0.05911 | -3.5e-06 V |
+| iso_junction_stress | typ | 1.055 | 1.058 | +0.0029 V |
+| iso_junction_stress | slow_cold | 1.192 | 1.12 | -0.07186 (see the note) V |
+| iso_junction_stress | fast_hot | 0.9892 | 1.028 | +0.0391 (see the note) V |
+| lim_leak_typ_mc | typ | 66.47 .. 86.27 | 23.17 .. 27.78 | -58.49 (see the note) nA |
+| lim_trip_mc | slow_cold | 1.052 .. 1.06 | 1.047 .. 1.078 | +0.01754 (see the note) V |
+| lim_arrival_mc | slow_cold | 1.236 .. 1.287 | 1.157 .. 1.183 | -0.1041 (see the note) V |
+| clamp_settled | typ | 1.008 | 1.005 | -0.00277 V |
+| clamp_settled | slow_cold | 1.138 | 1.017 | -0.1207 (see the note) V |
+| clamp_settled | fast_hot | 0.9582 | 1.016 | +0.05818 (see the note) V |
 | lim_tap_agnd_step | typ | 0 | 0 | +0 mV |
-| lim_tap_agnd_clamp | typ | 1.006 | 1.006 | -0.000159 V |
-| lim_tap_agnd_leak | typ | 73.94 | 73.94 | -0.00481 nA |
-| lim_tap_agnd_arrival | typ | 1.117 | 1.118 | +0.000789 V |
-| lim_tap_avout_step | typ | -35.14 | -35.16 | -0.0166 mV |
-| lim_tap_avout_clamp | typ | 0.9705 | 0.9707 | +0.0001844 V |
-| lim_tap_avout_leak | typ | 78.08 | 78.07 | -0.00927 nA |
-| lim_tap_avout_arrival | typ | 1.118 | 1.118 | -0.000326 V |
+| lim_tap_agnd_step | slow_cold | - | 0 | not in both runs |
+| lim_tap_agnd_clamp | typ | 1.006 | 1.009 | +0.002811 V |
+| lim_tap_agnd_leak | typ | 73.94 | 24.87 | -49.07 (see the note) nA |
+| lim_tap_agnd_leak | slow_cold | - | 1.804 | not in both runs |
+| lim_tap_agnd_arrival | typ | 1.118 | 1.099 | -0.01946 (see the note) V |
+| lim_tap_agnd_arrival | slow_cold | - | 1.168 | not in both runs |
+| lim_tap_avout_step | typ | -35.16 | -58.48 | -23.32 (see the note) mV |
+| lim_tap_avout_step | slow_cold | - | -44.57 | not in both runs |
+| lim_tap_avout_clamp | typ | 0.9707 | 0.9503 | -0.02037 (see the note) V |
+| lim_tap_avout_leak | typ | 78.07 | 30.92 | -47.15 (see the note) nA |
+| lim_tap_avout_leak | slow_cold | - | 2.254 | not in both runs |
+| lim_tap_avout_arrival | typ | 1.118 | 1.085 | -0.03297 (see the note) V |
+| lim_tap_avout_arrival | slow_cold | - | 1.162 | not in both runs |
 | lim_tap_bgnd_step | typ | 0 | 0 | +0 mV |
-| lim_tap_bgnd_clamp | typ | 1.006 | 1.006 | -0.000159 V |
-| lim_tap_bgnd_leak | typ | 73.94 | 73.94 | -0.00483 nA |
-| lim_tap_bgnd_arrival | typ | 1.119 | 1.12 | +0.000632 V |
-| lim_tap_bvout_step | typ | 19.79 | 19.8 | +0.014 mV |
-| lim_tap_bvout_clamp | typ | 1.025 | 1.026 | +0.000645 V |
-| lim_tap_bvout_leak | typ | 73.83 | 73.83 | +0.00073 nA |
-| lim_tap_bvout_arrival | typ | 1.12 | 1.12 | +0.000267 V |
+| lim_tap_bgnd_step | slow_cold | - | 0 | not in both runs |
+| lim_tap_bgnd_clamp | typ | 1.006 | 1.009 | +0.002811 V |
+| lim_tap_bgnd_leak | typ | 73.94 | 24.87 | -49.07 (see the note) nA |
+| lim_tap_bgnd_leak | slow_cold | - | 1.804 | not in both runs |
+| lim_tap_bgnd_arrival | typ | 1.12 | 1.099 | -0.02139 (see the note) V |
+| lim_tap_bgnd_arrival | slow_cold | - | 1.168 | not in both runs |
+| lim_tap_bvout_step | typ | 19.8 | 27.32 | +7.522 (see the note) mV |
+| lim_tap_bvout_step | slow_cold | - | 18.95 | not in both runs |
+| lim_tap_bvout_clamp | typ | 1.026 | 1.036 | +0.01013 (see the note) V |
+| lim_tap_bvout_leak | typ | 73.83 | 24.75 | -49.08 (see the note) nA |
+| lim_tap_bvout_leak | slow_cold | - | 1.807 | not in both runs |
+| lim_tap_bvout_arrival | typ | 1.12 | 1.112 | -0.008378 (see the note) V |
+| lim_tap_bvout_arrival | slow_cold | - | 1.17 | not in both runs |
 | lim_tap_ab_step | typ | 0 | 0 | +0 mV |
-| lim_tap_ab_clamp | typ | 1.006 | 1.006 | -0.000159 V |
-| lim_tap_ab_leak | typ | 73.94 | 73.94 | -0.00482 nA |
-| lim_tap_ab_arrival | typ | 1.118 | 1.119 | +0.001079 V |
-| pg_rate | typ | 1.078 | 1.222 | +0.1442 mV |
-| pg_rate | slow_cold | 3.764 | 3.307 | -0.4567 mV |
-| pg_rate | fast_hot | 3.484 | 2.85 | -0.6339 mV |
+| lim_tap_ab_step | slow_cold | - | 0 | not in both runs |
+| lim_tap_ab_clamp | typ | 1.006 | 1.009 | +0.002811 V |
+| lim_tap_ab_leak | typ | 73.94 | 24.87 | -49.07 (see the note) nA |
+| lim_tap_ab_leak | slow_cold | - | 1.804 | not in both runs |
+| lim_tap_ab_arrival | typ | 1.119 | 1.099 | -0.02042 (see the note) V |
+| lim_tap_ab_arrival | slow_cold | - | 1.168 | not in both runs |
+| pg_rate | typ | 1.222 | 1.222 | +0.00022 mV |
+| pg_rate | slow_cold | 3.307 | 3.307 | +0.00025 mV |
+| pg_rate | fast_hot | 2.85 | 2.85 | +7e-05 mV |
 | pg_ref_settle | typ | 0.01526 | 0.01526 | +2e-07 V |
 | pg_ref_settle | slow_cold | 0.09018 | 0.09018 | +4.9e-06 V |
 | pg_ref_settle | fast_hot | 0.0008038 | 0.0008038 | -1.8e-08 V |
-| model_vout | typ | 0.901 | 0.9011 | +0.000112 V |
-| model_vout | slow_cold | 0.9647 | 0.965 | +0.000339 V |
-| model_vout | fast_hot | 0.9406 | 0.9347 | -0.005935 (see the note) V |
+| model_vout | typ | 0.9011 | 0.9418 | +0.04066 (see the note) V |
+| model_vout | slow_cold | 0.965 | 0.9972 | +0.03218 (see the note) V |
+| model_vout | fast_hot | 0.9347 | 0.9531 | +0.01842 (see the note) V |

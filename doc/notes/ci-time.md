@@ -87,3 +87,51 @@ In the run of afe9404 the sign-off's rows took 1,178 s and its faults 739 s. The
 show the model bench of rect_uncrossed_model at typ and slow_cold side by side, and at fast_hot only once typ had
 ended), so the model bench, about 380 s a corner, ran twice in a row there, and the 30-minute aim is missed by
 about two minutes. The longest single run is start_weak (578 s).
+
+## 6. The comparator limiter and the crossings in CI
+
+The limiter was rebuilt (doc/notes/limiter-comparator.md) and drawn anew (doc/notes/limiter-layout.md: 59
+extracted MOS with six dummies, 44 rhigh units, 9 cmim, 446 wire capacitors, against 57, 48, 6 and 395), and the
+crossings became a configuration of their own in CI. doc/ci-time.md now compares with the README of 67941c8
+(the clean-clone run of afe9404), and its rfcost columns were both measured on the machine of the new run: the
+cells of 67941c8 ("before") and of f4335b3 ("after").
+
+### Wall time
+
+| run | commit | wall | sign-off rows | faults | run-seconds |
+|---|---|---|---|---|---|
+| clean clone, doc/ci-time.md before | afe9404 | 1,925 s | 1,178 s | 739 s | 9,150 |
+| clean clone, 30 arrival samples, stability_mc, crossings with the other blocks' benches, beside the harvester | 5080cf5 | 4,520 s | 3,191 s | 1,315 s | 26,481 |
+| clean clone, 8 arrival samples, crossings after the harvester's rows | f4335b3 | 3,288 s | 1,987 s | 1,290 s | 15,555 |
+
+The budget is 2,700 s, so CI misses it on this machine by 588 s. The machine is slower than the one that ran
+afe9404: 60 RF cycles of the unchanged cells of 67941c8, one run alone, take 5.60 s here against 3.98 s then
+(doc/ci-time.md, section 3, and the previous version of that table), 1.41 times as long; afe9404's 1,925 s would be
+about 2,700 s at that ratio. The new limiter itself costs 5 % more a cycle extracted (5.88 s against 5.60 s), and
+its schematic 16 % more than the old schematic. Measured on 5080cf5 and left out of CI for it: 22 arrival samples
+(6,835 run-seconds for 30), the loop's margin under mismatch (30 lim_loop runs, now a recorded run), and the other
+blocks' benches at the crossings (763 run-seconds, now recorded runs in doc/crossings.md). The crossings now start
+when the harvester's rows have ended (.ci/run), so that their 535 s run beside the faults, which ran two model
+benches at a time for most of their 1,290 s; the run of 5080cf5 ran them beside the rows.
+
+### The rows' moves (doc/ci-time.md, section 4)
+
+Every move marked there comes with the new limiter, except model_agree's and the model rows', which follow the
+transistor runs that the model is compared with:
+
+- the limiter alone (lim_leak*, lim_sink, lim_toff, lim_start, lim_arrival*, lim_trip_mc, lim_tap_*): the new
+  cell's figures, section 6 of doc/notes/limiter-comparator.md (leak at 0.75 V typ 74 to 25 nA, sink at 1.15 V
+  1.6 to 2.2 times, the ideal arrival at slow_cold 1.257 to 1.168 V, the cold-start share 0.8 to 3.5 % at typ);
+- clamp, stress, iso_junction_stress, clamp_arrival_mc, clamp_settled: the rail's peak at +5 dBm, 1.192 to 1.120 V
+  at slow_cold and 0.989 to 1.028 V at fast_hot, with the new limiter's trip at 1.009, 1.062 and 1.024 V at
+  0.5 mA (typ, slow_cold, fast_hot; schematic);
+- quiescent (252 to 220 nA), sensitivity at slow_cold (+71.5 mV), sens_mismatch, main_typ and main, efficiency
+  at fast_hot (+0.42 points), model_vout, eff_model: the lower leak below the trip at typ and slow_cold, and the
+  higher trip at fast_hot; sensitivity, efficiency, gap_vout and psens_dbm lose nothing at any corner
+  (largest loss 0.5 mV of sensitivity at fast_hot);
+- stability: 74.6, 77.1 and 50.7 deg against 46.7, 46.8 and 62.2: the comparator's feed-forward cmim on NG lifts
+  typ and slow_cold, and fast_hot is lowest, where the pair's tail is largest;
+- gap_strong_vout (slow_cold 0.960 to 0.747 V, typ 0.839 to 0.789 V) and gap_strong_clamp: the gap starts from a
+  lower clamp at slow_cold (1.099 V against 1.19 V), and the shunt lets go of a falling rail more slowly (the
+  limiter's rail falls 216 mV in the first microsecond after the field stops at slow_cold, against 187 mV); the
+  row keeps 57 mV to its 0.69 V.
