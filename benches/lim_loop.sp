@@ -30,12 +30,8 @@ IR 0 vr dc 0 ac 1
 * rshunt: without it the operating point solved from a fresh start settled, in some runs, on a false
 * solution of the limiter's high-impedance nodes (detected by the current check below); 1e12 ohm a node adds pA
 .option rshunt=1e12
-* itl1: at slow_cold under mismatch the default 100 Newton iterations of an operating point ran out (sample 26 of
-* 30 at 30 uA, 100 kohm); gmin and source stepping failed, and the transient op that ngspice falls back on ramps the
-* rail, whose slope charges the tail's bias node B through CB: it ended with B at 0.174 V, where the DC sweep gives
-* 0.086 V, and the shunt sinking 13 uA, not 30 uA. B, the divider's nodes and an open TAPB carry pA at slow_cold.
-* With 1000 iterations the direct solve converges at every point of the 30 samples and the five corners, and points
-* that converged before give the same figures to five digits.
+* itl1: with the default 100 iterations some slow_cold samples fell back on the transient op, whose rail ramp
+* charges the tail's node B through CB and gave a false point (doc/notes/limiter-comparator.md, section 3).
 .option itl1=1000
 * No .nodeset for the detector: with one (PG high, X low) the operating point at the 1 mA point of typ settled with
 * the limiter sinking 1.19 mA, not 1 mA (a second solution of the comparator's high-impedance nodes, which the
@@ -49,10 +45,8 @@ set nbad = 0
 foreach rr 4e3 100e3
   foreach it 10e-6 30e-6 100e-6 300e-6 1000e-6
     * each point from a fresh start, reached by a DC sweep: an operating point solved from a distant one
-    * can settle on a false solution of the high-impedance nodes, so the shunt current is checked too. The false
-    * solutions seen were 19-57 % off the point (1.19 mA and 1.46 mA for 1 mA, 13 uA for 30 uA); the check allows
-    * 10 %, since the pA nodes (B, the divider, an open TAPB) leave the extracted cell's op a few % off the sweep
-    * (96.5 uA for 100 uA at slow_cold, sample 10), which moves a point along the range, not off it
+    * can settle on a false solution of the high-impedance nodes, so the shunt current is checked too: the false
+    * solutions seen were 19-57 % off, the pA nodes leave a true point a few % off (section 3 of the same note)
     alterparam rrect = $rr
     reset
     dc VA 0.6 1.4 1m

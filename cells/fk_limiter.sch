@@ -19,10 +19,8 @@ T {DC path (the specification's family): D1 over D2, diode-connected lv PMOS (bu
 that rises steeply with VOUT; MM1 and MM2, two units of D1, copy it into the rhigh string R1A+R1+RT+R2 (~11 MOhm typ) on NG.
 D1, D2, MM1, MM2: 0.15 um / 6 um: the mirror gate M carries 4 small gates (~4 fF), so M is no 1 us pole in the clamp loop.
 MA (0.15 um / 7 um, source TAPA): TAPA to VOUT adds it to the copy. MT (1 um / 0.5 um, gate TAPB) shorts RT (500 of 4000 um)
-with TAPB at VOUT. PT (0.3 um / 1 um, gate at GND) holds an open TAPB low by its off-state current. PA (0.3 um / 1 um)
-holds an open TAPA low with its gate on NG: with the shunt on, NG rises ~0.25 V above M and MA conducts backwards from
-NG into TAPA, which rose to 0.4-0.9 V at 1 mA typ with PA's gate at GND, switched MHT in through SA and gave the cell a
-second DC state. At 0.75 V NG is near GND, so PA is off and costs nothing with TAPA at VOUT. PK (32 um / 1 um, gate at GND)
+with TAPB at VOUT. PT (0.3 um / 1 um, gate at GND) holds an open TAPB low. PA (0.3 um / 1 um) has its gate on NG: with
+the shunt on, MA conducts backwards from NG into an open TAPA, and PA holds it low; at 0.75 V it is off. PK (32 um / 1 um, gate at GND)
 sinks NG with its off-state current; CK1, CK2 (1.5 pF, cmim 22.35 um squares) kick its source SK below GND when the rail
 falls, so the shunt lets go within ~10 ns; RK (rhigh 200 um) returns SK. Two CK units, not four: the kick's coupling
 of the rail into NG lowered the loop's phase margin at fast_hot to 46 deg with four.} 0 0 0 0 0.2 0.2 {}

@@ -1,5 +1,7 @@
 # The crossings of the specification's ranges
 
+## 1. Corners
+
 The sign-off's corners pair the slow process with the wcs passives at 0 C (slow_cold) and the fast process with
 the bcs passives at 70 C (fast_hot). The specification's ranges also hold their crossings, which
 signoff/crossings.corners.toml names:
@@ -8,6 +10,8 @@ signoff/crossings.corners.toml names:
 |---|---|---|---|---|
 | ss_bcs_cold | ss | 0 C | bcs | the highest MOS thresholds with the lowest rhigh sheet resistance: the limiter's DC path, whose copy current flows in the string, sets the clamp there |
 | ff_wcs_hot | ff | 70 C | wcs | the lowest thresholds with the highest rhigh: leakage, the cold start's share, the loop's phase margin |
+
+## 2. Rows
 
 signoff/crossings.toml (kind models, in CI) runs the limiter's short benches and the harvester's overvoltage
 bench at both crossings, with the drawn stage and limiter extracted and the bank and the detector on their
@@ -20,7 +24,7 @@ schematics, nominal devices, and holds them to the rows that the sign-off's corn
 Every figure is in doc/datasheet.md, section 4 (rows crossing_*, written by `tclsh scripts/results.tcl` from
 the CI run), with the run that made it. A row not met is on signoff/pending with its figure and reason.
 
-## The other blocks (recorded runs)
+## 3. The other blocks (recorded runs)
 
 The other blocks' shortest benches are benches of the same configuration with no rows, so CI does not run them:
 `signoff sim signoff/crossings.toml sens rect5 bank pgstart --corner ss_bcs_cold,ff_wcs_hot`. They were rows in
