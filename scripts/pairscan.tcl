@@ -10,7 +10,8 @@
 #
 # As the bench's post script (project root, SIGNOFF_DIR = the run folder):
 #     tclsh scripts/pairscan.tcl
-# reads $SIGNOFF_DIR/run.sp, $SIGNOFF_DIR/ovp_a.raw and ovp_b.raw, works in $SIGNOFF_DIR/pairscan/ and prints
+# reads $SIGNOFF_DIR/run.sp and the raw files of the bench's five runs, $SIGNOFF_DIR/ovp_a.raw .. ovp_e.raw,
+# works in $SIGNOFF_DIR/pairscan/ and prints
 #     vpair_max_v = X
 # and comment lines naming the worst pair, its device and its run. Elsewhere:
 #     tclsh scripts/pairscan.tcl -dir FOLDER ?-netlist FILE? ?-raw FILE ...?
@@ -332,7 +333,7 @@ proc pairscan::main {argv} {
         set dir $env(SIGNOFF_DIR)
     }
     if {$netlist eq ""} { set netlist $dir/run.sp }
-    if {![llength $raws]} { set raws [list $dir/ovp_a.raw $dir/ovp_b.raw] }
+    if {![llength $raws]} { set raws [lmap run {a b c d e} {string cat $dir/ovp_ $run .raw}] }
     set result [pairscan::scan $netlist $raws $dir/pairscan]
     set w [dict get $result worst]
     set kinds [join [lmap {m n} [dict get $result devices] {string cat "$n $m"}] {, }]

@@ -125,7 +125,8 @@ case pairscan_command_line {
     set dir $tmpdir/pairscan_run
     file mkdir $dir
     file copy -force $ps_net $dir/run.sp
-    file copy -force $ps_raws/pairscan_v2.raw $dir/ovp_a.raw
+    # the bench's five runs: the worst pair in run b
+    foreach run {a c d e} { file copy -force $ps_raws/pairscan_v2.raw $dir/ovp_$run.raw }
     file copy -force $ps_raws/pairscan_v1.raw $dir/ovp_b.raw
     set code [catch {exec env SIGNOFF_DIR=$dir tclsh $root/scripts/pairscan.tcl 2>@1} out]
     expect {$code == 0} "the script failed: $out"
