@@ -11,7 +11,7 @@ gap_strong: a 2 us RF gap at 4 uA from a rail clamped by a +5 dBm field, then th
 * judges it at 1.2-1.5 us after an arrival), so the gap starts 2 us in, from a clamp as settled as the ovp bench
 * judges it; a shorter lead would start the gap higher and flatter the droop. The gap is the specification's
 * 2 us. The return is judged over 1 us, 0.2 us for the rail to reach the clamp and the rest for the limiter's
-* overshoot (its loop's phase margin is about 47 deg at the slow corners, so it rings once).
+* overshoot.
 XS    RFP RFN ENV               fk_rfsource pav=3.1623e-3 freq=915e6
 VENV  ENV 0                     PWL(0 1 2u 1 2.01u 0 4u 0 4.01u 1)
 XH    RFP RFN VOUT PG TAPA TAPB 0 fk_harvester

@@ -2,7 +2,7 @@ Fukar design review
 ===================
 
 The review of the plan (R1 to R10), the second review's cases (C1 to C3), the review of the first working
-harvester (L1 to L10), the findings of later building work (D1 to D7) and the review of the drawn core, the
+harvester (L1 to L10), the findings of later building work (D1 to D8) and the review of the drawn core, the
 model and the datasheet (V1 to V8) are kept in the table below. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Severity is *high* where a row of the specification fails or cannot be judged, *medium* where a design target or
@@ -196,10 +196,10 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
        rhigh's sheet resistance.
      - high
      - The comparator limiter (V1) holds the clamp there at 1.130 V (crossing_clamp, CI run of 5080cf5, extracted).
-       The limiter alone still sinks 0.5 mA at 1.124 V there, above its own 0.9-1.1 V window: at the slow
-       corners its DC path sets the trip, and a 1:3 copy that brings it to 1.071 V costs 63 mV of sensitivity at
+       Until D8 the limiter alone sank 0.5 mA at 1.124 V there, above its own 0.9-1.1 V window: at the slow
+       corners its DC path set the trip, and a 1:3 copy that brings it to 1.071 V costs 63 mV of sensitivity at
        typ (doc/notes/limiter-comparator.md, section 5).
-     - signoff/crossings.toml (doc/crossings.md); pending crossing_lim_trip
+     - signoff/crossings.toml (doc/crossings.md); row crossing_lim_trip
    * - D4
      - The first drawn limiter's long Metal3 channel put about 60 fF on TH and 50 fF on Y against estimates of 3
        and 13 fF; the ovp arrival at slow_cold reached 1.212 V against the clamp row's 1.2 V.
@@ -236,6 +236,11 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - The schematic gives the finger counts as drawn (ng 2 and 4). stage_current rose 45% at typ, the match was
        retuned (V_to 0.531 V), sens.vout_v moved at most 1.2 mV (doc/notes/stage-layout.md).
      - signoff run signoff/fk_rect_stage.toml (row stage_current); make tune
+   * - D8
+     - +5 dBm rising on a settled limiter (after a 2-3 us gap, or onto 0.95 V) peaked 1.229 V at slow_cold.
+     - high
+     - Tail biased by a copy of D1, a second CF, taps in the comparator: 1.118 V.
+     - ovp runs c-e; crossings
    * - V1
      - The limiter holds the clamp by 9 mV at slow_cold and misses it under mismatch and at the ss, bcs-passives
        crossing; the rail settles 40 mV above the clamp_settled target; 5 of 30 typ samples leak over 80 nA; the
@@ -249,7 +254,7 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
        clamp 1.120 V at slow_cold and 1.130 V at ss with bcs passives; lim_arrival 1.168 V; lim_arrival_mc
        1.157-1.183 V; lim_leak_typ_mc 23.2-27.8 nA; clamp_arrival_mc 1.110-1.138 V over 30 samples;
        clamp_settled 1.017 V; phase margin at least 50.7 deg at the corners and 52.7 deg at the crossings. The
-       limiter's own trip at ss with bcs passives, 1.124 V, stays above its 0.9-1.1 V window (D3).
+       limiter's own trip at ss with bcs passives, 1.124 V, stayed above its 0.9-1.1 V window until D8 (D3).
      - rows lim_arrival, lim_arrival_mc, lim_leak_typ_mc, clamp_arrival_mc (8 samples in CI), clamp_settled,
        stability; signoff/crossings.toml; recorded run lim_loop with 30 samples at slow_cold
    * - V2
@@ -295,9 +300,9 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - medium
      - The taps are a two-bit trim of the rebuilt limiter: TAPA adds a unit to the comparator's hv half and to the
        DC copy, TAPB a unit to its lv half and shorts part of the string. Schematic: four levels 23.5, 34.9 and
-       27.3 mV apart at typ; at slow_cold 16.6, 28.0 and 19.0 mV, two gaps short of 20 mV, since the DC path
-       carries more of the clamp there; every strap keeps its clamp, leak and arrival rows at typ and slow_cold.
-     - rows lim_tap_* at typ and slow_cold; pending lim_tap_gap_lo, lim_tap_gap_hi
+       27.3 mV apart at typ; at slow_cold 16.6, 28.0 and 19.0 mV, two gaps short of 20 mV until D8; every strap
+       keeps its clamp, leak and arrival rows at typ and slow_cold.
+     - rows lim_tap_* at typ and slow_cold
    * - V7
      - A 300 us point of the model takes 27 s in Icarus, 7 times faster than ngspice; at -20 dBm its VOUT is 86 mV
        off the transistors.

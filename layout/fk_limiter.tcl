@@ -93,10 +93,14 @@ proc drop4 {net x1 y} {
 load fk_limiter_parts
 set nv {viasrc 0 viadrn 0 viagate 0 guard 0 doports 0}
 
-# The long PMOS (the DC mirror and the pre-bias diodes) sit above the channel, right of the cmims, in a
+# the device row right of the hv pair row, and the long PMOS above the channel, start dx further right, past
+# the nine-unit hv row
+set dx 7.2
+
+# The long PMOS (the DC mirror and the tail's bias copy) sit above the channel, right of the cmims, in a
 # substrate tap ring of their own (bx0 .. bx0 + 26.4, y 43.6 .. 73.8): QA, QB, QC at the bottom, D2 above
 # them and the mirror column on top. Their drops run down to the channel.
-set bx0 92.8
+set bx0 [expr {92.8 + $dx}]
 set by0 43.6
 set bx1 [expr {$bx0 + 26.4}]
 set by1 73.8
@@ -117,11 +121,12 @@ foreach dev $mir_rows {
 set d2_y 58.5
 place sg13g2::sg13_lv_pmos d2 $mx $d2_y w 0.15 l 6 nf 1 topc 1 botc 0 {*}$nv
 
-# pre-bias QA, QB, QC (0.15 um x 20 um), stacked, each in an n-well at its own source
+# QA, QB, QC (0.15 um x 13 um, gates on M), stacked, each in an n-well at its own source
 set qx [expr {$bx0 + 2.5}]
+set ql 13.0
 set q_rows {QA 46.0 QB 50.1 QC 54.2}
 foreach {dev y} $q_rows {
-    place sg13g2::sg13_lv_pmos q$dev $qx $y w 0.15 l 20 nf 1 topc 1 botc 0 {*}$nv
+    place sg13g2::sg13_lv_pmos q$dev $qx $y w 0.15 l $ql nf 1 topc 1 botc 0 {*}$nv
 }
 
 # loads in one n-well at VOUT: PX beside its mirror PN, PY beside PYC
@@ -132,28 +137,28 @@ place sg13g2::sg13_lv_pmos pn [expr {$lx + 2.5}] $ld_y w 2 l 0.5 nf 4 topc 1 bot
 place sg13g2::sg13_lv_pmos py [expr {$lx + 7.5}] $ld_y w 2 l 0.5 nf 1 topc 1 botc 0 {*}$nv
 place sg13g2::sg13_lv_pmos pyc [expr {$lx + 10.0}] $ld_y w 2 l 0.5 nf 1 topc 1 botc 0 {*}$nv
 
-# divider V1-V5 (4 um x 0.3 um), one row, each in an n-well at its own source
+# divider V1-V5 (8 um x 0.3 um), one row, each in an n-well at its own source
 set vx0 0.6
 set v_p 4.3
 set v_y 1.5
 for {set k 0} {$k < 5} {incr k} {
-    place sg13g2::sg13_lv_pmos v$k [expr {$vx0 + $v_p * $k}] $v_y w 4 l 0.3 nf 1 topc 1 botc 0 {*}$nv
+    place sg13g2::sg13_lv_pmos v$k [expr {$vx0 + $v_p * $k}] $v_y w 8 l 0.3 nf 1 topc 1 botc 0 {*}$nv
 }
 
-# threshold pairs: one hv row (dummy, MH1, MHT, MH2, dummy) and one lv row (dummy, ML1, MLT, ML2, dummy) of
-# single-finger units 1.8 um apart; the tap unit sits between the two halves, so each pair's centroid is
-# the tap unit's. MHT (3.5 um) is raised 0.5 um so that its gate bar lines up with the others'.
+# threshold pairs: one hv row (dummy, MHT1, MH1, MHT2, MH2, MHT3, MH3, MHT4, dummy) and one lv row (dummy, ML1,
+# MLT, ML2, dummy) of single-finger units 1.8 um apart, each group centred on the row's middle. The MHT units
+# (2.25 um) are raised 1.75 um so that their gate bars line up with the others'.
 set mh_x0 38.0
 set mh_y 1.0
-set mh_units {DUM MH1 MHT MH2 DUM}
-set ml_x0 51.0
+set mh_units {DUM MHT MH MHT MH MHT MH MHT DUM}
+set ml_x0 [expr {51.0 + $dx}]
 set ml_y 1.0
 set ml_units {DUM ML1 MLT ML2 DUM}
 set pair_p 1.8
 set i 0
 foreach dev $mh_units {
-    set w [expr {$dev eq "MHT" ? 3.5 : 4}]
-    set dy [expr {$dev eq "MHT" ? 0.5 : 0.0}]
+    set w [expr {$dev eq "MHT" ? 2.25 : 4}]
+    set dy [expr {$dev eq "MHT" ? 1.75 : 0.0}]
     place sg13g2::sg13_hv_nmos mh$i [expr {$mh_x0 + $pair_p * $i}] [expr {$mh_y + $dy}] w $w l 0.5 nf 1 topc 1 botc 0 {*}$nv
     incr i
 }
@@ -163,38 +168,38 @@ foreach dev $ml_units {
     incr i
 }
 # tap switches beside their rows
-set sa_x [expr {$mh_x0 + $pair_p * 5 + 0.6}]
-set sb_x [expr {$ml_x0 + $pair_p * 5 + 0.6}]
+set sa_x [expr {$mh_x0 + $pair_p * [llength $mh_units] + 0.6}]
+set sb_x [expr {$ml_x0 + $pair_p * [llength $ml_units] + 0.6}]
 set sw_y 1.0
 place sg13g2::sg13_lv_nmos sa $sa_x $sw_y w 1 l 0.13 nf 1 topc 1 botc 0 {*}$nv
 place sg13g2::sg13_lv_nmos sb $sb_x $sw_y w 1 l 0.13 nf 1 topc 1 botc 0 {*}$nv
 
 # tail MB (4 fingers of 2 um) with MBD beside it; NWC (4 fingers of 1 um) with NW beside it
-set mb_x 64.0
+set mb_x [expr {64.0 + $dx}]
 set mbd_x [expr {$mb_x + 4.6}]
-set nwc_x 71.5
+set nwc_x [expr {71.5 + $dx}]
 set nw_x [expr {$nwc_x + 4.6}]
 set nb_y 1.0
 place sg13g2::sg13_lv_nmos mb $mb_x $nb_y w 2 l 0.5 nf 4 topc 1 botc 0 conn_gates 1 {*}$nv
-place sg13g2::sg13_lv_nmos mbd $mbd_x $nb_y w 0.5 l 0.5 nf 1 topc 1 botc 0 {*}$nv
+place sg13g2::sg13_lv_nmos mbd $mbd_x $nb_y w 1 l 0.5 nf 1 topc 1 botc 0 {*}$nv
 place sg13g2::sg13_lv_nmos nwc $nwc_x $nb_y w 1 l 0.5 nf 4 topc 1 botc 0 conn_gates 1 {*}$nv
 place sg13g2::sg13_lv_nmos nw $nw_x $nb_y w 1 l 0.5 nf 1 topc 1 botc 0 {*}$nv
 
-# shunt MS (10 fingers of 4 um, the schematic's) with RS; PK (2 fingers of 16 um)
-set ms_x 80.5
+# shunt MS (10 fingers of 4 um, the schematic's) with RS; PK (2 fingers of 8 um)
+set ms_x [expr {80.5 + $dx}]
 set ms_y 1.0
 place sg13g2::sg13_lv_nmos ms $ms_x $ms_y w 4 l 0.13 nf 10 topc 1 botc 1 conn_gates 1 {*}$nv
-set rs_x 87.5
+set rs_x [expr {87.5 + $dx}]
 set rs_y 1.0
-place sg13g2::rppd rs $rs_x $rs_y w 3 l 2 bar 0 vias 0 guard 0 doports 0
-set pk_x 93.0
+place sg13g2::rppd rs $rs_x $rs_y w 3 l 1 bar 0 vias 0 guard 0 doports 0
+set pk_x [expr {93.0 + $dx}]
 set pk_y 1.0
-place sg13g2::sg13_lv_nmos pk $pk_x $pk_y w 16 l 1 nf 2 topc 1 botc 1 conn_gates 1 {*}$nv
+place sg13g2::sg13_lv_nmos pk $pk_x $pk_y w 8 l 1 nf 2 topc 1 botc 1 conn_gates 1 {*}$nv
 
 # tap devices
-set mt_x 100.8
-set pt_x 104.3
-set pa_x 108.3
+set mt_x [expr {100.8 + $dx}]
+set pt_x [expr {104.3 + $dx}]
+set pa_x [expr {108.3 + $dx}]
 set tap_y 1.0
 place sg13g2::sg13_lv_nmos mt $mt_x $tap_y w 1 l 0.5 nf 1 topc 1 botc 0 {*}$nv
 place sg13g2::sg13_lv_nmos pt $pt_x $tap_y w 0.3 l 1 nf 1 topc 1 botc 0 {*}$nv
@@ -213,16 +218,17 @@ set res_p 0.98
 place sg13g2::rhigh rh $res_x $res_y w 0.5 l $res_l nx $res_n bar 0 vias 0 guard 0 doports 0
 set res_x2 [expr {$res_x + $res_p * ($res_n - 1) + 2.04}]
 
-# capacitors in one column right of the array, left-aligned at cx0, from the bottom: CB (8 um), CF (17 um),
+# capacitors in one column right of the array, left-aligned at cx0, from the bottom: CB (11.3 um), CF (17 um),
 # CT1-CT3 and CB1-CB2 (8.2 um units, each group in one abutted strip), CK1 under CK2 (22.35 um). Each cell is
 # its cap plus 1.2 um of bottom plate, 3 um apart. CB and CF come first, because their bottom plates are the
 # tail's bias B and the shunt's gate NG. B's wiring load weakens the kick through CB: with CB at the top of
-# the column it raised the limiter's arrival bound at slow_cold by 29 mV.
+# the column it raised the limiter's arrival bound at slow_cold by 29 mV. CF2 (17 um) stands right of the
+# column, above the long PMOS, so that its NG plate drops straight to the channel.
 set cx0 64.0
 set ck_p 23.55
 set u_p 9.4
 set cb_y  46.5
-set cf_y  [expr {$cb_y + 9.2 + 3.0}]
+set cf_y  [expr {$cb_y + 12.5 + 3.0}]
 set ct_y  [expr {$cf_y + 18.2 + 3.0}]
 set cbs_y [expr {$ct_y + $u_p + 3.0}]
 set cap_y [expr {$cbs_y + $u_p + 3.0}]
@@ -236,14 +242,17 @@ for {set c 0} {$c < 3} {incr c} {
 for {set c 0} {$c < 2} {incr c} {
     place sg13g2::cap_cmim cbs$c [expr {$cx0 + $u_p * $c}] $cbs_y w 8.2 l 8.2 doports 0
 }
-place sg13g2::cap_cmim cb $cx0 $cb_y w 8 l 8 doports 0
+place sg13g2::cap_cmim cb $cx0 $cb_y w 11.3 l 11.3 doports 0
+set cf2_x 99.0
+set cf2_y 78.0
+place sg13g2::cap_cmim cf2 $cf2_x $cf2_y w 17 l 17 doports 0
 
 flatten fk_limiter
 load fk_limiter
 
 # ----------------------------------------------------------------- wells and taps
 # substrate tap rings (GND) around the device row, the long PMOS and the rhigh array
-set ring_x2 112.8
+set ring_x2 [expr {112.8 + $dx}]
 box values -2.0 -1.0 $ring_x2 18.5
 sg13g2::subconn_guard_draw
 box values $bx0 $by0 $bx1 $by1
@@ -260,14 +269,14 @@ rect nwell $mx $mir_y0 [expr {$mx + 8.36}] [expr {$mir_y0 + $mir_p * 5 + 0.92}]
 box values [expr {$mx - 1.0}] [expr {$d2_y - 0.9}] [expr {$mx + 9.6}] [expr {$d2_y + 1.3}]
 sg13g2::nwell_draw
 foreach {dev y} $q_rows {
-    box values [expr {$qx - 1.0}] [expr {$y - 0.9}] [expr {$qx + 22.4}] [expr {$y + 1.6}]
+    box values [expr {$qx - 1.0}] [expr {$y - 0.9}] [expr {$qx + $ql + 4.4}] [expr {$y + 1.6}]
     sg13g2::nwell_draw
 }
 box values [expr {$lx - 0.7}] [expr {$ld_y - 0.7}] [expr {$lx + 12.2}] [expr {$ld_y + 3.5}]
 sg13g2::nwell_draw
 for {set k 0} {$k < 5} {incr k} {
     set x [expr {$vx0 + $v_p * $k}]
-    box values [expr {$x - 0.6}] [expr {$v_y - 0.7}] [expr {$x + 2.2}] [expr {$v_y + 5.4}]
+    box values [expr {$x - 0.6}] [expr {$v_y - 0.7}] [expr {$x + 2.2}] [expr {$v_y + 9.4}]
     sg13g2::nwell_draw
 }
 
@@ -333,17 +342,20 @@ wire2 GND [expr {$mx + 6.90}] $by0 [expr {$d2_y + 0.46}]
 via1 [expr {$mx + 6.90}] $by0
 
 # ----------------------------------------------------------------- QA, QB, QC
-# Per row (frame): left pad x 0.33-0.59 (source) to the ring's left side; gate bar 0.70-20.66 joined to the
-# right pad (drain). Each row's diode node leaves from a via1 on its gate bar and its ring from a via1 on the
-# ring's lower side, every drop at its own x.
-foreach {dev y} $q_rows dg {QA QB B} ring {VOUT QA QB} xg {20.0 18.5 6.1} xr {1.0 2.5 4.0} {
+# Per row (frame): left pad x 0.33-0.59 (source) to the ring's left side; gate bar 0.70 to l + 0.66 on M;
+# right pad (drain) from x l + 0.77 out to the right on Metal1, a via1 and the drop of its node, each row's at
+# its own x. M comes down from D2's ring on the Metal2 strap at strap_m, with a via1 on each gate bar. Each
+# ring leaves from a via1 on its lower side.
+foreach {dev y} $q_rows dn {QA QB B} ring {VOUT QA QB} xd {1.6 2.3 3.0} xr {1.0 2.5 4.0} {
     rect m1 [expr {$qx - 1.0}] [expr {$y + 0.38}] [expr {$qx + 0.59}] [expr {$y + 0.54}]
-    rect m1 [expr {$qx + 20.50}] [expr {$y + 0.38}] [expr {$qx + 21.03}] [expr {$y + 0.845}]
-    via1 [expr {$qx + $xg}] [expr {$y + 0.765}]
-    drop $dg [expr {$qx + $xg}] [expr {$y + 0.765}]
+    rect m1 [expr {$qx + $ql + 0.77}] [expr {$y + 0.38}] [expr {$qx + $ql + $xd + 0.2}] [expr {$y + 0.54}]
+    via1 [expr {$qx + $ql + $xd}] [expr {$y + 0.46}]
+    drop $dn [expr {$qx + $ql + $xd}] [expr {$y + 0.46}]
+    via1 $strap_m [expr {$y + 0.765}]
     via1 [expr {$qx + $xr}] [expr {$y - 0.9}]
     drop $ring [expr {$qx + $xr}] [expr {$y - 0.9}]
 }
+rect m2 [expr {$strap_m - 0.2}] [expr {[lindex $q_rows 1] + 0.565}] [expr {$strap_m + 0.2}] [expr {$d2_y + 1.3}]
 # the block's substrate ring to the GND lane
 via1 [expr {$bx1 - 0.5}] $by0
 drop GND [expr {$bx1 - 0.5}] $by0
@@ -377,7 +389,7 @@ via1 [expr {$lx + 6.3}] [expr {$ld_y + 3.5}]
 drop VOUT [expr {$lx + 6.3}] [expr {$ld_y + 3.5}]
 
 # ----------------------------------------------------------------- V1-V5
-# frame: source strip x 0.33-0.59, drain strip 1.01-1.27 (y 0.38-4.24), gate bar 0.67-0.93 (y 4.45-4.61).
+# frame: source strip x 0.33-0.59, drain strip 1.01-1.27 (y 0.38-8.24), gate bar 0.67-0.93 (y 8.45-8.61).
 # Each source runs left to its ring; each drain joins its gate bar. Drains leave from the strip, sources from
 # the Metal1 to the ring.
 set v_src {V1 V2 TQ V4 VOUT}
@@ -385,7 +397,7 @@ set v_drn {GND V1 V2 TQ V4}
 for {set k 0} {$k < 5} {incr k} {
     set x [expr {$vx0 + $v_p * $k}]
     rect m1 [expr {$x - 0.6}] [expr {$v_y + 2.0}] [expr {$x + 0.59}] [expr {$v_y + 2.4}]
-    rect m1 [expr {$x + 0.93}] [expr {$v_y + 4.24}] [expr {$x + 1.27}] [expr {$v_y + 4.61}]
+    rect m1 [expr {$x + 0.93}] [expr {$v_y + 8.24}] [expr {$x + 1.27}] [expr {$v_y + 8.61}]
     drop_from [lindex $v_drn $k] [expr {$x + 1.14}] [expr {$v_y + 3.0}]
     via1 [expr {$x - 0.15}] [expr {$v_y + 2.2}]
     drop [lindex $v_src $k] [expr {$x - 0.15}] [expr {$v_y + 2.2}]
@@ -423,7 +435,7 @@ proc pair_row {x0 y0 w units drains gnet ys yd} {
     rect m2 [expr {$xs - 0.2}] [expr {$y0 + $ys - 0.2}] [expr {$x0 + $pair_p * ($n - 2) + 0.35}] [expr {$y0 + $ys + 0.2}]
     drop S $xs [expr {$y0 + $ys}]
 }
-pair_row $mh_x0 $mh_y 4 $mh_units {- X XT X -} VOUT 2.0 3.0
+pair_row $mh_x0 $mh_y 4 $mh_units {- XT X XT X XT X XT -} VOUT 2.4 3.2
 pair_row $ml_x0 $ml_y 2 $ml_units {- Y YT Y -} TQ 0.7 1.6
 
 # switches: source strip x 0.02-0.28, drain strip 0.53-0.79 (y 0.25-1.11), gate bar 0.275-0.535 (y 1.32-1.48)
@@ -459,7 +471,7 @@ proc diode {x y w net} {
     drop $net [expr {$x + 0.59}] [expr {$y + $w + 0.65}]
 }
 four $mb_x $nb_y 2 S B
-diode $mbd_x $nb_y 0.5 B
+diode $mbd_x $nb_y 1 B
 four $nwc_x $nb_y 1 NG W
 diode $nw_x $nb_y 1 W
 
@@ -481,20 +493,20 @@ rect m1 [expr {$ms_x + 2.5}] [expr {$ms_y + 4.51}] [expr {$ms_x + 2.9}] [expr {$
 cut via1 [expr {$ms_x + 2.7}] [expr {$ms_y + 4.75}]
 drop NG [expr {$ms_x + 2.7}] [expr {$ms_y + 4.6}]
 # RS: top head SS (Metal2 down to the SS line), bottom head GND (Metal1 to the ring)
-rect m1 [expr {$rs_x + 0.1}] [expr {$rs_y + 2.63}] [expr {$rs_x + 0.5}] [expr {$rs_y + 3.3}]
-via1 [expr {$rs_x + 0.3}] [expr {$rs_y + 3.1}]
-rect m2 [expr {$rs_x + 0.15}] [expr {$rs_y + 0.9}] [expr {$rs_x + 0.45}] [expr {$rs_y + 3.1}]
+rect m1 [expr {$rs_x + 0.1}] [expr {$rs_y + 1.63}] [expr {$rs_x + 0.5}] [expr {$rs_y + 2.3}]
+via1 [expr {$rs_x + 0.3}] [expr {$rs_y + 2.1}]
+rect m2 [expr {$rs_x + 0.15}] [expr {$rs_y + 0.9}] [expr {$rs_x + 0.45}] [expr {$rs_y + 2.1}]
 rect m1 [expr {$rs_x + 0.5}] -1.0 [expr {$rs_x + 2.5}] [expr {$rs_y + 0.23}]
 
 # ----------------------------------------------------------------- PK
-# strips at x 0.02, 1.40, 2.78 (y 0.44-16.30): sources SK on a line at y 3.0-3.4 (out at the left strip),
+# strips at x 0.02, 1.40, 2.78 (y 0.44-8.30): sources SK on a line at y 3.0-3.4 (out at the left strip),
 # drain NG from its top
 cut via1 [expr {$pk_x + 0.15}] [expr {$pk_y + 3.2}]
 cut via1 [expr {$pk_x + 2.91}] [expr {$pk_y + 3.2}]
 rect m2 [expr {$pk_x - 0.05}] [expr {$pk_y + 3.0}] [expr {$pk_x + 3.11}] [expr {$pk_y + 3.4}]
 drop SK [expr {$pk_x + 0.15}] [expr {$pk_y + 3.0}]
-cut via1 [expr {$pk_x + 1.53}] [expr {$pk_y + 16.0}]
-drop NG [expr {$pk_x + 1.53}] [expr {$pk_y + 15.8}]
+cut via1 [expr {$pk_x + 1.53}] [expr {$pk_y + 8.0}]
+drop NG [expr {$pk_x + 1.53}] [expr {$pk_y + 7.8}]
 rect m1 [expr {$pk_x + 0.5}] -1.0 [expr {$pk_x + 2.5}] [expr {$pk_y + 0.23}]
 
 # ----------------------------------------------------------------- MT, PT, PA
@@ -627,7 +639,7 @@ rect m6 [expr {$cx0 + 0.8}] [expr {$cbs_y + 0.8}] [expr {$cx0 + 2 * $u_p - 0.8}]
 # CK (SK over VOUT)
 set plates [list \
     top    [expr {$cb_y + 2.0}]                VOUT \
-    bottom [expr {$cb_y + 9.2 - 3.0}]          B    \
+    bottom [expr {$cb_y + 12.5 - 3.0}]         B    \
     top    [expr {$cf_y + 2.0}]                VOUT \
     bottom [expr {$cf_y + 18.2 - 3.0}]         NG   \
     top    [expr {$ct_y + 2.0}]                VOUT \
@@ -641,6 +653,9 @@ foreach {side y net} $plates {
     ${side}_plate $cx0 $y [expr {$cx0 - 4.0 - 1.6 * $k}] $net
     incr k
 }
+# CF2 (VOUT over NG): its verticals stand left of it, NG's (the higher run) further left
+top_plate $cf2_x [expr {$cf2_y + 2.0}] [expr {$cf2_x - 4.0}] VOUT
+bottom_plate $cf2_x [expr {$cf2_y + 18.2 - 3.0}] [expr {$cf2_x - 5.6}] NG
 
 # ----------------------------------------------------------------- checks of the drawing
 # no two nets' drops within 0.65 um of each other over a common height, no two nets' spans on one lane
@@ -678,7 +693,7 @@ foreach net {VOUT GND TAPA TAPB} {
 # Magic writes no EXTBlock and no nSD for these; scripts/res_marks.py adds them from this list
 set f [open fk_limiter.res w]
 puts $f "rhigh [expr {$res_x - 0.3}] [expr {$res_y - 0.3}] [expr {[ux [expr {$res_n - 1}]] + 0.8}] [expr {$res_y + $res_l + 1.2}]"
-puts $f "rppd [expr {$rs_x - 0.3}] [expr {$rs_y - 0.3}] [expr {$rs_x + 3.3}] [expr {$rs_y + 3.2}]"
+puts $f "rppd [expr {$rs_x - 0.3}] [expr {$rs_y - 0.3}] [expr {$rs_x + 3.3}] [expr {$rs_y + 2.2}]"
 close $f
 
 # ----------------------------------------------------------------- output (make layout runs this in build/layout)

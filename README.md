@@ -36,7 +36,7 @@ The cells of the IP are listed below with their views and ports.
 | fk_rect_stage | xschem, drawn | RFP RFN VL VH GND | NMOS pair (16 um) and PMOS pair (32 um), cross-coupled, gates driven by two 22 um cmim pumps whose bottom plates are the pins. The NMOS sit in an isolated p-well at VL over nBuLay, with the n-ring at VH; the PMOS wells are at VH. Drawn as 62.4 um x 26.16 um in 8 um fingers (NMOS 2 + 2, PMOS 4 + 4: 12 extracted MOS), interdigitated and mirrored about the P/PB axis (doc/fk_rect_stage.png). |
 | fk_rectifier | SPICE | RFP RFN VOUT GND | two stages in series |
 | fk_bank | xschem | VOUT GND | 44,000 um2 of thick-oxide NMOS gate with cmim stacked above it |
-| fk_limiter | xschem, drawn | VOUT GND TAPA TAPB | a wide NMOS shunt with a source resistor, its gate NG driven by two paths: two diode-connected lv PMOS whose current is mirrored into an rhigh string (the DC level), and a comparator of the rail against the gate-source difference of an hv and an lv NMOS on a five-diode divider, whose tail is fed by the rail's slope, with a difference output into NG (the arrival); a feed-forward cmim from the rail to NG for the loop's phase margin, an off-state pull-down and a kick that turns the shunt off when the rail falls. TAPA and TAPB add units to the pair: four trip levels. Drawn as 122.7 um x 153.0 um: mirror and pair rows in common-centroid unit arrays with dummies, the shunt in ten 4 um fingers, the string as one array of 44 rhigh units of 100 um with two dummies, the cmims in one column (59 extracted MOS; doc/fk_limiter.png, doc/notes/limiter-layout.md). |
+| fk_limiter | xschem, drawn | VOUT GND TAPA TAPB | a wide NMOS shunt with a source resistor, its gate NG driven by two paths: two diode-connected lv PMOS whose current is mirrored into an rhigh string, and a comparator of the rail against the gate-source difference of an hv and an lv NMOS on a five-diode divider, with a difference output into NG. The comparator's tail rests at a copy of the diodes' current and follows the rail's slope, so the comparator holds the clamp and answers an arrival, also on a rail resting near the clamp. Two feed-forward cmims from the rail to NG for the loop's phase margin, an off-state pull-down and a kick that turns the shunt off when the rail falls. TAPA and TAPB add units to the comparator's pair: four clamp levels. Drawn as 129.9 um x 156.3 um: mirror and pair rows in common-centroid unit arrays with dummies, the shunt in ten 4 um fingers, the string as one array of 44 rhigh units of 100 um with two dummies, the cmims in one column and one beside it (63 extracted MOS; doc/fk_limiter.png, doc/notes/limiter-layout.md). |
 | fk_pgood | xschem | VOUT GND PG | compensated six-diode rail divider against the gate-source difference of an hv and an lv NMOS, a slope boost into the comparator's tail, hysteresis by a mirror ratio switched from PG, an output inverter |
 | fk_harvester | SPICE | RFP RFN VOUT PG TAPA TAPB GND | the IP's top level |
 
@@ -46,13 +46,12 @@ alone (`signoff sim signoff/fukar.toml lim_taps --corner typ,slow_cold --schemat
 
 | strap | clamp level at 0.5 mA, typ | step, typ | clamp level, slow_cold | step, slow_cold |
 |---|---|---|---|---|
-| TAPA to VOUT | 0.950 V | -58.5 mV | 1.018 V | -44.6 mV |
-| TAPA and TAPB to VOUT | 0.974 V | -34.9 mV | 1.034 V | -28.0 mV |
-| none (default); TAPA to GND, TAPB to GND, TAPA to TAPB | 1.009 V | 0 | 1.062 V | 0 |
-| TAPB to VOUT | 1.036 V | +27.3 mV | 1.081 V | +19.0 mV |
+| TAPA to VOUT | 0.913 V | -64.5 mV | 0.953 V | -46.5 mV |
+| TAPA and TAPB to VOUT | 0.944 V | -33.2 mV | 0.977 V | -23.4 mV |
+| none (default); TAPA to GND, TAPB to GND, TAPA to TAPB | 0.977 V | 0 | 1.000 V | 0 |
+| TAPB to VOUT | 1.010 V | +32.8 mV | 1.026 V | +26.2 mV |
 
-The levels are 23.5, 34.9 and 27.3 mV apart at typ and 16.6, 28.0 and 19.0 mV apart at slow_cold, where two gaps
-fall short of the 20 mV aimed at (signoff/pending).
+The levels are 31.3, 33.2 and 32.8 mV apart at typ and 23.2, 23.4 and 26.2 mV apart at slow_cold.
 
 ## 3. Results
 
@@ -163,8 +162,9 @@ make, patch, Icarus Verilog, Verilator, KLayout's Python module (as `$PYTHON_EXE
   `benches/match.inc`.
 - `make om` runs the rectifier's sizing sweep (`doc/om.md`).
 - `signoff run signoff/crossings.toml` (in CI) judges the limiter's short benches, the harvester's clamp and
-  stress and each other block's shortest bench at the crossings of the specification's ranges (ss with bcs
-  passives at 0 C, ff with wcs passives at 70 C; `doc/crossings.md`).
+  stress at the crossings of the specification's ranges (ss with bcs passives at 0 C, ff with wcs passives at
+  70 C) and at ss with wcs passives at 70 C; each other block's shortest bench at the first two is a recorded
+  run (`doc/crossings.md`).
 - `make coldstart` runs a -15 dBm cold start of the whole harvester at typ and records PG's rise
   (`doc/coldstart.md`).
 - `make layout-png` draws `doc/fk_rect_stage.png` and `doc/fk_limiter.png` from the cells' GDS.

@@ -4,17 +4,18 @@
 
 The sign-off's corners pair the slow process with the wcs passives at 0 C (slow_cold) and the fast process with
 the bcs passives at 70 C (fast_hot). The specification's ranges also hold their crossings, which
-signoff/crossings.corners.toml names:
+signoff/crossings.corners.toml names with the slow process at the hot end:
 
 | crossing | process | temperature | resistors, capacitors, HBTs | what it stresses |
 |---|---|---|---|---|
 | ss_bcs_cold | ss | 0 C | bcs | the highest MOS thresholds with the lowest rhigh sheet resistance: the limiter's DC path, whose copy current flows in the string, sets the clamp there |
 | ff_wcs_hot | ff | 70 C | wcs | the lowest thresholds with the highest rhigh: leakage, the cold start's share, the loop's phase margin |
+| ss_wcs_hot | ss | 70 C | wcs | the slow process hot: the limiter's comparator balances highest there (0.96 V), and the clamp answers an arrival on a resting rail latest |
 
 ## 2. Rows
 
 signoff/crossings.toml (kind models, in CI) runs the limiter's short benches and the harvester's overvoltage
-bench at both crossings, with the drawn stage and limiter extracted and the bank and the detector on their
+bench at the three crossings, with the drawn stage and limiter extracted and the bank and the detector on their
 schematics, nominal devices, and holds them to the rows that the sign-off's corners hold them to:
 
 - the harvester: crossing_clamp and crossing_stress (bench ovp, the specification's clamp and stress rows);
@@ -29,7 +30,9 @@ the CI run), with the run that made it. A row not met is on signoff/pending with
 The other blocks' shortest benches are benches of the same configuration with no rows, so CI does not run them:
 `signoff sim signoff/crossings.toml sens rect5 bank pgstart --corner ss_bcs_cold,ff_wcs_hot`. They were rows in
 the clean-clone CI run of commit 5080cf5, whose figures are below (stage and limiter extracted), each against the
-bound that the corners' row holds it to. They cost about 760 s of that run's run-seconds, and CI took 4,520 s
+bound that the corners' row holds it to. They were not run at ss_wcs_hot. The limiter has changed since
+(doc/notes/limiter-comparator.md, section 7); the sensitivity with the present limiter is given below the
+table. They cost about 760 s of that run's run-seconds, and CI took 4,520 s
 against its 2,700 s budget, so they left CI.
 
 | figure | bound (row at the corners) | ss_bcs_cold | ff_wcs_hot |

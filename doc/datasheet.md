@@ -39,7 +39,8 @@ The IP's pins are listed below.
 The IP is specified over the conditions below. The sign-off's corners are typ (tt, 27 C, typical passives),
 slow_cold (ss, 0 C, the resistor, capacitor and HBT models at their wcs corners) and fast_hot (ff, 70 C, the
 passives at their bcs corners), as signoff/corners.toml sets them. The crossings of the ranges, ss with the bcs
-passives at 0 C and ff with the wcs passives at 70 C, are judged by signoff/crossings.toml (doc/crossings.md).
+passives at 0 C, ff with the wcs passives at 70 C and ss with the wcs passives at 70 C, are judged by
+signoff/crossings.toml (doc/crossings.md).
 Mismatch runs use fixed seeds.
 
 | parameter | range |
@@ -57,7 +58,7 @@ where a row has them. "extracted" means that every cell of the bench is drawn an
 whole-harvester benches the stage and the limiter are extracted and the bank and the detector are schematics.
 "model" marks the real-number model's figures, whose tables come from the same corner's cells. The rows up to
 cin_var are the specification's; the rest are the project's own design targets. The rows crossing_* come from
-signoff/crossings.toml, at the two crossings of section 3, so their typ column is "-".
+signoff/crossings.toml, at the three crossings of section 3, so their typ column is "-".
 
 <!-- characteristics: begin -->
 Written by `tclsh scripts/results.tcl` from the sign-off runs of .ci/run of 2026-12-25 02:14 UTC (signoff run on
@@ -190,21 +191,20 @@ tap levels are in section 6 and whose rows are in section 4.
 
 The tap pins are a two-bit trim of the limiter's trip, open by default, and every row of section 4 judges that
 default. A pin at VOUT is a 1; a pin open (held low inside), at GND or strapped to the other pin is a 0. TAPA adds
-a unit to the hv half of the limiter's comparator and to its DC copy (trip lower); TAPB adds a unit to the lv half
-and shorts part of the string (trip higher). The levels below are the limiter alone, schematic (`signoff sim
-signoff/fukar.toml lim_taps --corner typ,slow_cold --schematic`); each strap has rows of its own at typ and
-slow_cold (lim_tap_*, section 4, on the extracted cell).
+four units to the hv half of the limiter's comparator and one to its DC copy (clamp lower); TAPB adds a unit to
+the lv half and shorts part of the string (clamp higher). The levels below are the limiter alone, schematic
+(`signoff sim signoff/fukar.toml lim_taps --corner typ,slow_cold,fast_hot --schematic`); each strap has rows of
+its own at typ and slow_cold (lim_tap_*, section 4, on the extracted cell).
 
 | strap | rail at 0.5 mA, typ | step, typ | rail at 0.5 mA, slow_cold | step, slow_cold |
 |---|---|---|---|---|
-| TAPA to VOUT | 0.950 V | -58.5 mV | 1.018 V | -44.6 mV |
-| TAPA and TAPB to VOUT | 0.974 V | -34.9 mV | 1.034 V | -28.0 mV |
-| none (default); TAPA to GND; TAPB to GND; TAPA to TAPB | 1.009 V | 0 | 1.062 V | 0 |
-| TAPB to VOUT | 1.036 V | +27.3 mV | 1.081 V | +19.0 mV |
+| TAPA to VOUT | 0.913 V | -64.5 mV | 0.953 V | -46.5 mV |
+| TAPA and TAPB to VOUT | 0.944 V | -33.2 mV | 0.977 V | -23.4 mV |
+| none (default); TAPA to GND; TAPB to GND; TAPA to TAPB | 0.977 V | 0 | 1.000 V | 0 |
+| TAPB to VOUT | 1.010 V | +32.8 mV | 1.026 V | +26.2 mV |
 
-The four levels are 23.5, 34.9 and 27.3 mV apart at typ, and 16.6, 28.0 and 19.0 mV apart at slow_cold, where
-two gaps are below the 20 mV aimed at (signoff/pending). At fast_hot they are 34.9, 19.4 and 35.8 mV apart (not a
-row). The steps shrink at slow_cold because the DC path, which the taps move less, carries more of the clamp there.
+The four levels are 31.3, 33.2 and 32.8 mV apart at typ, and 23.2, 23.4 and 26.2 mV apart at slow_cold. At
+fast_hot they are 37.2, 38.0 and 38.1 mV apart (not a row), with TAPA to VOUT at 0.890 V.
 
 ## 7. Layout
 
@@ -216,7 +216,7 @@ detector are not drawn.
 | cell | size | notes |
 |---|---|---|
 | fk_rect_stage | 62.4 um x 26.16 um | 8 um fingers (NMOS 2 a device, PMOS 4 a device: 12 extracted MOS); NMOS in an isolated p-well over nBuLay; fingers interdigitated and mirrored about the P/PB axis (doc/notes/stage-layout.md) |
-| fk_limiter | 122.7 um x 153.0 um | the DC mirror (MM1 and MM2 about D1, MA beside them), the hv and lv pair rows with their tap units and dummies, the divider in one row, the shunt in ten 4 um fingers, the rhigh string as one array of 100 um units (42 and two dummies), the cmims in one column; 59 extracted MOS (doc/notes/limiter-layout.md) |
+| fk_limiter | 129.9 um x 156.3 um | the DC mirror (MM1 and MM2 about D1, MA beside them), the hv and lv pair rows with their tap units and dummies, the divider in one row, the shunt in ten 4 um fingers, the rhigh string as one array of 100 um units (42 and two dummies), the cmims in one column and CF2 beside it; 63 extracted MOS (doc/notes/limiter-layout.md) |
 
 ![rectifier stage](fk_rect_stage.png)
 
@@ -260,10 +260,6 @@ rail should take tables with rails down to 0.20 V, as `make sweeps` characterise
 
 The pending list (signoff/pending) holds what is not met yet. In words:
 
-- The limiter's trim: at slow_cold two of the three gaps between its four levels are 16.6 and 19.0 mV against
-  the 20 mV aimed at (schematic; section 6).
-- At ss with bcs passives and 0 C the limiter alone sinks 0.5 mA at 1.124 V (schematic), above its own 0.9-1.1 V
-  window; the harvester's clamp there is met (doc/crossings.md, doc/notes/limiter-comparator.md, section 5).
 - The sign-off's LVS cannot hold the stage's isolation device (isolbox). The ovp bench's junction figures stand in.
 - The model reads 86 mV low at -20 dBm and 4 uA, where the net rail current changes by only 7.5 uA per volt and
   the tables' one Thevenin line an amplitude misses the rectifier's curved current by 0.8 uA; it is not a row,

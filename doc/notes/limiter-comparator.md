@@ -2,8 +2,10 @@
 
 Schematic figures (ngspice, kit models), limiter alone unless stated. Sizing runs: hand-written copies of the
 cell under build/, with the decks lim.sp, lim_loop.sp and lim_taps.sp and small DC decks, at typ, slow_cold,
-fast_hot and the two crossings (ss with bcs passives at 0 C, ff with wcs passives at 70 C). The cell that came
-out of them is cells/fk_limiter.sch; its figures in section 6 are `signoff sim` runs of the benches.
+fast_hot and the two crossings (ss with bcs passives at 0 C, ff with wcs passives at 70 C), and for section 7 at
+ss with wcs passives at 70 C too. Sections 2-6 describe the comparator as first built, with its figures in
+section 6; section 7 gives the changes that made it answer an arrival from a resting rail, and the cell's
+figures since (cells/fk_limiter.sch).
 
 ## 1. What failed in the cell before
 
@@ -49,7 +51,8 @@ other pin a 0. TAPA adds MHT to MH (trip lower) and MA to the DC copy; TAPB adds
 RT. At typ the four levels are 0.950, 0.974, 1.009 and 1.036 V, 24, 35 and 27 mV apart. At slow_cold the DC path
 carries more of the clamp (the pair's DC tail is ~2 nA there), the steps shrink, and the gaps are 17, 28 and 19 mV:
 two of three below the 20 mV aimed at. MLT at 2.4 and 2.8 um was run: slow_cold's low gap stays at 17 mV and
-fast_hot's middle gap falls to 12 and 6 mV, so the 2 um unit stays. The slow_cold gap rows are open items.
+fast_hot's middle gap falls to 12 and 6 mV, so the 2 um unit stayed. Section 7's cell, whose comparator carries
+the clamp at every corner, closed both gaps (23.2 and 26.2 mV at slow_cold).
 
 ## 5. The trip at ss with bcs passives
 
@@ -64,8 +67,8 @@ sheet resistance is the lowest. The harvester's clamp there is 1.110 V (crossing
 | MM3, a third unit of the copy (1:3) | 1.071 V | 1.015 V | 0.957 V | 0.999 V | sens at typ 0.840 V against 0.903 V: the limiter draws 21 uA at 0.90 V |
 
 The copy ratio moves the trip at every corner alike, and the sensitivity bench's rail at typ sits near 0.90 V,
-so the window's top at ss with bcs passives and the sensitivity at typ cannot both be held by the ratio. The row
-stays open with its figure (signoff/pending).
+so the window's top at ss with bcs passives and the sensitivity at typ could not both be held by the ratio.
+Section 7's cell, whose comparator carries the clamp, sinks 0.5 mA at 1.02 V there (schematic).
 
 ## 6. Figures
 
@@ -99,3 +102,129 @@ On the schematic, fast_hot's phase margin, 48.8 deg at 100 kohm and 100 uA, miss
 row holds 45 deg; the extracted cell gives 50.7 deg).
 The margin falls with the rail's resistance: NG's feed-forward CF and the kick CK both couple the rail into NG,
 and at fast_hot the pair's tail is largest. Not mended here.
+
+## 7. Arrivals on a resting rail and returns after a gap
+
+### 7.1 What failed
+
+The ovp bench's runs c, d and e start the +5 dBm field from the limiter's DC state near the clamp: c and d stop
+the field for 2 and 3 us on the settled clamp and let it return, e raises it with a 10 ns edge on a rail resting
+at 0.95 V under -15 dBm. On the cell of section 6 (stage and limiter extracted) the highest rail was:
+
+| run | slow_cold | typ | fast_hot | ss_wcs_hot | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|
+| a (arrival from -15 dBm at 0.75 V) | 1.1201 | 1.0579 | 1.0283 | 1.0965 | 1.1299 | 1.0260 |
+| c (2 us gap) | 1.2028 | 1.1458 | 1.0857 | 1.2307 | 1.2528 | 1.0767 |
+| d (3 us gap) | 1.2125 | 1.1520 | 1.0744 | 1.2368 | 1.2550 | 1.0683 |
+| e (rail at 0.95 V) | 1.2288 | 1.1152 | 1.1019 | 1.2203 | 1.2584 | 1.0859 |
+
+The clamp row missed at slow_cold and the crossing's at ss with bcs and with wcs passives. The limiter alone on
+the bank, from its DC state at 0.95 V, under an ideal 0.5 mA step peaked at 1.248 V at slow_cold (1.154 V from
+0.75 V).
+
+### 7.2 Cause
+
+The tail's bias QA-QC (four subthreshold diodes with MBD) passed pA at the slow corners, so B rested at
+0.06-0.09 V and the tail at 0.4-1 nA near the clamp. A rising rail lifts B through CB at 0.82 of its own rise,
+and the tail reached the ~1 uA that lifts NG only when B had risen ~0.2 V: the rail had climbed ~0.25 V by then,
+wherever it started. From 0.75 V that climb passes the trip anyway; from 0.95 V, or from a gap's droop, it ends
+above 1.2 V. A slow fall during a gap also pulls B down through CB (to ~0 V at slow_cold), so the return starts
+further behind. The QA-QC bias spread ~200x over the corners (0.04 nA into B at slow_cold, 7.6 nA at fast_hot,
+at 1.0 V).
+
+At ss and 70 C two more things held the clamp back: the pair balanced highest there (1.01 V against 0.96-0.98 V
+at the other corners), and PK's off-state current, with 32 um, held NG near GND on a resting rail.
+
+### 7.3 Readiness against the loop's margin
+
+A tail ready to answer is a tail that conducts at rest, and the pair's resting gain then joins the clamp loop:
+with a constant current into B at slow_cold (schematic) the loop's margin fell from 74 deg to 51.8, 45.5 and
+39.6 deg for 0.5, 1 and 4 nA, while the arrival from 0.95 V fell from 1.228 V to 1.149, 1.136 and 1.109 V
+(limiter alone, ideal 0.5 mA). The feed-forward CF buys the margin back, roughly with its square, and slows the
+comparator's lift of NG in proportion to NG's capacitance. The cell of section 7.5 spends both: a resting tail
+of ~2.4 x D1's current and two CF units.
+
+### 7.4 Attempts
+
+Each attempt was run on the schematic (limiter alone under an ideal 0.5 mA, lim and lim_loop) at the six corners
+unless a line names fewer; "arrival" is the peak from a resting 0.95 V.
+
+| attempt | seen | kept |
+|---|---|---|
+| a copy of D1 (0.15 um / 6 um, gate M) into B beside QA-QC | arrival 1.094 V at slow_cold, leak 292 nA at 0.75 V typ, margin 38-40 deg | no |
+| the same copy at 0.15 um / 24 um | arrival 1.123 V at slow_cold, leak 98.6 nA typ, margin 38.7 deg at slow_cold | no |
+| the copy alone (QA-QC removed), 0.15 um / 48 um | arrival 1.138-1.173 V over the slow corners, margin 38.5-43.6 deg | no |
+| the same with CF doubled | margin 47.6-52.3 deg, arrival 1.199 V at ss with wcs passives | no |
+| a copy that a replica of the shunt (gate NG) steals once the shunt conducts | arrival 1.14-1.17 V, but the gap returns 1.22-1.38 V (the shunt conducts through a gap) and lim_loop found a second operating point at typ | no |
+| the copy with CF doubled, MH three units and the taps resized | arrival 1.160 V at ss with wcs passives, margin 50.3-57.6 deg | yes, with the items below |
+| PK at 8 um | arrival 24 mV lower at ss with wcs passives, margin 45.5 deg at ff with wcs passives | 16 um instead |
+| MBD 1 um / 1 um, against the tail's mismatch | arrival 1.17-1.21 V at the slow corners (the longer MBD shifts the copy) | 1 um / 0.5 um instead |
+| the copy through MBD 0.5 um | leak at 0.75 V typ 42-88 nA over 30 samples, two above 80 | MBD 1 um / 0.5 um with CB 11.3 um |
+
+### 7.5 The cell
+
+- QA, QB, QC keep their places and become a copy of D1: gates on M, 0.15 um / 13 um each in series, each bulk
+  at its own source. They pass 0.17 of D1's current into B at every corner; with MB:MBD at 8:1 the tail rests at
+  ~2.4 x D1's current (88 nA typ, 30 nA slow_cold, 218 nA fast_hot at 1.0 V), and B rests within ~0.15 V of the
+  level at which the slope's tail answers. D1's current spreads ~6x over the corners, not ~200x.
+- MBD 1 um / 0.5 um (8:1) with CB 11.3 um (~0.2 pF): the same slope tail as before, with less of B's
+  capacitance outside CB, and a smaller spread of the tail under mismatch.
+- CF2, a second 17 um cmim beside CF, for the loop's margin with the resting tail.
+- MH three units of 4 um, so that the pair balances at 0.92-0.96 V. With its resting tail the comparator now
+  carries the clamp at every corner: 0.5 mA at 0.96-1.03 V.
+- The taps act in the comparator: MHT is four units of 2.25 um interleaved with MH (TAPA: -64.5 mV typ, -46.5 mV
+  slow_cold), MLT stays 2 um (TAPB: +32.8 and +26.2 mV), both together -33.2 and -23.4 mV.
+- PK 16 um (two fingers of 8 um): at ss and 70 C the wider PK held NG low on a resting rail; with 32 um the
+  arrival there peaked 11 mV higher, with 8 um the margin at ff with wcs passives fell to 45.5 deg.
+- RS 3 um x 1 um: with 2 um the arrival at ss and 70 C peaked 7 mV higher and the turn-off took up to 60 ns.
+- The divider V1-V5 at 8 um (3.2 nA at 0.75 V typ, 0.16 nA at slow_cold). With 4 um the extracted cell's DC
+  sweep in lim_taps at slow_cold jumped at one point (0.966 V) to a second solution, with TQ 24 mV low, the
+  open TAPB at 0.21 V and every copy sinking 0.7-1.6 mA; the first crossing of 0.5 mA then read 0.965 V and the
+  taps' steps collapsed (gap_mid 0.3 mV). TQ's own current was then comparable to the pA that the pair's gates
+  and the floating tap nodes exchange with it. With 8 um (the extraction of the redrawn cell) no copy's current
+  falls anywhere along that sweep at slow_cold; the 4 um cell's sweep had not jumped at ss with bcs or wcs
+  passives, typ or fast_hot. On the schematic the change moves the clamp and the taps by at most 0.5 mV and the
+  arrivals by less than 0.1 mV, and adds 1.5 nA of leak at 0.75 V typ and 32 nA at fast_hot.
+
+### 7.6 Figures
+
+Limiter alone, schematic, ideal 0.5 mA on the bank (the peak of the arrival from a resting 0.95 V, and of the
+return after a 2 us stop from the 0.5 mA level), lim and lim_loop:
+
+| figure | slow_cold | typ | fast_hot | ss_wcs_hot | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|
+| arrival from 0.95 V (V), before | 1.228 | 1.129 | 1.113 | 1.225 | 1.247 | - |
+| arrival from 0.95 V (V) | 1.128 | 1.064 | 1.012 | 1.160 | 1.143 | 0.991 |
+| return after a 2 us stop (V), before | 1.243 | - | - | 1.269 | 1.289 | - |
+| return after a 2 us stop (V) | 1.074 | 1.057 | 1.025 | 1.130 | 1.093 | 1.021 |
+| rail at 0.5 mA (V) | 1.000 | 0.977 | 0.965 | 1.030 | 1.019 | 0.958 |
+| leak at 0.75 V (nA) | 4.8 | 52.6 | 435 | 28.7 | 4.8 | 436 |
+| phase margin (deg) | 61.0 | 53.8 | 52.8 | 57.7 | 52.2 | 52.0 |
+
+Under mismatch (30 samples, schematic): leak at 0.75 V typ 42.9-70.9 nA; at slow_cold the rail at 0.5 mA
+0.966-1.045 V and the ideal arrival from 0.75 V 1.071-1.115 V. The loop's margin at slow_cold under mismatch
+(`signoff sim signoff/fukar.toml lim_loop --corner slow_cold --samples 30 --schematic`) is 53.4-65.2 deg over the
+30 samples. With the 4 um divider, sample 16 had given no figure: its 100 uA point solved at 100 kohm on a second
+operating point (374 uA at the sweep's 0.983 V, the open TAPB at 0.118 V instead of 0.9 mV), and the bench's
+10 % point check voided it.
+
+The whole harvester (stage and limiter extracted, bank and detector schematic; `signoff sim` of the ovp bench
+on this cell with the divider still at 4 um; the sign-off's figures of the cell as drawn now are in
+doc/datasheet.md, section 4), highest rail of runs a / b / c / d / e:
+
+| corner | a | b | c | d | e |
+|---|---|---|---|---|---|
+| slow_cold | 1.0572 | 0.9503 | 1.0715 | 1.0783 | 1.1182 |
+| typ | 1.0227 | 0.9521 | 1.0424 | 1.0448 | 1.0485 |
+| fast_hot | 0.9926 | 0.9504 | 1.0151 | 1.0175 | 0.9933 |
+| ss_wcs_hot | 1.0649 | 0.9855 | 1.1143 | 1.1191 | 1.1468 |
+| ss_bcs_cold | 1.0599 | 0.9376 | 1.1074 | 1.1148 | 1.1385 |
+| ff_wcs_hot | 0.9901 | 0.9452 | 1.0098 | 1.0112 | 0.9612 |
+
+The clamp now settles lower (run a's vend_v 0.960-0.986 V at the sign-off's corners, 1.005-1.017 V before), because the comparator
+carries it. At 0.90 V the limiter alone draws 0.30 uA typ (0.47 uA before) and 2.2 uA fast_hot (0.68 uA).
+The quiescent current at typ rose from 220.2 to 230.3 nA.
+
+A 2 us gap at 4 uA that begins 3 us after +5 dBm reaches an empty rail (slow_cold, 10 ns edges; a recorded run,
+not a bench) still ends at 0.669 V (0.666 V before): the fast start leaves NG at ~0.62 V and the shunt drains
+the bank through the gap.

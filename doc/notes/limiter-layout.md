@@ -6,7 +6,9 @@ IHP generators and wires them by painting. `make layout` writes `build/layout/fk
 cell drawn for the comparator schematic (a threshold-difference comparator driving the shunt's gate beside the
 DC path). The figures below come from `signoff run signoff/fk_limiter.toml`, `signoff extract
 signoff/fk_limiter.toml fk_limiter` and `signoff sim` on the layout of commit 87fada8 (the commits after it
-change only comments and this note), unless a line says otherwise.
+change only comments and this note), unless a line says otherwise. Section 11 gives the redraw for the
+comparator's resting tail (doc/notes/limiter-comparator.md, section 7), which the cell now carries; where it
+changes a figure of sections 1-8, section 11 gives the cell's present one.
 
 ## 1. Floor plan
 
@@ -256,3 +258,37 @@ the run reports it caught by LVS.
 ## 10. Image
 
 doc/fk_limiter.png is written by `make layout-png` (scripts/layout_png.py) from build/layout/fk_limiter.gds.
+
+## 11. The redraw for the comparator's resting tail
+
+The schematic of doc/notes/limiter-comparator.md, section 7, changed ten devices. The table gives how each is
+drawn now. `signoff run signoff/fk_limiter.toml` gives SIGNOFF PASS on the redrawn cell: DRC with zero errors,
+LVS matched, lim_cell_trip met at the three corners and the planted fault lim_ng_tap caught.
+
+| schematic | drawn |
+|---|---|
+| QA, QB, QC (0.15 um x 13 um, gates on M) | the same three rows, shorter; M runs down from D2's ring on the Metal2 strap of the mirror column with a Via1 on each gate bar; each drain leaves its right pad on Metal1 to a Via1 and a drop of its own |
+| MH1-MH3 (4 um), MHT1-MHT4 (2.25 um) | one hv row of nine single-finger units 1.8 um apart: dummy, MHT, MH, MHT, MH, MHT, MH, MHT, dummy; the MHT units are raised 1.75 um so that the gate bars line up |
+| MBD (1 um x 0.5 um) | one finger beside MB |
+| V1-V5 (8 um x 0.3 um) | the same row, each unit 8 um tall in its own n-well |
+| PK (16 um, ng 2) | two fingers of 8 um |
+| RS (rppd 3 um x 1 um) | as before, 1 um shorter |
+| CB (11.3 um) | at the foot of the column, as before |
+| CF2 (17 um) | right of the column, above the long PMOS, its two verticals (Metal4) going straight down to the NG and VOUT lanes |
+
+The nine-unit hv row is 7.2 um longer than the five-unit one, so the device row right of it and the long PMOS
+above the channel start 7.2 um further right; the long PMOS moves with the device row, so that their drops keep
+clear of each other in the channel (the script's drop check stopped on NG against ST until it did). The cell is
+129.9 um x 156.3 um (20298 um2, fk_limiter.area_um2), against 122.7 um x 153.0 um before.
+
+Two failures were met on the way. The script's drop check stopped on NG's drop from the mirror column against
+ST's from MT, once only the device row had moved right; the long PMOS moved with it. LVS then found QA, QB and B
+on one net: the Metal1 that takes each Q row's drain out to the right crossed its own n-well's tap ring (QB's
+ring is QA's node, QC's is QB's). The wells now reach 4.4 um past the devices, beyond the drains' vias.
+
+The extraction holds 63 MOS (9 hv NMOS with the row's two dummies, 32 lv NMOS, 22 lv PMOS), 44 rhigh units, one
+rppd, 10 cmim and 453 parasitic capacitors (618 netlist lines), against 59 MOS, 9 cmim and 446 capacitors
+before. On the limiter alone the extracted cell's figures are in doc/datasheet.md, section 4; on the lim bench
+at slow_cold the extracted start share (lim_start) reads 4.5 % against 3.1 % on the schematic, the largest
+move of the extraction, and was not traced further.
+
