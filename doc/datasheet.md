@@ -154,6 +154,10 @@ signoff/fukar.toml, on each drawn cell's configuration and on signoff/crossings.
 | crossing_lim_arrival | limiter alone: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.05 | - | 1.175 | V | >= 0 and <= 1.2 | extracted | crossings, bench lim |
 <!-- characteristics: end -->
 
+The gap_strong rows start the gap 2 us after +5 dBm arrived on a rail held at 0.75 V. A 2 us gap at 4 uA that begins
+3 us after +5 dBm reaches an empty rail takes VOUT to 0.669 V at slow_cold, below 0.69 V (failing; a recorded
+run with the stage and the limiter extracted, doc/notes/limiter-comparator.md, section 7.6).
+
 ## 5. Typical curves
 
 The curves below were written by `make sweeps` (scripts/sweeps.tcl, record doc/sweeps.md, run of 2026-12-24
