@@ -155,7 +155,7 @@ signoff/fukar.toml, on each drawn cell's configuration and on signoff/crossings.
 <!-- characteristics: end -->
 
 The gap_strong rows start the gap 2 us after +5 dBm arrived on a rail held at 0.75 V. A 2 us gap at 4 uA that begins
-3 us after +5 dBm reaches an empty rail takes VOUT to 0.669 V at slow_cold, below 0.69 V (failing; a recorded
+3 us after +5 dBm reaches an empty rail takes VOUT to 0.671 V at slow_cold, below 0.69 V (failing; a recorded
 run with the stage and the limiter extracted, doc/notes/limiter-comparator.md, section 7.6).
 
 ## 5. Typical curves

@@ -226,5 +226,5 @@ carries it. At 0.90 V the limiter alone draws 0.30 uA typ (0.47 uA before) and 2
 The quiescent current at typ rose from 220.2 to 230.3 nA.
 
 A 2 us gap at 4 uA that begins 3 us after +5 dBm reaches an empty rail (slow_cold, 10 ns edges; a recorded run,
-not a bench) still ends at 0.669 V (0.666 V before): the fast start leaves NG at ~0.62 V and the shunt drains
-the bank through the gap.
+not a bench; stage and limiter extracted) still ends at 0.671 V (0.666 V before): the fast start leaves NG at
+~0.62 V and the shunt drains the bank through the gap.
