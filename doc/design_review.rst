@@ -3,7 +3,7 @@ Fukar design review
 
 The review of the plan (R1 to R10), the second review's cases (C1 to C3), the review of the first working
 harvester (L1 to L10), the findings of later building work (D1 to D8) and the review of the drawn core, the
-model and the datasheet (V1 to V8) are kept in the table below. Each row
+model and the datasheet (V1 to V9) are kept in the table below. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Severity is *high* where a row of the specification fails or cannot be judged, *medium* where a design target or
 margin is missed, and *low* where a bench or a measurement could mislead. "sim B" means
@@ -315,3 +315,8 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - low
      - Open: one ngspice launcher, one held-rail deck writer, one power-good reader.
      - make test
+   * - V9
+     - The README's results and the datasheet's characteristics gave the limiter before D8.
+     - low
+     - Both rewritten by scripts/results.tcl from the clean-clone CI run of 0f05144.
+     - CI; tclsh scripts/results.tcl

@@ -55,7 +55,7 @@ The levels are 31.3, 33.2 and 32.8 mV apart at typ and 23.2, 23.4 and 26.2 mV ap
 
 ## 3. Results
 
-<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-25 02:14 UTC; not edited by hand -->
+<!-- results: written by `tclsh scripts/results.tcl` from the figures of `signoff run signoff/fukar.toml` (.ci/run) of 2026-12-25 22:05 UTC; not edited by hand -->
 Every figure is from that run. Whole-harvester benches simulate the drawn rectifier stage and limiter from their
 extraction (capacitance only) with the bank and the detector on their schematics, which the sign-off labels
 "schematic"; the column "from" says "extracted" where every cell of the bench was drawn (the limiter
@@ -66,80 +66,80 @@ A row the run did not measure, or measured only in part, is on the pending list 
 
 | row | figure | limit | typ | slow_cold | fast_hot | from | status |
 |---|---|---|---|---|---|---|---|
-| sensitivity | sens.vout_v | >= 0.75 V | 0.9032 | 0.9804 | 0.9042 | schematic | met |
-| efficiency | eff.eff_pct | >= 12 % | 38.09 | 34.26 | 38.09 | schematic | met |
-| clamp | ovp.vout_max_v | >= 0 and <= 1.2 V | 1.058 | 1.12 | 1.028 | schematic | met |
-| stress | ovp.vpair_max_v | >= 0 and <= 1.32 V | 1.058 | 1.12 | 1.028 | schematic | met |
+| sensitivity | sens.vout_v | >= 0.75 V | 0.901 | 0.9022 | 0.9003 | schematic | met |
+| efficiency | eff.eff_pct | >= 12 % | 38.05 | 34.25 | 37.94 | schematic | met |
+| clamp | ovp.vout_max_v | >= 0 and <= 1.2 V | 1.049 | 1.118 | 1.019 | schematic | met |
+| stress | ovp.vpair_max_v | >= 0 and <= 1.32 V | 1.049 | 1.118 | 1.019 | schematic | met |
 | pg_rise | pg.rise_v | >= 0.52 and <= 0.70 V | 0.6055 .. 0.6417 (30 samples) | 0.5974 .. 0.6342 (30 samples) | 0.6136 .. 0.6489 (30 samples) | schematic | met |
 | pg_hyst | pg.hyst_mv | >= 30 and <= 100 mV | 47.79 .. 62.11 (30 samples) | 43.73 .. 58.86 (30 samples) | 49.98 .. 67.59 (30 samples) | schematic | met |
-| gap_vout | gap.vout_min_v | >= 0.69 V | 0.7133 | 0.7139 | 0.7085 | schematic | met |
+| gap_vout | gap.vout_min_v | >= 0.69 V | 0.7132 | 0.7139 | 0.7077 | schematic | met |
 | gap_pg | gap.pg_min_ratio | >= 0.8 | 0.9999 | 0.9999 | 0.9971 | schematic | met |
-| quiescent | iq.iq_na | >= 0 and <= 300 nA | 220.2 | - | - | schematic | met |
-| main_typ | start_weak.held_v | >= 0.75 V | 0.9701 | - | - | schematic | met |
-| main | start.held_v | >= 0.75 V | 0.9696 | 0.9519 | 1.003 | schematic | met |
+| quiescent | iq.iq_na | >= 0 and <= 300 nA | 231 | - | - | schematic | met |
+| main_typ | start_weak.held_v | >= 0.75 V | 0.9438 | - | - | schematic | met |
+| main | start.held_v | >= 0.75 V | 0.9411 | 0.9255 | 0.9481 | schematic | met |
 | pg_start | pgstart.rise_v | >= 0.52 and <= 0.70 V | 0.6666 | 0.6516 | 0.6643 | schematic | met |
-| stability | lim_loop.pm_deg | >= 45 deg | 74.62 | 77.13 | 50.75 | schematic | met |
-| model_agree | model.vout_err_mv | >= 0 and <= 40 mV | 1.999 | 0.2988 | 0.9161 | model | met |
-| eff_model | model.eff_min_pct | >= 20 % | 33.98 | 28.4 | 28.3 | model | met (stretch) |
+| stability | lim_loop.pm_deg | >= 45 deg | 55.16 | 62.54 | 55.34 | schematic | met |
+| model_agree | model.vout_err_mv | >= 0 and <= 40 mV | 1.135 | 0.1726 | 0.3828 | model | met |
+| eff_model | model.eff_min_pct | >= 20 % | 33.96 | 28.35 | 27.34 | model | met (stretch) |
 | cin_var | cin.cp_var_pct | <= 25 % | 7.127 | 5.548 | 9.547 | schematic | met (stretch) |
-| clamp_arrival_mc | ovp_arr.vout_max_v | >= 0 and <= 1.2 V | - | 1.112 .. 1.138 (8 samples) | - | schematic | met |
-| sens_mismatch | sens.vout_v | >= 0.75 V | 0.9012 .. 0.9149 (8 samples) | - | - | schematic | met |
+| clamp_arrival_mc | ovp_arr.vout_max_v | >= 0 and <= 1.2 V | - | 1.044 .. 1.068 (8 samples) | - | schematic | met |
+| sens_mismatch | sens.vout_v | >= 0.75 V | 0.846 .. 0.9019 (8 samples) | - | - | schematic | met |
 | bank_leak | bank.leak_na | >= 0 and <= 20 nA | -0 | - | - | schematic | met |
 | bank_ceff | bank.ceff_pf | >= 200 pF | 228.4 | 220.2 | 233.7 | schematic | met |
-| psens_dbm | psens.p_dbm | <= -18 dBm | -20.27 | -18.76 | -19.32 | schematic | met |
-| lim_leak_typ | lim.leak075_na | >= 0 and <= 80 nA | 24.87 | - | - | extracted | met |
-| lim_leak075 | lim.leak075_na | >= 0 and <= 1000 nA | 24.87 | 1.805 | 303.2 | extracted | met |
-| lim_leak080 | lim.leak080_na | >= 0 and <= 2000 nA | 39.49 | 3.838 | 383 | extracted | met |
-| lim_sink | lim.i115_ua | >= 500 uA | 1888 | 1493 | 2327 | extracted | met |
-| lim_toff | lim.toff_ns | >= 0 and <= 100 ns | 10.5 | 10.01 | 10.01 | extracted | met |
-| lim_start | lim.istart_pct | >= 0 and <= 5 % | 3.464 | 3.803 | 3.461 | extracted | met |
-| lim_arrival | lim.varr_max_v | >= 0 and <= 1.2 V | 1.098 | 1.168 | 1.05 | extracted | met |
+| psens_dbm | psens.p_dbm | <= -18 dBm | -20.25 | -18.75 | -19.27 | schematic | met |
+| lim_leak_typ | lim.leak075_na | >= 0 and <= 80 nA | 52.58 | - | - | extracted | met |
+| lim_leak075 | lim.leak075_na | >= 0 and <= 1000 nA | 52.58 | 4.774 | 434.5 | extracted | met |
+| lim_leak080 | lim.leak080_na | >= 0 and <= 2000 nA | 88.75 | 11.04 | 573.8 | extracted | met |
+| lim_sink | lim.i115_ua | >= 500 uA | 3178 | 2693 | 3755 | extracted | met |
+| lim_toff | lim.toff_ns | >= 0 and <= 100 ns | 24.49 | 19.69 | 21.99 | extracted | met |
+| lim_start | lim.istart_pct | >= 0 and <= 5 % | 3.323 | 4.525 | 4.096 | extracted | met |
+| lim_arrival | lim.varr_max_v | >= 0 and <= 1.2 V | 1.054 | 1.095 | 1.017 | extracted | met |
 | lim_vs_rect5 | rect5.irect_ua115 | >= 0 and <= 500 uA | 372.8 | 364.4 | 369 | extracted | met |
-| gap_strong_vout | gap_strong.vout_min_v | >= 0.69 V | 0.7894 | 0.7473 | 0.8033 | schematic | met |
-| gap_strong_pg | gap_strong.pg_min_ratio | >= 0.8 | 0.9991 | 0.9989 | 0.9951 | schematic | met |
-| gap_strong_clamp | gap_strong.vret_max_v | >= 0 and <= 1.2 V | 1.114 | 1.099 | 1.08 | schematic | met |
-| iso_junction | ovp.vj_lo_v | >= -0.3 V | -0.0191 | -0.05475 | -0.05911 | schematic | met |
-| iso_junction_stress | ovp.vj_hi_v | >= 0 and <= 1.32 V | 1.058 | 1.12 | 1.028 | schematic | met |
-| lim_leak_typ_mc | lim.leak075_na | >= 0 and <= 80 nA | 23.17 .. 27.78 (30 samples) | - | - | extracted | met |
-| lim_trip_mc | lim.vclamp500u_v | >= 0.9 and <= 1.1 V | - | 1.047 .. 1.078 (30 samples) | - | extracted | met |
-| lim_arrival_mc | lim.varr_max_v | >= 0 and <= 1.2 V | - | 1.157 .. 1.183 (30 samples) | - | extracted | met |
-| clamp_settled | ovp.vend_v | >= 0 and <= 1.1 V | 1.005 | 1.017 | 1.016 | schematic | met |
-| lim_tap_agnd_step | lim_taps.step_agnd_mv | >= -5 and <= 5 mV | 0 | 0 | - | extracted | met |
-| lim_tap_agnd_clamp | lim_taps.vclamp_agnd_v | >= 0.9 and <= 1.05 V | 1.009 | - | - | extracted | met |
-| lim_tap_agnd_clamp_sc | lim_taps.vclamp_agnd_v | >= 0.9 and <= 1.1 V | - | 1.062 | - | extracted | met |
-| lim_tap_agnd_leak | lim_taps.leak075_agnd_na | >= 0 and <= 80 nA | 24.87 | 1.804 | - | extracted | met |
-| lim_tap_agnd_arrival | lim_taps.varr_agnd_v | >= 0 and <= 1.2 V | 1.099 | 1.168 | - | extracted | met |
-| lim_tap_avout_step | lim_taps.step_avout_mv | >= -70 and <= -40 mV | -58.48 | -44.57 | - | extracted | met |
-| lim_tap_avout_clamp | lim_taps.vclamp_avout_v | >= 0.9 and <= 1.05 V | 0.9503 | - | - | extracted | met |
-| lim_tap_avout_clamp_sc | lim_taps.vclamp_avout_v | >= 0.9 and <= 1.1 V | - | 1.018 | - | extracted | met |
-| lim_tap_avout_leak | lim_taps.leak075_avout_na | >= 0 and <= 80 nA | 30.92 | 2.254 | - | extracted | met |
-| lim_tap_avout_arrival | lim_taps.varr_avout_v | >= 0 and <= 1.2 V | 1.085 | 1.162 | - | extracted | met |
-| lim_tap_bgnd_step | lim_taps.step_bgnd_mv | >= -5 and <= 5 mV | 0 | 0 | - | extracted | met |
-| lim_tap_bgnd_clamp | lim_taps.vclamp_bgnd_v | >= 0.9 and <= 1.05 V | 1.009 | - | - | extracted | met |
-| lim_tap_bgnd_clamp_sc | lim_taps.vclamp_bgnd_v | >= 0.9 and <= 1.1 V | - | 1.062 | - | extracted | met |
-| lim_tap_bgnd_leak | lim_taps.leak075_bgnd_na | >= 0 and <= 80 nA | 24.87 | 1.804 | - | extracted | met |
-| lim_tap_bgnd_arrival | lim_taps.varr_bgnd_v | >= 0 and <= 1.2 V | 1.099 | 1.168 | - | extracted | met |
-| lim_tap_bvout_step | lim_taps.step_bvout_mv | >= 10 and <= 40 mV | 27.32 | 18.95 | - | extracted | met |
-| lim_tap_bvout_clamp | lim_taps.vclamp_bvout_v | >= 0.9 and <= 1.05 V | 1.036 | - | - | extracted | met |
-| lim_tap_bvout_clamp_sc | lim_taps.vclamp_bvout_v | >= 0.9 and <= 1.1 V | - | 1.081 | - | extracted | met |
-| lim_tap_bvout_leak | lim_taps.leak075_bvout_na | >= 0 and <= 80 nA | 24.75 | 1.807 | - | extracted | met |
-| lim_tap_bvout_arrival | lim_taps.varr_bvout_v | >= 0 and <= 1.2 V | 1.112 | 1.17 | - | extracted | met |
+| gap_strong_vout | gap_strong.vout_min_v | >= 0.69 V | 0.7369 | 0.7328 | 0.7603 | schematic | met |
+| gap_strong_pg | gap_strong.pg_min_ratio | >= 0.8 | 0.9989 | 0.9988 | 0.9957 | schematic | met |
+| gap_strong_clamp | gap_strong.vret_max_v | >= 0 and <= 1.2 V | 1.031 | 1.025 | 1.013 | schematic | met |
+| iso_junction | ovp.vj_lo_v | >= -0.3 V | -0.0191 | -0.05478 | -0.05911 | schematic | met |
+| iso_junction_stress | ovp.vj_hi_v | >= 0 and <= 1.32 V | 1.049 | 1.118 | 1.019 | schematic | met |
+| lim_leak_typ_mc | lim.leak075_na | >= 0 and <= 80 nA | 41.86 .. 65.89 (30 samples) | - | - | extracted | met |
+| lim_trip_mc | lim.vclamp500u_v | >= 0.9 and <= 1.1 V | - | 0.9641 .. 1.032 (30 samples) | - | extracted | met |
+| lim_arrival_mc | lim.varr_max_v | >= 0 and <= 1.2 V | - | 1.073 .. 1.11 (30 samples) | - | extracted | met |
+| clamp_settled | ovp.vend_v | >= 0 and <= 1.1 V | 0.9696 | 0.9864 | 0.96 | schematic | met |
+| lim_tap_agnd_step | lim_taps.step_agnd_mv | >= -5 and <= 5 mV | 0.0001 | 0 | - | extracted | met |
+| lim_tap_agnd_clamp | lim_taps.vclamp_agnd_v | >= 0.9 and <= 1.05 V | 0.9773 | - | - | extracted | met |
+| lim_tap_agnd_clamp_sc | lim_taps.vclamp_agnd_v | >= 0.9 and <= 1.1 V | - | 1 | - | extracted | met |
+| lim_tap_agnd_leak | lim_taps.leak075_agnd_na | >= 0 and <= 80 nA | 52.58 | 4.773 | - | extracted | met |
+| lim_tap_agnd_arrival | lim_taps.varr_agnd_v | >= 0 and <= 1.2 V | 1.054 | 1.095 | - | extracted | met |
+| lim_tap_avout_step | lim_taps.step_avout_mv | >= -70 and <= -40 mV | -64.51 | -46.5 | - | extracted | met |
+| lim_tap_avout_clamp | lim_taps.vclamp_avout_v | >= 0.9 and <= 1.05 V | 0.9128 | - | - | extracted | met |
+| lim_tap_avout_clamp_sc | lim_taps.vclamp_avout_v | >= 0.9 and <= 1.1 V | - | 0.9539 | - | extracted | met |
+| lim_tap_avout_leak | lim_taps.leak075_avout_na | >= 0 and <= 80 nA | 62.35 | 5.586 | - | extracted | met |
+| lim_tap_avout_arrival | lim_taps.varr_avout_v | >= 0 and <= 1.2 V | 1.027 | 1.079 | - | extracted | met |
+| lim_tap_bgnd_step | lim_taps.step_bgnd_mv | >= -5 and <= 5 mV | 0.0001 | 0 | - | extracted | met |
+| lim_tap_bgnd_clamp | lim_taps.vclamp_bgnd_v | >= 0.9 and <= 1.05 V | 0.9773 | - | - | extracted | met |
+| lim_tap_bgnd_clamp_sc | lim_taps.vclamp_bgnd_v | >= 0.9 and <= 1.1 V | - | 1 | - | extracted | met |
+| lim_tap_bgnd_leak | lim_taps.leak075_bgnd_na | >= 0 and <= 80 nA | 52.58 | 4.773 | - | extracted | met |
+| lim_tap_bgnd_arrival | lim_taps.varr_bgnd_v | >= 0 and <= 1.2 V | 1.054 | 1.095 | - | extracted | met |
+| lim_tap_bvout_step | lim_taps.step_bvout_mv | >= 10 and <= 40 mV | 32.82 | 26.1 | - | extracted | met |
+| lim_tap_bvout_clamp | lim_taps.vclamp_bvout_v | >= 0.9 and <= 1.05 V | 1.01 | - | - | extracted | met |
+| lim_tap_bvout_clamp_sc | lim_taps.vclamp_bvout_v | >= 0.9 and <= 1.1 V | - | 1.026 | - | extracted | met |
+| lim_tap_bvout_leak | lim_taps.leak075_bvout_na | >= 0 and <= 80 nA | 51.34 | 4.681 | - | extracted | met |
+| lim_tap_bvout_arrival | lim_taps.varr_bvout_v | >= 0 and <= 1.2 V | 1.073 | 1.105 | - | extracted | met |
 | lim_tap_ab_step | lim_taps.step_ab_mv | >= -5 and <= 5 mV | 0 | 0 | - | extracted | met |
-| lim_tap_ab_clamp | lim_taps.vclamp_ab_v | >= 0.9 and <= 1.05 V | 1.009 | - | - | extracted | met |
-| lim_tap_ab_clamp_sc | lim_taps.vclamp_ab_v | >= 0.9 and <= 1.1 V | - | 1.062 | - | extracted | met |
-| lim_tap_ab_leak | lim_taps.leak075_ab_na | >= 0 and <= 80 nA | 24.87 | 1.804 | - | extracted | met |
-| lim_tap_ab_arrival | lim_taps.varr_ab_v | >= 0 and <= 1.2 V | 1.099 | 1.168 | - | extracted | met |
-| lim_tap_both_step | lim_taps.step_both_mv | >= -45 and <= -15 mV | -34.95 | -28.01 | - | extracted | met |
-| lim_tap_both_clamp | lim_taps.vclamp_both_v | >= 0.9 and <= 1.05 V | 0.9739 | - | - | extracted | met |
-| lim_tap_both_clamp_sc | lim_taps.vclamp_both_v | >= 0.9 and <= 1.1 V | - | 1.034 | - | extracted | met |
-| lim_tap_both_leak | lim_taps.leak075_both_na | >= 0 and <= 80 nA | 30.54 | 2.255 | - | extracted | met |
-| lim_tap_both_arrival | lim_taps.varr_both_v | >= 0 and <= 1.2 V | 1.094 | 1.163 | - | extracted | met |
-| lim_tap_gap_lo | lim_taps.gap_lo_mv | >= 20 and <= 40 mV | 23.53 | 16.56 | - | extracted | missed |
-| lim_tap_gap_mid | lim_taps.gap_mid_mv | >= 20 and <= 40 mV | 34.95 | 28.01 | - | extracted | met |
-| lim_tap_gap_hi | lim_taps.gap_hi_mv | >= 20 and <= 40 mV | 27.32 | 18.95 | - | extracted | missed |
+| lim_tap_ab_clamp | lim_taps.vclamp_ab_v | >= 0.9 and <= 1.05 V | 0.9773 | - | - | extracted | met |
+| lim_tap_ab_clamp_sc | lim_taps.vclamp_ab_v | >= 0.9 and <= 1.1 V | - | 1 | - | extracted | met |
+| lim_tap_ab_leak | lim_taps.leak075_ab_na | >= 0 and <= 80 nA | 52.58 | 4.773 | - | extracted | met |
+| lim_tap_ab_arrival | lim_taps.varr_ab_v | >= 0 and <= 1.2 V | 1.054 | 1.095 | - | extracted | met |
+| lim_tap_both_step | lim_taps.step_both_mv | >= -45 and <= -15 mV | -33.18 | -23.36 | - | extracted | met |
+| lim_tap_both_clamp | lim_taps.vclamp_both_v | >= 0.9 and <= 1.05 V | 0.9441 | - | - | extracted | met |
+| lim_tap_both_clamp_sc | lim_taps.vclamp_both_v | >= 0.9 and <= 1.1 V | - | 0.977 | - | extracted | met |
+| lim_tap_both_leak | lim_taps.leak075_both_na | >= 0 and <= 80 nA | 59.84 | 5.416 | - | extracted | met |
+| lim_tap_both_arrival | lim_taps.varr_both_v | >= 0 and <= 1.2 V | 1.039 | 1.084 | - | extracted | met |
+| lim_tap_gap_lo | lim_taps.gap_lo_mv | >= 20 and <= 40 mV | 31.34 | 23.13 | - | extracted | met |
+| lim_tap_gap_mid | lim_taps.gap_mid_mv | >= 20 and <= 40 mV | 33.18 | 23.36 | - | extracted | met |
+| lim_tap_gap_hi | lim_taps.gap_hi_mv | >= 20 and <= 40 mV | 32.82 | 26.1 | - | extracted | met |
 | pg_rate | pg.rate_mv | >= 0 and <= 5 mV | 1.222 | 3.307 | 2.85 | schematic | met |
 | pg_ref_settle | pgref.ref_settle_v | >= 0 and <= 0.45 V | 0.01526 | 0.09018 | 0.0008038 | schematic | met |
-| model_vout | model.vout_v | >= 0.75 V | 0.9418 | 0.9972 | 0.9531 | model | met |
+| model_vout | model.vout_v | >= 0.75 V | 0.9393 | 0.9683 | 0.9126 | model | met |
 <!-- results: end -->
 
 ## 4. Use

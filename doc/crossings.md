@@ -31,9 +31,8 @@ The other blocks' shortest benches are benches of the same configuration with no
 `signoff sim signoff/crossings.toml sens rect5 bank pgstart --corner ss_bcs_cold,ff_wcs_hot`. They were rows in
 the clean-clone CI run of commit 5080cf5, whose figures are below (stage and limiter extracted), each against the
 bound that the corners' row holds it to. They were not run at ss_wcs_hot. The limiter has changed since
-(doc/notes/limiter-comparator.md, section 7); the sensitivity with the present limiter is given below the
-table. They cost about 760 s of that run's run-seconds, and CI took 4,520 s
-against its 2,700 s budget, so they left CI.
+(doc/notes/limiter-comparator.md, section 7). They cost about 760 s of that run's run-seconds, and CI took
+4,520 s against its 2,700 s budget, so they left CI.
 
 | figure | bound (row at the corners) | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|

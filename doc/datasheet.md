@@ -61,97 +61,97 @@ cin_var are the specification's; the rest are the project's own design targets. 
 signoff/crossings.toml, at the three crossings of section 3, so their typ column is "-".
 
 <!-- characteristics: begin -->
-Written by `tclsh scripts/results.tcl` from the sign-off runs of .ci/run of 2026-12-25 02:14 UTC (signoff run on
+Written by `tclsh scripts/results.tcl` from the sign-off runs of .ci/run of 2026-12-25 22:05 UTC (signoff run on
 signoff/fukar.toml, on each drawn cell's configuration and on signoff/crossings.toml); not edited by hand.
 
 | row | condition | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| sensitivity | VOUT at 4 uA load with -15 dBm available | 0.9032 | 0.9032 | 0.9804 | V | >= 0.75 | schematic | fukar, bench sens |
-| efficiency | DC output over available power at -10 dBm, VOUT held at 0.8 V | 34.26 | 38.09 | 38.09 | % | >= 12 | schematic | fukar, bench eff |
-| clamp | highest VOUT at +5 dBm, no load | 1.028 | 1.058 | 1.12 | V | >= 0 and <= 1.2 | schematic | fukar, bench ovp |
-| stress | largest voltage between any two terminals of any MOS device, +5 dBm, no load | 1.028 | 1.058 | 1.12 | V | >= 0 and <= 1.32 | schematic | fukar, bench ovp |
+| sensitivity | VOUT at 4 uA load with -15 dBm available | 0.9003 | 0.901 | 0.9022 | V | >= 0.75 | schematic | fukar, bench sens |
+| efficiency | DC output over available power at -10 dBm, VOUT held at 0.8 V | 34.25 | 38.05 | 38.05 | % | >= 12 | schematic | fukar, bench eff |
+| clamp | highest VOUT at +5 dBm, no load | 1.019 | 1.049 | 1.118 | V | >= 0 and <= 1.2 | schematic | fukar, bench ovp |
+| stress | largest voltage between any two terminals of any MOS device, +5 dBm, no load | 1.019 | 1.049 | 1.118 | V | >= 0 and <= 1.32 | schematic | fukar, bench ovp |
 | pg_rise | rail at which power-good rises, untrimmed, schematic, mismatch at every corner | 0.5974 | 0.6055 .. 0.6417 | 0.6489 | V | >= 0.52 and <= 0.70 | schematic | fukar, bench pg |
 | pg_hyst | power-good hysteresis, untrimmed, schematic, mismatch at every corner | 43.73 | 47.79 .. 62.11 | 67.59 | mV | >= 30 and <= 100 | schematic | fukar, bench pg |
-| gap_vout | lowest VOUT over a 2 us RF gap at 4 uA, from 0.75 V | 0.7085 | 0.7133 | 0.7139 | V | >= 0.69 | schematic | fukar, bench gap |
+| gap_vout | lowest VOUT over a 2 us RF gap at 4 uA, from 0.75 V | 0.7077 | 0.7132 | 0.7139 | V | >= 0.69 | schematic | fukar, bench gap |
 | gap_pg | lowest power-good level over the gap, as a share of VOUT (high means at least 0.8) | 0.9971 | 0.9999 | 0.9999 |  | >= 0.8 | schematic | fukar, bench gap |
-| quiescent | rail current with no RF and no load, rail at 0.75 V | 220.2 | 220.2 | 220.2 | nA | >= 0 and <= 300 | schematic | fukar, bench iq |
-| main_typ | cold start at -10 dBm: rail held under 4 uA with power-good high | 0.9701 | 0.9701 | 0.9701 | V | >= 0.75 | schematic | fukar, bench start_weak |
-| main | cold start at 0 dBm: rail held under 4 uA with power-good high | 0.9519 | 0.9696 | 1.003 | V | >= 0.75 | schematic | fukar, bench start |
+| quiescent | rail current with no RF and no load, rail at 0.75 V | 231 | 231 | 231 | nA | >= 0 and <= 300 | schematic | fukar, bench iq |
+| main_typ | cold start at -10 dBm: rail held under 4 uA with power-good high | 0.9438 | 0.9438 | 0.9438 | V | >= 0.75 | schematic | fukar, bench start_weak |
+| main | cold start at 0 dBm: rail held under 4 uA with power-good high | 0.9255 | 0.9411 | 0.9481 | V | >= 0.75 | schematic | fukar, bench start |
 | pg_start | power-good rise on a rail ramped from 0 V, over 10 us and over 1 ms (both judged) | 0.6516 | 0.6666 | 0.6666 | V | >= 0.52 and <= 0.70 | schematic | fukar, bench pgstart |
-| stability | phase margin of the limiter's clamp loop on the rail, with the bank and the rectifier's output, lowest over shunt currents from 10 uA to 1 mA | 50.75 | 74.62 | 77.13 | deg | >= 45 | schematic | fukar, bench lim_loop |
-| model_agree | |VOUT of the model - VOUT of the transistors| at -15 dBm and 4 uA | 0.2988 | 1.999 | 1.999 | mV | >= 0 and <= 40 | model | fukar, bench model |
-| eff_model | lowest efficiency from -18 to -8 dBm, VOUT held at 0.8 V, on the model | 28.3 | 33.98 | 33.98 | % | >= 20 | model | fukar, bench model |
+| stability | phase margin of the limiter's clamp loop on the rail, with the bank and the rectifier's output, lowest over shunt currents from 10 uA to 1 mA | 55.16 | 55.16 | 62.54 | deg | >= 45 | schematic | fukar, bench lim_loop |
+| model_agree | |VOUT of the model - VOUT of the transistors| at -15 dBm and 4 uA | 0.1726 | 1.135 | 1.135 | mV | >= 0 and <= 40 | model | fukar, bench model |
+| eff_model | lowest efficiency from -18 to -8 dBm, VOUT held at 0.8 V, on the model | 27.34 | 33.96 | 33.96 | % | >= 20 | model | fukar, bench model |
 | cin_var | variation of the rectifier's input capacitance between -20 and -10 dBm | 5.548 | 7.127 | 9.547 | % | <= 25 | schematic | fukar, bench cin |
-| clamp_arrival_mc | whole harvester: highest VOUT on the +5 dBm arrival from -15 dBm, 8 mismatch samples | 1.112 | - | 1.138 | V | >= 0 and <= 1.2 | schematic | fukar, bench ovp_arr |
-| sens_mismatch | VOUT at 4 uA with -15 dBm available, 8 mismatch samples | 0.9012 | 0.9012 .. 0.9149 | 0.9149 | V | >= 0.75 | schematic | fukar, bench sens |
+| clamp_arrival_mc | whole harvester: highest VOUT on the +5 dBm arrival from -15 dBm, 8 mismatch samples | 1.044 | - | 1.068 | V | >= 0 and <= 1.2 | schematic | fukar, bench ovp_arr |
+| sens_mismatch | VOUT at 4 uA with -15 dBm available, 8 mismatch samples | 0.846 | 0.846 .. 0.9019 | 0.9019 | V | >= 0.75 | schematic | fukar, bench sens |
 | bank_leak | storage bank alone: leakage at 0.75 V | -0 | 0 | -0 | nA | >= 0 and <= 20 | schematic | fukar, bench bank |
 | bank_ceff | storage bank alone: charge per volt between 0.69 and 0.75 V (C = I t / dV for 4.5 uA, 2 us, 45 mV) | 220.2 | 228.4 | 233.7 | pF | >= 200 | schematic | fukar, bench bank |
-| psens_dbm | lowest available power with zero net rail current, rail held at 0.75 V under 4 uA | -20.27 | -20.27 | -18.76 | dBm | <= -18 | schematic | fukar, bench psens |
-| lim_leak_typ | limiter alone: rail current at 0.75 V | 24.87 | 24.87 | 24.87 | nA | >= 0 and <= 80 | extracted | fukar, bench lim |
-| lim_leak075 | limiter alone: rail current at 0.75 V, every corner (review R1) | 1.805 | 24.87 | 303.2 | nA | >= 0 and <= 1000 | extracted | fukar, bench lim |
-| lim_leak080 | limiter alone: rail current at 0.80 V, every corner (review R1) | 3.838 | 39.49 | 383 | nA | >= 0 and <= 2000 | extracted | fukar, bench lim |
-| lim_sink | limiter alone: rail current at 1.15 V, at least the +5 dBm rail current | 1493 | 1888 | 2327 | uA | >= 500 | extracted | fukar, bench lim |
-| lim_toff | limiter alone: rail stepped from its 0.5 mA level to 0.75 V in 10 ns; last instant the rail current is 5 uA or more | 10.01 | 10.5 | 10.5 | ns | >= 0 and <= 100 | extracted | fukar, bench lim |
-| lim_start | limiter alone: cold start, 220 pF from 0 V fed 200 uA: most the limiter takes (own caps included) while the rail is below 0.85 V | 3.461 | 3.464 | 3.803 | % | >= 0 and <= 5 | extracted | fukar, bench lim |
-| lim_arrival | limiter alone: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V (a bound; the ovp bench is the judge) | 1.05 | 1.098 | 1.168 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim |
+| psens_dbm | lowest available power with zero net rail current, rail held at 0.75 V under 4 uA | -20.25 | -20.25 | -18.75 | dBm | <= -18 | schematic | fukar, bench psens |
+| lim_leak_typ | limiter alone: rail current at 0.75 V | 52.58 | 52.58 | 52.58 | nA | >= 0 and <= 80 | extracted | fukar, bench lim |
+| lim_leak075 | limiter alone: rail current at 0.75 V, every corner (review R1) | 4.774 | 52.58 | 434.5 | nA | >= 0 and <= 1000 | extracted | fukar, bench lim |
+| lim_leak080 | limiter alone: rail current at 0.80 V, every corner (review R1) | 11.04 | 88.75 | 573.8 | nA | >= 0 and <= 2000 | extracted | fukar, bench lim |
+| lim_sink | limiter alone: rail current at 1.15 V, at least the +5 dBm rail current | 2693 | 3178 | 3755 | uA | >= 500 | extracted | fukar, bench lim |
+| lim_toff | limiter alone: rail stepped from its 0.5 mA level to 0.75 V in 10 ns; last instant the rail current is 5 uA or more | 19.69 | 24.49 | 24.49 | ns | >= 0 and <= 100 | extracted | fukar, bench lim |
+| lim_start | limiter alone: cold start, 220 pF from 0 V fed 200 uA: most the limiter takes (own caps included) while the rail is below 0.85 V | 3.323 | 3.323 | 4.525 | % | >= 0 and <= 5 | extracted | fukar, bench lim |
+| lim_arrival | limiter alone: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V (a bound; the ovp bench is the judge) | 1.017 | 1.054 | 1.095 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim |
 | lim_vs_rect5 | rectifier alone at +5 dBm, output held at 1.15 V: the current the limiter must sink there (lim_sink holds the limiter to 500 uA at 1.15 V) | 364.4 | 372.8 | 372.8 | uA | >= 0 and <= 500 | extracted | fukar, bench rect5 |
-| gap_strong_vout | lowest VOUT over a 2 us RF gap at 4 uA, from the rail clamped at +5 dBm | 0.7473 | 0.7894 | 0.8033 | V | >= 0.69 | schematic | fukar, bench gap_strong |
-| gap_strong_pg | lowest PG/VOUT over that gap | 0.9951 | 0.9991 | 0.9991 |  | >= 0.8 | schematic | fukar, bench gap_strong |
-| gap_strong_clamp | highest VOUT in the 1 us after the +5 dBm field returns | 1.08 | 1.114 | 1.114 | V | >= 0 and <= 1.2 | schematic | fukar, bench gap_strong |
-| iso_junction | lowest VH - VL and VH - GND of every rectifier stage over both ovp runs (+5 dBm, from -15 dBm and from empty); negative is forward bias | -0.05911 | -0.0191 | -0.0191 | V | >= -0.3 | schematic | fukar, bench ovp |
-| iso_junction_stress | highest VH - VL and VH - GND of every rectifier stage over both ovp runs | 1.028 | 1.058 | 1.12 | V | >= 0 and <= 1.32 | schematic | fukar, bench ovp |
-| lim_leak_typ_mc | limiter alone: rail current at 0.75 V, 30 mismatch samples | 23.17 | 23.17 .. 27.78 | 27.78 | nA | >= 0 and <= 80 | extracted | fukar, bench lim |
-| lim_trip_mc | limiter alone: rail at which it sinks 0.5 mA, 30 mismatch samples | 1.047 | - | 1.078 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim |
-| lim_arrival_mc | limiter alone: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V, 30 mismatch samples (a bound) | 1.157 | - | 1.183 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim |
-| clamp_settled | whole harvester: VOUT averaged 1.2-1.5 us after the +5 dBm arrival has ended (review L4: a settled clamp, not one held up by the fast path's coupling) | 1.005 | 1.005 | 1.017 | V | >= 0 and <= 1.1 | schematic | fukar, bench ovp |
-| lim_tap_agnd_step | limiter alone, TAPA to GND: clamp level at 0.5 mA minus the default's | 0 | 0 | 0 | mV | >= -5 and <= 5 | extracted | fukar, bench lim_taps |
-| lim_tap_agnd_clamp | limiter alone, TAPA to GND: rail where it sinks 0.5 mA | 1.009 | 1.009 | 1.009 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
-| lim_tap_agnd_clamp_sc | limiter alone, TAPA to GND: rail where it sinks 0.5 mA | 1.062 | - | 1.062 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim_taps |
-| lim_tap_agnd_leak | limiter alone, TAPA to GND: rail current at 0.75 V | 1.804 | 24.87 | 24.87 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
-| lim_tap_agnd_arrival | limiter alone, TAPA to GND: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.099 | 1.099 | 1.168 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
-| lim_tap_avout_step | limiter alone, TAPA to VOUT: clamp level at 0.5 mA minus the default's | -58.48 | -58.48 | -44.57 | mV | >= -70 and <= -40 | extracted | fukar, bench lim_taps |
-| lim_tap_avout_clamp | limiter alone, TAPA to VOUT: rail where it sinks 0.5 mA | 0.9503 | 0.9503 | 0.9503 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
-| lim_tap_avout_clamp_sc | limiter alone, TAPA to VOUT: rail where it sinks 0.5 mA | 1.018 | - | 1.018 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim_taps |
-| lim_tap_avout_leak | limiter alone, TAPA to VOUT: rail current at 0.75 V | 2.254 | 30.92 | 30.92 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
-| lim_tap_avout_arrival | limiter alone, TAPA to VOUT: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.085 | 1.085 | 1.162 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
-| lim_tap_bgnd_step | limiter alone, TAPB to GND: clamp level at 0.5 mA minus the default's | 0 | 0 | 0 | mV | >= -5 and <= 5 | extracted | fukar, bench lim_taps |
-| lim_tap_bgnd_clamp | limiter alone, TAPB to GND: rail where it sinks 0.5 mA | 1.009 | 1.009 | 1.009 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
-| lim_tap_bgnd_clamp_sc | limiter alone, TAPB to GND: rail where it sinks 0.5 mA | 1.062 | - | 1.062 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim_taps |
-| lim_tap_bgnd_leak | limiter alone, TAPB to GND: rail current at 0.75 V | 1.804 | 24.87 | 24.87 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
-| lim_tap_bgnd_arrival | limiter alone, TAPB to GND: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.099 | 1.099 | 1.168 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
-| lim_tap_bvout_step | limiter alone, TAPB to VOUT: clamp level at 0.5 mA minus the default's | 18.95 | 27.32 | 27.32 | mV | >= 10 and <= 40 | extracted | fukar, bench lim_taps |
-| lim_tap_bvout_clamp | limiter alone, TAPB to VOUT: rail where it sinks 0.5 mA | 1.036 | 1.036 | 1.036 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
-| lim_tap_bvout_clamp_sc | limiter alone, TAPB to VOUT: rail where it sinks 0.5 mA | 1.081 | - | 1.081 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim_taps |
-| lim_tap_bvout_leak | limiter alone, TAPB to VOUT: rail current at 0.75 V | 1.807 | 24.75 | 24.75 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
-| lim_tap_bvout_arrival | limiter alone, TAPB to VOUT: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.112 | 1.112 | 1.17 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
+| gap_strong_vout | lowest VOUT over a 2 us RF gap at 4 uA, 2 us after +5 dBm arrived on a rail at 0.75 V | 0.7328 | 0.7369 | 0.7603 | V | >= 0.69 | schematic | fukar, bench gap_strong |
+| gap_strong_pg | lowest PG/VOUT over a 2 us RF gap at 4 uA, 2 us after +5 dBm arrived on a rail at 0.75 V | 0.9957 | 0.9989 | 0.9989 |  | >= 0.8 | schematic | fukar, bench gap_strong |
+| gap_strong_clamp | highest VOUT in the 1 us after +5 dBm returns from that gap (2 us at 4 uA, 2 us after +5 dBm arrived on a rail at 0.75 V) | 1.013 | 1.031 | 1.031 | V | >= 0 and <= 1.2 | schematic | fukar, bench gap_strong |
+| iso_junction | lowest VH - VL and VH - GND of every rectifier stage over the five ovp runs (+5 dBm arrivals, gaps and a start from empty); negative is forward bias | -0.05911 | -0.0191 | -0.0191 | V | >= -0.3 | schematic | fukar, bench ovp |
+| iso_junction_stress | highest VH - VL and VH - GND of every rectifier stage over the five ovp runs | 1.019 | 1.049 | 1.118 | V | >= 0 and <= 1.32 | schematic | fukar, bench ovp |
+| lim_leak_typ_mc | limiter alone: rail current at 0.75 V, 30 mismatch samples | 41.86 | 41.86 .. 65.89 | 65.89 | nA | >= 0 and <= 80 | extracted | fukar, bench lim |
+| lim_trip_mc | limiter alone: rail at which it sinks 0.5 mA, 30 mismatch samples | 0.9641 | - | 1.032 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim |
+| lim_arrival_mc | limiter alone: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V, 30 mismatch samples (a bound) | 1.073 | - | 1.11 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim |
+| clamp_settled | whole harvester: VOUT averaged 1.2-1.5 us after the +5 dBm arrival has ended (review L4: a settled clamp, not one held up by the fast path's coupling) | 0.96 | 0.9696 | 0.9864 | V | >= 0 and <= 1.1 | schematic | fukar, bench ovp |
+| lim_tap_agnd_step | limiter alone, TAPA to GND: clamp level at 0.5 mA minus the default's | 0 | 0.0001 | 0.0001 | mV | >= -5 and <= 5 | extracted | fukar, bench lim_taps |
+| lim_tap_agnd_clamp | limiter alone, TAPA to GND: rail where it sinks 0.5 mA | 0.9773 | 0.9773 | 0.9773 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
+| lim_tap_agnd_clamp_sc | limiter alone, TAPA to GND: rail where it sinks 0.5 mA | 1 | - | 1 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim_taps |
+| lim_tap_agnd_leak | limiter alone, TAPA to GND: rail current at 0.75 V | 4.773 | 52.58 | 52.58 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
+| lim_tap_agnd_arrival | limiter alone, TAPA to GND: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.054 | 1.054 | 1.095 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
+| lim_tap_avout_step | limiter alone, TAPA to VOUT: clamp level at 0.5 mA minus the default's | -64.51 | -64.51 | -46.5 | mV | >= -70 and <= -40 | extracted | fukar, bench lim_taps |
+| lim_tap_avout_clamp | limiter alone, TAPA to VOUT: rail where it sinks 0.5 mA | 0.9128 | 0.9128 | 0.9128 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
+| lim_tap_avout_clamp_sc | limiter alone, TAPA to VOUT: rail where it sinks 0.5 mA | 0.9539 | - | 0.9539 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim_taps |
+| lim_tap_avout_leak | limiter alone, TAPA to VOUT: rail current at 0.75 V | 5.586 | 62.35 | 62.35 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
+| lim_tap_avout_arrival | limiter alone, TAPA to VOUT: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.027 | 1.027 | 1.079 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
+| lim_tap_bgnd_step | limiter alone, TAPB to GND: clamp level at 0.5 mA minus the default's | 0 | 0.0001 | 0.0001 | mV | >= -5 and <= 5 | extracted | fukar, bench lim_taps |
+| lim_tap_bgnd_clamp | limiter alone, TAPB to GND: rail where it sinks 0.5 mA | 0.9773 | 0.9773 | 0.9773 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
+| lim_tap_bgnd_clamp_sc | limiter alone, TAPB to GND: rail where it sinks 0.5 mA | 1 | - | 1 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim_taps |
+| lim_tap_bgnd_leak | limiter alone, TAPB to GND: rail current at 0.75 V | 4.773 | 52.58 | 52.58 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
+| lim_tap_bgnd_arrival | limiter alone, TAPB to GND: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.054 | 1.054 | 1.095 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
+| lim_tap_bvout_step | limiter alone, TAPB to VOUT: clamp level at 0.5 mA minus the default's | 26.1 | 32.82 | 32.82 | mV | >= 10 and <= 40 | extracted | fukar, bench lim_taps |
+| lim_tap_bvout_clamp | limiter alone, TAPB to VOUT: rail where it sinks 0.5 mA | 1.01 | 1.01 | 1.01 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
+| lim_tap_bvout_clamp_sc | limiter alone, TAPB to VOUT: rail where it sinks 0.5 mA | 1.026 | - | 1.026 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim_taps |
+| lim_tap_bvout_leak | limiter alone, TAPB to VOUT: rail current at 0.75 V | 4.681 | 51.34 | 51.34 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
+| lim_tap_bvout_arrival | limiter alone, TAPB to VOUT: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.073 | 1.073 | 1.105 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
 | lim_tap_ab_step | limiter alone, TAPA to TAPB: clamp level at 0.5 mA minus the default's | 0 | 0 | 0 | mV | >= -5 and <= 5 | extracted | fukar, bench lim_taps |
-| lim_tap_ab_clamp | limiter alone, TAPA to TAPB: rail where it sinks 0.5 mA | 1.009 | 1.009 | 1.009 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
-| lim_tap_ab_clamp_sc | limiter alone, TAPA to TAPB: rail where it sinks 0.5 mA | 1.062 | - | 1.062 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim_taps |
-| lim_tap_ab_leak | limiter alone, TAPA to TAPB: rail current at 0.75 V | 1.804 | 24.87 | 24.87 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
-| lim_tap_ab_arrival | limiter alone, TAPA to TAPB: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.099 | 1.099 | 1.168 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
-| lim_tap_both_step | limiter alone, TAPA and TAPB to VOUT: clamp level at 0.5 mA minus the default's | -34.95 | -34.95 | -28.01 | mV | >= -45 and <= -15 | extracted | fukar, bench lim_taps |
-| lim_tap_both_clamp | limiter alone, TAPA and TAPB to VOUT: rail where it sinks 0.5 mA | 0.9739 | 0.9739 | 0.9739 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
-| lim_tap_both_clamp_sc | limiter alone, TAPA and TAPB to VOUT: rail where it sinks 0.5 mA | 1.034 | - | 1.034 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim_taps |
-| lim_tap_both_leak | limiter alone, TAPA and TAPB to VOUT: rail current at 0.75 V | 2.255 | 30.54 | 30.54 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
-| lim_tap_both_arrival | limiter alone, TAPA and TAPB to VOUT: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.094 | 1.094 | 1.163 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
-| lim_tap_gap_lo | limiter alone: spacing of the clamp levels of TAPA to VOUT and both pins to VOUT | 16.56 | 23.53 | 23.53 | mV | >= 20 and <= 40 | extracted | fukar, bench lim_taps |
-| lim_tap_gap_mid | limiter alone: spacing of the clamp levels of both pins to VOUT and the default | 28.01 | 34.95 | 34.95 | mV | >= 20 and <= 40 | extracted | fukar, bench lim_taps |
-| lim_tap_gap_hi | limiter alone: spacing of the clamp levels of the default and TAPB to VOUT | 18.95 | 27.32 | 27.32 | mV | >= 20 and <= 40 | extracted | fukar, bench lim_taps |
+| lim_tap_ab_clamp | limiter alone, TAPA to TAPB: rail where it sinks 0.5 mA | 0.9773 | 0.9773 | 0.9773 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
+| lim_tap_ab_clamp_sc | limiter alone, TAPA to TAPB: rail where it sinks 0.5 mA | 1 | - | 1 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim_taps |
+| lim_tap_ab_leak | limiter alone, TAPA to TAPB: rail current at 0.75 V | 4.773 | 52.58 | 52.58 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
+| lim_tap_ab_arrival | limiter alone, TAPA to TAPB: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.054 | 1.054 | 1.095 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
+| lim_tap_both_step | limiter alone, TAPA and TAPB to VOUT: clamp level at 0.5 mA minus the default's | -33.18 | -33.18 | -23.36 | mV | >= -45 and <= -15 | extracted | fukar, bench lim_taps |
+| lim_tap_both_clamp | limiter alone, TAPA and TAPB to VOUT: rail where it sinks 0.5 mA | 0.9441 | 0.9441 | 0.9441 | V | >= 0.9 and <= 1.05 | extracted | fukar, bench lim_taps |
+| lim_tap_both_clamp_sc | limiter alone, TAPA and TAPB to VOUT: rail where it sinks 0.5 mA | 0.977 | - | 0.977 | V | >= 0.9 and <= 1.1 | extracted | fukar, bench lim_taps |
+| lim_tap_both_leak | limiter alone, TAPA and TAPB to VOUT: rail current at 0.75 V | 5.416 | 59.84 | 59.84 | nA | >= 0 and <= 80 | extracted | fukar, bench lim_taps |
+| lim_tap_both_arrival | limiter alone, TAPA and TAPB to VOUT: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.039 | 1.039 | 1.084 | V | >= 0 and <= 1.2 | extracted | fukar, bench lim_taps |
+| lim_tap_gap_lo | limiter alone: spacing of the clamp levels of TAPA to VOUT and both pins to VOUT | 23.13 | 31.34 | 31.34 | mV | >= 20 and <= 40 | extracted | fukar, bench lim_taps |
+| lim_tap_gap_mid | limiter alone: spacing of the clamp levels of both pins to VOUT and the default | 23.36 | 33.18 | 33.18 | mV | >= 20 and <= 40 | extracted | fukar, bench lim_taps |
+| lim_tap_gap_hi | limiter alone: spacing of the clamp levels of the default and TAPB to VOUT | 26.1 | 32.82 | 32.82 | mV | >= 20 and <= 40 | extracted | fukar, bench lim_taps |
 | pg_rate | power-good thresholds at 1 and 0.1 mV/us: larger difference of the rises or of the falls (review R7) | 1.222 | 1.222 | 3.307 | mV | >= 0 and <= 5 | schematic | fukar, bench pg |
 | pg_ref_settle | rail from which the threshold's elements have settled on a 0.1 mV/us ramp from 0 V: tap within 2 mV referred to the input, comparator holding X at the rail (review R2) | 0.0008038 | 0.01526 | 0.09018 | V | >= 0 and <= 0.45 | schematic | fukar, bench pgref |
-| model_vout | VOUT of the real-number model at 4 uA with -15 dBm available, its tables from this corner's cells | 0.9418 | 0.9418 | 0.9972 | V | >= 0.75 | model | fukar, bench model |
+| model_vout | VOUT of the real-number model at 4 uA with -15 dBm available, its tables from this corner's cells | 0.9126 | 0.9393 | 0.9683 | V | >= 0.75 | model | fukar, bench model |
 | stage_current | stage alone, 0.65 V differential peak at 915 MHz through 50 ohm, VH held 0.375 V above VL: current into VH | 14.29 | 37.09 | 62.37 | uA | >= 4.3 | layout | fk_rect_stage, bench stage |
-| lim_cell_trip | limiter alone: rail at which it sinks 0.5 mA, TAPA and TAPB open | 1.009 | 1.009 | 1.062 | V | >= 0.9 and <= 1.1 | layout | fk_limiter, bench limcell |
-| crossing_clamp | highest VOUT at +5 dBm, no load (the specification's clamp row) | 1.026 | - | 1.13 | V | >= 0 and <= 1.2 | schematic | crossings, bench ovp |
-| crossing_stress | largest voltage between any two terminals of any MOS device, +5 dBm, no load (the specification's stress row) | 1.026 | - | 1.13 | V | >= 0 and <= 1.32 | schematic | crossings, bench ovp |
-| crossing_stability | phase margin of the limiter's clamp loop on the rail, lowest over shunt currents from 10 uA to 1 mA | 52.67 | - | 69.82 | deg | >= 45 | schematic | crossings, bench lim_loop |
-| crossing_lim_leak075 | limiter alone: rail current at 0.75 V | 1.803 | - | 305.5 | nA | >= 0 and <= 1000 | extracted | crossings, bench lim |
-| crossing_lim_leak080 | limiter alone: rail current at 0.80 V | 3.831 | - | 387.2 | nA | >= 0 and <= 2000 | extracted | crossings, bench lim |
-| crossing_lim_sink | limiter alone: rail current at 1.15 V | 887.5 | - | 2072 | uA | >= 500 | extracted | crossings, bench lim |
-| crossing_lim_trip | limiter alone: rail at which it sinks 0.5 mA | 1.012 | - | 1.124 | V | >= 0.9 and <= 1.1 | extracted | crossings, bench lim |
-| crossing_lim_toff | limiter alone: rail stepped from its 0.5 mA level to 0.75 V in 10 ns; last instant the rail current is 5 uA or more | 10.02 | - | 10.29 | ns | >= 0 and <= 100 | extracted | crossings, bench lim |
-| crossing_lim_start | limiter alone: cold start, 220 pF from 0 V fed 200 uA: most the limiter takes while the rail is below 0.85 V | 3.409 | - | 3.837 | % | >= 0 and <= 5 | extracted | crossings, bench lim |
-| crossing_lim_arrival | limiter alone: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.05 | - | 1.175 | V | >= 0 and <= 1.2 | extracted | crossings, bench lim |
+| lim_cell_trip | limiter alone: rail at which it sinks 0.5 mA, TAPA and TAPB open | 0.9649 | 0.9773 | 1.001 | V | >= 0.9 and <= 1.1 | layout | fk_limiter, bench limcell |
+| crossing_clamp | highest VOUT at +5 dBm, no load (the specification's clamp row) | 1.012 | - | 1.147 | V | >= 0 and <= 1.2 | schematic | crossings, bench ovp |
+| crossing_stress | largest voltage between any two terminals of any MOS device, +5 dBm, no load (the specification's stress row) | 1.012 | - | 1.147 | V | >= 0 and <= 1.32 | schematic | crossings, bench ovp |
+| crossing_stability | phase margin of the limiter's clamp loop on the rail, lowest over shunt currents from 10 uA to 1 mA | 53.72 | - | 59.26 | deg | >= 45 | schematic | crossings, bench lim_loop |
+| crossing_lim_leak075 | limiter alone: rail current at 0.75 V | 4.773 | - | 435.9 | nA | >= 0 and <= 1000 | extracted | crossings, bench lim |
+| crossing_lim_leak080 | limiter alone: rail current at 0.80 V | 11.04 | - | 576.8 | nA | >= 0 and <= 2000 | extracted | crossings, bench lim |
+| crossing_lim_sink | limiter alone: rail current at 1.15 V | 2689 | - | 3370 | uA | >= 500 | extracted | crossings, bench lim |
+| crossing_lim_trip | limiter alone: rail at which it sinks 0.5 mA | 0.9583 | - | 1.03 | V | >= 0.9 and <= 1.1 | extracted | crossings, bench lim |
+| crossing_lim_toff | limiter alone: rail stepped from its 0.5 mA level to 0.75 V in 10 ns; last instant the rail current is 5 uA or more | 10.01 | - | 38.77 | ns | >= 0 and <= 100 | extracted | crossings, bench lim |
+| crossing_lim_start | limiter alone: cold start, 220 pF from 0 V fed 200 uA: most the limiter takes while the rail is below 0.85 V | 2.892 | - | 4.571 | % | >= 0 and <= 5 | extracted | crossings, bench lim |
+| crossing_lim_arrival | limiter alone: highest rail when an ideal 0.5 mA arrives on 200 pF at 0.75 V | 1.017 | - | 1.101 | V | >= 0 and <= 1.2 | extracted | crossings, bench lim |
 <!-- characteristics: end -->
 
 The gap_strong rows start the gap 2 us after +5 dBm arrived on a rail held at 0.75 V. A 2 us gap at 4 uA that begins
