@@ -282,7 +282,8 @@ benches, unless a row says otherwise; since the limiter was drawn, CI simulates 
      - CI wall time, 1925 s on a clean clone of afe9404 (aim 1800 s, budget 2700 s), and every row's shift
        (doc/ci-time.md, doc/notes/ci-time.md); tclsh scripts/rfcost.tcl. Open again: with the comparator
        limiter and the crossings' configuration, a clean clone of f4335b3 took 3,288 s on a machine where the
-       cells of afe9404 run 1.41 times slower (doc/notes/ci-time.md, section 6).
+       cells of afe9404 run 1.41 times slower (doc/notes/ci-time.md, section 6); with ovp's five runs, 0f05144
+       took 3,154 s (section 7).
    * - V4
      - The datasheet said that the corners use typical passives; slow_cold takes the wcs and fast_hot the bcs
        corners of the resistors, capacitors and HBTs.

@@ -113,7 +113,7 @@ if {[info exists argv0] && [file tail $argv0] eq "citime.tcl"} {
     # RF cycles a run simulates, at 915 MHz (0: no RF)
     set cycles {
         sens {450 a held rail (150 to settle, 300 averaged)} eff 450 cin 500 gap 2288 gap_strong 4575
-        ovp {5033 (arrival 2745, from empty 2288)} start 3660 start_weak 10980 rect5 900 iq 0 lim 0 bank 0 pg 0
+        ovp {11073 (a 2745, b 1373, c 2608, d 3523, e 824)} start 3660 start_weak 10980 rect5 900 iq 0 lim 0 bank 0 pg 0
         pgstart 0 bank_choice 0 psens {450 a power (150 to settle, 300 averaged)} ovp_arr 1830 lim_loop 0
         lim_taps 0 pgref 0
         model {24 held runs of 150 in one deck, then 4 or 5 runs of 450, one at a time}

@@ -156,8 +156,8 @@ make, patch, Icarus Verilog, Verilator, KLayout's Python module (as `$PYTHON_EXE
 - Test command (CI): `.ci/run`. It builds the netlists and the drawn cells, runs the project's own tests
   (`make test`, which ends with `N passed, N failed`), runs `signoff run` on each configuration in `signoff/`, and
   prints `signoff/pending`. The drawn cells' configurations run beside the harvester's, and the crossings' once
-  the harvester's rows have ended. The last clean-clone run took 3,288 s on 8 cores, against a budget of 2,700 s
-  that it misses on this machine (`doc/ci-time.md`, `doc/notes/ci-time.md`, section 6).
+  the harvester's rows have ended. The last clean-clone run took 3,154 s on 8 cores, against a budget of 2,700 s
+  that it misses on this machine (`doc/ci-time.md`, `doc/notes/ci-time.md`, section 7).
 - `make tune` retunes the benches' L-match at typ for -15 dBm on the extracted cells and writes
   `benches/match.inc`.
 - `make om` runs the rectifier's sizing sweep (`doc/om.md`).

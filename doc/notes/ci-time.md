@@ -135,3 +135,55 @@ transistor runs that the model is compared with:
   lower clamp at slow_cold (1.099 V against 1.19 V), and the shunt lets go of a falling rail more slowly (the
   limiter's rail falls 216 mV in the first microsecond after the field stops at slow_cold, against 187 mV); the
   row keeps 57 mV to its 0.69 V.
+
+## 7. The ovp bench's five runs and the limiter's resting tail
+
+The ovp bench gained three runs (c and d, the field returning after 2 and 3 us gaps on a settled clamp; e, the
+field arriving on a rail resting at 0.95 V), the crossings a third corner (ss with wcs passives at 70 C), and the
+limiter was rebuilt and redrawn (doc/notes/limiter-comparator.md, section 7: 63 extracted MOS, 10 cmim, 453 wire
+capacitors, against 59, 9 and 446). doc/ci-time.md now compares with the README of 63c4a3f (the clean-clone run
+of f4335b3), and its rfcost columns were both measured on the machine of the new run: the cells of 63c4a3f
+("before") and of 0f05144 ("after").
+
+### Wall time
+
+| run | commit | wall | sign-off rows | faults | crossings | run-seconds |
+|---|---|---|---|---|---|---|
+| clean clone, doc/ci-time.md before | f4335b3 | 3,288 s | 1,987 s | 1,290 s | 535 s | 15,555 |
+| clean clone, ovp in five runs, crossings at three corners | 0f05144 | 3,154 s | 1,994 s | 1,149 s | 1,103 s | 15,417 |
+
+The budget is 2,700 s, so CI misses it by 454 s. This machine is faster than the one that ran f4335b3: 60 RF
+cycles of the same cells take 4.66 s here against 5.88 s then (doc/ci-time.md, section 3, and the previous
+version of that table), so this run would take about 3,980 s at that ratio. The redrawn limiter costs 23 % more
+a cycle extracted (5.72 s against 4.66 s) and its schematic 21 % more. ovp simulates 11,073 RF cycles a corner
+instead of 4,118 (the previous table gave 5,033, counting run b as 2,288 cycles, 2.5 us; it runs 1.5 us,
+1,373 cycles), and took 1,060-1,118 s a corner against 511-566 s. The crossings now take 1,103 s, as ovp runs
+five times at three corners; they start once the harvester's rows have ended and run beside the faults.
+
+### The rows' moves (doc/ci-time.md, section 4)
+
+Every marked move comes with the rebuilt limiter (doc/notes/limiter-comparator.md, section 7.5). The causes
+below are read off the rows and that note's figures; none was traced by a run of its own except where named.
+
+- the limiter alone (lim_leak*, lim_tap_*_leak, lim_leak_typ_mc): the comparator's tail now rests at ~2.4 times
+  D1's current, and the divider is 8 um (leak at 0.75 V typ 24.9 to 52.6 nA);
+- lim_sink, lim_trip_mc, lim_tap_*_clamp*: the pair balances at 0.92-0.96 V with MH in three units, so the
+  comparator carries the clamp (0.5 mA at 1.000 V at slow_cold against 1.062 V, and 0.977 V at typ against
+  1.009 V), and 1.15 V lies further above it (sink 1.2-1.4 mA more);
+- lim_arrival, lim_arrival_mc, lim_tap_*_arrival, clamp_arrival_mc, gap_strong_clamp: the resting tail answers a
+  rising rail without first climbing ~0.2 V (section 7.2 of that note), which was the repair's aim;
+- lim_tap_*_step, lim_tap_gap_*: the taps act in the comparator (TAPA -64.5 mV, TAPB +32.8 mV at typ);
+- stability: 55.2, 62.5 and 55.3 deg against 74.6, 77.1 and 50.7: the resting pair's gain joins the clamp loop,
+  and the second CF buys part of the margin back (section 7.3 of that note);
+- lim_toff: 20-24 ns against 10 ns; NG carries the second CF and falls through the same pull-down, RS 3 um;
+- lim_start: 4.53 % at slow_cold and 4.10 % at fast_hot against 3.80 and 3.46 %, under the 5 % bound; not traced;
+- clamp, stress, iso_junction_stress at typ and fast_hot (-9 mV), clamp_settled (-31 to -56 mV), main_typ and
+  main (-26 to -55 mV): the rail settles on the lower clamp; main at fast_hot moves with clamp_settled there;
+- sensitivity at slow_cold (0.980 to 0.902 V), sens_mismatch (lowest sample 0.901 to 0.846 V), model_vout:
+  the limiter's knee lies lower, so the rail at -15 dBm and 4 uA settles where its current rises; the three
+  corners now sit at 0.900-0.902 V (the limiter alone draws 2.2 uA at 0.90 V fast_hot, 0.68 uA before);
+- eff_model at fast_hot (-0.96 points): the limiter's draw at 0.8 V there rose by 191 nA (lim_leak080), 0.15 uW
+  of the 15.8 uW available at -18 dBm, the model's lowest point;
+- gap_strong_vout (-15 to -53 mV): the gap starts from the lower settled clamp;
+- quiescent (220.2 to 231.0 nA): +10.8 nA, where the limiter alone at 0.75 V rose by 27.7 nA in lim's DC
+  figure; iq reads the rail current 10-15 us after a 5 us ramp, and the difference was not traced.
